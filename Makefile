@@ -1,0 +1,66 @@
+# ---------------------------------------------------------------------------
+#  Makefile                thin targets over the zevar command
+# ---------------------------------------------------------------------------
+
+PYTHON ?= .venv/bin/python
+ZEVAR  := $(PYTHON) -m zevar.cli
+
+.PHONY: setup test run devices devices-check cells propagate liberty proof \
+        proof-compare ci-build publish pending library clean
+
+# environment
+setup:
+	python3 -m venv .venv
+	.venv/bin/python -m pip install --quiet --upgrade pip
+	.venv/bin/python -m pip install --quiet -c requirements.lock -e ".[test]"
+
+test:
+	$(PYTHON) -m pytest -q
+
+# main job on its default: dfxtp_1 at tt_025C_1v80
+run:
+	$(ZEVAR) run
+
+# stages
+devices:
+	$(ZEVAR) devices
+
+devices-check:
+	$(ZEVAR) devices-check
+
+cells:
+	$(ZEVAR) cells
+
+propagate:
+	$(ZEVAR) propagate
+
+liberty:
+	$(ZEVAR) liberty
+
+proof:
+	$(ZEVAR) proof
+
+proof-compare:
+	$(ZEVAR) proof-compare
+
+# the sample that CI rebuilds and signoff compares
+ci-build: run
+
+# full device build, every held-out geometry and pfet_01v8
+library:
+	$(ZEVAR) devices --full
+	$(ZEVAR) devices-check --full
+	$(ZEVAR) cells
+	$(ZEVAR) propagate
+	$(ZEVAR) liberty
+	$(ZEVAR) proof
+	$(ZEVAR) liberty
+
+publish:
+	$(ZEVAR) publish
+
+pending:
+	$(ZEVAR) pending
+
+clean:
+	rm -rf build
