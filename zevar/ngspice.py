@@ -15,7 +15,7 @@ class NgspiceError(RuntimeError):
 SPICEINIT = "set num_threads=1\n"
 
 # Lines of the form "name = value" from print, echo and meas.
-VALUE_LINE = re.compile(r"^\s*([A-Za-z_][\w.\[\]@:]*)\s*=\s*(\S+)(?:\s|$)")
+VALUE_LINE = re.compile(r"^\s*([A-Za-z_@][\w.\[\]@:()#]*)\s*=\s*(\S+)(?:\s|$)")
 
 FAILURE_MARKS = (
     "error",
@@ -24,6 +24,8 @@ FAILURE_MARKS = (
     "timestep too small",
     "no such vector",
     "measure statement",
+    "is not available",
+    "warning from checkvalid",
 )
 
 # Harmless lines that contain a failure word.

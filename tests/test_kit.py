@@ -1,0 +1,109 @@
+# ---------------------------------------------------------------------------
+#  test_kit.py             kit paths, netlists and the ngspice runner
+# ---------------------------------------------------------------------------
+
+import shutil
+
+import pytest
+
+from zevar import ngspice
+from zevar.kit import Kit, KitError, parse_transistors
+
+CELL = "sky130_fd_sc_hd__dfxtp_1"
+
+
+# ===========================================================================
+#  Kit
+# ===========================================================================
+
+def test_unknown_kit_name_fails():
+    with pytest.raises(KitError, match="unknown kit 'nokit'"):
+        Kit("nokit")
+
+
+def test_missing_kit_folder_fails(tmp_path):
+    with pytest.raises(KitError, match="missing"):
+        Kit("sky130A", pdk_root=tmp_path)
+
+
+def test_missing_kit_file_fails(tmp_path):
+    (tmp_path / "sky130A/libs.tech/combined").mkdir(parents=True)
+    with pytest.raises(KitError, match="sky130.lib.spice is missing"):
+        Kit("sky130A", pdk_root=tmp_path)
+
+
+def test_dfxtp_1_transistors_match_the_kit_netlist():
+    transistors = Kit().transistors(CELL)
+    assert len(transistors) == 24
+    by_name = {t.name: t for t in transistors}
+    assert by_name["X18"].device == "sky130_fd_pr__nfet_01v8"
+    assert (by_name["X18"].w_um, by_name["X18"].l_um) == (0.42, 0.15)
+    assert by_name["X11"].device == "sky130_fd_pr__pfet_01v8_hvt"
+    assert by_name["X11"].w_um == 1.0
+    assert by_name["X12"].device == "sky130_fd_pr__special_nfet_01v8"
+    assert by_name["X12"].w_um == 0.36
+
+
+def test_cell_size_from_lef():
+    assert Kit().cell_size_um(CELL) == (7.36, 2.72)
+
+
+def test_unknown_cell_fails():
+    with pytest.raises(KitError, match="not in"):
+        Kit().cell_subckt("sky130_fd_sc_hd__nocell_1")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("X1 a b c d sky130_fd_pr__nfet_01v8 w=420000u l=150000u\n.ends\n", "no .subckt"),
+    (".subckt c A\nX1 a b c d sky130_fd_pr__nfet_01v8 w=420000u l=150000u\n", "no .ends"),
+    (".subckt c A\nX1 a b c sky130_fd_pr__nfet_01v8 w=420000u l=150000u\n.ends\n", "cannot read"),
+    (".subckt c A\nX1 a b c d sky130_fd_pr__nfet_01v8 w=0.42 l=150000u\n.ends\n", "cannot read"),
+    (".subckt c A\nX1 a b c d sky130_fd_pr__nfet_g5v0d10v5 w=420000u l=150000u\n.ends\n",
+     "does not model"),
+    (".subckt c A\n.ends\n", "no transistor"),
+])
+def test_garbled_netlist_fails(text, message):
+    with pytest.raises(KitError, match=message):
+        parse_transistors(text, "c")
+
+
+# ===========================================================================
+#  ngspice runner
+# ===========================================================================
+
+def test_values_are_parsed_in_order():
+    log = "Index x\nvout = 1.5e-01\nmeas1               =  2.000000e-10 targ=  3e-10 trig=  1e-10\nvout = 2\n"
+    values = ngspice.parse_values(log)
+    assert values["vout"] == [0.15, 2.0]
+    assert values["meas1"] == [2e-10]
+
+
+def test_one_value_required():
+    with pytest.raises(ngspice.NgspiceError, match="no value"):
+        ngspice.one({}, "x")
+    with pytest.raises(ngspice.NgspiceError, match="2 values"):
+        ngspice.one({"x": [1.0, 2.0]}, "x")
+
+
+def test_failed_measure_is_a_failure():
+    log = "Error: measure  dr  :  out of interval\nvout = 1\n"
+    assert ngspice.failures(log)
+
+
+def test_small_deck_runs_and_reports(tmp_path):
+    deck = "* divider\nv1 a 0 1.8\nr1 a b 1k\nr2 b 0 2k\n.control\nop\nprint v(b)\n.endc\n.end\n"
+    values = ngspice.run(deck, tmp_path, "divider")
+    assert ngspice.one(values, "v(b)") == pytest.approx(1.2, rel=1e-6)
+    assert (tmp_path / ".spiceinit").read_text().strip() == "set num_threads=1"
+
+
+def test_deck_with_an_error_fails(tmp_path):
+    deck = "* broken\nv1 a 0 1.8\nr1 a b 1k\n.control\nop\nprint v(nonode)\n.endc\n.end\n"
+    with pytest.raises(ngspice.NgspiceError):
+        ngspice.run(deck, tmp_path, "broken")
+
+
+def test_missing_ngspice_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(shutil, "which", lambda name: None)
+    with pytest.raises(ngspice.NgspiceError, match="not on PATH"):
+        ngspice.run("* x\n.end\n", tmp_path, "x")
