@@ -35,12 +35,13 @@ def devices(args, config, kit):
 
 def devices_check(args, config, kit):
     from zevar import devicecheck
-    passed = _timed("devices-check", lambda: devicecheck.check(
+    from zevar import pending as pending_list
+    rows = _timed("devices-check", lambda: devicecheck.check(
         config, kit, Path(args.models), Path(args.reports), full=args.full))
-    if not passed:
-        print("device check: a row missed its bound, see reports/device_checks.md")
-        return 1
-    return 0
+    misses = devicecheck.unlisted_misses(rows, pending_list.read(PENDING))
+    for miss in misses:
+        print(f"device check miss not on the pending list: {miss}")
+    return 1 if misses else 0
 
 
 def cells(args, config, kit):

@@ -1,0 +1,234 @@
+# ---------------------------------------------------------------------------
+#  test_bpv.py             BPV fit, merging, geometry law and carry rule
+# ---------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+from scipy import stats
+
+from zevar import bpv
+
+
+# ===========================================================================
+#  Sampling
+# ===========================================================================
+
+def test_pair_variance_is_twice_the_single_variance():
+    # var([1, 2, 3, 4], ddof=1) = 5/3 by hand, so the pair variance is 10/3
+    assert bpv.pair_variance([1.0, 2.0, 3.0, 4.0]) == pytest.approx(10 / 3, rel=1e-12)
+
+
+def test_sampling_sd_by_hand():
+    # E sqrt(2/(n-1)) with n = 1001: 2 x sqrt(2/1000)
+    assert bpv.sampling_sd(2.0, 1001) == pytest.approx(2 * math.sqrt(0.002), rel=1e-12)
+
+
+@pytest.mark.parametrize("samples", [[1.0], [1.0, float("nan"), 2.0]])
+def test_garbled_samples_fail(samples):
+    with pytest.raises(bpv.FitError):
+        bpv.pair_variance(samples)
+
+
+# ===========================================================================
+#  Fit at one geometry
+# ===========================================================================
+
+def synthetic(points=40, seed=3):
+    rng = np.random.default_rng(seed)
+    squared = rng.uniform(0.1, 2.0, size=(points, 3)) ** 2
+    truth = np.array([4e-3, 0.0, 2.5e-4])
+    return squared, truth, squared @ truth
+
+
+def test_fit_recovers_exact_variances_and_anova_adds_up():
+    squared, truth, measured = synthetic()
+    fit = bpv.fit_geometry(measured, squared, 1000, ["a", "b", "c"])
+    assert fit.variances == pytest.approx(truth, rel=1e-6, abs=1e-12)
+    anova = fit.anova
+    assert anova["regression"]["dof"] == 3
+    assert anova["residual"]["dof"] == 37
+    assert anova["uncorrected_total"]["dof"] == 40
+    assert anova["regression"]["ss"] + anova["residual"]["ss"] == pytest.approx(
+        anova["uncorrected_total"]["ss"], rel=1e-9)
+
+
+def test_bound_holds_a_negative_variance_at_zero():
+    squared, truth, measured = synthetic()
+    measured = measured - 1e-5 * squared[:, 1]
+    assert np.all(measured > 0)
+    fit = bpv.fit_geometry(measured, squared, 1000, ["a", "b", "c"])
+    assert fit.variances[1] == 0.0
+    assert min(fit.variances) >= 0.0
+
+
+def test_standard_error_of_one_column_by_hand():
+    # One column s, weights w = 1/(E sqrt(2/(n-1))): the estimate is the
+    # weighted least squares p = sum(w² s E)/sum(w² s²), and its standard
+    # error sqrt(MS / sum(w² s²)) with MS = residual SS / (points - 1).
+    squared = np.array([[1.0], [2.0], [3.0], [4.0]])
+    measured = np.array([1.1, 1.9, 3.2, 3.9])
+    n = 101
+    w = 1 / (measured * math.sqrt(2 / (n - 1)))
+    s = squared[:, 0]
+    p = (w ** 2 * s * measured).sum() / (w ** 2 * s * s).sum()
+    ms = ((w * (measured - p * s)) ** 2).sum() / 3
+    error = math.sqrt(ms / (w ** 2 * s * s).sum())
+    fit = bpv.fit_geometry(measured, squared, n, ["only"])
+    assert fit.variances[0] == pytest.approx(p, rel=1e-7)
+    assert fit.errors[0] == pytest.approx(error, rel=1e-7)
+
+
+@pytest.mark.parametrize("change", ["negative", "nan", "shape", "points"])
+def test_garbled_fit_input_fails(change):
+    squared, truth, measured = synthetic()
+    names = ["a", "b", "c"]
+    if change == "negative":
+        measured[4] = -1.0
+    elif change == "nan":
+        squared[2, 1] = float("nan")
+    elif change == "shape":
+        measured = measured[:-1]
+    else:
+        squared, measured = squared[:3], measured[:3]
+    with pytest.raises(bpv.FitError):
+        bpv.fit_geometry(measured, squared, 1000, names)
+
+
+def test_zero_column_reaching_the_fit_fails():
+    squared, truth, measured = synthetic()
+    squared[:, 2] = 0.0
+    with pytest.raises(bpv.FitError, match="zero sensitivity column c"):
+        bpv.fit_geometry(measured, squared, 1000, ["a", "b", "c"])
+
+
+def test_shares_by_hand():
+    rows = bpv.shares([[1.0, 3.0]], [2.0, 1.0])
+    assert rows[0] == pytest.approx([0.4, 0.6])
+
+
+# ===========================================================================
+#  Zero columns, correlation and merging
+# ===========================================================================
+
+def test_zero_column_just_past_the_floor():
+    assert bpv.zero_columns([1e-9, 1.0001e-9], 1e-9) == [True, False]
+
+
+def columns_at(cosine):
+    return np.array([[1.0, cosine], [0.0, math.sqrt(1 - cosine ** 2)]])
+
+
+def test_correlation_is_the_cosine_by_hand():
+    matrix = bpv.column_correlation(columns_at(0.6))
+    assert matrix[0][1] == pytest.approx(0.6, rel=1e-12)
+
+
+@pytest.mark.parametrize("cosine, merged", [(0.9501, True), (0.9499, False)])
+def test_merge_just_past_the_threshold(cosine, merged):
+    matrix = bpv.column_correlation(columns_at(cosine))
+    groups = bpv.merge_groups(["delvto", "toxe"], matrix, 0.95)
+    assert groups == ([["delvto", "toxe"]] if merged else [["delvto"], ["toxe"]])
+
+
+def test_merge_joins_the_first_leader_it_follows():
+    correlation = np.array([[1.0, 0.2, 0.97],
+                            [0.2, 1.0, 0.99],
+                            [0.97, 0.99, 1.0]])
+    assert bpv.merge_groups(["a", "b", "c"], correlation, 0.95) == [["a", "c"], ["b"]]
+
+
+def test_equivalent_ratio_by_hand():
+    assert bpv.equivalent_ratio([1.0, 2.0], [2.0, 4.0], [1.0, 1.0]) == pytest.approx(2.0)
+    with pytest.raises(bpv.FitError):
+        bpv.equivalent_ratio([0.0, 0.0], [1.0, 1.0], [1.0, 1.0])
+
+
+# ===========================================================================
+#  Carry rule
+# ===========================================================================
+
+@pytest.mark.parametrize("variance, share, carried", [
+    (2.01, 0.0101, True),
+    (1.99, 0.0101, False),
+    (2.01, 0.0099, False),
+])
+def test_carry_rule_just_past_each_limit(variance, share, carried):
+    assert bpv.carried([variance], [1.0], [share], 2.0, 0.01) is carried
+
+
+@pytest.mark.parametrize("rows", [[[0.9, 0.1], [0.7, 0.3]], [[0.7, 0.3], [0.9, 0.1]]])
+def test_share_left_out_takes_the_greatest_row_in_both_orders(rows):
+    assert bpv.share_left_out(rows, [True, False]) == pytest.approx(0.3)
+    assert bpv.share_left_out(rows, [True, True]) == 0.0
+
+
+# ===========================================================================
+#  Geometry law and F-test
+# ===========================================================================
+
+def test_f_test_just_past_the_threshold():
+    alpha, points, full = 0.05, 7, 3
+    critical = stats.f.ppf(1 - alpha, 1, points - full)
+    ssr_full = 4.0
+    for factor, kept in ((1.000001, True), (0.999999, False)):
+        ssr_reduced = ssr_full * (1 + factor * critical / (points - full))
+        statistic, probability = bpv.f_test(ssr_reduced, ssr_full, points, full)
+        assert statistic == pytest.approx(factor * critical, rel=1e-9)
+        assert (probability < alpha) is kept
+
+
+GEOMETRY = [(0.42, 0.15), (7.0, 4.0), (0.79, 0.29), (0.42, 0.29), (0.79, 0.15), (0.42, 4.0),
+            (7.0, 0.15)]
+
+
+def test_law_with_all_local_terms_is_recovered():
+    w = [g[0] for g in GEOMETRY]
+    l = [g[1] for g in GEOMETRY]
+    truth = bpv.law_value("1/(WL)", 1e-5, 0.0645, 0.254, 0.056, w, l)
+    errors = truth * 0.02
+    law = bpv.fit_law("1/(WL)", w, l, truth, errors, ["a", "b", "c"], 0.05)
+    assert [d.kept for d in law.decisions] == [True, True, True]
+    assert law.value(0.42, 0.15) == pytest.approx(truth[0], rel=1e-4)
+    assert law.coefficient == pytest.approx(1e-5, rel=1e-3)
+
+
+def test_law_of_a_plain_area_variance_keeps_no_term():
+    w = [g[0] for g in GEOMETRY]
+    l = [g[1] for g in GEOMETRY]
+    truth = bpv.law_value("1/(WL)", 2e-5, 0, 0, 0, w, l)
+    noise = np.array([1.01, 0.99, 1.005, 0.995, 1.0, 1.01, 0.99])
+    law = bpv.fit_law("1/(WL)", w, l, truth * noise, truth * 0.02, ["a", "b", "c"], 0.05)
+    assert not any(d.kept for d in law.decisions)
+    assert (law.a_um, law.b_um, law.c_um2) == (0.0, 0.0, 0.0)
+
+
+def test_area_term_alone_by_hand():
+    # With no local term the estimate is sum(v b / e²) / sum(b² / e²).
+    w, l = [0.36, 0.42], [0.15, 0.18]
+    v = np.array([3.0e-4, 2.0e-4])
+    e = np.array([2e-5, 1e-5])
+    base = 1 / (np.array(w) * np.array(l))
+    expected = (v * base / e ** 2).sum() / (base ** 2 / e ** 2).sum()
+    law = bpv.fit_law("1/(WL)", w, l, v, e, [], 0.05)
+    assert law.decisions == []
+    assert law.coefficient == pytest.approx(expected, rel=1e-6)
+
+
+def test_tiny_variances_are_fitted_on_their_own_scale():
+    w = [g[0] for g in GEOMETRY]
+    l = [g[1] for g in GEOMETRY]
+    truth = bpv.law_value("1/(WL)", 3e-21, 0, 0, 0, w, l)
+    law = bpv.fit_law("1/(WL)", w, l, truth, truth * 0.05, [], 0.05)
+    assert law.coefficient == pytest.approx(3e-21, rel=1e-6)
+
+
+@pytest.mark.parametrize("errors, base, terms", [
+    ([0.0, 1.0], "1/(WL)", []),
+    ([1.0, 1.0], "1/(W²)", []),
+    ([1.0, 1.0], "1/(WL)", ["d"]),
+])
+def test_garbled_law_input_fails(errors, base, terms):
+    with pytest.raises(bpv.FitError):
+        bpv.fit_law(base, [0.4, 0.5], [0.15, 0.2], [1.0, 2.0], errors, terms, 0.05)

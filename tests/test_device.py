@@ -1,0 +1,284 @@
+# ---------------------------------------------------------------------------
+#  test_device.py          device stage without ngspice: design, kit text
+# ---------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+import pytest
+
+from zevar import config, device, devicecheck, models
+from zevar.kit import Kit, KitError
+
+NFET = "sky130_fd_pr__nfet_01v8"
+PFET_HVT = "sky130_fd_pr__pfet_01v8_hvt"
+SPECIAL = "sky130_fd_pr__special_nfet_01v8"
+
+
+@pytest.fixture(scope="module")
+def settings():
+    return config.load()
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return Kit("sky130A")
+
+
+# ===========================================================================
+#  Design and biases
+# ===========================================================================
+
+def test_incomplete_design_holds_the_cell_geometry(settings):
+    geometries = device.design(config.device(settings, NFET))
+    assert len(geometries) == 7
+    assert geometries[0] == device.Geometry(w_um=0.42, l_um=0.15)
+    assert device.Geometry(w_um=0.79, l_um=4.0) not in geometries
+
+
+def test_special_design_is_the_full_grid(settings):
+    assert len(device.design(config.device(settings, SPECIAL))) == 9
+
+
+def test_centre_level_off_the_harmonic_mean_fails():
+    entry = {"name": "nokit_device", "l_levels": [0.15, 0.35, 4.0], "w_levels": [0.42, 0.79, 7.0]}
+    with pytest.raises(device.DeviceError, match="centre L"):
+        device.design(entry)
+
+
+def test_a_fitted_geometry_cannot_be_held_out(settings):
+    entry = dict(config.device(settings, NFET), ci_playback=[[0.15, 0.42]])
+    with pytest.raises(device.DeviceError, match="both fitted and held out"):
+        device.held_out(entry, full=False)
+
+
+def test_bias_set_reverses_the_signs_for_pfets():
+    levels = [[0.5, 1.0, 1.4, 1.8]] * 3
+    n_points = device.bias_points("n", [0.1, 0.9, 1.8], [0.0, -0.9, -1.8], levels)
+    p_points = device.bias_points("p", [0.1, 0.9, 1.8], [0.0, -0.9, -1.8], levels)
+    assert len(n_points) == 36
+    assert n_points[5] == [0.1, 1.0, -0.9]
+    assert p_points[5] == [-0.1, -1.0, 0.9]
+
+
+def sweep(peak_gm_at=1.0):
+    # Exponential below threshold (gm/ID = s); above it gm = s (1 + x (2P - x))
+    # with x = Vg - Vt, which peaks at x = P.
+    gate = np.arange(0.0, 1.8001, 0.005)
+    slope = 1 / (1.5 * 0.02585)
+    threshold, peak = 0.5, peak_gm_at - 0.5
+    x = gate - threshold
+    current = np.where(x < 0, np.exp(slope * x),
+                       1 + slope * (x + peak * x ** 2 - x ** 3 / 3))
+    gm = np.where(x < 0, slope * np.exp(slope * x), slope * (1 + x * (2 * peak - x)))
+    return gate, current, gm
+
+
+def test_gate_levels_from_a_sweep_by_hand():
+    gate, current, gm = sweep()
+    levels = device.gate_levels(gate, current, gm, 1.8, 0.8)
+    # gm/ID = slope below threshold and about slope / (1 + slope (Vg - Vt))
+    # just above it, so 80 % of the peak is reached near Vt + 0.25 / slope
+    slope = 1 / (1.5 * 0.02585)
+    assert levels[0] == pytest.approx(0.5 + 0.25 / slope, abs=1e-3)
+    assert levels[1] == pytest.approx(1.0, abs=6e-3)
+    assert levels[2] == pytest.approx((levels[1] + 1.8) / 2, abs=1e-4)
+    assert levels[3] == 1.8
+
+
+def test_gm_peak_at_the_sweep_end_fails():
+    gate, current, gm = sweep(peak_gm_at=2.5)
+    with pytest.raises(device.DeviceError, match="do not rise"):
+        device.gate_levels(gate, current, gm, 1.8, 0.8)
+
+
+def test_zero_current_in_a_sweep_fails():
+    gate, current, gm = sweep()
+    current[3] = 0.0
+    with pytest.raises(device.DeviceError, match="zero drain current"):
+        device.gate_levels(gate, current, gm, 1.8, 0.8)
+
+
+# ===========================================================================
+#  Kit text and the kit's own formulas
+# ===========================================================================
+
+def test_nfet_sigma_by_hand(kit):
+    # 3.356e-3 / sqrt(W L) times the kit's width and length factor
+    w, l = 0.42, 0.15
+    hand = (3.356e-3 / math.sqrt(w * l) * (0.064 / l + 0.992) * (0.245 / w + 0.965)
+            * (0.056 / (w * l) + 0.999))
+    text = device.device_text(kit, "tt", NFET)
+    draw, = text.draws()
+    assert (draw.target, draw.handle) == ("delvto", "delvto")
+    assert text.sigma(draw, w, l) == pytest.approx(hand, rel=1e-9)
+    assert hand == pytest.approx(0.05545, rel=1e-3)
+
+
+def test_pfet_hvt_sigma_by_hand(kit):
+    text = device.device_text(kit, "tt", PFET_HVT)
+    draw, = text.draws()
+    assert text.sigma(draw, 0.42, 0.15) == pytest.approx(5.5e-3 / math.sqrt(0.063), rel=1e-9)
+
+
+def test_special_draws_by_hand(kit):
+    text = device.device_text(kit, "tt", SPECIAL)
+    sigma = {d.target: text.sigma(d, 0.36, 0.15) for d in text.draws()}
+    area = math.sqrt(0.36 * 0.15)
+    assert sigma["vth0"] == pytest.approx(3.356e-3 / area, rel=1e-9)
+    assert sigma["toxe"] == pytest.approx(4.148e-9 * 3.443e-3 / area, rel=1e-9)
+    assert sigma["voff"] == pytest.approx(0.007 / area, rel=1e-9)
+    assert {d.target: d.handle for d in text.draws()} == {
+        "toxe": "toxe", "vth0": "delvto", "voff": "voff"}
+
+
+def test_model_bins(kit):
+    # W 0.39 um lies on the edge of both special bins; ngspice takes the later card
+    special = device.device_text(kit, "tt", SPECIAL)
+    assert special.model_bin(0.39, 0.15) == "sky130_fd_pr__special_nfet_01v8__model.1"
+    assert special.model_bin(0.42, 0.18) == "sky130_fd_pr__special_nfet_01v8__model.0"
+    assert device.device_text(kit, "tt", NFET).model_bin(0.42, 0.15) == "nshort_model.48"
+    with pytest.raises(KitError, match="no model bin"):
+        special.model_bin(1.0, 0.15)
+
+
+def test_fixed_copy_fixes_one_draw_and_renames(kit):
+    text = device.device_text(kit, "tt", SPECIAL)
+    draw = next(d for d in text.draws() if d.target == "voff")
+    copy = text.fixed_copy(draw, "zevar_fixed_voff", 1.0)
+    assert copy.lstrip().lower().startswith(".subckt  zevar_fixed_voff".lower()[:8])
+    assert "zevar_fixed_voff" in copy.splitlines()[0]
+    assert ".ends zevar_fixed_voff" in copy
+    voff_lines = [line for line in copy.splitlines() if line.startswith("+ voff =")]
+    assert voff_lines and all("AGAUSS" not in line and "(1.0)" in line for line in voff_lines)
+    assert copy.count("MC_MM_SWITCH*AGAUSS(0,1.0,1)") == 2 * len(voff_lines)
+
+
+def test_kit_text_holds_the_device_and_no_diodes(kit):
+    special = device.kit_models(kit, "tt_mm", SPECIAL)
+    assert ".param MC_MM_SWITCH=1" in special
+    assert "sky130_fd_pr__special_nfet_01v8__tt.pm3.spice" in special
+    assert "models_global.spice" in special
+    assert "models_fet.spice" not in special
+    assert "models_fet.spice" in device.kit_models(kit, "tt", NFET)
+    assert "diode" not in special and "models_bjt" not in special
+
+
+def test_unknown_kit_and_missing_files_fail(tmp_path):
+    with pytest.raises(KitError, match="nokit"):
+        Kit("nokit")
+    with pytest.raises(KitError, match="missing"):
+        Kit("sky130A", pdk_root=tmp_path)
+
+
+def test_missing_section_fails(kit):
+    with pytest.raises(KitError, match="section nokit"):
+        device.kit_models(kit, "nokit", NFET)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("{gauss(0, 1, 1)}", "unknown random function"),
+    ("{undefined_name * 2}", "not defined"),
+    ("{1 +* 2}", "cannot read"),
+])
+def test_garbled_kit_expressions_fail(text, message):
+    with pytest.raises(KitError, match=message):
+        device.evaluate(text, device.Scope({}), 0.0)
+
+
+def test_kit_expression_by_hand():
+    scope = device.Scope({"a": "{2*b}", "b": "3"}, fixed={"l": 0.15})
+    value = device.evaluate("{a*AGAUSS(0,1.0,1)/sqrt(l) + 1u}", scope, 1.0)
+    assert value == pytest.approx(6 / math.sqrt(0.15) + 1e-6, rel=1e-12)
+
+
+# ===========================================================================
+#  Handle check, output parsing
+# ===========================================================================
+
+@pytest.mark.parametrize("error, passed", [(0.0199, True), (0.0201, False)])
+def test_handle_check_just_past_its_bound(error, passed):
+    measured = device.handle_error([0.3, 0.4], [0.3 * (1 + error), 0.4 * (1 + error)])
+    assert measured == pytest.approx(error, rel=1e-9)
+    inputs = device.DeviceInputs(NFET, [], {}, {}, {}, {}, {"W0.42_L0.15": {
+        "delvto": {"lnid": measured, "gmid": 0.0}}}, {}, [], {})
+    assert (device.handle_check_misses(inputs, 0.02) == []) is passed
+
+
+def test_handle_check_of_a_draw_that_moves_nothing_fails():
+    with pytest.raises(device.DeviceError, match="moved no response"):
+        device.handle_error([0.0, 0.0], [0.1, 0.0])
+
+
+def test_missing_or_garbled_values_fail(tmp_path):
+    (tmp_path / "deck.log").write_text("@m.x1.m[id] = 1.5e-06\n@m.x1.m[id] = garbled\nd = 0.1\n")
+    values = device.read_values(tmp_path, "deck")
+    assert device.series(values, "@m.x1.m[id]", 1) == [1.5e-06]
+    with pytest.raises(device.DeviceError, match="printed 1 values"):
+        device.series(values, "d", 2)
+    with pytest.raises(device.DeviceError, match="printed 0 values"):
+        device.series(values, "g", 1)
+
+
+def test_zero_current_response_fails():
+    with pytest.raises(device.DeviceError, match="zero"):
+        device._responses([1e-6, 0.0], [1e-5, 1e-5])
+
+
+def test_missing_template_fails():
+    with pytest.raises(device.DeviceError, match="template"):
+        device.render("device_nokit.sp")
+
+
+# ===========================================================================
+#  Check rules
+# ===========================================================================
+
+@pytest.mark.parametrize("errors, index", [([0.05, -0.08], 1), ([-0.08, 0.05], 0)])
+def test_worst_error_in_both_orders(errors, index):
+    assert devicecheck.worst(errors) == index
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(devicecheck.CheckError):
+        devicecheck.worst([])
+
+
+@pytest.mark.parametrize("error, passed", [(0.0999, True), (-0.1001, False), (0.1001, False)])
+def test_check_bound_just_past_ten_percent(error, passed):
+    assert devicecheck.within(error, 0.10) is passed
+
+
+def test_merged_recovery_by_hand():
+    # vth0 on the leading handle counts whole; toxe, merged, through the
+    # ratio 2 of its squared column to the leading one: 0.01² + 2 x 0.005².
+    parameter = models.Parameter("Vfb", "delvto", "V", "1/(WL)", 1.0, 0, 0, 0, ("toxe",))
+    squared = np.array([[1.0, 2.0], [3.0, 6.0]])
+    variance = devicecheck.kit_equivalent_variance(
+        {"vth0": 0.01, "toxe": 0.005, "voff": 0.02},
+        {"vth0": "delvto", "toxe": "toxe", "voff": "voff"}, parameter, squared, [1.0, 1.0])
+    assert variance == pytest.approx(0.01 ** 2 + 2 * 0.005 ** 2, rel=1e-12)
+
+
+def test_recovered_variance_at_the_cell_geometry_by_hand():
+    # The committed nfet model evaluated by hand at W 0.42, L 0.15 against
+    # the kit's 55.45 mV: the law is coefficient / (W L) times the three
+    # local factors squared.
+    model = models.load(device.ROOT / "models" / f"{NFET}.toml")
+    p = model.parameter("Vfb")
+    w, l = 0.42, 0.15
+    hand = math.sqrt(p.coefficient / (w * l) * ((1 + p.a_um / l) * (1 + p.b_um / w)
+                                                * (1 + p.c_um2 / (w * l))) ** 2)
+    assert p.sigma(w, l) == pytest.approx(hand, rel=1e-12)
+    assert abs(hand / 0.05545 - 1) < 0.10
+
+
+def test_garbled_or_missing_model_file_fails(tmp_path, settings, kit):
+    folder = tmp_path / "models"
+    folder.mkdir()
+    (folder / f"{NFET}.toml").write_text('device = "sky130_fd_pr__nfet_01v8"\n[[parameter\n')
+    with pytest.raises(models.ModelError, match="cannot be read"):
+        devicecheck.check(settings, kit, folder, None)
+    (folder / f"{NFET}.toml").unlink()
+    with pytest.raises(models.ModelError, match="missing"):
+        devicecheck.check(settings, kit, folder, None)

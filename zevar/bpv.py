@@ -1,0 +1,327 @@
+# ---------------------------------------------------------------------------
+#  bpv.py                  back propagation of variance and geometry laws
+# ---------------------------------------------------------------------------
+
+import math
+from dataclasses import dataclass
+
+import lmfit
+import numpy as np
+from scipy import optimize, stats
+
+from zevar.models import BASE_SCALINGS
+
+LAW_TERMS = ("a", "b", "c")
+
+
+class FitError(RuntimeError):
+    pass
+
+
+# ===========================================================================
+#  Sampling
+# ===========================================================================
+
+def pair_variance(samples):
+    # A matched pair is the difference of two independent instances, so its
+    # variance is twice the single-device variance of the samples.
+    samples = np.asarray(samples, dtype=float)
+    if samples.shape[-1] < 2:
+        raise FitError("a variance needs at least two instances")
+    if not np.all(np.isfinite(samples)):
+        raise FitError("a response holds a value that is not a number")
+    return 2.0 * np.var(samples, axis=-1, ddof=1)
+
+
+def sampling_sd(pair_variances, instances):
+    # Standard deviation of a variance estimated from n samples: E sqrt(2/(n-1)).
+    return np.asarray(pair_variances, dtype=float) * math.sqrt(2.0 / (instances - 1))
+
+
+# ===========================================================================
+#  Columns: zero check, correlation, merging
+# ===========================================================================
+
+def zero_columns(changes, floor):
+    # changes[k] is the largest relative response change of handle k over
+    # all biases; a handle that moves nothing beyond round-off is zero.
+    return [float(change) <= floor for change in changes]
+
+
+def column_correlation(columns):
+    # Uncentred correlation (cosine of the angle) of the weighted squared
+    # sensitivity columns: E = S P has no intercept, so this is the
+    # collinearity that the fit sees (Drennan §5.3.1).
+    columns = np.asarray(columns, dtype=float)
+    norms = np.sqrt((columns ** 2).sum(axis=0))
+    count = columns.shape[1]
+    result = np.eye(count)
+    for i in range(count):
+        for j in range(i + 1, count):
+            if norms[i] == 0 or norms[j] == 0:
+                value = 0.0
+            else:
+                value = float(columns[:, i] @ columns[:, j] / (norms[i] * norms[j]))
+            result[i, j] = result[j, i] = value
+    return result
+
+
+def merge_groups(names, correlation, threshold):
+    # Each handle joins the first earlier group whose leader it follows with a
+    # correlation above the threshold; otherwise it leads a group of its own.
+    groups = []
+    for j, name in enumerate(names):
+        for group in groups:
+            leader = names.index(group[0])
+            if correlation[leader][j] > threshold:
+                group.append(name)
+                break
+        else:
+            groups.append([name])
+    return groups
+
+
+def equivalent_ratio(leader_squared, member_squared, weights):
+    # Weighted least-squares factor g with member column ~ g x leader column:
+    # a merged variance stands for leader variance + g x member variance.
+    a = np.asarray(leader_squared, float) * np.asarray(weights, float)
+    b = np.asarray(member_squared, float) * np.asarray(weights, float)
+    denominator = float(a @ a)
+    if denominator <= 0:
+        raise FitError("the leading column of a merge is zero")
+    return float(a @ b) / denominator
+
+
+# ===========================================================================
+#  Fit at one geometry
+# ===========================================================================
+
+@dataclass
+class GeometryFit:
+    names: list             # parameter names, columns of the fit
+    variances: list         # pair variances, unit² of the parameter
+    errors: list            # asymptotic standard errors of the variances
+    anova: dict             # rows of the ANOVA table
+    condition: float        # condition number of the scaled design matrix
+    weights: list           # 1 / sampling standard deviation of each point
+    predicted: list         # fitted pair variances of the responses
+
+
+def fit_geometry(measured, squared, instances, names):
+    # E = S P (Drennan Eq. 3.23) by bounded Levenberg-Marquardt, each point
+    # weighted by the inverse of its sampling standard deviation.
+    measured = np.asarray(measured, dtype=float)
+    squared = np.asarray(squared, dtype=float)
+    rows, count = squared.shape
+    if measured.shape != (rows,):
+        raise FitError(f"{measured.shape[0]} measured points for {rows} sensitivity rows")
+    if rows <= count:
+        raise FitError(f"{rows} points cannot fit {count} parameters")
+    if not (np.all(np.isfinite(measured)) and np.all(np.isfinite(squared))):
+        raise FitError("a measured variance or sensitivity is not a number")
+    if np.any(measured <= 0):
+        raise FitError("a measured pair variance is not positive")
+    weights = 1.0 / sampling_sd(measured, instances)
+    design = squared * weights[:, None]
+    target = measured * weights
+
+    # column scaling
+    norms = np.sqrt((design ** 2).sum(axis=0))
+    if np.any(norms == 0):
+        zero = [names[k] for k in range(count) if norms[k] == 0]
+        raise FitError(f"zero sensitivity column {', '.join(zero)} reached the fit")
+    scaled = design / norms
+
+    # start from the non-negative least-squares solution
+    start, _ = optimize.nnls(scaled, target)
+    parameters = lmfit.Parameters()
+    for k in range(count):
+        parameters.add(f"p{k}", value=float(start[k]), min=0.0)
+
+    def residual(values):
+        x = np.array([values[f"p{k}"].value for k in range(count)])
+        return scaled @ x - target
+
+    result = lmfit.minimize(residual, parameters, method="leastsq")
+    if not result.success:
+        raise FitError(f"Levenberg-Marquardt did not converge: {result.message}")
+    x = np.array([result.params[f"p{k}"].value for k in range(count)])
+    fitted = scaled @ x
+
+    # asymptotic standard errors from the residual mean square
+    residual_ss = float(((target - fitted) ** 2).sum())
+    regression_ss = float((fitted ** 2).sum())
+    total_ss = float((target ** 2).sum())
+    dof = rows - count
+    mean_square = residual_ss / dof
+    information = scaled.T @ scaled
+    covariance = mean_square * np.linalg.pinv(information)
+    errors = np.sqrt(np.clip(np.diag(covariance), 0.0, None)) / norms
+    singular = np.linalg.svd(scaled, compute_uv=False)
+    condition = float(singular[0] / singular[-1]) if singular[-1] > 0 else math.inf
+
+    anova = {
+        "regression":        {"dof": count, "ss": regression_ss, "ms": regression_ss / count},
+        "residual":          {"dof": dof,   "ss": residual_ss,   "ms": mean_square},
+        "uncorrected_total": {"dof": rows,  "ss": total_ss},
+        "f_ratio":           (regression_ss / count) / mean_square if mean_square > 0 else math.inf,
+    }
+    return GeometryFit(names=list(names), variances=list(x / norms), errors=list(errors),
+                       anova=anova, condition=condition, weights=list(weights),
+                       predicted=list(fitted / weights))
+
+
+def shares(squared, variances):
+    # Share of each parameter in the predicted electrical variance, per point.
+    squared = np.asarray(squared, dtype=float)
+    parts = squared * np.asarray(variances, dtype=float)[None, :]
+    totals = parts.sum(axis=1)
+    if np.any(totals <= 0):
+        raise FitError("a point has no predicted variance")
+    return parts / totals[:, None]
+
+
+# ===========================================================================
+#  Carry rule
+# ===========================================================================
+
+def carried(variances, errors, share_rows, errors_needed, share_needed):
+    # Carried when its variance exceeds errors_needed standard errors at some
+    # cell geometry and its share reaches share_needed at some bias.
+    significant = any(v > errors_needed * e for v, e in zip(variances, errors))
+    visible = any(float(s) >= share_needed for s in share_rows)
+    return significant and visible
+
+
+def share_left_out(share_matrix, kept):
+    # Greatest share of the electrical variance held by parameters not kept.
+    share_matrix = np.asarray(share_matrix, dtype=float)
+    left = [k for k in range(share_matrix.shape[1]) if not kept[k]]
+    if not left:
+        return 0.0
+    return float(share_matrix[:, left].sum(axis=1).max())
+
+
+# ===========================================================================
+#  Geometry law
+# ===========================================================================
+
+def law_shape(w_um, l_um, a_um, b_um, c_um2):
+    return ((1 + a_um / l_um) * (1 + b_um / w_um) * (1 + c_um2 / (w_um * l_um))) ** 2
+
+
+def law_value(base, coefficient, a_um, b_um, c_um2, w_um, l_um):
+    w_um = np.asarray(w_um, dtype=float)
+    l_um = np.asarray(l_um, dtype=float)
+    return coefficient * BASE_SCALINGS[base](w_um, l_um) * law_shape(w_um, l_um, a_um, b_um, c_um2)
+
+
+def f_test(ssr_reduced, ssr_full, points, parameters_full, added=1):
+    # F statistic and upper-tail probability of the added terms.
+    dof = points - parameters_full
+    if dof <= 0:
+        return math.inf, 1.0
+    if ssr_full <= 0:
+        return math.inf, 0.0
+    statistic = ((ssr_reduced - ssr_full) / added) / (ssr_full / dof)
+    if statistic <= 0:
+        return statistic, 1.0
+    return statistic, float(stats.f.sf(statistic, added, dof))
+
+
+@dataclass
+class Decision:
+    term: str
+    f_value: float
+    p_value: float
+    kept: bool
+
+
+@dataclass
+class Law:
+    base: str
+    coefficient: float
+    a_um: float
+    b_um: float
+    c_um2: float
+    decisions: list
+    ssr: float
+    points: int
+
+    def value(self, w_um, l_um):
+        return law_value(self.base, self.coefficient, self.a_um, self.b_um, self.c_um2, w_um, l_um)
+
+
+def _fit_terms(base, w, l, v, se, terms, previous=None):
+    # Weighted fit of the law with the given local terms. Terms kept before
+    # start from their last values and a new term from a few values, because
+    # the shape terms make the problem non-linear.
+    scaling = BASE_SCALINGS[base](w, l)
+    previous = previous or {}
+    start_c = previous.get("coefficient",
+                           float(np.sum(v / scaling / se ** 2) / np.sum(1 / se ** 2)))
+    new = [t for t in terms if t not in previous]
+    starts = [0.01, 0.1, 1.0] if new else [None]
+    best = None
+    for start in starts:
+        parameters = lmfit.Parameters()
+        parameters.add("coefficient", value=max(start_c, 1e-300), min=0.0)
+        for name in LAW_TERMS:
+            if name in terms:
+                value = start if name in new else previous[name]
+                parameters.add(name, value=value, min=0.0)
+            else:
+                parameters.add(name, value=0.0, vary=False)
+
+        def residual(p):
+            model = law_value(base, p["coefficient"].value, p["a"].value, p["b"].value,
+                              p["c"].value, w, l)
+            return (model - v) / se
+
+        result = lmfit.minimize(residual, parameters, method="leastsq")
+        ssr = float((residual(result.params) ** 2).sum())
+        if best is None or ssr < best[0]:
+            best = (ssr, {k: result.params[k].value for k in ("coefficient", *LAW_TERMS)})
+    return best
+
+
+def fit_law(base, w_um, l_um, variances, errors, terms, alpha):
+    # Backward elimination: from the law with every term, the term whose
+    # F-test supports it least is dropped while its probability is not
+    # below alpha. The local terms act together, so adding them one at a
+    # time can miss a law that needs all three.
+    w = np.asarray(w_um, dtype=float)
+    l = np.asarray(l_um, dtype=float)
+    v = np.asarray(variances, dtype=float)
+    se = np.asarray(errors, dtype=float)
+    if np.any(se <= 0) or not np.all(np.isfinite(se)) or not np.all(np.isfinite(v)):
+        raise FitError("a geometry law needs finite variances and positive standard errors")
+    if base not in BASE_SCALINGS:
+        raise FitError(f"unknown base scaling {base}")
+    for term in terms:
+        if term not in LAW_TERMS:
+            raise FitError(f"unknown geometry term {term}")
+    # variances of 1e-21 m² stall the fit, so it runs on a scale of order one
+    scale = float(max(np.max(np.abs(v)), np.max(se)))
+    v, se = v / scale, se / scale
+    kept = [t for t in LAW_TERMS if t in terms]
+    ssr, values = _fit_terms(base, w, l, v, se, kept)
+    decisions = []
+    while kept:
+        trials = []
+        for term in kept:
+            reduced = [t for t in kept if t != term]
+            previous = {"coefficient": values["coefficient"], **{k: values[k] for k in reduced}}
+            trial_ssr, trial_values = _fit_terms(base, w, l, v, se, reduced, previous)
+            statistic, probability = f_test(trial_ssr, ssr, len(v), len(kept) + 1)
+            trials.append((probability, term, statistic, trial_ssr, trial_values))
+        probability, term, statistic, trial_ssr, trial_values = max(
+            trials, key=lambda t: (t[0], -LAW_TERMS.index(t[1])))
+        if probability < alpha:
+            decisions += [Decision(t[1], t[2], t[0], True) for t in trials]
+            break
+        decisions.append(Decision(term, statistic, probability, False))
+        kept.remove(term)
+        ssr, values = trial_ssr, trial_values
+    return Law(base=base, coefficient=values["coefficient"] * scale, a_um=values["a"],
+               b_um=values["b"], c_um2=values["c"], decisions=decisions, ssr=ssr, points=len(v))
