@@ -5,7 +5,7 @@
 PYTHON ?= .venv/bin/python
 ZEVAR  := $(PYTHON) -m zevar.cli
 
-.PHONY: setup test run devices devices-check cells propagate liberty proof \
+.PHONY: setup test run netlists devices devices-check cells propagate liberty proof \
         proof-compare ci-build publish pending library clean
 
 # environment
@@ -22,6 +22,9 @@ run:
 	$(ZEVAR) run
 
 # stages
+netlists:
+	$(ZEVAR) netlists
+
 devices:
 	$(ZEVAR) devices
 

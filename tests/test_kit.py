@@ -44,6 +44,23 @@ def test_dfxtp_1_transistors_match_the_kit_netlist():
     assert by_name["X12"].w_um == 0.36
 
 
+def test_extracted_netlist_is_read_with_areas_and_capacitors(tmp_path):
+    (tmp_path / "c.spice").write_text(
+        "* extracted\n.subckt c A Y\n"
+        "X0 Y A VGND VNB sky130_fd_pr__nfet_01v8 ad=0.169 pd=1.82 as=0.08775 ps=0.92 w=0.65 l=0.15\n"
+        "Cw0 A VGND 1.946e-17\n.ends\n")
+    kit = Kit(netlists=str(tmp_path / "{cell}.spice"))
+    (transistor,) = kit.transistors("c")
+    assert (transistor.w_um, transistor.l_um) == (0.65, 0.15)
+    assert "Cw0" in kit.cell_subckt("c")
+
+
+def test_missing_extracted_netlist_fails(tmp_path):
+    kit = Kit(netlists=str(tmp_path / "{cell}.spice"))
+    with pytest.raises(KitError, match="make netlists"):
+        kit.cell_subckt(CELL)
+
+
 def test_cell_size_from_lef():
     assert Kit().cell_size_um(CELL) == (7.36, 2.72)
 
@@ -57,7 +74,9 @@ def test_unknown_cell_fails():
     ("X1 a b c d sky130_fd_pr__nfet_01v8 w=420000u l=150000u\n.ends\n", "no .subckt"),
     (".subckt c A\nX1 a b c d sky130_fd_pr__nfet_01v8 w=420000u l=150000u\n", "no .ends"),
     (".subckt c A\nX1 a b c sky130_fd_pr__nfet_01v8 w=420000u l=150000u\n.ends\n", "cannot read"),
-    (".subckt c A\nX1 a b c d sky130_fd_pr__nfet_01v8 w=0.42 l=150000u\n.ends\n", "cannot read"),
+    (".subckt c A\nX1 a b c d sky130_fd_pr__nfet_01v8 w=0.4x2 l=150000u\n.ends\n", "cannot read"),
+    (".subckt c A\nX1 a b c d sky130_fd_pr__nfet_01v8 ad w=0.42 l=0.15\n.ends\n", "cannot read"),
+    (".subckt c A\nX1 a b c d sky130_fd_pr__nfet_01v8 ad=0.1 l=0.15\n.ends\n", "cannot read"),
     (".subckt c A\nX1 a b c d sky130_fd_pr__nfet_g5v0d10v5 w=420000u l=150000u\n.ends\n",
      "does not model"),
     (".subckt c A\n.ends\n", "no transistor"),

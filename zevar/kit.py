@@ -48,7 +48,7 @@ class Transistor:
 # ===========================================================================
 
 class Kit:
-    def __init__(self, name="sky130A", pdk_root=None):
+    def __init__(self, name="sky130A", pdk_root=None, netlists=None):
         if name not in KNOWN_KITS:
             raise KitError(f"unknown kit '{name}': Zevar knows {', '.join(KNOWN_KITS)}")
         root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")) / name
@@ -56,6 +56,9 @@ class Kit:
             raise KitError(f"kit folder {root} is missing")
         self.name = name
         self.root = root
+        # Pattern of the extracted cell netlists, e.g. "netlists/{cell}.spice";
+        # without one the kit's plain netlist serves.
+        self.netlists = netlists
         self.models_lib = root / "libs.tech/combined/sky130.lib.spice"
         self.cell_netlist = root / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
         self.lef = root / "libs.ref/sky130_fd_sc_hd/lef/sky130_fd_sc_hd.lef"
@@ -73,11 +76,20 @@ class Kit:
             raise KitError(f"kit Liberty {path} is missing")
         return path
 
+    def netlist_path(self, cell):
+        if self.netlists is None:
+            return self.cell_netlist
+        path = Path(self.netlists.format(cell=cell))
+        if not path.is_file():
+            raise KitError(f"extracted netlist {path} of {cell} is missing (make netlists)")
+        return path
+
     def cell_subckt(self, cell):
-        text = self.cell_netlist.read_text()
-        match = re.search(rf"^\.subckt {re.escape(cell)} (.*?)^\.ends", text, re.M | re.S)
+        path = self.netlist_path(cell)
+        text = path.read_text()
+        match = re.search(rf"^\.subckt {re.escape(cell)} (.*?)^\.ends", text, re.M | re.S | re.I)
         if not match:
-            raise KitError(f"cell {cell} is not in {self.cell_netlist}")
+            raise KitError(f"cell {cell} is not in {path}")
         return ".subckt " + cell + " " + match.group(1) + ".ends\n"
 
     def cell_ports(self, cell):
@@ -104,11 +116,16 @@ class Kit:
 # ===========================================================================
 
 def _length_um(text, what):
-    # The kit writes lengths in micro-units under .option scale=1e-6.
-    match = re.fullmatch(r"([0-9.eE+-]+)u", text)
+    # Under .option scale=1e-6 the kit writes 420000u and Magic writes 0.42,
+    # both meaning 0.42 um.
+    match = re.fullmatch(r"([0-9.eE+-]+)(u?)", text)
     if not match:
         raise KitError(f"cannot read {what} '{text}'")
-    return float(match.group(1)) * 1e-6
+    try:
+        value = float(match.group(1))
+    except ValueError as error:
+        raise KitError(f"cannot read {what} '{text}'") from error
+    return value * 1e-6 if match.group(2) else value
 
 
 def parse_transistors(subckt, cell=""):
@@ -120,13 +137,21 @@ def parse_transistors(subckt, cell=""):
     result = []
     for line in lines[1:-1]:
         fields = line.split()
-        if not fields[0].upper().startswith("X") or len(fields) != 8:
+        # Parasitic capacitors of an extracted netlist are simulated, not stepped.
+        if fields[0].upper().startswith("C") and len(fields) == 4:
+            continue
+        if fields[0].startswith("*"):
+            continue
+        if not fields[0].upper().startswith("X") or len(fields) < 8:
             raise KitError(f"cannot read line of {cell}: {line}")
-        name, drain, gate, source, body, device, w, l = fields
+        name, drain, gate, source, body, device = fields[:6]
+        settings = dict(field.split("=", 1) for field in fields[6:] if "=" in field)
+        if len(settings) != len(fields) - 6 or "w" not in settings or "l" not in settings:
+            raise KitError(f"cannot read line of {cell}: {line}")
         if device not in DEVICE_INSTANCE:
             raise KitError(f"{cell} {name} uses device {device}, which Zevar does not model")
-        w_um = _length_um(w.split("=", 1)[1], f"{cell} {name} w")
-        l_um = _length_um(l.split("=", 1)[1], f"{cell} {name} l")
+        w_um = _length_um(settings["w"], f"{cell} {name} w")
+        l_um = _length_um(settings["l"], f"{cell} {name} l")
         result.append(Transistor(name, device, drain, gate, source, body,
                                  round(w_um, 6), round(l_um, 6)))
     if not result:

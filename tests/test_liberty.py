@@ -1,0 +1,377 @@
+# ---------------------------------------------------------------------------
+#  test_liberty.py         Liberty writer, reader and digest record
+# ---------------------------------------------------------------------------
+
+import json
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from zevar import config as configuration
+from zevar import liberty
+from zevar.kit import Kit
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+CONFIG = ROOT / "config" / "library.toml"
+CELL, CORNER = "sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80"
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return Kit("sky130A")
+
+
+@pytest.fixture
+def case(tmp_path, monkeypatch):
+    # Cell tables and device models copied so that a test may change them.
+    monkeypatch.setattr(liberty, "BUILD", tmp_path / "build")
+    cells = tmp_path / "cells"
+    models = tmp_path / "models"
+    shutil.copytree(CASES / "liberty_cells", cells)
+    shutil.copytree(CASES / "liberty_models", models)
+    return tmp_path, cells, models
+
+
+def build(kit, case):
+    folder, cells, models = case
+    return liberty.build(configuration.load(CONFIG), kit, cells, models, folder / "liberty",
+                         CELL, CORNER)
+
+
+def case_tables():
+    return liberty.read_cell_tables(CASES / "liberty_cells", CORNER, CELL)
+
+
+# ===========================================================================
+#  Interpolation
+# ===========================================================================
+
+SMALL = CASES / "liberty_small.lib"
+
+SIGMA_AT_A = 0.0056635   # ocv_sigma_cell_rise of the case at point A, ns
+
+
+@pytest.mark.parametrize("slew, load, expected", [
+    (0.2, 0.004, 1.9166666667),   # first interval in both axes
+    (0.8, 0.055, 11.8),           # last interval in both axes
+    (1.5, 0.19,  47.0),           # beyond the last point in both axes
+    (0.0, 0.001, 0.5),            # below the first slew, on the first load
+    (0.5, 0.01,  5.0),            # on a grid point
+])
+@pytest.mark.parametrize("group", ["cell_rise", "cell_fall"])
+def test_interpolation_matches_hand_figures(slew, load, expected, group):
+    # cell_fall holds the same surface with the axes swapped.
+    table = liberty.read(SMALL).table("small_cell", "Q", "CLK", group)
+    assert table.at(slew, load) == pytest.approx(expected, rel=1e-9)
+
+
+def test_interpolation_of_a_constant_row():
+    value = liberty.interpolate([0.1], [1.0, 3.0], [[2.0, 6.0]], 5.0, 2.5)
+    assert value == pytest.approx(5.0)
+
+
+def test_lookup_converts_units_to_ns_and_ff():
+    library = liberty.read(SMALL)
+    assert library.lookup_ns("small_cell", "Q", "CLK", "cell_rise", 0.8, 55.0) == \
+        pytest.approx(11.8)
+
+
+# ===========================================================================
+#  Reader on garbled text
+# ===========================================================================
+
+def garble(tmp_path, old, new):
+    text = SMALL.read_text()
+    assert old in text
+    path = tmp_path / "garbled.lib"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('"6.0, 10.0, 20.0"', '"6.0, 10.0"', "do not fit"),
+    ('"6.0, 10.0, 20.0"', '"6.0, ten, 20.0"', "not a number"),
+    ('"3.0, 5.0, 9.0", \\\n                  "6.0, 10.0, 20.0"', '"3.0, 5.0, 9.0"', "do not fit"),
+    ('index_2 ("0.001, 0.01, 0.1");\n  }\n  lu_table_template ("load_by_slew")',
+     'index_2 ("0.001, 0.1, 0.01");\n  }\n  lu_table_template ("load_by_slew")',
+     "does not increase"),
+    ('cell_rise ("slew_by_load")', 'cell_rise ("no_template")', "template"),
+    ("direction : output;", "direction : output", "expected ';'"),
+    ("  }\n}\n", "  }\n", "ends inside"),
+    ("/* Hand-made", "/ Hand-made", "cannot be read"),
+])
+def test_garbled_liberty_fails(tmp_path, old, new, message):
+    path = garble(tmp_path, old, new)
+    with pytest.raises(liberty.LibertyError, match=message):
+        liberty.read(path).table("small_cell", "Q", "CLK", "cell_rise").at(0.2, 0.004)
+
+
+def test_missing_table_fails():
+    with pytest.raises(liberty.LibertyError, match="0 ocv_sigma_cell_rise groups"):
+        liberty.read(SMALL).table("small_cell", "Q", "CLK", "ocv_sigma_cell_rise")
+
+
+def test_missing_liberty_fails(tmp_path):
+    with pytest.raises(liberty.LibertyError, match="missing"):
+        liberty.read(tmp_path / "none.lib")
+
+
+# ===========================================================================
+#  Writer
+# ===========================================================================
+
+def test_written_tables_read_back_edge_by_edge(kit, case):
+    library = liberty.read(build(kit, case))
+    tables = case_tables()
+    for quantity in liberty.QUANTITIES:
+        nominal = library.table(CELL, "Q", "CLK", quantity)
+        assert np.allclose(nominal.index_1, tables.slews_ns, atol=1e-9)
+        assert np.allclose(nominal.index_2, tables.loads_ff * 1e-3, atol=1e-9)
+        assert np.allclose(nominal.values, tables.nominal[quantity], atol=1e-9)
+        sigma = library.table(CELL, "Q", "CLK", liberty.SIGMA_GROUP[quantity])
+        assert np.allclose(sigma.index_1, tables.sigma_slews_ns, atol=1e-9)
+        assert np.allclose(sigma.values, tables.sigma[quantity], atol=1e-9)
+
+
+def test_sigma_at_a_point_off_both_grids(kit, case):
+    # cell_rise sigma of the case by hand at slew 0.035 ns and load 1.93 fF,
+    # between slews 0.0231 and 0.03815 ns and loads 1.3 and 2.35 fF.
+    library = liberty.read(build(kit, case))
+    s, t = (0.035 - 0.0231) / (0.03815 - 0.0231), (1.93 - 1.3) / (2.35 - 1.3)
+    expected = ((1 - s) * (1 - t) * 0.0056086 + (1 - s) * t * 0.0056403
+                + s * (1 - t) * 0.0056539 + s * t * 0.0056858)
+    value = library.lookup_ns(CELL, "Q", "CLK", "ocv_sigma_cell_rise", 0.035, 1.93)
+    assert value == pytest.approx(expected, abs=1e-12)
+    assert value == pytest.approx(SIGMA_AT_A, abs=1e-7)
+
+
+def test_header_and_groups(kit, case):
+    path = build(kit, case)
+    text = path.read_text()
+    lines = text.splitlines()
+    assert lines[0].startswith("/* Generated by zevar liberty (zevar.liberty)")
+    root = liberty.read(path).root
+    assert root.args == [f"zevar_{CELL}__{CORNER}"]
+    shipped = liberty.parse_header(liberty.header_text(kit.liberty(CORNER)))
+    for name in liberty.HEADER_STRINGS:
+        assert root.attributes[name] == shipped.strings[name]
+    for name in liberty.HEADER_NUMBERS:
+        assert float(root.attributes[name]) == shipped.numbers[name]
+    assert float(root.attributes["nom_temperature"]) == 25.0
+    cell = root.child("cell", CELL)
+    width, height = kit.cell_size_um(CELL)
+    assert float(cell.attributes["area"]) == pytest.approx(width * height, abs=1e-6)
+    assert {g.args[0] for g in cell.children("pg_pin")} == {"VPWR", "VGND", "VPB", "VNB"}
+    clock = cell.child("pin", "CLK")
+    assert clock.attributes["clock"] == "true"
+    assert float(clock.attributes["rise_capacitance"]) == pytest.approx(0.00181)
+    assert float(clock.attributes["fall_capacitance"]) == pytest.approx(0.00173)
+    assert float(clock.attributes["capacitance"]) == pytest.approx(0.00177)
+    q = cell.child("pin", "Q")
+    assert q.attributes["function"] == "IQ"
+    assert float(q.attributes["max_capacitance"]) == pytest.approx(0.160)
+    timing = q.child("timing")
+    assert (timing.attributes["timing_type"], timing.attributes["timing_sense"]) == \
+        ("rising_edge", "non_unate")
+    for quantity in liberty.QUANTITIES:
+        assert timing.child(liberty.SIGMA_GROUP[quantity]).attributes["sigma_type"] == \
+            "early_and_late"
+    flop = cell.child("ff", "IQ", "IQN")
+    assert (flop.attributes["clocked_on"], flop.attributes["next_state"]) == ("CLK", "D")
+
+
+def test_units_follow_the_header(kit):
+    # A header in ps and fF scales every value, so the units are read, not typed.
+    text = liberty.header_text(kit.liberty(CORNER))
+    text = text.replace('time_unit : "1ns"', 'time_unit : "1ps"')
+    text = text.replace('capacitive_load_unit(1.0000000000, "pf")',
+                        'capacitive_load_unit(1.0000000000, "ff")')
+    header = liberty.parse_header(text)
+    tables = case_tables()
+    written = liberty.render(CELL, CORNER, {"clock": "CLK", "data": "D", "output": "Q"},
+                             tables, header, (1.0, 25.0, 1.8), 20.0,
+                             [liberty.Input("model", "m.toml", "0" * 64)], "0" * 64, [],
+                             {q: True for q in liberty.QUANTITIES})
+    library = liberty.Library(liberty.parse(written))
+    table = library.table(CELL, "Q", "CLK", "cell_fall")
+    assert table.index_2[0] == pytest.approx(tables.loads_ff[0])
+    assert table.values[0, 0] == pytest.approx(tables.nominal["cell_fall"][0, 0] * 1e3)
+    assert library.lookup_ns(CELL, "Q", "CLK", "cell_fall", 0.01, 0.5) == \
+        pytest.approx(tables.nominal["cell_fall"][0, 0])
+
+
+def test_thresholds_unlike_the_bench_fail(kit):
+    text = liberty.header_text(kit.liberty(CORNER))
+    text = text.replace("slew_lower_threshold_pct_rise : 20.000000000",
+                        "slew_lower_threshold_pct_rise : 10.000000000")
+    with pytest.raises(liberty.LibertyError, match="slew_lower_threshold_pct_rise"):
+        liberty.parse_header(text)
+
+
+def test_header_without_a_unit_fails(kit):
+    text = liberty.header_text(kit.liberty(CORNER)).replace('time_unit : "1ns";', "")
+    with pytest.raises(liberty.LibertyError, match="0 time_unit"):
+        liberty.parse_header(text)
+
+
+def test_rebuild_writes_the_same_bytes(kit, case):
+    first = build(kit, case).read_bytes()
+    assert build(kit, case).read_bytes() == first
+
+
+def test_corner_name_must_agree_with_the_configuration():
+    config = configuration.load(CONFIG)
+    assert liberty.operating_point(config, "tt_n40C_1v80") == (1.0, -40.0, 1.8)
+    config["corner"][1]["temp_c"] = 27
+    with pytest.raises(liberty.LibertyError, match="names 25 C"):
+        liberty.operating_point(config, CORNER)
+
+
+# ===========================================================================
+#  Cell tables
+# ===========================================================================
+
+def edit(cells, name, change):
+    path = cells / CORNER / name
+    data = json.loads(path.read_text())
+    change(data)
+    path.write_text(json.dumps(data))
+
+
+@pytest.mark.parametrize("name, change, message", [
+    (f"{CELL}.json", lambda d: d.pop("nominal"), "lack the key"),
+    (f"{CELL}.json", lambda d: d["nominal"]["cell_rise"].pop(), "shape"),
+    (f"{CELL}.json", lambda d: d["nominal"]["cell_fall"][2].__setitem__(3, -0.1), "not positive"),
+    (f"{CELL}.json", lambda d: d.__setitem__("corner", "tt_125C_1v80"), "not sky130"),
+    (f"{CELL}.json", lambda d: d["loads_ff"].reverse(), "does not increase"),
+    (f"{CELL}.json", lambda d: d.__setitem__("max_capacitance_ff", 159.9), "largest load"),
+    (f"{CELL}.sigma.json", lambda d: d["sigma"]["fall_transition"][0].__setitem__(0, "x"),
+     "garbled|not a table"),
+    (f"{CELL}.sigma.json", lambda d: d["loads_ff"].__setitem__(2, 1.31), "refined loads"),
+])
+def test_garbled_cell_tables_fail(kit, case, name, change, message):
+    edit(case[1], name, change)
+    with pytest.raises(liberty.LibertyError, match=message):
+        build(kit, case)
+
+
+def test_missing_sigma_tables_fail(kit, case):
+    (case[1] / CORNER / f"{CELL}.sigma.json").unlink()
+    with pytest.raises(liberty.LibertyError, match="missing"):
+        build(kit, case)
+
+
+# ===========================================================================
+#  Proof verdicts
+# ===========================================================================
+
+def proof_record(folder, quantity, pov_ns, passed, error_share):
+    row = {"quantity": quantity, "point": "A", "slew_ns": 0.035, "load_ff": 1.93,
+           "sigma_pov_ns": pov_ns, "sigma_mc_ns": 0.0050, "error_share": error_share,
+           "passed": passed}
+    path = liberty.proof_path(CORNER, CELL, folder / "build")
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({"cell": CELL, "corner": CORNER, "rows": [row]}))
+
+
+
+
+def test_a_missed_arc_loses_its_sigma(kit, case):
+    proof_record(case[0], "cell_rise", SIGMA_AT_A, False, 0.132)
+    path = build(kit, case)
+    text = path.read_text()
+    assert "ocv_sigma_cell_rise is left out: it missed the proof at point A" in text
+    assert "+13.2 %" in text
+    library = liberty.read(path)
+    assert not library.has_table(CELL, "Q", "CLK", "ocv_sigma_cell_rise")
+    assert library.has_table(CELL, "Q", "CLK", "ocv_sigma_cell_fall")
+
+
+def test_a_proof_of_other_sigma_decides_nothing(kit, case):
+    proof_record(case[0], "cell_rise", SIGMA_AT_A * 2.3, False, 1.3)
+    path = build(kit, case)
+    assert "changed since its proof" in path.read_text()
+    assert liberty.read(path).has_table(CELL, "Q", "CLK", "ocv_sigma_cell_rise")
+
+
+def test_a_passed_arc_keeps_its_sigma(kit, case):
+    proof_record(case[0], "cell_rise", SIGMA_AT_A, True, 0.021)
+    path = build(kit, case)
+    assert "ocv_sigma_cell_rise passed the proof at point A" in path.read_text()
+    assert liberty.read(path).has_table(CELL, "Q", "CLK", "ocv_sigma_cell_rise")
+
+
+def test_garbled_proof_record_fails(kit, case):
+    path = liberty.proof_path(CORNER, CELL, case[0] / "build")
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps({"cell": CELL, "corner": CORNER, "rows": [{"point": "A"}]}))
+    with pytest.raises(liberty.LibertyError, match="lacks or garbles"):
+        build(kit, case)
+
+
+# ===========================================================================
+#  Digest record
+# ===========================================================================
+
+def status(path, models, config=CONFIG):
+    return liberty.digest_status(path, config_path=config, models_dir=models)
+
+
+def test_digest_matches_the_files_it_was_built_from(kit, case):
+    path = build(kit, case)
+    result = status(path, case[2])
+    assert result.matches and result.changed == ()
+    assert result.source_matches
+
+
+def test_a_changed_model_breaks_the_digest(kit, case):
+    path = build(kit, case)
+    model = case[2] / "sky130_fd_pr__pfet_01v8_hvt.toml"
+    model.write_text(model.read_text().replace("0.0001", "0.0002"))
+    result = status(path, case[2])
+    assert not result.matches
+    assert result.changed == ("model sky130_fd_pr__pfet_01v8_hvt.toml",)
+
+
+def test_a_missing_model_breaks_the_digest(kit, case):
+    path = build(kit, case)
+    (case[2] / "sky130_fd_pr__nfet_01v8.toml").unlink()
+    result = status(path, case[2])
+    assert not result.matches and "missing" in result.changed[0]
+
+
+def test_a_changed_cell_configuration_breaks_the_digest(kit, case, tmp_path):
+    path = build(kit, case)
+    changed = tmp_path / "library.toml"
+    changed.write_text(CONFIG.read_text().replace("null_step_ps    = 0.01",
+                                                  "null_step_ps    = 0.02"))
+    assert not status(path, case[2], changed).matches
+    unrelated = tmp_path / "other.toml"
+    unrelated.write_text(CONFIG.read_text().replace("samples      = 200",
+                                                    "samples      = 201"))
+    assert status(path, case[2], unrelated).matches
+
+
+def test_a_garbled_digest_record_fails(kit, case):
+    path = build(kit, case)
+    text = path.read_text()
+    path.write_text(text.replace("sky130_fd_sc_hd/lef/", "sky130_fd_sc_hd/other/"))
+    with pytest.raises(liberty.LibertyError, match="does not match the inputs"):
+        status(path, case[2])
+    path.write_text("\n".join(line for line in text.splitlines()
+                              if "data digest" not in line))
+    with pytest.raises(liberty.LibertyError, match="no complete digest record"):
+        status(path, case[2])
+
+
+def test_source_digest_follows_git_blob_hashes(tmp_path):
+    (tmp_path / "zevar").mkdir()
+    (tmp_path / "zevar" / "a.py").write_text("x = 1\n")
+    first = liberty.source_digest(tmp_path)
+    # git hash-object of the same text
+    assert liberty.git_blob(b"x = 1\n") == "7d4290a117a4ddcc11daae7ea675841033830c8f"
+    (tmp_path / "zevar" / "a.py").write_text("x = 2\n")
+    assert liberty.source_digest(tmp_path) != first

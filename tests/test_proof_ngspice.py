@@ -1,0 +1,56 @@
+# ---------------------------------------------------------------------------
+#  test_proof_ngspice.py   a small proof Monte Carlo in ngspice
+# ---------------------------------------------------------------------------
+
+import json
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from zevar import config as configuration
+from zevar import jobs, liberty, proof
+from zevar.kit import Kit
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+CELL, CORNER = "sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80"
+
+
+@pytest.mark.ngspice
+def test_small_montecarlo_runs_keeps_and_reads_back(tmp_path, monkeypatch, capsys):
+    # Two decks of two copies on the case Liberty; the case sigma is not a
+    # characterisation, so only the plumbing and the figures are judged.
+    build = tmp_path / "build"
+    for module in (jobs, liberty, proof):
+        monkeypatch.setattr(module, "BUILD", build)
+    monkeypatch.setenv("ZEVAR_WORKERS", "2")
+    pending_path = tmp_path / "pending"
+    pending_path.write_text("")
+    monkeypatch.setattr(proof, "PENDING", pending_path)
+    shutil.copytree(CASES / "liberty_cells", build / "cells")
+    config = configuration.load(ROOT / "config" / "library.toml")
+    config["proof"].update(samples=4, decks=2, copies=2)
+    kit = Kit("sky130A")
+    folder = tmp_path / "liberty"
+    liberty.build(config, kit, build / "cells", CASES / "liberty_models", folder, CELL, CORNER)
+
+    proof.run(config, kit, folder, CELL, CORNER, tmp_path / "reports")
+    record = json.loads(proof.montecarlo_path(CORNER, CELL).read_text())
+    point = record["points"]["A"]
+    assert point["load_ff"] == pytest.approx(1.93)
+    assert len({deck["seed"] for deck in point["decks"]}) == 2
+    rise = [v for deck in point["decks"] for v in deck["values"]["cell_rise"]]
+    assert len(set(rise)) == 4
+    # clock-to-Q rise of dfxtp_1 lies between 0.1 and 0.5 ns at this point
+    assert all(0.1 < v < 0.5 for v in rise)
+    assert 0.1 < point["nominal"]["cell_rise"] < 0.5
+    rows = json.loads(liberty.proof_path(CORNER, CELL).read_text())["rows"]
+    row = {r["quantity"]: r for r in rows}["cell_rise"]
+    assert row["sigma_mc_ns"] == pytest.approx(np.std(rise, ddof=1), rel=1e-12)
+
+    # A second run reads every deck from the cache.
+    capsys.readouterr()
+    proof.run(config, kit, folder, CELL, CORNER, tmp_path / "reports")
+    assert "run     0" in capsys.readouterr().out
