@@ -165,6 +165,55 @@ def test_share_left_out_takes_the_greatest_row_in_both_orders(rows):
 
 
 # ===========================================================================
+#  Linearity screen
+# ===========================================================================
+
+def nodes(a, b, sigma):
+    # f = a x + b x² at the three Gauss-Hermite nodes
+    x = np.array([-bpv.SPREAD * sigma, 0.0, bpv.SPREAD * sigma])
+    return a * x + b * x ** 2
+
+
+def test_three_point_variance_of_a_quadratic_by_hand():
+    # Var(a x + b x²) = a² s² + 2 b² s⁴ for x normal with sigma s, which is
+    # 0.04 + 0.00005 for a 2, b 0.5 and s 0.1.
+    assert bpv.three_point_variance(*nodes(2.0, 0.5, 0.1)) == pytest.approx(0.04005, rel=1e-12)
+    assert bpv.three_point_variance(*nodes(2.0, 0.0, 0.1)) == pytest.approx(0.04, rel=1e-12)
+
+
+def test_linearity_error_by_hand():
+    # Handle one bends 1 to 1.2 and handle two stays at 3, so 0.2 / 4.
+    errors = bpv.linearity_errors([[1.0, 3.0], [2.0, 2.0]], [[1.2, 3.0], [1.0, 2.0]])
+    assert errors == pytest.approx([0.05, -0.25], rel=1e-12)
+
+
+def test_linearity_screen_just_past_its_bound():
+    kept = bpv.linearity_keep([0.0449, 0.0451, -0.0449, -0.0451], 0.045)
+    assert kept.tolist() == [True, False, True, False]
+
+
+@pytest.mark.parametrize("errors, index", [([0.01, -0.03], 1), ([-0.03, 0.01], 0),
+                                           ([0.02, -0.02], 0)])
+def test_worst_index_in_both_orders(errors, index):
+    assert bpv.worst_index(errors) == index
+
+
+@pytest.mark.parametrize("call", [
+    lambda: bpv.three_point_variance([1.0, float("nan")], [1.0, 1.0], [1.0, 1.0]),
+    lambda: bpv.three_point_variance([1.0], [1.0, 1.0], [1.0, 1.0]),
+    lambda: bpv.linearity_errors([[1.0, 2.0]], [[1.0]]),
+    lambda: bpv.linearity_errors([[0.0, 0.0]], [[0.1, 0.0]]),
+    lambda: bpv.linearity_errors([[1.0, float("inf")]], [[1.0, 1.0]]),
+    lambda: bpv.linearity_keep([0.01, float("nan")], 0.045),
+    lambda: bpv.worst_index([]),
+    lambda: bpv.worst_index([0.1, float("nan")]),
+])
+def test_garbled_linearity_input_fails(call):
+    with pytest.raises(bpv.FitError):
+        call()
+
+
+# ===========================================================================
 #  Geometry law and F-test
 # ===========================================================================
 

@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from zevar import config, device, devicecheck, models
+from zevar import bpv, config, device, devicecheck, models
 from zevar.kit import Kit, KitError
 
 NFET = "sky130_fd_pr__nfet_01v8"
@@ -231,6 +231,68 @@ def test_missing_template_fails():
 
 
 # ===========================================================================
+#  Linearity screen
+# ===========================================================================
+
+def first_fit(names, variances):
+    return bpv.GeometryFit(names=names, variances=variances, errors=[0.0] * len(names),
+                           anova={}, condition=1.0, weights=[], predicted=[])
+
+
+def sensitivity_of(columns):
+    return {"handles": {name: {"lnid": [ln], "gmid": [gm]} for name, (ln, gm) in columns.items()}}
+
+
+@pytest.mark.parametrize("share, stepped", [(0.0101, True), (0.0099, False)])
+def test_screen_steps_a_handle_just_past_the_share(share, stepped):
+    # delvto holds pair variance 2 on a unit column, and voff the share asked.
+    voff = 2 * share / (1 - share)
+    fit = first_fit(["delvto", "voff", "k1"], [2.0, voff, 0.0])
+    sensitivity = sensitivity_of({"delvto": (1.0, 1.0), "voff": (1.0, 0.0), "k1": (1.0, 1.0)})
+    sigmas = device.screen_sigmas(fit, sensitivity, 0.01)
+    assert sigmas["delvto"] == pytest.approx(1.0, rel=1e-12)
+    assert ("voff" in sigmas) is stepped
+    assert "k1" not in sigmas
+
+
+def stepped_nodes(sigma, slopes, bends):
+    # Responses a x + b x² at -sqrt(3) sigma, 0 and +sqrt(3) sigma.
+    x = bpv.SPREAD * sigma
+    return {"nominal": {"lnid": [0.0], "gmid": [0.0]},
+            "handles": {"delvto": {
+                "up":   {r: [slopes[r] * x + bends[r] * x * x] for r in slopes},
+                "down": {r: [-slopes[r] * x + bends[r] * x * x] for r in slopes},
+                "step": x}}}
+
+
+def test_screen_error_by_hand():
+    # For ln(ID) delvto (slope 2, bend 0.5, sigma 0.1) gives 0.04 + 2 x 0.25 x
+    # 1e-4 and voff (slope 1, sigma 0.2) a linear 0.04, so the error is
+    # 5e-5 / 0.08. For gm/ID delvto is straight and the error is zero.
+    fit = first_fit(["delvto", "voff"], [2 * 0.1 ** 2, 2 * 0.2 ** 2])
+    sensitivity = sensitivity_of({"delvto": (2.0, 1.0), "voff": (1.0, 0.5)})
+    stepped = stepped_nodes(0.1, {"lnid": 2.0, "gmid": 1.0}, {"lnid": 0.5, "gmid": 0.0})
+    errors = device.screen_errors(fit, sensitivity, stepped, {"delvto": 0.1})
+    assert errors == pytest.approx([5e-5 / 0.08, 0.0], abs=1e-15)
+
+
+def test_screen_of_an_unstepped_or_wrongly_stepped_handle_fails():
+    fit = first_fit(["delvto", "voff"], [2 * 0.1 ** 2, 2 * 0.2 ** 2])
+    sensitivity = sensitivity_of({"delvto": (2.0, 1.0), "voff": (1.0, 0.5)})
+    stepped = stepped_nodes(0.1, {"lnid": 2.0, "gmid": 1.0}, {"lnid": 0.5, "gmid": 0.0})
+    with pytest.raises(device.DeviceError, match="did not step voff"):
+        device.screen_errors(fit, sensitivity, stepped, {"delvto": 0.1, "voff": 0.2})
+    with pytest.raises(device.DeviceError, match="stepped by"):
+        device.screen_errors(fit, sensitivity, stepped, {"delvto": 0.2})
+
+
+def test_linearity_step_that_is_not_positive_fails(tmp_path):
+    with pytest.raises(device.DeviceError, match="not positive"):
+        device.linearity_job(tmp_path, NFET, 0.42, 0.15, [[0.1, 0.9, 0.0]], "", "", 25,
+                             [{"handle": "delvto", "where": "instance", "step": 0.0}], "")
+
+
+# ===========================================================================
 #  Check rules
 # ===========================================================================
 
@@ -271,6 +333,27 @@ def test_recovered_variance_at_the_cell_geometry_by_hand():
                                                 * (1 + p.c_um2 / (w * l))) ** 2)
     assert p.sigma(w, l) == pytest.approx(hand, rel=1e-12)
     assert abs(hand / 0.05545 - 1) < 0.10
+
+
+PFET_TOX = ("pfet_01v8_hvt carries tox at 2.86 standard errors and a 4.27 % share, which the "
+            "kit does not draw: delvto bends gm/ID in strong inversion by up to 3.1 % of its "
+            "variance for a normal draw and up to 6.8 % with the -0.09 skew of the 1000 draws at "
+            "W 0.42 um, L 0.15 um, and the points under the screen's 4.5 % stay in the fit")
+SPECIAL_NSUB = ("special_nfet_01v8 carries Nsub at 2.35 standard errors and a 15.47 % share, "
+                "which the kit does not draw: the toxe draw merged into Vfb leaves its body-effect "
+                "part to k1")
+
+
+@pytest.mark.parametrize("name", [
+    NFET,
+    pytest.param(PFET_HVT, marks=pytest.mark.xfail(strict=True, reason=PFET_TOX)),
+    pytest.param(SPECIAL, marks=pytest.mark.xfail(strict=True, reason=SPECIAL_NSUB)),
+])
+def test_committed_models_carry_only_what_the_kit_draws(kit, name):
+    drawn = {d.handle for d in device.device_text(kit, "tt", name).draws()}
+    model = models.load(device.ROOT / "models" / f"{name}.toml")
+    extra = [p.name for p in model.parameters if not ({p.handle, *p.merged} & drawn)]
+    assert extra == []
 
 
 def test_garbled_or_missing_model_file_fails(tmp_path, settings, kit):

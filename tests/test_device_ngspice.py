@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 from scipy import stats
 
-from zevar import config, device, devicecheck, jobs, models, ngspice
+from zevar import bpv, config, device, devicecheck, jobs, models, ngspice
 from zevar.kit import Kit
 from zevar.ngspice import NgspiceError
 
@@ -159,6 +159,39 @@ def test_garbled_kit_text_stops_ngspice(kit, tmp_path):
 
 
 # ===========================================================================
+#  Linearity screen
+# ===========================================================================
+
+def test_three_point_variance_against_a_monte_carlo_of_voff(kit, tmp_path):
+    # A second simulation: 400 instances with voff drawn at 30 mV, each
+    # response's variance over that of its linear term on the same draws.
+    # At the near-threshold gate level gm/ID is bent, and both ways find its
+    # variance near 0.76 of the linear one.
+    text = device.device_text(kit, "tt", SPECIAL)
+    model_bin = text.model_bin(0.36, 0.15)
+    kit_text = device.kit_models(kit, "tt", SPECIAL)
+    point = [[0.1, 0.595, 0.0]]
+    sigma = 0.03
+    handles = [h for h in device._handle_arguments() if h["handle"] == "voff"]
+    slope = device.sensitivity_job(tmp_path, SPECIAL, 0.36, 0.15, point, kit_text, "", 25,
+                                   handles, model_bin)["handles"]["voff"]["gmid"][0]
+    stepped = device.linearity_job(tmp_path, SPECIAL, 0.36, 0.15, point, kit_text, "", 25,
+                                   [{"handle": "voff", "where": "model",
+                                     "step": bpv.SPREAD * sigma}], model_bin)
+    moved = stepped["handles"]["voff"]
+    assert moved["step"] == pytest.approx(bpv.SPREAD * sigma, rel=1e-9)
+    three = bpv.three_point_variance(moved["down"]["gmid"], stepped["nominal"]["gmid"],
+                                     moved["up"]["gmid"])[0] / (slope * sigma) ** 2
+    drawn = devicecheck.playback_job(tmp_path, SPECIAL, 0.36, 0.15, point, 400, 17, kit_text, "",
+                                     25, [{"handle": "voff", "where": "model", "sigma": sigma}],
+                                     model_bin)
+    offsets = np.array(drawn["draws"]["voff"])
+    sampled = np.var(drawn["gmid"][0], ddof=1) / np.var(slope * offsets, ddof=1)
+    assert three == pytest.approx(sampled, abs=0.03)
+    assert 0.6 < three < 0.85
+
+
+# ===========================================================================
 #  Playback draws
 # ===========================================================================
 
@@ -204,10 +237,6 @@ def test_one_and_three_workers_write_the_same_bytes(kit, tmp_path, monkeypatch):
 #  Recovery of the committed models
 # ===========================================================================
 
-VOFF_MISS = ("special_nfet_01v8 voff is recovered at -14.2 % of the kit's 0.007/sqrt(WL) at "
-             "every fitted geometry (bound 10 %): gm/ID near threshold is not linear in voff")
-
-
 @pytest.fixture(scope="module")
 def recovery(kit, tmp_path_factory):
     saved = jobs.BUILD
@@ -226,7 +255,7 @@ def recovery(kit, tmp_path_factory):
 @pytest.mark.parametrize("name, parameter", [
     (NFET, "Vfb"),
     (SPECIAL, "Vfb"),
-    pytest.param(SPECIAL, "voff", marks=pytest.mark.xfail(strict=True, reason=VOFF_MISS)),
+    (SPECIAL, "voff"),
 ])
 def test_committed_models_recover_the_kit(recovery, name, parameter):
     rows = [r for r in recovery if r.device == name and r.item.startswith(parameter)]
@@ -234,7 +263,7 @@ def test_committed_models_recover_the_kit(recovery, name, parameter):
     assert all(r.passed for r in rows), [f"{r.geometry} {r.error:+.1%}" for r in rows]
 
 
-PLAYBACK_MISS = ("special_nfet_01v8 at W 0.40 um, L 0.17 um plays back gm/ID at -20.1 % of the "
+PLAYBACK_MISS = ("special_nfet_01v8 at W 0.40 um, L 0.17 um plays back gm/ID at -20.7 % of the "
                  "kit's sigma at Vd 0.1 V, Vg 1.8 V (bound 10 %): the toxe draw merged into Vfb "
                  "no longer moves gm/ID in strong inversion")
 

@@ -182,6 +182,63 @@ def shares(squared, variances):
 
 
 # ===========================================================================
+#  Linearity screen
+# ===========================================================================
+
+SPREAD = math.sqrt(3.0)     # outer node of the three-point Gauss-Hermite rule, in sigma
+
+
+def three_point_variance(down, nominal, up):
+    # Variance of a response to a Gaussian handle by the three-point
+    # Gauss-Hermite rule, with nodes at -sqrt(3), 0 and +sqrt(3) sigma and
+    # weights 1/6, 2/3 and 1/6. It is exact for a response of second order.
+    down, nominal, up = (np.asarray(v, dtype=float) for v in (down, nominal, up))
+    if not (down.shape == nominal.shape == up.shape):
+        raise FitError("the three nodes of a linearity step differ in length")
+    if not (np.all(np.isfinite(down)) and np.all(np.isfinite(nominal))
+            and np.all(np.isfinite(up))):
+        raise FitError("a linearity step holds a response that is not a number")
+    rise, fall = up - nominal, down - nominal
+    return (rise ** 2 + fall ** 2) / 6.0 - ((rise + fall) / 6.0) ** 2
+
+
+def linearity_errors(linear, nonlinear):
+    # Relative error of the linear propagation at each point, as the
+    # variance the stepped handles give beyond their linear terms over the
+    # linear variance of all fitted handles. Both arrays hold single-device
+    # variances, one column a handle, and a handle not stepped has the same
+    # column in both.
+    linear = np.asarray(linear, dtype=float)
+    nonlinear = np.asarray(nonlinear, dtype=float)
+    if linear.shape != nonlinear.shape or linear.ndim != 2:
+        raise FitError("linear and stepped variances differ in shape")
+    if not (np.all(np.isfinite(linear)) and np.all(np.isfinite(nonlinear))):
+        raise FitError("a linearity variance is not a number")
+    totals = linear.sum(axis=1)
+    if np.any(totals <= 0):
+        raise FitError("a point has no predicted variance")
+    return (nonlinear - linear).sum(axis=1) / totals
+
+
+def linearity_keep(errors, bound):
+    # A point stays in the fit while its linearity error is within the bound.
+    errors = np.asarray(errors, dtype=float)
+    if not np.all(np.isfinite(errors)):
+        raise FitError("a linearity error is not a number")
+    return np.abs(errors) <= bound
+
+
+def worst_index(errors):
+    # Index of the error of greatest magnitude; the first wins a tie.
+    errors = [float(e) for e in errors]
+    if not errors:
+        raise FitError("no error to judge")
+    if not all(math.isfinite(e) for e in errors):
+        raise FitError("an error is not a number")
+    return max(range(len(errors)), key=lambda i: (abs(errors[i]), -i))
+
+
+# ===========================================================================
 #  Carry rule
 # ===========================================================================
 

@@ -770,6 +770,66 @@ def sensitivity_job(folder, device, w_um, l_um, points, kit_text, kit_digest, te
     return result
 
 
+def linearity_job(folder, device, w_um, l_um, points, kit_text, kit_digest, temp_c, steps,
+                  model_bin):
+    # Each handle moved up and down by its absolute step on one nominal
+    # instance, swept over all biases and restored.
+    path = instance_path("xdut", device)
+    probes = f"print {path}[id] {path}[gm] v(d) v(g) v(b)"
+    control = []
+
+    def sweep():
+        for point in points:
+            control.extend(bias_lines(point))
+            control.append(probes)
+
+    sweep()
+    for s in steps:
+        ref = parameter_ref("xdut", device, s["where"], s["handle"], model_bin)
+        step = float(s["step"])
+        if not step > 0:
+            raise DeviceError(f"the linearity step of {s['handle']} on {device} is not positive")
+        control.append(f"* linearity step {s['handle']}")
+        for expression, swept in ((f"{ref} + {step!r}", True), (f"{ref} - {2 * step!r}", True),
+                                  (f"{ref} + {step!r}", False)):
+            control.append(set_parameter("xdut", device, s["where"], s["handle"], model_bin,
+                                         expression))
+            control.append(f"print {ref}")
+            if swept:
+                sweep()
+    deck = render("device_sensitivity.sp", device=device, w_um=w_um, l_um=l_um, temp_c=temp_c,
+                  kit_models=kit_text, instance=instance_line("xdut", "d", device, w_um, l_um),
+                  control="\n".join(control))
+    ngspice.run(deck, folder, "linearity")
+    values = read_values(folder, "linearity")
+    passes = 1 + 2 * len(steps)
+    count = len(points)
+    current = np.array(series(values, f"{path}[id]", passes * count)).reshape(passes, count)
+    gain = np.array(series(values, f"{path}[gm]", passes * count)).reshape(passes, count)
+    for position, node in enumerate(("v(d)", "v(g)", "v(b)")):
+        found = np.array(series(values, node, passes * count)).reshape(passes, count)
+        if np.any(np.abs(found - np.array(points)[:, position][None, :]) > 1e-9):
+            raise DeviceError(f"node {node} of the linearity deck left its bias")
+    lnid, gmid = _responses(current.ravel(), gain.ravel())
+    lnid, gmid = lnid.reshape(passes, count), gmid.reshape(passes, count)
+    result = {"nominal": {"lnid": lnid[0].tolist(), "gmid": gmid[0].tolist()}, "handles": {}}
+    for k, s in enumerate(steps):
+        applied = series(values, parameter_ref("xdut", device, s["where"], s["handle"], model_bin),
+                         3)
+        # a span other than the one asked for means a unit went astray
+        span = applied[0] - applied[1]
+        if abs(span - 2 * float(s["step"])) > 1e-6 * 2 * float(s["step"]):
+            raise DeviceError(f"{s['handle']} on {device} moved by {span} instead of "
+                              f"{2 * float(s['step'])}")
+        up, down = 1 + 2 * k, 2 + 2 * k
+        result["handles"][s["handle"]] = {
+            "up":   {"lnid": lnid[up].tolist(),   "gmid": gmid[up].tolist()},
+            "down": {"lnid": lnid[down].tolist(), "gmid": gmid[down].tolist()},
+            "step": span / 2,
+        }
+    return result
+
+
 def handle_check_job(folder, device, w_um, l_um, points, kit_text, kit_digest, temp_c, checks,
                      model_bin):
     # Each kit draw fixed at one standard deviation in a renamed copy of the
@@ -1001,6 +1061,85 @@ def squared_columns(sensitivity, names):
     return np.array(columns).T
 
 
+# ===========================================================================
+#  Linearity screen
+# ===========================================================================
+
+@dataclass
+class LinearityScreen:
+    sigmas: dict            # stepped handle -> single-device sigma of the first fit
+    errors: list            # linearity error per point, ln(ID) rows then gm/ID rows
+    kept: list              # True where the point stays in the fit
+
+
+def screen_sigmas(fit, sensitivity, share_needed):
+    # Handles with a real effect: a fitted variance whose share of the
+    # predicted electrical variance reaches share_needed at some bias.
+    squared = squared_columns(sensitivity, fit.names)
+    part = bpv.shares(squared, fit.variances)
+    return {name: math.sqrt(fit.variances[k] / 2) for k, name in enumerate(fit.names)
+            if fit.variances[k] > 0 and float(part[:, k].max()) >= share_needed}
+
+
+def screen_errors(fit, sensitivity, stepped, sigmas):
+    # Linear single-device variance of every fitted handle, against the
+    # three-point variance of the stepped ones.
+    squared = squared_columns(sensitivity, fit.names)
+    linear = squared * (np.asarray(fit.variances, float) / 2)[None, :]
+    nonlinear = linear.copy()
+    for name in sigmas:
+        if name not in stepped["handles"]:
+            raise DeviceError(f"the linearity deck did not step {name}")
+        moved = stepped["handles"][name]
+        expected = bpv.SPREAD * sigmas[name]
+        if abs(moved["step"] - expected) > 1e-6 * expected:
+            raise DeviceError(f"{name} was stepped by {moved['step']} instead of {expected}")
+        columns = [bpv.three_point_variance(moved["down"][r], stepped["nominal"][r],
+                                            moved["up"][r]) for r in RESPONSES]
+        nonlinear[:, fit.names.index(name)] = np.concatenate(columns)
+    return bpv.linearity_errors(linear, nonlinear)
+
+
+def _linearity_jobs(config, kit, inputs, sigmas):
+    settings = config["devices"]
+    section = config["section_nominal"]
+    device = inputs.device
+    text = kit_models(kit, section, device)
+    digest = kit_digest(kit, section, device)
+    dtext = device_text(kit, section, device)
+    result = []
+    for g in inputs.geometries:
+        steps = [{"handle": name, "where": handle_by_name(name).where,
+                  "step": bpv.SPREAD * sigma} for name, sigma in sigmas[g.name].items()]
+        result.append(jobs.Job(STAGE, f"linearity/{device}/{g.name}", linearity_job,
+                               dict(device=device, w_um=g.w_um, l_um=g.l_um,
+                                    points=inputs.points[g.name], kit_text=text,
+                                    kit_digest=digest, temp_c=settings["temp_c"], steps=steps,
+                                    model_bin=dtext.model_bin(g.w_um, g.l_um)),
+                               simulations=len(inputs.points[g.name]) * (1 + 2 * len(steps))))
+    return result
+
+
+def linearity_screens(config, kit, inputs, first):
+    # Each handle is stepped by sqrt(3) times its own fitted sigma rather than
+    # judged by forward against backward differences, because the
+    # near-threshold gate level sits at the inflection of gm/ID, where those
+    # agree within 5 % while its variance is 20 to 29 % under the linear one.
+    settings = config["devices"]
+    sigmas = {g.name: screen_sigmas(first[g.name], inputs.sensitivities[g.name],
+                                    settings["carry_share"]) for g in inputs.geometries}
+    results = jobs.run_jobs(_linearity_jobs(config, kit, inputs, sigmas),
+                            f"{_short(inputs.device)} linearity")
+    screens = {}
+    for g, stepped in zip(inputs.geometries, results):
+        errors = screen_errors(first[g.name], inputs.sensitivities[g.name], stepped,
+                               sigmas[g.name])
+        kept = bpv.linearity_keep(errors, settings["linearity_bound"])
+        screens[g.name] = LinearityScreen(sigmas=sigmas[g.name], errors=errors.tolist(),
+                                          kept=kept.tolist())
+    return screens
+
+
 @dataclass
 class DeviceFit:
     device: str
@@ -1019,9 +1158,10 @@ class DeviceFit:
     cell_geometries: list
     measured: dict          # geometry name -> (E, instances)
     model: models.DeviceModel
+    screens: dict           # geometry name -> LinearityScreen
 
 
-def fit_device(config, entry, inputs):
+def fit_device(config, kit, entry, inputs):
     settings = config["devices"]
     device = entry["name"]
     geometries = inputs.geometries
@@ -1046,13 +1186,10 @@ def fit_device(config, entry, inputs):
     groups = bpv.merge_groups(kept, correlation, settings["merge_above"])
     leaders = [group[0] for group in groups]
 
-    # per-geometry fits
-    fits = {}
-    for index, g in enumerate(geometries):
-        E, instances = measured[g.name]
-        present = [n for n in leaders if not zero_at[n][index]]
-        squared = squared_columns(inputs.sensitivities[g.name], present)
-        fits[g.name] = bpv.fit_geometry(E, squared, instances, present)
+    # first fits on every point, then the screen, then the fits it keeps
+    first = _fit_geometries(inputs, measured, leaders, zero_at, None)
+    screens = linearity_screens(config, kit, inputs, first)
+    fits = _fit_geometries(inputs, measured, leaders, zero_at, screens)
 
     # geometry laws on single-device variances
     laws = {}
@@ -1104,7 +1241,21 @@ def fit_device(config, entry, inputs):
     return DeviceFit(device=device, entry=entry, inputs=inputs, zero=zero, zero_at=zero_at,
                      correlation=correlation, correlation_names=kept, groups=groups, fits=fits,
                      laws=laws, carried=carried, shares=greatest, left_out=left_out,
-                     cell_geometries=cells, measured=measured, model=model)
+                     cell_geometries=cells, measured=measured, model=model, screens=screens)
+
+
+def _fit_geometries(inputs, measured, leaders, zero_at, screens):
+    # One fit a geometry, on the points its screen keeps or on all of them.
+    fits = {}
+    for index, g in enumerate(inputs.geometries):
+        E, instances = measured[g.name]
+        present = [n for n in leaders if not zero_at[n][index]]
+        squared = squared_columns(inputs.sensitivities[g.name], present)
+        if screens is not None:
+            kept = np.asarray(screens[g.name].kept, bool)
+            E, squared = E[kept], squared[kept]
+        fits[g.name] = bpv.fit_geometry(E, squared, instances, present)
+    return fits
 
 
 def fit_value(fit, name):
@@ -1151,7 +1302,7 @@ def build(config, kit, out_dir, report_dir, full=False):
         misses = handle_check_misses(inputs, settings["handle_bound"])
         if misses:
             raise DeviceError("handle check over its bound: " + "; ".join(misses))
-        fitted.append(fit_device(config, entry, inputs))
+        fitted.append(fit_device(config, kit, entry, inputs))
     paths = []
     for fit in fitted:
         path = model_path(out_dir, fit.device)
@@ -1236,11 +1387,61 @@ def write_fit_report(path, config, fitted, commit_id, machine):
         f"errors and its share of the electrical variance reaches {settings['carry_share']:.0%} "
         "at some bias. Model coefficients are single-device variances, half the pair variances.",
         "",
+        "E = S P holds only where each response is linear in the handles over their spread, so "
+        "every geometry is fitted twice. The first fit takes every point. Each handle whose share "
+        "of the predicted electrical variance reaches "
+        f"{settings['carry_share']:.0%} at some bias of the geometry is then stepped up and down "
+        "by sqrt(3) times its single-device sigma from the first fit, and the three-point "
+        "Gauss-Hermite variance of each response is set against the linear variance S²σ². A "
+        "point where the stepped handles together depart from the linear prediction by more than "
+        f"{settings['linearity_bound']:.1%} of it is dropped, and the second fit, on the points "
+        "kept, gives the variances, the geometry law and the carry rule. The correlation for the "
+        "merge and the shares of the carry rule are taken over every bias.",
+        "",
     ]
     for number, fit in enumerate(fitted, start=3):
         lines += _device_section(number, fit, config, tables)
     Path(path).parent.mkdir(parents=True, exist_ok=True)
     Path(path).write_text("\n".join(lines) + "\n")
+
+
+def _bias_text(point):
+    drain, gate, body = point
+    return f"Vd {drain + 0.0:g} Vg {gate + 0.0:g} Vb {body + 0.0:g}"
+
+
+def _screen_tables(fit, settings, tables, parameter_of):
+    inputs = fit.inputs
+    labels = {"lnid": "ln(ID)", "gmid": "gm/ID"}
+    n = tables.next()
+    rows = []
+    dropped = []
+    for g in inputs.geometries:
+        screen = fit.screens[g.name]
+        points = inputs.points[g.name]
+        count = len(points)
+        kept = [i for i, k in enumerate(screen.kept) if k]
+        stepped = ", ".join(f"{parameter_of[h]} {sigma:.4g}" for h, sigma in screen.sigmas.items())
+        worst = kept[bpv.worst_index([screen.errors[i] for i in kept])]
+        rows.append([g.name, stepped, len(kept), len(screen.kept) - len(kept),
+                     f"{screen.errors[worst]:+.2%}"])
+        for i, k in enumerate(screen.kept):
+            if not k:
+                dropped.append([g.name, labels[RESPONSES[i // count]],
+                                _bias_text(points[i % count]), f"{screen.errors[i]:+.1%}"])
+    lines = _table(f"Table {n} gives, for each geometry, the handles stepped by the screen with "
+                   "their single-device sigma from the fit over all points, the points kept and "
+                   "dropped, and the greatest linearity error among the points kept (bound "
+                   f"{settings['linearity_bound']:.1%}).",
+                   ["Geometry", "Stepped handles and sigma", "Points kept", "Points dropped",
+                    "Greatest kept error"], rows)
+    if dropped:
+        n = tables.next()
+        lines += _table(f"Table {n} lists every dropped point with its linearity error.",
+                        ["Geometry", "Response", "Bias (V)", "Linearity error"], dropped)
+    else:
+        lines += ["The screen drops no point.", ""]
+    return lines
 
 
 def _device_section(number, fit, config, tables):
@@ -1288,6 +1489,10 @@ def _device_section(number, fit, config, tables):
         lines += [f"The column of {parameter_of[h]} is zero at {where}, so those fits leave it "
                   "out.", ""]
 
+    # linearity screen
+    lines += [f"### {number}.3 Linearity screen", ""]
+    lines += _screen_tables(fit, settings, tables, parameter_of)
+
     # fits per geometry
     n = tables.next()
     rows = []
@@ -1297,7 +1502,7 @@ def _device_section(number, fit, config, tables):
                      a["residual"]["dof"], f"{a['residual']['ss']:.5g}",
                      f"{a['residual']['ms']:.4g}", f"{a['uncorrected_total']['ss']:.5g}",
                      f"{a['f_ratio']:.4g}", f"{fit.fits[g.name].condition:.3g}"])
-    lines += [f"### {number}.3 Fits per geometry", ""]
+    lines += [f"### {number}.4 Fits per geometry", ""]
     lines += _table(f"Table {n} is the analysis of variance of each fit in the short form of "
                     "Drennan Table 5.4 (regression, residual and uncorrected total, with the F "
                     "ratio of the regression and the condition number of the scaled design).",
@@ -1331,7 +1536,7 @@ def _device_section(number, fit, config, tables):
             # a term that lowers nothing shows a round-off F just below zero
             rows.append([parameter_of[leader], d.term, f"{max(d.f_value, 0.0):.4g}",
                          f"{d.p_value:.3g}", "kept" if d.kept else "left out"])
-    lines += [f"### {number}.4 Geometry law", ""]
+    lines += [f"### {number}.5 Geometry law", ""]
     lines += _table(f"Table {n} gives the F-test of each local term in the order of the backward "
                     "elimination, which drops the least supported term while its probability is "
                     "not below the test level; the terms of the last step are kept.",
@@ -1349,7 +1554,7 @@ def _device_section(number, fit, config, tables):
         ratio = f"{max(ratios):.3g}" if ratios else "zero"
         rows.append([parameter_of[leader], ratio, f"{fit.shares[leader]:.2%}",
                      "carried" if leader in fit.carried else "left out"])
-    lines += [f"### {number}.5 Carry rule", ""]
+    lines += [f"### {number}.6 Carry rule", ""]
     lines += _table(f"Table {n} gives, at the fitted cell geometries, each parameter's greatest "
                     "variance in standard errors and its greatest share of the electrical variance.",
                     ["Parameter", "Variance / standard error", "Share", "Decision"], rows)
@@ -1364,7 +1569,7 @@ def _device_section(number, fit, config, tables):
             draw = next(d for d in inputs.draws if d.target == target)
             rows.append([g.name, target, draw.handle, f"{inputs.kit_sigma[g.name][target]:.4g}",
                          f"{errors['lnid']:.2e}", f"{errors['gmid']:.2e}"])
-    lines += [f"### {number}.6 Handle check", ""]
+    lines += [f"### {number}.7 Handle check", ""]
     lines += _table(f"Table {n} compares each handle stepped by the kit's sigma with the kit's own "
                     "draw fixed at one sigma, as the relative distance of the response changes "
                     f"over all biases (bound {settings['handle_bound']:.0%}).",
@@ -1382,7 +1587,7 @@ def _device_section(number, fit, config, tables):
             drawn.append(f"{target} {np.std(values, ddof=1):.4g} / "
                          f"{inputs.kit_sigma[g.name][target]:.4g}")
         rows.append([g.name, ", ".join(str(s) for s in inputs.seeds[g.name]), "; ".join(drawn)])
-    lines += [f"### {number}.7 Seeds and kit draws", ""]
+    lines += [f"### {number}.8 Seeds and kit draws", ""]
     lines += _table(f"Table {n} gives the seed of every deck and the sample sigma of the kit's draws "
                     "read back from ngspice against the kit's formula.",
                     ["Geometry", "Seeds", "Draw sigma / formula"], rows)

@@ -4,11 +4,13 @@
 
 ## 1. Run
 
-This report was made by `zevar devices` at commit b79e740. The kit is sky130A at 25 °C, with the mismatch Monte Carlo of section tt_mm and the sensitivities of section tt. Every geometry has 1000 instances in 4 decks of 250, each deck with its own fixed seed. The run used 2 workers on 8 cores of Intel(R) Xeon(R) Processor @ 2.00GHz, with ngspice-45.
+This report was made by `zevar devices` at commit a575be7. The kit is sky130A at 25 °C, with the mismatch Monte Carlo of section tt_mm and the sensitivities of section tt. Every geometry has 1000 instances in 4 decks of 250, each deck with its own fixed seed. The run used 3 workers on 8 cores of Intel(R) Xeon(R) Processor @ 2.00GHz, with ngspice-45.
 
 ## 2. Method
 
 At each geometry the pair variances of ln(ID) and gm/ID over all biases are fitted to E = S P (Drennan, Integrated Circuit Device Mismatch Modeling and Characterization for Analog Circuit Design, §3.3 and §5.2) by bounded Levenberg-Marquardt, each point weighted by its sampling variance 2E²/(n-1). Standard errors are asymptotic, from the residual mean square. Handles whose weighted squared sensitivity columns correlate above 0.95 are merged into the first before the fit, and the merged variance is a threshold-equivalent variance. Weighted by its own sampling variance every point carries the same weighted value, so the corrected total of the ANOVA is zero and is left out. A geometry law then multiplies the base scaling by (1 + a/L)²(1 + b/W)²(1 + c/(WL))², and each term is kept only where an F-test at 0.05 supports it. A parameter is carried into the cell stage only when its variance at some cell geometry exceeds 2 standard errors and its share of the electrical variance reaches 1% at some bias. Model coefficients are single-device variances, half the pair variances.
+
+E = S P holds only where each response is linear in the handles over their spread, so every geometry is fitted twice. The first fit takes every point. Each handle whose share of the predicted electrical variance reaches 1% at some bias of the geometry is then stepped up and down by sqrt(3) times its single-device sigma from the first fit, and the three-point Gauss-Hermite variance of each response is set against the linear variance S²σ². A point where the stepped handles together depart from the linear prediction by more than 4.5% of it is dropped, and the second fit, on the points kept, gives the variances, the geometry law and the carry rule. The correlation for the merge and the shares of the carry rule are taken over every bias.
 
 ## 3. sky130_fd_pr__nfet_01v8
 
@@ -18,7 +20,7 @@ Table 1 gives the carried parameters, their geometry law and their single-device
 
 | Parameter | Handle | Unit | Base | Coefficient | a (µm) | b (µm) | c (µm²) | Merged | Sigma at cell geometries |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| Vfb | delvto | V | 1/(WL) | 9.88582e-06 | 0.06947 | 0.2557 | 0.05441 | toxe | 0.05495 |
+| Vfb | delvto | V | 1/(WL) | 9.88211e-06 | 0.07003 | 0.2568 | 0.0517 | toxe | 0.0539 |
 
 ### 3.2 Correlation and merging
 
@@ -40,75 +42,144 @@ Above 0.95 the fit merges tox into Vfb; dL, dW into mu0.
 
 The column of Vtl is zero at W7_L4, W0.42_L4, so those fits leave it out.
 
-### 3.3 Fits per geometry
+### 3.3 Linearity screen
 
-Table 3 is the analysis of variance of each fit in the short form of Drennan Table 5.4 (regression, residual and uncorrected total, with the F ratio of the regression and the condition number of the scaled design).
+Table 3 gives, for each geometry, the handles stepped by the screen with their single-device sigma from the fit over all points, the points kept and dropped, and the greatest linearity error among the points kept (bound 4.5%).
+
+| Geometry | Stepped handles and sigma | Points kept | Points dropped | Greatest kept error |
+| --- | --- | --- | --- | --- |
+| W0.42_L0.15 | Vfb 0.05364, rsh 6.716 | 36 | 36 | +4.10% |
+| W7_L4 | Vfb 0.0006278 | 72 | 0 | -0.23% |
+| W0.79_L0.29 | Vfb 0.01351 | 72 | 0 | +2.64% |
+| W0.42_L0.29 | Vfb 0.02504, voff 0.002569 | 63 | 9 | +4.11% |
+| W0.79_L0.15 | Vfb 0.02546 | 67 | 5 | -4.08% |
+| W0.42_L4 | Vfb 0.004099 | 72 | 0 | +0.35% |
+| W7_L0.15 | Vfb 0.004894 | 72 | 0 | -0.21% |
+
+Table 4 lists every dropped point with its linearity error.
+
+| Geometry | Response | Bias (V) | Linearity error |
+| --- | --- | --- | --- |
+| W0.42_L0.15 | ln(ID) | Vd 0.1 Vg 0.9906 Vb 0 | +14.5% |
+| W0.42_L0.15 | ln(ID) | Vd 0.1 Vg 1.1168 Vb -0.9 | +15.2% |
+| W0.42_L0.15 | ln(ID) | Vd 0.1 Vg 1.1743 Vb -1.8 | +15.7% |
+| W0.42_L0.15 | ln(ID) | Vd 0.9 Vg 0.9906 Vb 0 | +7.9% |
+| W0.42_L0.15 | ln(ID) | Vd 0.9 Vg 1.1168 Vb -0.9 | +8.3% |
+| W0.42_L0.15 | ln(ID) | Vd 0.9 Vg 1.1743 Vb -1.8 | +8.6% |
+| W0.42_L0.15 | ln(ID) | Vd 1.8 Vg 0.9906 Vb 0 | +8.2% |
+| W0.42_L0.15 | ln(ID) | Vd 1.8 Vg 1.1168 Vb -0.9 | +8.7% |
+| W0.42_L0.15 | ln(ID) | Vd 1.8 Vg 1.1743 Vb -1.8 | +8.9% |
+| W0.42_L0.15 | gm/ID | Vd 0.1 Vg 0.6286 Vb 0 | -13.8% |
+| W0.42_L0.15 | gm/ID | Vd 0.1 Vg 0.9906 Vb 0 | +25.7% |
+| W0.42_L0.15 | gm/ID | Vd 0.1 Vg 1.3953 Vb 0 | +7.6% |
+| W0.42_L0.15 | gm/ID | Vd 0.1 Vg 0.7474 Vb -0.9 | -22.1% |
+| W0.42_L0.15 | gm/ID | Vd 0.1 Vg 1.1168 Vb -0.9 | +26.9% |
+| W0.42_L0.15 | gm/ID | Vd 0.1 Vg 1.4584 Vb -0.9 | +9.6% |
+| W0.42_L0.15 | gm/ID | Vd 0.1 Vg 0.8037 Vb -1.8 | -24.1% |
+| W0.42_L0.15 | gm/ID | Vd 0.1 Vg 1.1743 Vb -1.8 | +27.3% |
+| W0.42_L0.15 | gm/ID | Vd 0.1 Vg 1.4872 Vb -1.8 | +10.8% |
+| W0.42_L0.15 | gm/ID | Vd 0.9 Vg 0.6286 Vb 0 | -13.3% |
+| W0.42_L0.15 | gm/ID | Vd 0.9 Vg 0.9906 Vb 0 | +11.1% |
+| W0.42_L0.15 | gm/ID | Vd 0.9 Vg 1.3953 Vb 0 | +6.0% |
+| W0.42_L0.15 | gm/ID | Vd 0.9 Vg 0.7474 Vb -0.9 | -14.6% |
+| W0.42_L0.15 | gm/ID | Vd 0.9 Vg 1.1168 Vb -0.9 | +11.6% |
+| W0.42_L0.15 | gm/ID | Vd 0.9 Vg 1.4584 Vb -0.9 | +7.4% |
+| W0.42_L0.15 | gm/ID | Vd 0.9 Vg 0.8037 Vb -1.8 | -14.7% |
+| W0.42_L0.15 | gm/ID | Vd 0.9 Vg 1.1743 Vb -1.8 | +12.1% |
+| W0.42_L0.15 | gm/ID | Vd 0.9 Vg 1.4872 Vb -1.8 | +8.2% |
+| W0.42_L0.15 | gm/ID | Vd 1.8 Vg 0.6286 Vb 0 | -9.9% |
+| W0.42_L0.15 | gm/ID | Vd 1.8 Vg 0.9906 Vb 0 | +13.8% |
+| W0.42_L0.15 | gm/ID | Vd 1.8 Vg 1.3953 Vb 0 | +5.9% |
+| W0.42_L0.15 | gm/ID | Vd 1.8 Vg 0.7474 Vb -0.9 | -9.5% |
+| W0.42_L0.15 | gm/ID | Vd 1.8 Vg 1.1168 Vb -0.9 | +15.0% |
+| W0.42_L0.15 | gm/ID | Vd 1.8 Vg 1.4584 Vb -0.9 | +7.3% |
+| W0.42_L0.15 | gm/ID | Vd 1.8 Vg 0.8037 Vb -1.8 | -8.8% |
+| W0.42_L0.15 | gm/ID | Vd 1.8 Vg 1.1743 Vb -1.8 | +16.0% |
+| W0.42_L0.15 | gm/ID | Vd 1.8 Vg 1.4872 Vb -1.8 | +8.2% |
+| W0.42_L0.29 | gm/ID | Vd 0.1 Vg 0.5986 Vb 0 | +14.6% |
+| W0.42_L0.29 | gm/ID | Vd 0.1 Vg 0.8922 Vb 0 | +6.8% |
+| W0.42_L0.29 | gm/ID | Vd 0.1 Vg 0.7211 Vb -0.9 | +9.3% |
+| W0.42_L0.29 | gm/ID | Vd 0.1 Vg 1.039 Vb -0.9 | +7.1% |
+| W0.42_L0.29 | gm/ID | Vd 0.1 Vg 1.1358 Vb -1.8 | +7.3% |
+| W0.42_L0.29 | gm/ID | Vd 0.9 Vg 0.5986 Vb 0 | +8.8% |
+| W0.42_L0.29 | gm/ID | Vd 0.9 Vg 0.7211 Vb -0.9 | +7.7% |
+| W0.42_L0.29 | gm/ID | Vd 1.8 Vg 0.5986 Vb 0 | +4.6% |
+| W0.42_L0.29 | gm/ID | Vd 1.8 Vg 0.7211 Vb -0.9 | +6.4% |
+| W0.79_L0.15 | gm/ID | Vd 0.1 Vg 1.005 Vb 0 | +5.7% |
+| W0.79_L0.15 | gm/ID | Vd 0.1 Vg 0.7339 Vb -0.9 | -5.7% |
+| W0.79_L0.15 | gm/ID | Vd 0.1 Vg 1.1189 Vb -0.9 | +6.0% |
+| W0.79_L0.15 | gm/ID | Vd 0.1 Vg 0.7889 Vb -1.8 | -6.5% |
+| W0.79_L0.15 | gm/ID | Vd 0.1 Vg 1.1782 Vb -1.8 | +6.2% |
+
+### 3.4 Fits per geometry
+
+Table 5 is the analysis of variance of each fit in the short form of Drennan Table 5.4 (regression, residual and uncorrected total, with the F ratio of the regression and the condition number of the scaled design).
 
 | Geometry | DF regression | SS regression | DF residual | SS residual | MS residual | SS uncorrected total | F | Condition |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| W0.42_L0.15 | 6 | 35751 | 66 | 213.08 | 3.228 | 35964 | 1846 | 4.92 |
+| W0.42_L0.15 | 6 | 17976 | 30 | 6.1392 | 0.2046 | 17982 | 1.464e+04 | 5.97 |
 | W7_L4 | 5 | 35964 | 67 | 0.0068164 | 0.0001017 | 35964 | 7.07e+07 | 3.48 |
 | W0.79_L0.29 | 6 | 35962 | 66 | 1.7236 | 0.02611 | 35964 | 2.295e+05 | 4.04 |
-| W0.42_L0.29 | 6 | 35951 | 66 | 12.836 | 0.1945 | 35964 | 3.081e+04 | 4.05 |
-| W0.79_L0.15 | 6 | 35949 | 66 | 14.824 | 0.2246 | 35964 | 2.668e+04 | 4.81 |
+| W0.42_L0.29 | 6 | 31465 | 57 | 3.918 | 0.06874 | 31468 | 7.629e+04 | 4.02 |
+| W0.79_L0.15 | 6 | 33459 | 61 | 7.5501 | 0.1238 | 33466 | 4.505e+04 | 5.02 |
 | W0.42_L4 | 5 | 35964 | 67 | 0.017525 | 0.0002616 | 35964 | 2.75e+07 | 3.44 |
 | W7_L0.15 | 6 | 35964 | 66 | 0.025101 | 0.0003803 | 35964 | 1.576e+07 | 4.83 |
 
-Table 4 gives the fitted pair variances with their asymptotic standard errors, in the unit² of each parameter.
+Table 6 gives the fitted pair variances with their asymptotic standard errors, in the unit² of each parameter.
 
 | Geometry | Vfb | Nsub | mu0 | Vtl | rsh | voff |
 | --- | --- | --- | --- | --- | --- | --- |
-| W0.42_L0.15 | 0.00576 ± 0.00012 | 7.11e-06 ± 0.00027 | 0 ± 0.0011 | 0 ± 0.024 | 90.2 ± 6.8e+02 | 0 ± 5.1e-05 |
+| W0.42_L0.15 | 0.00567 ± 5e-05 | 7.64e-05 ± 9.9e-05 | 0 ± 0.00029 | 0 ± 0.19 | 178 ± 1.8e+02 | 0 ± 0.0001 |
 | W7_L4 | 7.88e-07 ± 7.5e-11 | 0 ± 1.9e-10 | 4.9e-10 ± 3.3e-10 | zero | 0.0415 ± 0.065 | 0 ± 3.8e-11 |
 | W0.79_L0.29 | 0.000365 ± 6e-07 | 0 ± 1.4e-06 | 0 ± 3.5e-06 | 0 ± 0.0023 | 0 ± 5 | 0 ± 2.4e-07 |
-| W0.42_L0.29 | 0.00125 ± 5.6e-06 | 0 ± 1.3e-05 | 0 ± 3.1e-05 | 0 ± 0.015 | 0 ± 47 | 1.32e-05 ± 2.6e-06 |
-| W0.79_L0.15 | 0.0013 ± 7.2e-06 | 0 ± 1.6e-05 | 0 ± 5.2e-05 | 0 ± 0.0025 | 0 ± 23 | 0 ± 3.4e-06 |
+| W0.42_L0.29 | 0.00125 ± 3.5e-06 | 5.8e-06 ± 8.1e-06 | 0 ± 1.8e-05 | 0.013 ± 0.01 | 0 ± 28 | 2.07e-06 ± 2.6e-06 |
+| W0.79_L0.15 | 0.00129 ± 5.6e-06 | 5.32e-06 ± 1.2e-05 | 0 ± 3.9e-05 | 0 ± 0.0021 | 0 ± 17 | 0 ± 3.5e-06 |
 | W0.42_L4 | 3.36e-05 ± 5.1e-09 | 0 ± 1.3e-08 | 3.03e-08 ± 2e-08 | zero | 1.69 ± 5.5 | 4.37e-08 ± 2.6e-09 |
 | W7_L0.15 | 4.79e-05 ± 1.1e-08 | 0 ± 2.4e-08 | 3e-07 ± 8.7e-08 | 1e-05 ± 6.9e-06 | 0 ± 0.029 | 3.43e-08 ± 5.5e-09 |
 
-### 3.4 Geometry law
+### 3.5 Geometry law
 
-Table 5 gives the F-test of each local term in the order of the backward elimination, which drops the least supported term while its probability is not below the test level; the terms of the last step are kept.
+Table 7 gives the F-test of each local term in the order of the backward elimination, which drops the least supported term while its probability is not below the test level; the terms of the last step are kept.
 
 | Parameter | Term | F | p | Decision |
 | --- | --- | --- | --- | --- |
-| Vfb | a | 1.115e+04 | 1.87e-06 | kept |
-| Vfb | b | 3.663e+04 | 3.15e-07 | kept |
-| Vfb | c | 255.1 | 0.000534 | kept |
-| Nsub | a | 1.872 | 0.265 | left out |
-| Nsub | b | 0.2425 | 0.648 | left out |
-| Nsub | c | 0.1309 | 0.732 | left out |
+| Vfb | a | 8149 | 3e-06 | kept |
+| Vfb | b | 2.455e+04 | 5.73e-07 | kept |
+| Vfb | c | 217.5 | 0.000676 | kept |
+| Nsub | a | 10.08 | 0.0503 | left out |
+| Nsub | b | 5.08 | 0.0873 | left out |
+| Nsub | c | 6.494 | 0.0514 | left out |
 | mu0 | c | 0 | 1 | left out |
-| mu0 | a | 373 | 4.24e-05 | kept |
-| mu0 | b | 36.03 | 0.00388 | kept |
-| Vtl | b | 0 | 1 | left out |
+| mu0 | a | 289 | 7.02e-05 | kept |
+| mu0 | b | 27.23 | 0.00644 | kept |
+| Vtl | a | 0 | 1 | left out |
 | Vtl | c | 0 | 1 | left out |
-| Vtl | a | 0.89 | 0.415 | left out |
-| rsh | a | 0 | 1 | left out |
-| rsh | c | 0 | 1 | left out |
-| rsh | b | 1.042 | 0.354 | left out |
+| Vtl | b | 0.7251 | 0.457 | left out |
+| rsh | a | 1.561 | 0.3 | left out |
+| rsh | c | 0.3613 | 0.58 | left out |
+| rsh | b | 0.4158 | 0.547 | left out |
 | voff | c | 0 | 1 | left out |
-| voff | a | 5.392 | 0.081 | left out |
-| voff | b | 21.77 | 0.0055 | kept |
+| voff | a | 8.239 | 0.0455 | kept |
+| voff | b | 84.05 | 0.000786 | kept |
 
-### 3.5 Carry rule
+### 3.6 Carry rule
 
-Table 6 gives, at the fitted cell geometries, each parameter's greatest variance in standard errors and its greatest share of the electrical variance.
+Table 8 gives, at the fitted cell geometries, each parameter's greatest variance in standard errors and its greatest share of the electrical variance.
 
 | Parameter | Variance / standard error | Share | Decision |
 | --- | --- | --- | --- |
-| Vfb | 47 | 99.99% | carried |
-| Nsub | 0.0268 | 0.08% | left out |
+| Vfb | 113 | 99.87% | carried |
+| Nsub | 0.772 | 0.86% | left out |
 | mu0 | 0 | 0.00% | left out |
 | Vtl | 0 | 0.00% | left out |
-| rsh | 0.133 | 1.22% | left out |
+| rsh | 0.984 | 2.41% | left out |
 | voff | 0 | 0.00% | left out |
 
-The parameters left out hold at most 1.23% of the electrical variance at any bias of the cell geometries.
+The parameters left out hold at most 2.54% of the electrical variance at any bias of the cell geometries.
 
-### 3.6 Handle check
+### 3.7 Handle check
 
-Table 7 compares each handle stepped by the kit's sigma with the kit's own draw fixed at one sigma, as the relative distance of the response changes over all biases (bound 2%).
+Table 9 compares each handle stepped by the kit's sigma with the kit's own draw fixed at one sigma, as the relative distance of the response changes over all biases (bound 2%).
 
 | Geometry | Kit draw | Handle | Kit sigma | Error ln(ID) | Error gm/ID |
 | --- | --- | --- | --- | --- | --- |
@@ -120,9 +191,9 @@ Table 7 compares each handle stepped by the kit's sigma with the kit's own draw 
 | W0.42_L4 | delvto | delvto | 0.004172 | 0.00e+00 | 0.00e+00 |
 | W7_L0.15 | delvto | delvto | 0.004889 | 0.00e+00 | 0.00e+00 |
 
-### 3.7 Seeds and kit draws
+### 3.8 Seeds and kit draws
 
-Table 8 gives the seed of every deck and the sample sigma of the kit's draws read back from ngspice against the kit's formula.
+Table 10 gives the seed of every deck and the sample sigma of the kit's draws read back from ngspice against the kit's formula.
 
 | Geometry | Seeds | Draw sigma / formula |
 | --- | --- | --- |
@@ -138,16 +209,16 @@ Table 8 gives the seed of every deck and the sample sigma of the kit's draws rea
 
 ### 4.1 Carried parameters
 
-Table 9 gives the carried parameters, their geometry law and their single-device sigma at the fitted cell geometries (W0.42_L0.15).
+Table 11 gives the carried parameters, their geometry law and their single-device sigma at the fitted cell geometries (W0.42_L0.15).
 
 | Parameter | Handle | Unit | Base | Coefficient | a (µm) | b (µm) | c (µm²) | Merged | Sigma at cell geometries |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| Vfb | delvto | V | 1/(WL) | 2.94562e-05 | 0 | 0.008857 | 0 | none | 0.02208 |
-| tox | toxe | m | 1/(WL) | 7.11991e-26 | 0 | 0 | 0 | rdsw | 1.063e-12 |
+| Vfb | delvto | V | 1/(WL) | 2.94563e-05 | 0 | 0.008843 | 0 | none | 0.02208 |
+| tox | toxe | m | 1/(WL) | 7.88455e-26 | 0 | 0 | 0 | rdsw | 1.119e-12 |
 
 ### 4.2 Correlation and merging
 
-Table 10 gives the greatest correlation over the fitted geometries of the weighted squared sensitivity columns.
+Table 12 gives the greatest correlation over the fitted geometries of the weighted squared sensitivity columns.
 
 | Parameter | Vfb | tox | Nsub | mu0 | dL | dW | Vtl | rsh | voff |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -165,13 +236,41 @@ Above 0.95 the fit merges rsh into tox; dL, dW into mu0.
 
 The column of Vtl is zero at W7_L4, W0.42_L4, so those fits leave it out.
 
-### 4.3 Fits per geometry
+### 4.3 Linearity screen
 
-Table 11 is the analysis of variance of each fit in the short form of Drennan Table 5.4 (regression, residual and uncorrected total, with the F ratio of the regression and the condition number of the scaled design).
+Table 13 gives, for each geometry, the handles stepped by the screen with their single-device sigma from the fit over all points, the points kept and dropped, and the greatest linearity error among the points kept (bound 4.5%).
+
+| Geometry | Stepped handles and sigma | Points kept | Points dropped | Greatest kept error |
+| --- | --- | --- | --- | --- |
+| W0.42_L0.15 | Vfb 0.02181, tox 3.083e-12 | 63 | 9 | -4.46% |
+| W7_L4 | Vfb 0.001027 | 72 | 0 | +0.10% |
+| W0.79_L0.29 | Vfb 0.01144, tox 6.6e-12 | 72 | 0 | -1.41% |
+| W0.42_L0.29 | Vfb 0.01519, tox 4.773e-12 | 72 | 0 | -2.54% |
+| W0.79_L0.15 | Vfb 0.01584, tox 1.29e-12 | 72 | 0 | -3.21% |
+| W0.42_L4 | Vfb 0.004278 | 72 | 0 | -0.12% |
+| W7_L0.15 | Vfb 0.005332 | 72 | 0 | -0.27% |
+
+Table 14 lists every dropped point with its linearity error.
+
+| Geometry | Response | Bias (V) | Linearity error |
+| --- | --- | --- | --- |
+| W0.42_L0.15 | gm/ID | Vd -0.1 Vg -0.6035 Vb 0.9 | -5.0% |
+| W0.42_L0.15 | gm/ID | Vd -0.1 Vg -0.7026 Vb 1.8 | -5.2% |
+| W0.42_L0.15 | gm/ID | Vd -0.1 Vg -1.3243 Vb 1.8 | +4.8% |
+| W0.42_L0.15 | gm/ID | Vd -0.9 Vg -0.459 Vb 0 | -4.9% |
+| W0.42_L0.15 | gm/ID | Vd -0.9 Vg -0.6035 Vb 0.9 | -5.5% |
+| W0.42_L0.15 | gm/ID | Vd -0.9 Vg -0.7026 Vb 1.8 | -5.8% |
+| W0.42_L0.15 | gm/ID | Vd -1.8 Vg -0.459 Vb 0 | -5.1% |
+| W0.42_L0.15 | gm/ID | Vd -1.8 Vg -0.6035 Vb 0.9 | -5.7% |
+| W0.42_L0.15 | gm/ID | Vd -1.8 Vg -0.7026 Vb 1.8 | -6.1% |
+
+### 4.4 Fits per geometry
+
+Table 15 is the analysis of variance of each fit in the short form of Drennan Table 5.4 (regression, residual and uncorrected total, with the F ratio of the regression and the condition number of the scaled design).
 
 | Geometry | DF regression | SS regression | DF residual | SS residual | MS residual | SS uncorrected total | F | Condition |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| W0.42_L0.15 | 6 | 35936 | 66 | 27.852 | 0.422 | 35964 | 1.419e+04 | 26 |
+| W0.42_L0.15 | 6 | 31462 | 57 | 6.0742 | 0.1066 | 31468 | 4.921e+04 | 25.8 |
 | W7_L4 | 5 | 35964 | 67 | 0.0019279 | 2.877e-05 | 35964 | 2.5e+08 | 24.1 |
 | W0.79_L0.29 | 6 | 35962 | 66 | 1.9221 | 0.02912 | 35964 | 2.058e+05 | 25.8 |
 | W0.42_L0.29 | 6 | 35957 | 66 | 6.8311 | 0.1035 | 35964 | 5.79e+04 | 25.1 |
@@ -179,11 +278,11 @@ Table 11 is the analysis of variance of each fit in the short form of Drennan Ta
 | W0.42_L4 | 5 | 35964 | 67 | 0.15694 | 0.002342 | 35964 | 3.071e+06 | 17 |
 | W7_L0.15 | 6 | 35964 | 66 | 0.069377 | 0.001051 | 35964 | 5.702e+06 | 26.1 |
 
-Table 12 gives the fitted pair variances with their asymptotic standard errors, in the unit² of each parameter.
+Table 16 gives the fitted pair variances with their asymptotic standard errors, in the unit² of each parameter.
 
 | Geometry | Vfb | tox | Nsub | mu0 | Vtl | voff |
 | --- | --- | --- | --- | --- | --- | --- |
-| W0.42_L0.15 | 0.000952 ± 2.4e-05 | 1.9e-23 ± 9.4e-24 | 4.96e-06 ± 5.9e-05 | 1.82e-05 ± 3.6e-05 | 6.11e-07 ± 5.9e-06 | 0 ± 2.5e-06 |
+| W0.42_L0.15 | 0.000958 ± 1.3e-05 | 1.36e-23 ± 4.8e-24 | 0 ± 3.2e-05 | 0 ± 1.8e-05 | 1.43e-06 ± 3.2e-06 | 0 ± 3.3e-06 |
 | W7_L4 | 2.11e-06 ± 3.6e-10 | 0 ± 2.6e-26 | 0 ± 1.1e-09 | 5.51e-09 ± 2e-09 | zero | 8.15e-10 ± 7.1e-11 |
 | W0.79_L0.29 | 0.000262 ± 1.5e-06 | 8.71e-23 ± 3.9e-23 | 0 ± 4.4e-06 | 0 ± 3.8e-06 | 0 ± 5e-06 | 0 ± 2.3e-07 |
 | W0.42_L0.29 | 0.000462 ± 4.8e-06 | 4.56e-23 ± 2e-23 | 1.68e-06 ± 1.5e-05 | 4.45e-06 ± 1.1e-05 | 9.31e-07 ± 1.6e-05 | 0 ± 6.3e-07 |
@@ -191,49 +290,49 @@ Table 12 gives the fitted pair variances with their asymptotic standard errors, 
 | W0.42_L4 | 3.66e-05 ± 3.8e-08 | 2.93e-24 ± 4.1e-24 | 0 ± 1.2e-07 | 0 ± 2.7e-07 | zero | 0 ± 1.1e-08 |
 | W7_L0.15 | 5.69e-05 ± 7e-08 | 1.13e-25 ± 5.5e-26 | 3.8e-08 ± 1.7e-07 | 3.43e-08 ± 1.3e-07 | 0 ± 1.7e-08 | 0 ± 7.9e-09 |
 
-### 4.4 Geometry law
+### 4.5 Geometry law
 
-Table 13 gives the F-test of each local term in the order of the backward elimination, which drops the least supported term while its probability is not below the test level; the terms of the last step are kept.
+Table 17 gives the F-test of each local term in the order of the backward elimination, which drops the least supported term while its probability is not below the test level; the terms of the last step are kept.
 
 | Parameter | Term | F | p | Decision |
 | --- | --- | --- | --- | --- |
 | Vfb | c | 0 | 1 | left out |
-| Vfb | a | 2.37 | 0.199 | left out |
-| Vfb | b | 44.11 | 0.00117 | kept |
+| Vfb | a | 2.264 | 0.207 | left out |
+| Vfb | b | 43.92 | 0.00118 | kept |
 | tox | a | 0 | 1 | left out |
 | tox | c | 0 | 1 | left out |
-| tox | b | 3.657 | 0.114 | left out |
-| Nsub | b | 0 | 1 | left out |
-| Nsub | a | 14.72 | 0.0185 | kept |
-| Nsub | c | 10.08 | 0.0337 | kept |
+| tox | b | 4.67 | 0.0831 | left out |
+| Nsub | c | 0 | 1 | left out |
+| Nsub | b | 0.9596 | 0.383 | left out |
+| Nsub | a | 9.589 | 0.027 | kept |
 | mu0 | a | 0 | 1 | left out |
 | mu0 | b | 0 | 1 | left out |
-| mu0 | c | 1.42 | 0.287 | left out |
+| mu0 | c | 0.0795 | 0.789 | left out |
 | Vtl | a | 0 | 1 | left out |
-| Vtl | c | 1.837 | 0.308 | left out |
-| Vtl | b | 3.803 | 0.146 | left out |
+| Vtl | c | 10.71 | 0.082 | left out |
+| Vtl | b | 15.64 | 0.0288 | kept |
 | voff | a | 0 | 1 | left out |
 | voff | b | 0 | 1 | left out |
 | voff | c | 0 | 1 | left out |
 
-### 4.5 Carry rule
+### 4.6 Carry rule
 
-Table 14 gives, at the fitted cell geometries, each parameter's greatest variance in standard errors and its greatest share of the electrical variance.
+Table 18 gives, at the fitted cell geometries, each parameter's greatest variance in standard errors and its greatest share of the electrical variance.
 
 | Parameter | Variance / standard error | Share | Decision |
 | --- | --- | --- | --- |
-| Vfb | 40.2 | 99.78% | carried |
-| tox | 2.01 | 5.90% | carried |
-| Nsub | 0.0844 | 0.29% | left out |
-| mu0 | 0.502 | 0.98% | left out |
-| Vtl | 0.103 | 0.55% | left out |
+| Vfb | 73.2 | 99.51% | carried |
+| tox | 2.86 | 4.27% | carried |
+| Nsub | 0 | 0.00% | left out |
+| mu0 | 0 | 0.00% | left out |
+| Vtl | 0.442 | 1.28% | left out |
 | voff | 0 | 0.00% | left out |
 
-The parameters left out hold at most 1.25% of the electrical variance at any bias of the cell geometries.
+The parameters left out hold at most 1.28% of the electrical variance at any bias of the cell geometries.
 
-### 4.6 Handle check
+### 4.7 Handle check
 
-Table 15 compares each handle stepped by the kit's sigma with the kit's own draw fixed at one sigma, as the relative distance of the response changes over all biases (bound 2%).
+Table 19 compares each handle stepped by the kit's sigma with the kit's own draw fixed at one sigma, as the relative distance of the response changes over all biases (bound 2%).
 
 | Geometry | Kit draw | Handle | Kit sigma | Error ln(ID) | Error gm/ID |
 | --- | --- | --- | --- | --- | --- |
@@ -245,9 +344,9 @@ Table 15 compares each handle stepped by the kit's sigma with the kit's own draw
 | W0.42_L4 | delvto | delvto | 0.004243 | 0.00e+00 | 0.00e+00 |
 | W7_L0.15 | delvto | delvto | 0.005367 | 0.00e+00 | 0.00e+00 |
 
-### 4.7 Seeds and kit draws
+### 4.8 Seeds and kit draws
 
-Table 16 gives the seed of every deck and the sample sigma of the kit's draws read back from ngspice against the kit's formula.
+Table 20 gives the seed of every deck and the sample sigma of the kit's draws read back from ngspice against the kit's formula.
 
 | Geometry | Seeds | Draw sigma / formula |
 | --- | --- | --- |
@@ -263,17 +362,17 @@ Table 16 gives the seed of every deck and the sample sigma of the kit's draws re
 
 ### 5.1 Carried parameters
 
-Table 17 gives the carried parameters, their geometry law and their single-device sigma at the fitted cell geometries (W0.36_L0.15, W0.39_L0.15).
+Table 21 gives the carried parameters, their geometry law and their single-device sigma at the fitted cell geometries (W0.36_L0.15, W0.39_L0.15).
 
 | Parameter | Handle | Unit | Base | Coefficient | a (µm) | b (µm) | c (µm²) | Merged | Sigma at cell geometries |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| Vfb | delvto | V | 1/(WL) | 2.41789e-05 | 0 | 0 | 0 | toxe | 0.02116, 0.02033 |
-| Nsub | k1 | V^0.5 | 1/(WL) | 8.27442e-06 | 0 | 0 | 0 | none | 0.01238, 0.01189 |
-| voff | voff | V | 1/(WL) | 3.60978e-05 | 0 | 0 | 0 | none | 0.02585, 0.02484 |
+| Vfb | delvto | V | 1/(WL) | 2.3794e-05 | 0 | 0 | 0 | toxe | 0.02099, 0.02017 |
+| Nsub | k1 | V^0.5 | 1/(WL) | 8.42852e-06 | 0 | 0 | 0 | none | 0.01249, 0.012 |
+| voff | voff | V | 1/(WL) | 4.3398e-05 | 0 | 0 | 0 | none | 0.02835, 0.02724 |
 
 ### 5.2 Correlation and merging
 
-Table 18 gives the greatest correlation over the fitted geometries of the weighted squared sensitivity columns.
+Table 22 gives the greatest correlation over the fitted geometries of the weighted squared sensitivity columns.
 
 | Parameter | Vfb | tox | Nsub | mu0 | dL | dW | Vtl | rsh | voff |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -289,39 +388,160 @@ Table 18 gives the greatest correlation over the fitted geometries of the weight
 
 Above 0.95 the fit merges tox into Vfb.
 
-### 5.3 Fits per geometry
+### 5.3 Linearity screen
 
-Table 19 is the analysis of variance of each fit in the short form of Drennan Table 5.4 (regression, residual and uncorrected total, with the F ratio of the regression and the condition number of the scaled design).
+Table 23 gives, for each geometry, the handles stepped by the screen with their single-device sigma from the fit over all points, the points kept and dropped, and the greatest linearity error among the points kept (bound 4.5%).
+
+| Geometry | Stepped handles and sigma | Points kept | Points dropped | Greatest kept error |
+| --- | --- | --- | --- | --- |
+| W0.36_L0.15 | Vfb 0.02152, Nsub 0.01122, dW 9.889e-10, voff 0.02594 | 56 | 16 | +4.49% |
+| W0.39_L0.15 | Vfb 0.02084, Nsub 0.01076, dW 1.512e-09, voff 0.02525 | 56 | 16 | +4.30% |
+| W0.42_L0.15 | Vfb 0.01929, Nsub 0.01042, rsh 7.469, voff 0.02353 | 58 | 14 | +4.24% |
+| W0.36_L0.165 | Vfb 0.0208, Nsub 0.01205, dW 9.219e-10, rsh 7.666, voff 0.02399 | 63 | 9 | +4.42% |
+| W0.39_L0.165 | Vfb 0.01889, Nsub 0.01053, dW 1.184e-09, rsh 7.797, voff 0.02467 | 63 | 9 | +3.83% |
+| W0.42_L0.165 | Vfb 0.01824, Nsub 0.01044, dW 3.214e-09, rsh 9.583, voff 0.02342 | 63 | 9 | +3.48% |
+| W0.36_L0.18 | Vfb 0.01993, Nsub 0.01267, dW 1.126e-09, Vtl 0.07566, rsh 13.43, voff 0.02383 | 63 | 9 | +3.77% |
+| W0.39_L0.18 | Vfb 0.01834, Nsub 0.01153, dW 1.344e-09, Vtl 0.05291, rsh 12.25, voff 0.02193 | 63 | 9 | +3.17% |
+| W0.42_L0.18 | Vfb 0.01782, Nsub 0.01076, dW 1.396e-09, rsh 11.45, voff 0.02174 | 63 | 9 | +3.00% |
+
+Table 24 lists every dropped point with its linearity error.
+
+| Geometry | Response | Bias (V) | Linearity error |
+| --- | --- | --- | --- |
+| W0.36_L0.15 | gm/ID | Vd 0.1 Vg 0.595 Vb 0 | -16.6% |
+| W0.36_L0.15 | gm/ID | Vd 0.1 Vg 0.9735 Vb 0 | +6.3% |
+| W0.36_L0.15 | gm/ID | Vd 0.1 Vg 0.7145 Vb -0.9 | -19.0% |
+| W0.36_L0.15 | gm/ID | Vd 0.1 Vg 1.0942 Vb -0.9 | +5.3% |
+| W0.36_L0.15 | gm/ID | Vd 0.1 Vg 0.7619 Vb -1.8 | -19.9% |
+| W0.36_L0.15 | gm/ID | Vd 0.1 Vg 1.1407 Vb -1.8 | +4.8% |
+| W0.36_L0.15 | gm/ID | Vd 0.9 Vg 0.595 Vb 0 | -15.1% |
+| W0.36_L0.15 | gm/ID | Vd 0.9 Vg 0.9735 Vb 0 | +5.9% |
+| W0.36_L0.15 | gm/ID | Vd 0.9 Vg 0.7145 Vb -0.9 | -15.9% |
+| W0.36_L0.15 | gm/ID | Vd 0.9 Vg 0.7619 Vb -1.8 | -15.7% |
+| W0.36_L0.15 | gm/ID | Vd 1.8 Vg 0.595 Vb 0 | -13.2% |
+| W0.36_L0.15 | gm/ID | Vd 1.8 Vg 0.9735 Vb 0 | +7.3% |
+| W0.36_L0.15 | gm/ID | Vd 1.8 Vg 0.7145 Vb -0.9 | -12.7% |
+| W0.36_L0.15 | gm/ID | Vd 1.8 Vg 1.0942 Vb -0.9 | +6.2% |
+| W0.36_L0.15 | gm/ID | Vd 1.8 Vg 0.7619 Vb -1.8 | -11.6% |
+| W0.36_L0.15 | gm/ID | Vd 1.8 Vg 1.1407 Vb -1.8 | +6.2% |
+| W0.39_L0.15 | gm/ID | Vd 0.1 Vg 0.5991 Vb 0 | -15.4% |
+| W0.39_L0.15 | gm/ID | Vd 0.1 Vg 0.9786 Vb 0 | +6.1% |
+| W0.39_L0.15 | gm/ID | Vd 0.1 Vg 0.7147 Vb -0.9 | -17.8% |
+| W0.39_L0.15 | gm/ID | Vd 0.1 Vg 1.0972 Vb -0.9 | +5.0% |
+| W0.39_L0.15 | gm/ID | Vd 0.1 Vg 0.7635 Vb -1.8 | -18.7% |
+| W0.39_L0.15 | gm/ID | Vd 0.1 Vg 1.1457 Vb -1.8 | +4.5% |
+| W0.39_L0.15 | gm/ID | Vd 0.9 Vg 0.5991 Vb 0 | -14.0% |
+| W0.39_L0.15 | gm/ID | Vd 0.9 Vg 0.9786 Vb 0 | +5.8% |
+| W0.39_L0.15 | gm/ID | Vd 0.9 Vg 0.7147 Vb -0.9 | -15.0% |
+| W0.39_L0.15 | gm/ID | Vd 0.9 Vg 0.7635 Vb -1.8 | -15.1% |
+| W0.39_L0.15 | gm/ID | Vd 1.8 Vg 0.5991 Vb 0 | -12.4% |
+| W0.39_L0.15 | gm/ID | Vd 1.8 Vg 0.9786 Vb 0 | +7.1% |
+| W0.39_L0.15 | gm/ID | Vd 1.8 Vg 0.7147 Vb -0.9 | -12.2% |
+| W0.39_L0.15 | gm/ID | Vd 1.8 Vg 1.0972 Vb -0.9 | +5.9% |
+| W0.39_L0.15 | gm/ID | Vd 1.8 Vg 0.7635 Vb -1.8 | -11.5% |
+| W0.39_L0.15 | gm/ID | Vd 1.8 Vg 1.1457 Vb -1.8 | +5.8% |
+| W0.42_L0.15 | gm/ID | Vd 0.1 Vg 0.6285 Vb 0 | -13.3% |
+| W0.42_L0.15 | gm/ID | Vd 0.1 Vg 1.0085 Vb 0 | +5.3% |
+| W0.42_L0.15 | gm/ID | Vd 0.1 Vg 0.7473 Vb -0.9 | -15.5% |
+| W0.42_L0.15 | gm/ID | Vd 0.1 Vg 0.8037 Vb -1.8 | -16.4% |
+| W0.42_L0.15 | gm/ID | Vd 0.9 Vg 0.6285 Vb 0 | -12.1% |
+| W0.42_L0.15 | gm/ID | Vd 0.9 Vg 1.0085 Vb 0 | +5.2% |
+| W0.42_L0.15 | gm/ID | Vd 0.9 Vg 0.7473 Vb -0.9 | -13.2% |
+| W0.42_L0.15 | gm/ID | Vd 0.9 Vg 0.8037 Vb -1.8 | -13.4% |
+| W0.42_L0.15 | gm/ID | Vd 1.8 Vg 0.6285 Vb 0 | -10.7% |
+| W0.42_L0.15 | gm/ID | Vd 1.8 Vg 1.0085 Vb 0 | +6.3% |
+| W0.42_L0.15 | gm/ID | Vd 1.8 Vg 0.7473 Vb -0.9 | -10.8% |
+| W0.42_L0.15 | gm/ID | Vd 1.8 Vg 1.132 Vb -0.9 | +5.0% |
+| W0.42_L0.15 | gm/ID | Vd 1.8 Vg 0.8037 Vb -1.8 | -10.4% |
+| W0.42_L0.15 | gm/ID | Vd 1.8 Vg 1.1886 Vb -1.8 | +4.7% |
+| W0.36_L0.165 | gm/ID | Vd 0.1 Vg 0.5744 Vb 0 | -16.8% |
+| W0.36_L0.165 | gm/ID | Vd 0.1 Vg 0.7122 Vb -0.9 | -18.4% |
+| W0.36_L0.165 | gm/ID | Vd 0.1 Vg 0.7758 Vb -1.8 | -18.9% |
+| W0.36_L0.165 | gm/ID | Vd 0.9 Vg 0.5744 Vb 0 | -15.5% |
+| W0.36_L0.165 | gm/ID | Vd 0.9 Vg 0.7122 Vb -0.9 | -16.1% |
+| W0.36_L0.165 | gm/ID | Vd 0.9 Vg 0.7758 Vb -1.8 | -15.9% |
+| W0.36_L0.165 | gm/ID | Vd 1.8 Vg 0.5744 Vb 0 | -14.0% |
+| W0.36_L0.165 | gm/ID | Vd 1.8 Vg 0.7122 Vb -0.9 | -13.7% |
+| W0.36_L0.165 | gm/ID | Vd 1.8 Vg 0.7758 Vb -1.8 | -12.8% |
+| W0.39_L0.165 | gm/ID | Vd 0.1 Vg 0.5677 Vb 0 | -17.8% |
+| W0.39_L0.165 | gm/ID | Vd 0.1 Vg 0.7016 Vb -0.9 | -19.5% |
+| W0.39_L0.165 | gm/ID | Vd 0.1 Vg 0.7652 Vb -1.8 | -20.1% |
+| W0.39_L0.165 | gm/ID | Vd 0.9 Vg 0.5677 Vb 0 | -16.5% |
+| W0.39_L0.165 | gm/ID | Vd 0.9 Vg 0.7016 Vb -0.9 | -17.3% |
+| W0.39_L0.165 | gm/ID | Vd 0.9 Vg 0.7652 Vb -1.8 | -17.2% |
+| W0.39_L0.165 | gm/ID | Vd 1.8 Vg 0.5677 Vb 0 | -15.0% |
+| W0.39_L0.165 | gm/ID | Vd 1.8 Vg 0.7016 Vb -0.9 | -14.9% |
+| W0.39_L0.165 | gm/ID | Vd 1.8 Vg 0.7652 Vb -1.8 | -14.2% |
+| W0.42_L0.165 | gm/ID | Vd 0.1 Vg 0.5745 Vb 0 | -16.0% |
+| W0.42_L0.165 | gm/ID | Vd 0.1 Vg 0.7081 Vb -0.9 | -17.7% |
+| W0.42_L0.165 | gm/ID | Vd 0.1 Vg 0.7747 Vb -1.8 | -18.3% |
+| W0.42_L0.165 | gm/ID | Vd 0.9 Vg 0.5745 Vb 0 | -14.8% |
+| W0.42_L0.165 | gm/ID | Vd 0.9 Vg 0.7081 Vb -0.9 | -15.7% |
+| W0.42_L0.165 | gm/ID | Vd 0.9 Vg 0.7747 Vb -1.8 | -15.7% |
+| W0.42_L0.165 | gm/ID | Vd 1.8 Vg 0.5745 Vb 0 | -13.5% |
+| W0.42_L0.165 | gm/ID | Vd 1.8 Vg 0.7081 Vb -0.9 | -13.6% |
+| W0.42_L0.165 | gm/ID | Vd 1.8 Vg 0.7747 Vb -1.8 | -13.1% |
+| W0.36_L0.18 | gm/ID | Vd 0.1 Vg 0.5602 Vb 0 | -18.7% |
+| W0.36_L0.18 | gm/ID | Vd 0.1 Vg 0.7126 Vb -0.9 | -19.8% |
+| W0.36_L0.18 | gm/ID | Vd 0.1 Vg 0.789 Vb -1.8 | -20.1% |
+| W0.36_L0.18 | gm/ID | Vd 0.9 Vg 0.5602 Vb 0 | -17.5% |
+| W0.36_L0.18 | gm/ID | Vd 0.9 Vg 0.7126 Vb -0.9 | -17.9% |
+| W0.36_L0.18 | gm/ID | Vd 0.9 Vg 0.789 Vb -1.8 | -17.5% |
+| W0.36_L0.18 | gm/ID | Vd 1.8 Vg 0.5602 Vb 0 | -16.1% |
+| W0.36_L0.18 | gm/ID | Vd 1.8 Vg 0.7126 Vb -0.9 | -15.5% |
+| W0.36_L0.18 | gm/ID | Vd 1.8 Vg 0.789 Vb -1.8 | -14.3% |
+| W0.39_L0.18 | gm/ID | Vd 0.1 Vg 0.5447 Vb 0 | -16.2% |
+| W0.39_L0.18 | gm/ID | Vd 0.1 Vg 0.6928 Vb -0.9 | -17.2% |
+| W0.39_L0.18 | gm/ID | Vd 0.1 Vg 0.768 Vb -1.8 | -17.5% |
+| W0.39_L0.18 | gm/ID | Vd 0.9 Vg 0.5447 Vb 0 | -15.2% |
+| W0.39_L0.18 | gm/ID | Vd 0.9 Vg 0.6928 Vb -0.9 | -15.6% |
+| W0.39_L0.18 | gm/ID | Vd 0.9 Vg 0.768 Vb -1.8 | -15.3% |
+| W0.39_L0.18 | gm/ID | Vd 1.8 Vg 0.5447 Vb 0 | -14.1% |
+| W0.39_L0.18 | gm/ID | Vd 1.8 Vg 0.6928 Vb -0.9 | -13.7% |
+| W0.39_L0.18 | gm/ID | Vd 1.8 Vg 0.768 Vb -1.8 | -12.9% |
+| W0.42_L0.18 | gm/ID | Vd 0.1 Vg 0.5331 Vb 0 | -16.1% |
+| W0.42_L0.18 | gm/ID | Vd 0.1 Vg 0.6779 Vb -0.9 | -17.0% |
+| W0.42_L0.18 | gm/ID | Vd 0.1 Vg 0.7522 Vb -1.8 | -17.3% |
+| W0.42_L0.18 | gm/ID | Vd 0.9 Vg 0.5331 Vb 0 | -15.1% |
+| W0.42_L0.18 | gm/ID | Vd 0.9 Vg 0.6779 Vb -0.9 | -15.4% |
+| W0.42_L0.18 | gm/ID | Vd 0.9 Vg 0.7522 Vb -1.8 | -15.2% |
+| W0.42_L0.18 | gm/ID | Vd 1.8 Vg 0.5331 Vb 0 | -14.0% |
+| W0.42_L0.18 | gm/ID | Vd 1.8 Vg 0.6779 Vb -0.9 | -13.7% |
+| W0.42_L0.18 | gm/ID | Vd 1.8 Vg 0.7522 Vb -1.8 | -13.0% |
+
+### 5.4 Fits per geometry
+
+Table 25 is the analysis of variance of each fit in the short form of Drennan Table 5.4 (regression, residual and uncorrected total, with the F ratio of the regression and the condition number of the scaled design).
 
 | Geometry | DF regression | SS regression | DF residual | SS residual | MS residual | SS uncorrected total | F | Condition |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| W0.36_L0.15 | 8 | 35497 | 64 | 467.45 | 7.304 | 35964 | 607.5 | 9.43 |
-| W0.39_L0.15 | 8 | 35543 | 64 | 420.87 | 6.576 | 35964 | 675.6 | 8.71 |
-| W0.42_L0.15 | 8 | 35634 | 64 | 329.91 | 5.155 | 35964 | 864.1 | 9.3 |
-| W0.36_L0.165 | 8 | 35594 | 64 | 370.05 | 5.782 | 35964 | 769.5 | 9.77 |
-| W0.39_L0.165 | 8 | 35595 | 64 | 368.85 | 5.763 | 35964 | 772 | 9.07 |
-| W0.42_L0.165 | 8 | 35666 | 64 | 298.04 | 4.657 | 35964 | 957.3 | 6.17 |
-| W0.36_L0.18 | 8 | 35673 | 64 | 291.02 | 4.547 | 35964 | 980.6 | 9.61 |
-| W0.39_L0.18 | 8 | 35675 | 64 | 288.63 | 4.51 | 35964 | 988.8 | 9.13 |
-| W0.42_L0.18 | 8 | 35678 | 64 | 285.55 | 4.462 | 35964 | 999.6 | 7.76 |
+| W0.36_L0.15 | 8 | 27578 | 48 | 393.62 | 8.2 | 27972 | 420.4 | 10.8 |
+| W0.39_L0.15 | 8 | 27603 | 48 | 369.33 | 7.694 | 27972 | 448.4 | 9.83 |
+| W0.42_L0.15 | 8 | 28647 | 50 | 323.56 | 6.471 | 28971 | 553.4 | 9.41 |
+| W0.36_L0.165 | 8 | 31155 | 55 | 313.19 | 5.694 | 31468 | 683.9 | 10 |
+| W0.39_L0.165 | 8 | 31172 | 55 | 296.57 | 5.392 | 31468 | 722.6 | 9.24 |
+| W0.42_L0.165 | 8 | 31204 | 55 | 264.4 | 4.807 | 31468 | 811.4 | 6.2 |
+| W0.36_L0.18 | 8 | 31226 | 55 | 242.35 | 4.406 | 31468 | 885.8 | 9.81 |
+| W0.39_L0.18 | 8 | 31200 | 55 | 268.97 | 4.89 | 31468 | 797.5 | 9.33 |
+| W0.42_L0.18 | 8 | 31211 | 55 | 257.4 | 4.68 | 31468 | 833.6 | 7.77 |
 
-Table 20 gives the fitted pair variances with their asymptotic standard errors, in the unit² of each parameter.
+Table 26 gives the fitted pair variances with their asymptotic standard errors, in the unit² of each parameter.
 
 | Geometry | Vfb | Nsub | mu0 | dL | dW | Vtl | rsh | voff |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| W0.36_L0.15 | 0.000926 ± 3.7e-05 | 0.000252 ± 9.9e-05 | 0 ± 0.00046 | 0 ± 5.2e-19 | 1.96e-18 ± 8e-18 | 7.44e-05 ± 0.029 | 0 ± 1.8e+02 | 0.00135 ± 7.1e-05 |
-| W0.39_L0.15 | 0.000869 ± 3.2e-05 | 0.000232 ± 8.5e-05 | 0 ± 0.0004 | 0 ± 5.6e-19 | 4.57e-18 ± 9.1e-18 | 0 ± 0.028 | 0 ± 1.6e+02 | 0.00128 ± 6.4e-05 |
-| W0.42_L0.15 | 0.000744 ± 3.3e-05 | 0.000217 ± 7.2e-05 | 0 ± 0.00026 | 0 ± 1e-18 | 0 ± 6.7e-18 | 0.00223 ± 0.023 | 112 ± 1.6e+02 | 0.00111 ± 5e-05 |
-| W0.36_L0.165 | 0.000865 ± 3.2e-05 | 0.00029 ± 7.1e-05 | 0 ± 0.00038 | 0 ± 5.2e-19 | 1.7e-18 ± 4.6e-18 | 0 ± 0.04 | 118 ± 2e+02 | 0.00115 ± 5.6e-05 |
-| W0.39_L0.165 | 0.000713 ± 2.6e-05 | 0.000222 ± 5.8e-05 | 0 ± 0.00031 | 0 ± 5.5e-19 | 2.8e-18 ± 4.7e-18 | 0 ± 0.041 | 122 ± 1.5e+02 | 0.00122 ± 5.5e-05 |
-| W0.42_L0.165 | 0.000666 ± 2.1e-05 | 0.000218 ± 4.6e-05 | 0 ± 0.0002 | 0 ± 1.2e-18 | 2.07e-17 ± 1.8e-17 | 0 ± 0.035 | 184 ± 1.3e+02 | 0.0011 ± 4.5e-05 |
-| W0.36_L0.18 | 0.000794 ± 2.8e-05 | 0.000321 ± 5.5e-05 | 0 ± 0.00031 | 0 ± 4.6e-19 | 2.54e-18 ± 2.8e-18 | 0.0114 ± 0.056 | 361 ± 2.1e+02 | 0.00114 ± 4.9e-05 |
-| W0.39_L0.18 | 0.000673 ± 2.3e-05 | 0.000266 ± 4.6e-05 | 0 ± 0.00026 | 0 ± 5.2e-19 | 3.61e-18 ± 3e-18 | 0.0056 ± 0.048 | 300 ± 1.6e+02 | 0.000962 ± 4.2e-05 |
-| W0.42_L0.18 | 0.000635 ± 2e-05 | 0.000232 ± 4.2e-05 | 0 ± 0.00023 | 0 ± 1.3e-18 | 3.9e-18 ± 3.2e-18 | 0.00496 ± 0.046 | 262 ± 1.4e+02 | 0.000946 ± 4e-05 |
+| W0.36_L0.15 | 0.000896 ± 4.6e-05 | 0.00026 ± 0.00011 | 0 ± 0.00049 | 0 ± 6.3e-19 | 4.66e-18 ± 8.7e-18 | 0 ± 0.33 | 0 ± 2e+02 | 0.00166 ± 0.0002 |
+| W0.39_L0.15 | 0.000847 ± 4e-05 | 0.000237 ± 0.0001 | 0 ± 0.00043 | 0 ± 6.9e-19 | 7.28e-18 ± 1e-17 | 0 ± 0.33 | 0 ± 1.7e+02 | 0.00153 ± 0.00018 |
+| W0.42_L0.15 | 0.000742 ± 4.1e-05 | 0.000219 ± 8.5e-05 | 0 ± 0.00029 | 0 ± 1.2e-18 | 0 ± 7.7e-18 | 0 ± 0.29 | 116 ± 1.8e+02 | 0.00118 ± 0.00013 |
+| W0.36_L0.165 | 0.000853 ± 3.3e-05 | 0.000293 ± 7.1e-05 | 0 ± 0.00038 | 0 ± 5.3e-19 | 2.23e-18 ± 4.6e-18 | 0 ± 0.2 | 127 ± 2e+02 | 0.00148 ± 0.00015 |
+| W0.39_L0.165 | 0.000704 ± 2.5e-05 | 0.000223 ± 5.7e-05 | 0 ± 0.0003 | 0 ± 5.4e-19 | 3.37e-18 ± 4.6e-18 | 0 ± 0.18 | 129 ± 1.5e+02 | 0.00155 ± 0.00013 |
+| W0.42_L0.165 | 0.000657 ± 2.2e-05 | 0.000221 ± 4.7e-05 | 0 ± 0.00021 | 0 ± 1.3e-18 | 2.46e-17 ± 1.8e-17 | 0 ± 0.16 | 193 ± 1.4e+02 | 0.0013 ± 0.00011 |
+| W0.36_L0.18 | 0.000783 ± 2.9e-05 | 0.000323 ± 5.4e-05 | 0 ± 0.0003 | 0 ± 4.6e-19 | 2.88e-18 ± 2.8e-18 | 0 ± 0.16 | 371 ± 2e+02 | 0.00143 ± 0.00013 |
+| W0.39_L0.18 | 0.000667 ± 2.4e-05 | 0.000267 ± 4.9e-05 | 0 ± 0.00027 | 0 ± 5.5e-19 | 3.85e-18 ± 3.1e-18 | 0 ± 0.13 | 305 ± 1.6e+02 | 0.00111 ± 0.00011 |
+| W0.42_L0.18 | 0.000627 ± 2.1e-05 | 0.000233 ± 4.3e-05 | 0 ± 0.00023 | 2.65e-19 ± 1.3e-18 | 3.98e-18 ± 3.3e-18 | 0 ± 0.13 | 253 ± 1.4e+02 | 0.00112 ± 0.0001 |
 
-### 5.4 Geometry law
+### 5.5 Geometry law
 
-Table 21 gives the F-test of each local term in the order of the backward elimination, which drops the least supported term while its probability is not below the test level; the terms of the last step are kept.
+Table 27 gives the F-test of each local term in the order of the backward elimination, which drops the least supported term while its probability is not below the test level; the terms of the last step are kept.
 
 | Parameter | Term | F | p | Decision |
 | --- | --- | --- | --- | --- |
@@ -334,26 +554,26 @@ Table 21 gives the F-test of each local term in the order of the backward elimin
 | rsh | none tried |  |  | base term alone |
 | voff | none tried |  |  | base term alone |
 
-### 5.5 Carry rule
+### 5.6 Carry rule
 
-Table 22 gives, at the fitted cell geometries, each parameter's greatest variance in standard errors and its greatest share of the electrical variance.
+Table 28 gives, at the fitted cell geometries, each parameter's greatest variance in standard errors and its greatest share of the electrical variance.
 
 | Parameter | Variance / standard error | Share | Decision |
 | --- | --- | --- | --- |
-| Vfb | 27.3 | 97.21% | carried |
-| Nsub | 2.72 | 14.62% | carried |
+| Vfb | 21.3 | 97.00% | carried |
+| Nsub | 2.35 | 15.47% | carried |
 | mu0 | 0 | 0.00% | left out |
 | dL | 0 | 0.00% | left out |
-| dW | 0.5 | 5.46% | left out |
-| Vtl | 0.00259 | 0.03% | left out |
+| dW | 0.721 | 8.60% | left out |
+| Vtl | 0 | 0.00% | left out |
 | rsh | 0 | 0.00% | left out |
-| voff | 20 | 85.42% | carried |
+| voff | 8.67 | 87.95% | carried |
 
-The parameters left out hold at most 5.46% of the electrical variance at any bias of the cell geometries.
+The parameters left out hold at most 8.60% of the electrical variance at any bias of the cell geometries.
 
-### 5.6 Handle check
+### 5.7 Handle check
 
-Table 23 compares each handle stepped by the kit's sigma with the kit's own draw fixed at one sigma, as the relative distance of the response changes over all biases (bound 2%).
+Table 29 compares each handle stepped by the kit's sigma with the kit's own draw fixed at one sigma, as the relative distance of the response changes over all biases (bound 2%).
 
 | Geometry | Kit draw | Handle | Kit sigma | Error ln(ID) | Error gm/ID |
 | --- | --- | --- | --- | --- | --- |
@@ -385,9 +605,9 @@ Table 23 compares each handle stepped by the kit's sigma with the kit's own draw
 | W0.42_L0.18 | voff | voff | 0.02546 | 0.00e+00 | 0.00e+00 |
 | W0.42_L0.18 | vth0 | delvto | 0.01221 | 0.00e+00 | 0.00e+00 |
 
-### 5.7 Seeds and kit draws
+### 5.8 Seeds and kit draws
 
-Table 24 gives the seed of every deck and the sample sigma of the kit's draws read back from ngspice against the kit's formula.
+Table 30 gives the seed of every deck and the sample sigma of the kit's draws read back from ngspice against the kit's formula.
 
 | Geometry | Seeds | Draw sigma / formula |
 | --- | --- | --- |
