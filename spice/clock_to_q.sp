@@ -1,7 +1,7 @@
 * clock-to-Q of {cell} at {corner}, slew {slew_ns} ns, {copies} copies
 
 .option scale=1e-6 {seed_option}
-.option reltol=1e-4
+.option reltol=1e-4 {options}
 .lib      {kit_models} {section}
 .temp     {temp_c}
 
@@ -14,6 +14,7 @@ vgnd      vgnd   0   0
 * stimulus
 vclk      clk    0   pwl({clock_pwl})
 vd        d      0   pwl({data_pwl})
+{grid}
 
 * devices under test
 {instances}

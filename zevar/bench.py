@@ -28,6 +28,7 @@ class BenchError(RuntimeError):
 class Timing:
     slew_ns: float
     settle_ns: float
+    max_step_ns: float = None    # None keeps the step that follows the ramp
 
     @property
     def ramp(self):
@@ -45,8 +46,14 @@ class Timing:
     def stop(self):
         return self.clock_rise(3) + self.ramp + self.settle_ns
 
+    def clock_half(self, k):
+        # 50 % crossing of the k-th rising clock ramp
+        return self.clock_rise(k) + self.ramp / 2.0
+
     @property
     def max_step(self):
+        if self.max_step_ns is not None:
+            return self.max_step_ns
         return min(self.ramp / 20.0, self.stop / 400.0)
 
 
@@ -118,28 +125,56 @@ def measure_lines(step, copy, timing, vdd):
     ]
 
 
+def grid_pwl(times_ns):
+    # The grid source stays at 0 V and drives only a resistor, so it adds
+    # breakpoints and nothing else.
+    return " ".join(["0 0"] + [f"{t:.6f}n 0" for t in times_ns])
+
+
+def grid_vector(times_ns):
+    # same breakpoints, for an alter line
+    return "[ 0 0 " + " ".join(f"{t:.6f}e-9 0" for t in times_ns) + " ]"
+
+
 def deck(kit, cell, pins, temp_c, vdd, section, timing, loads_ff, steps,
-         corner="", seed=None):
+         corner="", seed=None, grid_ns=None, trtol=None, keep_plots=True):
     # steps: control lines run before each transient; one entry a transient.
+    # grid_ns gives the breakpoints of a quiet source vgrid, which pin time
+    # points where they lie. A step may move them with grid_vector. With
+    # keep_plots False only the measured nodes are saved and each plot is
+    # dropped once measured, so that a deck of hundreds of steps stays small.
     if not steps:
         raise BenchError("a clock-to-Q deck needs at least one step")
+    if grid_ns is not None and any(later <= earlier for earlier, later
+                                   in zip([0.0] + list(grid_ns), grid_ns)):
+        raise BenchError("the breakpoints of a clock-to-Q deck must rise from zero")
     instances = []
     for copy, load in enumerate(loads_ff):
         instances.append(instance_line(kit, cell, pins, copy))
         instances.append(f"cload{copy:<3d} q{copy}  0  {load:.6g}f")
+    grid = ""
+    if grid_ns is not None:
+        grid = f"vgrid     grid   0   pwl({grid_pwl(grid_ns)})\nrgrid     grid   0   1k"
     control = []
+    if not keep_plots:
+        control.append("save v(clk) v(d) " + " ".join(f"v(q{copy})"
+                                                      for copy in range(len(loads_ff))))
     for step, lines in enumerate(steps):
         control += list(lines)
         control.append(f"tran {timing.max_step / 4:.6g}n {timing.stop:.6g}n 0 "
                        f"{timing.max_step:.6g}n")
         for copy in range(len(loads_ff)):
             control += measure_lines(step, copy, timing, vdd)
+        if not keep_plots:
+            # Vectors made before the first transient live on in the const plot.
+            control.append("destroy all")
+    options = "" if trtol is None else f"trtol={trtol:g}"
     return TEMPLATE.read_text().format(
         cell=cell, corner=corner, slew_ns=f"{timing.slew_ns:.6g}", copies=len(loads_ff),
-        seed_option="" if seed is None else f"seed={int(seed)}",
+        seed_option="" if seed is None else f"seed={int(seed)}", options=options,
         kit_models=kit.models_lib, section=section, temp_c=temp_c,
         cell_subckt=kit.cell_subckt(cell).strip(), vdd=vdd,
-        clock_pwl=clock_pwl(timing, vdd), data_pwl=data_pwl(timing, vdd),
+        clock_pwl=clock_pwl(timing, vdd), data_pwl=data_pwl(timing, vdd), grid=grid,
         instances="\n".join(instances), control="\n".join(control))
 
 
@@ -170,8 +205,9 @@ def read(values, steps, copies, vdd):
 
 
 def simulate(folder, kit, cell, pins, temp_c, vdd, section, timing, loads_ff, steps,
-             corner="", seed=None, name="clock_to_q"):
+             corner="", seed=None, name="clock_to_q", grid_ns=None, trtol=None,
+             keep_plots=True):
     text = deck(kit, cell, pins, temp_c, vdd, section, timing, loads_ff, steps,
-                corner=corner, seed=seed)
+                corner=corner, seed=seed, grid_ns=grid_ns, trtol=trtol, keep_plots=keep_plots)
     values = ngspice.run(text, folder, name)
     return read(values, len(steps), len(loads_ff), vdd)

@@ -1,0 +1,374 @@
+# ---------------------------------------------------------------------------
+#  test_cell.py            cell stage checks without ngspice
+# ---------------------------------------------------------------------------
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+from zevar import bench, cell, ngspice
+from zevar import config as configuration
+from zevar.cell import CellError, Pair
+from zevar.kit import Kit, KitError
+from zevar.models import ModelError
+
+ROOT = Path(__file__).resolve().parent.parent
+MODELS = ROOT / "tests" / "cases" / "cell_models"
+CELL = "sky130_fd_sc_hd__dfxtp_1"
+PART = configuration.load(ROOT / "config" / "library.toml")["cells"]
+GRID = {key: PART[key] for key in cell.GRID_KEYS}
+
+QUIET = {"cell_rise": 0.20, "cell_fall": 0.18, "rise_transition": 0.015,
+         "fall_transition": 0.011}
+
+
+def linear_slews(per_ff, offset=0.01, calls=None):
+    def evaluate(loads, longest):
+        if calls is not None:
+            calls.append((list(loads), longest))
+        return [offset + per_ff * load for load in loads]
+    return evaluate
+
+
+# ===========================================================================
+#  max_capacitance search
+# ===========================================================================
+
+def test_search_stops_inside_its_tolerance_under_the_limit():
+    calls = []
+    found = cell.search_max_capacitance(linear_slews(0.0105, calls=calls), 0.5, 250.0, 1.5,
+                                        probes=14, iterations=5, tolerance=0.002)
+    truth = (1.5 - 0.01) / 0.0105
+    low, high = found["bracket_ff"]
+    assert low <= truth < high and high / low - 1 <= 0.002
+    assert found["max_capacitance_ff"] == low
+    assert found["worst_slew_ns"] <= 1.5
+    assert found["iterations"] == len(calls) == 3
+    # the first deck has no known slew, later ones the slew at the high end
+    assert calls[0][1] is None and calls[1][1] > 1.5
+
+
+def test_a_load_just_past_the_limit_is_not_max_capacitance():
+    # The second iteration puts a probe exactly at 1.5 ns, which is still
+    # under the limit, and the next probe up just past it.
+    def evaluate(loads, longest):
+        return [1.5 + 1e-6 * (load - loads[5]) if longest else 0.006 * load for load in loads]
+    found = cell.search_max_capacitance(evaluate, 0.5, 1000.0, 1.5, probes=8, iterations=2,
+                                        tolerance=0.5)
+    assert found["worst_slew_ns"] == 1.5
+    assert found["bracket_ff"][1] > found["max_capacitance_ff"]
+
+
+def test_the_worst_of_rise_and_fall_slew_counts_in_either_order():
+    assert cell.worst_slew({"rise_transition": 1.2, "fall_transition": 1.6}) == 1.6
+    assert cell.worst_slew({"rise_transition": 1.6, "fall_transition": 1.2}) == 1.6
+
+
+def test_a_bracket_whose_high_end_stays_under_the_limit_fails():
+    with pytest.raises(CellError, match="search_high_ff"):
+        cell.search_max_capacitance(linear_slews(0.001), 0.5, 250.0, 1.5, 14, 5, 0.002)
+
+
+def test_a_bracket_whose_low_end_is_over_the_limit_fails():
+    with pytest.raises(CellError, match="low end"):
+        cell.search_max_capacitance(linear_slews(0.0105, offset=1.6), 0.5, 250.0, 1.5,
+                                    14, 5, 0.002)
+
+
+def test_the_search_fails_after_its_counted_iterations():
+    with pytest.raises(CellError, match="after 2 iterations"):
+        cell.search_max_capacitance(linear_slews(0.0105), 0.5, 250.0, 1.5, 4, 2, 0.002)
+
+
+def test_a_slew_that_falls_with_load_fails():
+    def evaluate(loads, longest):
+        return [2.0 if k in (3, 9) else 1.0 for k in range(len(loads))]
+    with pytest.raises(CellError, match="does not rise with load"):
+        cell.search_max_capacitance(evaluate, 0.5, 250.0, 1.5, 8, 5, 0.002)
+
+
+def test_grid_axes_end_at_max_capacitance():
+    slews, loads = cell.grid_axes(PART, 142.0)
+    assert (slews[0], slews[-1], len(slews)) == (0.01, 1.5, 7)
+    assert (loads[0], loads[-1], len(loads)) == (0.5, 142.0, 7)
+
+
+# ===========================================================================
+#  Time grid and windows
+# ===========================================================================
+
+def test_time_grid_is_fine_around_each_crossing_and_coarse_far_from_it():
+    timing = bench.Timing(0.01, bench.settle_for(1.5))
+    grid = cell.time_grid(timing, cell.copy_edges(QUIET), GRID)
+    assert grid == sorted(grid) and all(b - a >= 0.05e-3 - 1e-9 for a, b in zip(grid, grid[1:]))
+    center = timing.clock_half(2) + QUIET["cell_rise"]
+    near = [t for t in grid if abs(t - center) < 0.005]
+    assert max(b - a for a, b in zip(near, near[1:])) <= QUIET["rise_transition"] / 5 + 1e-6
+    assert not [t for t in grid if timing.clock_half(2) + 1.0 < t < timing.clock_rise(3)]
+
+
+def test_time_grid_refuses_an_edge_with_no_slew():
+    timing = bench.Timing(0.01, 1.0)
+    with pytest.raises(CellError):
+        cell.time_grid(timing, [(2, 0.2, 0.0)], GRID)
+
+
+@pytest.mark.parametrize("share, passes", [(0.999, True), (1.001, False)])
+def test_a_crossing_just_past_the_fixed_grid_fails(share, passes):
+    timing = bench.Timing(0.1, 1.0)
+    room = cell.margin_ns(timing, QUIET["cell_fall"], GRID)
+    moved = dict(QUIET, cell_fall=QUIET["cell_fall"] + share * room)
+    if passes:
+        cell.check_windows(timing, QUIET, [QUIET, moved], GRID, "case")
+    else:
+        with pytest.raises(CellError, match="Q fall moved"):
+            cell.check_windows(timing, QUIET, [QUIET, moved], GRID, "case")
+
+
+# ===========================================================================
+#  Null step
+# ===========================================================================
+
+def gridded_rows(null_shift_ps, pairs=1):
+    rows = [[dict(QUIET)]]
+    for _ in range(pairs):
+        rows += [[dict(QUIET, cell_rise=0.2010)], [dict(QUIET, cell_rise=0.1990)]]
+    rows.append([dict(QUIET, cell_fall=QUIET["cell_fall"] + null_shift_ps * 1e-3)])
+    return rows
+
+
+@pytest.mark.parametrize("shift, passes", [(0.0099, True), (-0.0099, True), (0.0101, False),
+                                           (-0.0101, False)])
+def test_a_null_step_just_past_its_limit_fails(shift, passes):
+    timing = bench.Timing(0.1, 1.0)
+    points = [{"load_ff": 1.0, "centers": QUIET}]
+    rows = gridded_rows(shift)
+    if passes:
+        result = cell.read_batches(rows, [None], points, timing, GRID, 0.01)
+        assert result[0]["null_ps"] == pytest.approx(abs(shift))
+        assert result[0]["plus"][0]["cell_rise"] == 0.2010
+        assert result[0]["minus"][0]["cell_rise"] == 0.1990
+    else:
+        with pytest.raises(CellError, match="null step"):
+            cell.read_batches(rows, [None], points, timing, GRID, 0.01)
+
+
+def test_a_batch_with_transients_missing_fails():
+    timing = bench.Timing(0.1, 1.0)
+    points = [{"load_ff": 1.0, "centers": QUIET}]
+    with pytest.raises(CellError, match="transients"):
+        cell.read_batches(gridded_rows(0.0)[:-1], [None], points, timing, GRID, 0.01)
+
+
+def test_a_measurement_with_no_crossing_fails():
+    values = {"qas0c0": [0.0], "qbs0c0": [1.8], "drs0c0": [2e-10], "srs0c0": [1.5e-11],
+              "dfs0c0": [1.8e-10]}
+    with pytest.raises(ngspice.NgspiceError, match="sfs0c0"):
+        bench.read(values, 1, 1, 1.8)
+
+
+# ===========================================================================
+#  Screening
+# ===========================================================================
+
+@pytest.mark.parametrize("terms, kept", [
+    ([900.0, 95.0, 5.0], [0, 1]),          # exactly 99.5 %
+    ([900.0, 94.0, 6.0], [0, 1, 2]),       # just past it
+])
+def test_screen_keeps_pairs_until_they_carry_the_share(terms, kept):
+    found, dropped = cell.screen({"cell_rise": [terms]}, 0.995)
+    assert found == kept
+    assert dropped["cell_rise"] == pytest.approx(sum(terms[2:]) / 1000 if kept == [0, 1] else 0.0)
+
+
+@pytest.mark.parametrize("corners", [[[10.0, 990.0], [990.0, 10.0]],
+                                     [[990.0, 10.0], [10.0, 990.0]]])
+def test_screen_keeps_what_any_corner_needs(corners):
+    found, dropped = cell.screen({"cell_rise": corners}, 0.995)
+    assert found == [0, 1] and dropped["cell_rise"] == 0.0
+
+
+def test_screen_reports_the_worst_corner_and_quantity_apart():
+    terms = {"cell_rise": [[990.0, 6.0, 4.0], [996.0, 2.0, 2.0]],
+             "cell_fall": [[998.0, 1.0, 1.0], [999.0, 0.5, 0.5]]}
+    found, dropped = cell.screen(terms, 0.995)
+    assert found == [0, 1]
+    assert dropped["cell_rise"] == pytest.approx(0.004)
+    assert dropped["cell_fall"] == pytest.approx(0.001)
+
+
+def test_screen_of_a_quantity_with_no_variance_fails():
+    with pytest.raises(CellError, match="no variance"):
+        cell.screen({"cell_rise": [[0.0, 0.0]]}, 0.995)
+
+
+def test_central_terms_take_half_the_spread():
+    result = {"plus": [dict(QUIET, cell_rise=0.2030)], "minus": [dict(QUIET, cell_rise=0.1990)]}
+    assert cell.central_terms(result)["cell_rise"][0] == pytest.approx(0.0020)
+
+
+# ===========================================================================
+#  Pairs and handles
+# ===========================================================================
+
+@pytest.fixture(scope="module")
+def kit():
+    return Kit("sky130A")
+
+
+def test_dfxtp_1_has_28_pairs_with_the_case_models(kit):
+    pairs = cell.cell_pairs(kit, CELL, MODELS, "tt")
+    assert len(pairs) == 28
+    x18 = next(p for p in pairs if p.name == "X18 Vfb")
+    assert x18.sigma == pytest.approx(0.0554, abs=0.0001) and x18.base is None
+    x12 = next(p for p in pairs if p.name == "X12 voff")
+    assert x12.base == -0.20753 and x12.sigma == pytest.approx(0.0301, abs=0.0001)
+
+
+def test_a_missing_device_model_fails(kit, tmp_path):
+    shutil.copytree(MODELS, tmp_path / "models")
+    (tmp_path / "models" / "sky130_fd_pr__pfet_01v8_hvt.toml").unlink()
+    with pytest.raises(ModelError, match="missing"):
+        cell.cell_pairs(kit, CELL, tmp_path / "models", "tt")
+
+
+def test_a_garbled_device_model_fails(kit, tmp_path):
+    shutil.copytree(MODELS, tmp_path / "models")
+    path = tmp_path / "models" / "sky130_fd_pr__nfet_01v8.toml"
+    path.write_text(path.read_text().replace("coefficient = ", "coefficient = = "))
+    with pytest.raises(ModelError):
+        cell.cell_pairs(kit, CELL, tmp_path / "models", "tt")
+
+
+def test_an_unknown_kit_fails():
+    with pytest.raises(KitError, match="nokit"):
+        Kit("nokit")
+
+
+def test_model_value_reads_both_bins_of_special_nfet(kit):
+    for width in (0.36, 0.39):
+        assert cell.kit_model_value(kit, "tt", "sky130_fd_pr__special_nfet_01v8", "voff",
+                                    width, 0.15) == -0.20753
+
+
+def test_model_value_outside_every_bin_fails(kit):
+    with pytest.raises(CellError, match="not one"):
+        cell.kit_model_value(kit, "tt", "sky130_fd_pr__special_nfet_01v8", "voff", 1.0, 0.15)
+
+
+def test_model_value_in_a_mismatch_section_fails(kit):
+    with pytest.raises(CellError, match="draws mismatch"):
+        cell.kit_model_value(kit, "tt_mm", "sky130_fd_pr__special_nfet_01v8", "voff",
+                             0.36, 0.15)
+
+
+def test_handles_use_alter_for_the_instance_and_altermod_for_the_model():
+    vfb = Pair("X18", "sky130_fd_pr__nfet_01v8", "Vfb", "delvto", "V", 0.05, 0.42, 0.15)
+    voff = Pair("X12", "sky130_fd_pr__special_nfet_01v8", "voff", "voff", "V", 0.03,
+                0.36, 0.15, -0.20753)
+    assert cell.nominal_lines([vfb, voff], 0) == [
+        "let nominal_0 = @m.xdut0.x18.msky130_fd_pr__nfet_01v8[delvto]",
+        "let nominal_1 = -0.20753"]
+    assert cell.step_lines(vfb, 0, 0, -1) == [
+        "let step_value = nominal_0 - 0.05",
+        "alter @m.xdut0.x18.msky130_fd_pr__nfet_01v8[delvto] = step_value"]
+    assert cell.restore_lines(voff, 1, 0) == [
+        "altermod m.xdut0.x12.msky130_fd_pr__special_nfet_01v8 voff = nominal_1"]
+
+
+def test_batches_restore_each_pair_before_the_next_and_end_on_a_null_step():
+    timing = bench.Timing(0.1, 1.0)
+    pairs = [Pair("X18", "sky130_fd_pr__nfet_01v8", "Vfb", "delvto", "V", 0.05, 0.42, 0.15),
+             Pair("X1", "sky130_fd_pr__nfet_01v8", "Vfb", "delvto", "V", 0.04, 0.65, 0.15)]
+    points = [{"load_ff": 1.0, "centers": QUIET}, {"load_ff": 2.0, "centers": QUIET}]
+    steps = cell.batches(pairs, points, timing, GRID)
+    assert len(steps) == 2 * (2 * len(pairs) + 2)
+    assert steps[0][0].startswith("let nominal_0") and "alter cload0 = 1e-15" in steps[0]
+    assert steps[3][0] == "alter @m.xdut0.x18.msky130_fd_pr__nfet_01v8[delvto] = nominal_0"
+    assert steps[5] == ["alter @m.xdut0.x1.msky130_fd_pr__nfet_01v8[delvto] = nominal_1"]
+    assert not any(line.startswith("let nominal") for line in steps[6])
+
+
+# ===========================================================================
+#  Pin capacitance
+# ===========================================================================
+
+def test_capacitance_edges_do_not_overlap():
+    edges, span, stop = cell.capacitance_schedule(0.1, 1.0)
+    starts = sorted(edges.values())
+    assert all(b - a == pytest.approx(span) for a, b in zip(starts, starts[1:]))
+    assert starts[-1] + span == pytest.approx(stop)
+
+
+@pytest.mark.parametrize("rise, fall", [(-3.6e-15, 3.6e-15)])
+def test_capacitance_is_charge_over_swing_in_pf(rise, fall):
+    values = {"charge_clock_rise": [rise], "charge_clock_fall": [fall],
+              "charge_data_rise": [2 * rise], "charge_data_fall": [2 * fall]}
+    found = cell.read_capacitance(values, {"clock": "CLK", "data": "D"}, 1.8)
+    assert found["CLK"] == pytest.approx({"rise": 0.002, "fall": 0.002})
+    assert found["D"] == pytest.approx({"rise": 0.004, "fall": 0.004})
+
+
+def test_charge_of_the_wrong_sign_fails():
+    values = {"charge_clock_rise": [3.6e-15], "charge_clock_fall": [3.6e-15],
+              "charge_data_rise": [-3.6e-15], "charge_data_fall": [3.6e-15]}
+    with pytest.raises(CellError, match="wrong sign"):
+        cell.read_capacitance(values, {"clock": "CLK", "data": "D"}, 1.8)
+
+
+@pytest.mark.parametrize("items, sizes", [(list(range(7)), [3, 4]), (list(range(5)), [2, 3]),
+                                          (list(range(4)), [4]), ([], [])])
+def test_jobs_split_points_evenly_and_keep_them_all(items, sizes):
+    parts = cell.chunks(items, 4)
+    assert [len(p) for p in parts] == sizes
+    assert [i for p in parts for i in p] == items
+
+
+@pytest.mark.parametrize("slowest, passes", [(1.5 * 1.002 - 1e-6, True),
+                                             (1.5 * 1.002 + 1e-6, False)])
+@pytest.mark.parametrize("order", [0, 1])
+def test_a_table_slew_just_past_the_limit_and_tolerance_fails(slowest, passes, order):
+    rows = [{"rise_transition": 1.49, "fall_transition": 0.6},
+            {"rise_transition": 0.6, "fall_transition": slowest}]
+    rows = rows if order == 0 else rows[::-1]
+    if passes:
+        assert cell.check_max_capacitance([0.01, 1.5], rows, 1.5, 0.002) == slowest
+    else:
+        with pytest.raises(CellError, match="search tolerance"):
+            cell.check_max_capacitance([0.01, 1.5], rows, 1.5, 0.002)
+
+
+# ===========================================================================
+#  Bench options of the fixed grid
+# ===========================================================================
+
+class PlainKit:
+    models_lib = "models.lib"
+
+    def cell_subckt(self, name):
+        return ".subckt flop CLK D VGND VNB VPB VPWR Q\n.ends\n"
+
+    def cell_ports(self, name):
+        return ["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"]
+
+
+def test_a_grid_that_does_not_rise_fails():
+    timing = bench.Timing(0.1, 1.0, 0.2)
+    with pytest.raises(bench.BenchError, match="rise"):
+        bench.deck(PlainKit(), "flop", {"clock": "CLK", "data": "D", "output": "Q"}, 25, 1.8,
+                   "tt", timing, [1.0], [[]], grid_ns=[0.5, 0.5])
+
+
+def test_a_gridded_deck_saves_only_what_it_measures_and_drops_each_plot():
+    timing = bench.Timing(0.1, 1.0, 0.2)
+    text = bench.deck(PlainKit(), "flop", {"clock": "CLK", "data": "D", "output": "Q"}, 25,
+                      1.8, "tt", timing, [1.0, 2.0], [[], []], grid_ns=[0.5, 0.75], trtol=1,
+                      keep_plots=False)
+    assert ".option reltol=1e-4 trtol=1" in text
+    assert "vgrid     grid   0   pwl(0 0 0.500000n 0 0.750000n 0)" in text
+    assert "save v(clk) v(d) v(q0) v(q1)" in text
+    assert text.count("destroy all") == 2 and "tran 0.05n" in text
+    plain = bench.deck(PlainKit(), "flop", {"clock": "CLK", "data": "D", "output": "Q"}, 25,
+                       1.8, "tt", bench.Timing(0.1, 1.0), [1.0], [[]])
+    assert "vgrid" not in plain and "destroy" not in plain and "save" not in plain

@@ -1,0 +1,230 @@
+# ---------------------------------------------------------------------------
+#  test_cell_ngspice.py    cell stage figures against a second simulation
+# ---------------------------------------------------------------------------
+
+import re
+from dataclasses import asdict
+from pathlib import Path
+
+import pytest
+
+from zevar import bench, cell, ngspice
+from zevar import config as configuration
+from zevar.kit import Kit
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+MODELS = CASES / "cell_models"
+CELL, CORNER = "sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80"
+PINS = {"clock": "CLK", "data": "D", "output": "Q"}
+PART = configuration.load(ROOT / "config" / "library.toml")["cells"]
+GRID = {key: PART[key] for key in cell.GRID_KEYS}
+VDD = 1.8
+
+
+class IdealKit:
+    # A kit of ideal parts in place of a cell, with an empty model section.
+    def __init__(self, subckt):
+        self.models_lib = CASES / "cell_empty.lib"
+        self.subckt = subckt
+
+    def cell_subckt(self, name):
+        return self.subckt
+
+    def cell_ports(self, name):
+        return self.subckt.splitlines()[0].split()[2:]
+
+
+class SteppedKit:
+    # The kit with one transistor of the cell on a renamed copy of its device
+    # subcircuit, whose delvto carries a step in the netlist itself.
+    def __init__(self, kit, transistor, device, step):
+        self.kit = kit
+        self.models_lib = kit.models_lib
+        body = device_subckt(kit, device)
+        stepped, count = re.subn(r"(\+\s*delvto\s*=\s*\{)([^}]*)\}",
+                                 lambda m: f"{m.group(1)}({m.group(2)}) + {step!r}}}", body)
+        assert count == 1
+        self.device_text = stepped.replace(f".subckt  {device} ", ".subckt stepped_device ", 1)
+        assert self.device_text.startswith(".subckt stepped_device ")
+        self.transistor, self.device = transistor, device
+
+    def cell_subckt(self, name):
+        lines = []
+        for line in self.kit.cell_subckt(name).splitlines():
+            if line.split()[:1] == [self.transistor]:
+                line = line.replace(self.device, "stepped_device")
+            lines.append(line)
+        return self.device_text + "\n" + "\n".join(lines) + "\n"
+
+    def cell_ports(self, name):
+        return self.kit.cell_ports(name)
+
+
+def device_subckt(kit, device):
+    path = kit.models_lib.parent / "continuous" / "models_fet.spice"
+    match = re.search(rf"^\.subckt\s+{device}\s.*?^\.ends", path.read_text(), re.M | re.S)
+    return match.group(0)
+
+
+# ===========================================================================
+#  Ideal parts, no kit models
+# ===========================================================================
+
+@pytest.mark.ngspice
+def test_pin_capacitance_of_known_capacitors(tmp_path):
+    ideal = IdealKit(".subckt ideal_flop CLK D VGND VNB VPB VPWR Q\n"
+                     "cclk CLK VGND 2f\ncd D VGND 3f\nrq Q VGND 1k\n.ends\n")
+    text = cell.capacitance_deck(ideal, "ideal_flop", PINS, 25, VDD, "tt", CORNER,
+                                 PART["capacitance_slew_ns"], PART["capacitance_settle_ns"])
+    found = cell.read_capacitance(ngspice.run(text, tmp_path, "ideal"), PINS, VDD)
+    for pin, farads in (("CLK", 0.002), ("D", 0.003)):
+        assert found[pin]["rise"] == pytest.approx(farads, rel=0.005)
+        assert found[pin]["fall"] == pytest.approx(farads, rel=0.005)
+
+
+@pytest.mark.ngspice
+def test_an_output_that_never_switches_fails(tmp_path):
+    ideal = IdealKit(".subckt stuck_flop CLK D VGND VNB VPB VPWR Q\n"
+                     "rq Q VGND 1k\nrc CLK VGND 1meg\nrd D VGND 1meg\n.ends\n")
+    timing = bench.Timing(0.1, 1.0, 0.05)
+    with pytest.raises(ngspice.NgspiceError):
+        bench.simulate(tmp_path, ideal, "stuck_flop", PINS, 25, VDD, "tt", timing, [1.0], [[]])
+
+
+@pytest.mark.ngspice
+def test_a_garbled_netlist_fails(tmp_path):
+    ideal = IdealKit(".subckt garbled_flop CLK D VGND VNB VPB VPWR Q\n"
+                     "rq Q VGND\n.ends\n")
+    timing = bench.Timing(0.1, 1.0, 0.05)
+    with pytest.raises(ngspice.NgspiceError):
+        bench.simulate(tmp_path, ideal, "garbled_flop", PINS, 25, VDD, "tt", timing, [1.0], [[]])
+
+
+# ===========================================================================
+#  The kit's cell
+# ===========================================================================
+
+SLEW, SETTLE = 0.05313, bench.settle_for(PART["max_output_slew_ns"])
+# Centres from the nominal table of a build at these points. The window check
+# of the gridded job fails the test if one is off by more than its margin.
+POINTS = [
+    {"load_ff": 0.5, "centers": {"cell_rise": 0.1834, "cell_fall": 0.1655,
+                                 "rise_transition": 0.0147, "fall_transition": 0.0108}},
+    {"load_ff": 3.288, "centers": {"cell_rise": 0.2068, "cell_fall": 0.1809,
+                                   "rise_transition": 0.0422, "fall_transition": 0.0227}},
+]
+
+
+@pytest.fixture(scope="module")
+def kit():
+    return Kit("sky130A")
+
+
+@pytest.fixture(scope="module")
+def x18(kit):
+    pair = next(p for p in cell.cell_pairs(kit, CELL, MODELS, "tt") if p.name == "X18 Vfb")
+    return pair
+
+
+@pytest.fixture(scope="module")
+def gridded(kit, x18, tmp_path_factory):
+    return cell.gridded_job(tmp_path_factory.mktemp("gridded"), kit=kit.name,
+                            pdk_root=str(kit.root.parent), netlists=None, inputs="",
+                            cell=CELL, pins=PINS, temp_c=25, vdd=VDD, section="tt",
+                            corner=CORNER, slew_ns=SLEW, settle_ns=SETTLE,
+                            step_ns=PART["fine_step_ns"], trtol=PART["trtol"], part=GRID,
+                            points=POINTS, pairs=[asdict(x18)],
+                            null_step_ps=PART["null_step_ps"])
+
+
+def netlist_deck(folder, kit, point, name):
+    timing = bench.Timing(SLEW, SETTLE, PART["fine_step_ns"])
+    grid = cell.time_grid(timing, cell.copy_edges(point["centers"]), GRID)
+    rows = bench.simulate(folder, kit, CELL, PINS, 25, VDD, "tt", timing, [point["load_ff"]],
+                          [[f"alter @vgrid[pwl] = {bench.grid_vector(grid)}"]],
+                          corner=CORNER, grid_ns=[1.0], trtol=PART["trtol"],
+                          keep_plots=False, name=name)
+    return rows[0][0]
+
+
+@pytest.mark.ngspice
+def test_a_load_set_by_alter_equals_the_load_in_the_netlist(kit, gridded, tmp_path):
+    plain = netlist_deck(tmp_path, kit, POINTS[1], "plain")
+    for quantity in bench.QUANTITIES:
+        assert gridded[1]["nominal"][quantity] == pytest.approx(plain[quantity], abs=1e-5)
+
+
+@pytest.mark.ngspice
+def test_sensitivity_by_alter_equals_delvto_stepped_in_the_netlist(kit, x18, gridded, tmp_path):
+    point = POINTS[1]
+    up = netlist_deck(tmp_path, SteppedKit(kit, "X18", x18.device, x18.sigma), point, "up")
+    down = netlist_deck(tmp_path, SteppedKit(kit, "X18", x18.device, -x18.sigma), point, "down")
+    for quantity in bench.QUANTITIES:
+        by_alter = (gridded[1]["plus"][0][quantity] - gridded[1]["minus"][0][quantity]) / 2
+        by_netlist = (up[quantity] - down[quantity]) / 2
+        assert by_alter == pytest.approx(by_netlist, abs=1e-5)
+    # a higher threshold of the clock inverter's pull-down delays Q both ways
+    for quantity in ("cell_rise", "cell_fall"):
+        half = (up[quantity] - down[quantity]) / 2
+        assert 1e-3 < half < 5e-3
+
+
+@pytest.mark.ngspice
+def test_every_restore_held(gridded):
+    assert [point["null_ps"] for point in gridded] == [0.0, 0.0]
+
+
+@pytest.mark.ngspice
+def test_altermod_of_voff_moves_its_own_transistor_only(kit, tmp_path):
+    pair = next(p for p in cell.cell_pairs(kit, CELL, MODELS, "tt") if p.name == "X12 voff")
+    probe = "@m.xdut{}.x12.msky130_fd_pr__special_nfet_01v8[id]"
+    lines = [f"let nominal_0 = {pair.base!r}", "op", f"print {probe.format(0)} {probe.format(1)}"]
+    lines += cell.step_lines(pair, 0, 0, +1) + ["op", f"print {probe.format(0)} {probe.format(1)}"]
+    lines += cell.restore_lines(pair, 0, 0) + ["op", f"print {probe.format(0)} {probe.format(1)}"]
+    text = "\n".join([
+        "* voff of one special_nfet_01v8 copy", ".option scale=1e-6",
+        f".lib {kit.models_lib} tt", ".temp 25",
+        ".subckt pass d g",
+        "x12 d g 0 0 sky130_fd_pr__special_nfet_01v8 w=360000u l=150000u",
+        ".ends",
+        "xdut0 d g pass", "xdut1 d g pass", "vd d 0 0.9", "vg g 0 0.45",
+        ".control", *lines, "quit", ".endc", ".end", ""])
+    values = ngspice.run(text, tmp_path, "voff")
+    own = values["@m.xdut0.x12.msky130_fd_pr__special_nfet_01v8[id]"]
+    other = values["@m.xdut1.x12.msky130_fd_pr__special_nfet_01v8[id]"]
+    assert own[1] < 0.7 * own[0]           # a higher voff cuts the subthreshold current
+    assert own[2] == own[0]                # and the restore brings it back exactly
+    assert other[0] == other[1] == other[2]
+
+
+@pytest.mark.ngspice
+def test_nominal_on_the_fixed_grid_equals_a_run_on_fine_steps(kit, gridded, tmp_path):
+    # The second simulation has no grid and a largest step of 1 ps.
+    point = POINTS[1]
+    timing = bench.Timing(SLEW, 1.0, 0.001)
+    fine = bench.simulate(tmp_path, kit, CELL, PINS, 25, VDD, "tt", timing, [point["load_ff"]],
+                          [[]], corner=CORNER, trtol=PART["trtol"], keep_plots=False)[0][0]
+    for quantity in ("cell_rise", "cell_fall"):
+        assert gridded[1]["nominal"][quantity] == pytest.approx(fine[quantity], abs=1e-4)
+    for quantity in ("rise_transition", "fall_transition"):
+        assert gridded[1]["nominal"][quantity] == pytest.approx(fine[quantity], rel=0.01)
+
+
+@pytest.mark.ngspice
+def test_pin_capacitance_is_near_the_gate_oxide_of_its_transistors(kit, tmp_path):
+    # By hand, the oxide capacitance of the gates on each pin from the kit's
+    # toxe, without overlap and fringe. A doubled or halved figure fails.
+    text = cell.capacitance_deck(kit, CELL, PINS, 25, VDD, "tt", CORNER,
+                                 PART["capacitance_slew_ns"], PART["capacitance_settle_ns"])
+    found = cell.read_capacitance(ngspice.run(text, tmp_path, "pins"), PINS, VDD)
+    permittivity = 3.9 * 8.854e-12
+    for pin in ("CLK", "D"):
+        oxide = 0.0
+        for transistor in kit.transistors(CELL):
+            if transistor.gate == pin:
+                toxe = cell.kit_model_value(kit, "tt", transistor.device, "toxe",
+                                            transistor.w_um, transistor.l_um)
+                oxide += permittivity / toxe * transistor.w_um * transistor.l_um * 1e-12
+        for sense in ("rise", "fall"):
+            assert 0.9 < found[pin][sense] * 1e-12 / oxide < 1.3
