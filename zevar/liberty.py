@@ -304,7 +304,8 @@ def config_part(config, cell, corner):
 
 
 def _kit_files(config, kit):
-    return (kit.models_lib, kit.cell_netlist, kit.liberty(config["header_corner"]), kit.lef)
+    netlist = (kit.cell_netlist,) if kit.netlists is None else ()
+    return (kit.models_lib, *netlist, kit.liberty(config["header_corner"]), kit.lef)
 
 
 def data_inputs(config, kit, models_dir, cell, corner):
@@ -316,6 +317,9 @@ def data_inputs(config, kit, models_dir, cell, corner):
         inputs.append(Input("model", path.name, _sha256(path.read_bytes())))
     inputs.append(Input("config", f"cell {cell} at {corner}",
                         _sha256(config_part(config, cell, corner))))
+    if kit.netlists is not None:
+        path = kit.netlist_path(cell)
+        inputs.append(Input("netlist", Path(path).as_posix(), _sha256(path.read_bytes())))
     for path in _kit_files(config, kit):
         name = f"{kit.name}:{Path(path).relative_to(kit.root)}"
         inputs.append(Input("kit", name, _sha256(Path(path).read_bytes())))
@@ -406,6 +410,11 @@ def _current_digest(item, config, models_dir, kit):
         if not match:
             raise LibertyError(f"cannot read the configuration record '{item.name}'")
         return _sha256(config_part(config, match.group(1), match.group(2)))
+    if item.kind == "netlist":
+        path = Path(item.name)
+        if not path.is_file():
+            raise LibertyError(f"{path} is missing")
+        return _sha256(path.read_bytes())
     kit_name, relative = item.name.split(":", 1)
     if kit is None or kit.name != kit_name:
         kit = Kit(kit_name)

@@ -163,13 +163,14 @@ def check_window(timing, centers, rows, grid, what):
                                  f"(room {room * 1e3:.1f} ps)")
 
 
-def simulate_deck(folder, kit, pdk_root, cell, corner, pins, temp_c, vdd, section,
+def simulate_deck(folder, kit, pdk_root, netlists, cell, corner, pins, temp_c, vdd, section,
                   slew_ns, load_ff, centers, measure, copies, seed, inputs):
     # inputs is the digest of the bench, cell stage and kit files; it keys the
     # cache only.
     timing = bench.Timing(slew_ns, measure["settle_ns"], measure["step_ns"])
     grid = cell_stage.time_grid(timing, cell_stage.copy_edges(centers), measure["grid"])
-    rows = bench.simulate(folder, Kit(kit, pdk_root), cell, pins, temp_c, vdd, section,
+    rows = bench.simulate(folder, Kit(kit, pdk_root, netlists=netlists), cell, pins, temp_c,
+                          vdd, section,
                           timing, [load_ff] * copies, [[]], corner=corner, seed=seed,
                           name="proof", grid_ns=grid, trtol=measure["trtol"],
                           keep_plots=False)[0]
@@ -178,10 +179,10 @@ def simulate_deck(folder, kit, pdk_root, cell, corner, pins, temp_c, vdd, sectio
     return {q: [row[q] for row in rows] for q in QUANTITIES}
 
 
-def _inputs_digest(kit):
+def _inputs_digest(kit, cell):
     sha = hashlib.sha256()
     for path in (Path(bench.__file__), bench.TEMPLATE, Path(cell_stage.__file__),
-                 kit.models_lib, kit.cell_netlist):
+                 kit.models_lib, kit.netlist_path(cell)):
         sha.update(Path(path).read_bytes())
     return sha.hexdigest()
 
@@ -191,9 +192,9 @@ def run(config, kit, liberty_dir, cell, corner, report_dir):
     library = liberty.read(liberty_path(liberty_dir, corner, cell))
     grids = grids_of(library, cell, pins, corner)
     temp_c = configuration.corner(config, corner)["temp_c"]
-    common = dict(kit=kit.name, pdk_root=str(kit.root.parent), cell=cell, corner=corner,
-                  pins=pins, temp_c=temp_c, vdd=config["vdd"], measure=measure_settings(config),
-                  inputs=_inputs_digest(kit))
+    common = dict(kit=kit.name, pdk_root=str(kit.root.parent), netlists=kit.netlists,
+                  cell=cell, corner=corner, pins=pins, temp_c=temp_c, vdd=config["vdd"],
+                  measure=measure_settings(config), inputs=_inputs_digest(kit, cell))
     jobs, plan = [], []
     for name in POINTS:
         point = delay_point(config, name, grids)
@@ -439,7 +440,8 @@ def write_report(config, corner, report_dir):
         "",
         f"The sigma that the Liberty gives for each arc quantity is compared with the sigma of "
         f"a {part['samples']}-sample Monte Carlo of the kit's mismatch (section "
-        f"{config['section_mismatch']}) on the plain cell netlist. The samples run as "
+        f"{config['section_mismatch']}) on the netlist that the cell stage simulates, the "
+        "C-only extraction of the kit's layout. The samples run as "
         f"{part['decks']} decks of {part['copies']} cell copies, and each deck has a fixed seed "
         f"derived from the cell, arc, corner, point and deck names. The Liberty sigma is "
         f"interpolated at the point as OpenSTA does, bilinear in the index values of its table. "
