@@ -196,3 +196,184 @@ gave four cases. Table 2 gives each with the project's answer.
        whether it changes the specification's criterion is to be settled
        with the specification's owner.
      - Release 2, with its row in signoff/pending
+
+4. Findings of the review of release 1's changes
+================================================
+
+Release 1 changed the plan in six places. The cell stage, the proof and
+sign-off simulate the C-only extraction of the kit's layout, the device fit
+screens its response points for linearity, the refined sigma grid halves each
+interval at its arithmetic midpoint and delay point B moves, the clock-to-Q
+measure pins its time points on a fixed grid, listed misses may stand, and two
+weaknesses are known by measurement. Each change was read afresh from the
+code, the configuration, the reports, the sign-off configuration, the pending
+list and the tests, along the same three lines as the plan's review, which are
+ordinary operation, limits with errors and mode changes, and budgets. No fix
+below has been made, so each finding stands open with the release that should
+carry it.
+
+Table 3 gives the findings. A case called computed comes from the committed
+Liberty of dfxtp_1 at tt_025C_1v80, from the kit's model cards or from the
+results that the build keeps, with no new simulation.
+
+.. list-table:: Table 3. Findings of the review of release 1's changes
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covering test or run
+   * - RV-1
+     - Every ngspice test that simulates dfxtp_1 for the cell stage or the
+       proof builds its decks on the kit's plain netlist. The second
+       simulation that holds a sensitivity by alter to delvto stepped in
+       the netlist steps X18, the clock inverter's nFET there. In the
+       extracted netlist that the product simulates, X18 is a
+       special_nfet_01v8 pass gate and the clock inverter's nFET is X23, so
+       no test steps a transistor of the netlist that the Liberty comes
+       from.
+     - medium
+     - Open for release 2. The load, alter and null-step checks and the
+       small proof Monte Carlo run on the extracted netlist of dfxtp_1
+       with X23, and the plain netlist stays only in the kit reader's
+       tests.
+     - tests/test_cell_ngspice.py and tests/test_proof_ngspice.py on the
+       extracted netlist
+   * - RV-2
+     - With a netlist pattern set, the Liberty's data inputs hold the digest
+       of the committed netlist and drop the kit's cell netlist, and no
+       input stands for the layout that the netlist was extracted from. A
+       change of the kit's layout view of dfxtp_1 leaves every digest equal
+       and CI green, while the committed netlist no longer matches the
+       layout.
+     - medium
+     - Open for release 2, with the stale check of DR-10. The netlist's
+       first line records the digest of the layout view it was extracted
+       from, and the data inputs compare it with the kit.
+     - tests/test_liberty.py (a changed layout digest fails) and the digest
+       check in CI
+   * - RV-3
+     - The linearity screen runs once, at the sigma of the first fit, and
+       the second fit is not screened again. Computed from the cached
+       linearity and sensitivity results behind reports/device_fit.md
+       (``zevar devices`` at commit 57c274d), which give back its row for
+       special_nfet_01v8 at W 0.36 µm, L 0.15 µm (16 points dropped,
+       greatest kept error +4.49 %). At the second fit's own sigma (voff
+       28.8 mV against 25.9 mV in the first fit), gm/ID at Vd 0.9 V,
+       Vg 1.094 V, Vb -0.9 V moves from +4.49 % to +5.33 %, and at Vd 0.9 V,
+       Vg 1.141 V, Vb -1.8 V from +4.12 % to +4.83 %. Both points lie past
+       the 4.5 % bound and both stay in the fit.
+     - low
+     - Open for release 2. The screen is repeated at the sigma of each new
+       fit until the kept points stop changing, with a counted limit past
+       which the fit fails. Fitting E to the three-point variance at the
+       fitted sigma, so that no point needs dropping, would serve as well.
+     - A case in tests/test_device.py where the second fit's sigma moves a
+       kept point past the bound, and the screen table of
+       reports/device_fit.md
+   * - RV-4
+     - Computed from the committed Liberty. The proof's room for a copy,
+       the grid's half width less one output slew, is 6.5 sigma of
+       cell_rise at point A, but 2.0 sigma of cell_rise and 1.9 sigma of
+       cell_fall at slew 1.5 ns and load 0.5 fF, and at most 3.3 sigma for
+       slews of 0.65 ns and over at loads up to 3.3 fF. A 200-copy Monte
+       Carlo at slew 1.5 ns and 0.5 fF leaves about 11 copies outside the
+       grid on the fall edge alone and stops. Points A and B are clear of
+       this, but a clock-to-Q measure at a slow clock and a light load,
+       such as the constraint point B of release 3 (related slew 1.2 ns),
+       is not.
+     - medium
+     - Open for release 3. The half width of the proof's grid takes at
+       least 6 times the Liberty sigma at the point, so that a copy leaves
+       the grid only past 6 sigma.
+     - A case in tests/test_proof.py at slew 1.5 ns and 0.5 fF whose grid
+       must hold 6 sigma, and the constraint proof of release 3
+   * - RV-5
+     - Run with the project's own pending and proof functions on a scratch
+       pending list, with no simulation. A row
+       plan:proof:tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1/CLK_rise_Q/cell_rise/A
+       whose reason holds "-35.0 %" lets a cell_rise miss of -35.0 %
+       stand (sigma_POV 5.82 ps against sigma_MC 8.96 ps, whose 95 %
+       interval is 8.16 to 9.93 ps), which no sampling explains, and
+       ``zevar pending --check`` passes, because its gate pattern names no
+       plan:proof key. The plan's §9 has CI fail when an unseen-points
+       check stands pending. The figure also counts wherever it appears in
+       the reason.
+     - medium
+     - Open for release 2. Until the paired prediction can show a miss to
+       be sampling (DR-6), a proof miss fails CI whatever the list says,
+       and the gate pattern covers plan:proof rows. The missed group stays
+       out of the Liberty as now.
+     - tests/test_proof.py and tests/test_pending.py (a listed proof miss
+       fails), and the paired prediction of release 2
+   * - RV-6
+     - Computed from the committed Liberty and
+       reports/proof_tt_025C_1v80.md. At point A the 1 ps floor passes any
+       rise transition sigma from 0 to 1.646 ps (sigma_MC 0.646 ps) and any
+       fall transition sigma from 0 to 1.494 ps (sigma_MC 0.494 ps), so a
+       table of zeros passes, and so do 2.5 and 3.0 times the Monte Carlo.
+       Of the 169 entries of each transition table, 63 for the rise and 65
+       for the fall lie under 1 ps. Release 1 thus ships both transition sigma groups with
+       no run that can fail them, which is the case of DR-11 for
+       transitions.
+     - medium
+     - Open for release 2. Point B, where the tables give a transition
+       sigma of 28.2 ps for the rise and 21.9 ps for the fall, proves
+       transitions under the 10 % bound. The bound and the floor are the
+       specification's and stay.
+     - The proof at point B, with its row in signoff/pending
+   * - RV-7
+     - Computed by hand from the kit's model card. BSIM4 scales k1 by
+       toxe/toxm, so the kit's toxe draw of 1.48 % at W 0.36 µm,
+       L 0.15 µm moves k1 (0.907) by 0.0134 V^0.5, and by 0.0129 V^0.5 at
+       W 0.39 µm. The model's Nsub gives 0.0125 and 0.0120 V^0.5, 7.0 %
+       under at both, so Nsub is the body-effect part of a kit draw. No
+       recovery row holds it to the kit, and the propagation takes X1's
+       Nsub and Vfb as independent though one toxe draw moves both the same
+       way. Taking the toxe part of X1's Vfb as 59 % of its variance, as in
+       the kit, cell_fall sigma at slew 0.01 ns and 0.5 fF is 6.32 ps
+       against an estimated 6.43 ps, 1.7 % low.
+     - low
+     - Open for release 2. Recovery gains a row for Nsub against
+       k1 σ(toxe)/toxm, the strict xfail names that figure, and the
+       propagation carries the covariance of one transistor's Vfb and Nsub
+       from the toxe share of its merged Vfb.
+     - The recovery table of reports/device_checks.md and
+       tests/test_propagate.py
+
+The rest of the changes were checked and found sound. The refined grid and
+the proof points sit clear of both grids. Point A lies 0.40 of an interval
+from the nearest simulated slew, 0.21 from the nearest refined slew, and 0.30
+and 0.40 of an interval from the nearest simulated and refined loads. Point B
+lies 0.29 and 0.41 of an interval off in slew and 0.25 and 0.50 off in load.
+The constraint points (0.35, 0.13) and (1.2, 1.35) ns of release 3 lie at
+least 0.15 of an interval off both constraint grids. The fixed time grid does
+pin the time points. One ngspice deck, run for this review with ngspice-45, a
+resistor and capacitor beside a 0 V PWL source with corners at 1.23457,
+1.31111 and 1.39999 ns, placed a time point on each corner of a source that
+never moves. At point A the proof's room of 55.8 ps for cell_rise held the
+widest of the 200 copies, which moved 21.8 ps from the Liberty's nominal.
+
+The switch to the extracted netlist widens no limit, because the extracted
+netlist is held to 10 % where the plain one was held to 25 %, and the nominal
+tables, the sensitivities, the proof and sign-off all simulate the same
+netlist. The device-check miss of special_nfet_01v8 gm/ID (-20.7 % at Vd
+0.1 V, Vg 1.8 V) is not one of the accuracy gates of the plan's §9, and the
+proof at point A passes with it standing. The tox of pfet_01v8_hvt stays out
+of the dfxtp_1 Liberty, because none of the 15 pairs kept by the cell
+stage's screening is a tox pair. The linearity screen moved the voff recovery
+of special_nfet_01v8 from -14.2 % to -5.9 %, but it moved each of its Vfb
+recovery rows 0.8 to 0.9 points further down (to -8.6 % at W 0.36 µm,
+L 0.18 µm), nfet_01v8 at W 0.42 µm, L 0.15 µm from -0.9 % to -2.8 %, and
+the gm/ID playback miss from -20.1 % to -20.7 %. All but that miss stay
+inside the 10 % bound.
+
+The budgets hold. In the CI run (``.ci/run`` at commit 2323ba5 on two
+cores) the whole job took 1,181 s against the 50 minutes allowed. The
+linearity screen cost 5,436 operating points and 4.2 s, the cell stage on
+the extracted netlist 494 s, of which the sensitivities took 278 s, and the
+proof at point A 179 s for 8 decks and a nominal run. That is about 44 s a
+deck against the 23 s of the plan's Table 12 for the plain netlist, so the
+cost of point B in release 2 is to be measured before its budget is set.

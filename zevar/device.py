@@ -587,21 +587,21 @@ def bias_lines(point):
             "op"]
 
 
-VALUE = re.compile(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$")
-
-
 def read_values(folder, name):
-    # ngspice.run reads only plain names; decks here print @-references.
-    values = {}
-    for line in (Path(folder) / f"{name}.log").read_text().splitlines():
-        match = VALUE.match(line)
-        if match:
-            try:
-                number = float(match.group(2))
-            except ValueError:
-                continue
-            values.setdefault(match.group(1).lower(), []).append(number)
-    return values
+    return ngspice.parse_values((Path(folder) / f"{name}.log").read_text())
+
+
+def stepped_responses(values, path, points, passes, what):
+    # ln(ID) and gm/ID as [pass][bias], each pass a sweep over every bias.
+    count = len(points)
+    current = np.array(series(values, f"{path}[id]", passes * count)).reshape(passes, count)
+    gain = np.array(series(values, f"{path}[gm]", passes * count)).reshape(passes, count)
+    for position, node in enumerate(("v(d)", "v(g)", "v(b)")):
+        found = np.array(series(values, node, passes * count)).reshape(passes, count)
+        if np.any(np.abs(found - np.array(points)[:, position][None, :]) > 1e-9):
+            raise DeviceError(f"node {node} of the {what} deck left its bias")
+    lnid, gmid = _responses(current.ravel(), gain.ravel())
+    return lnid.reshape(passes, count), gmid.reshape(passes, count)
 
 
 def series(values, name, count):
@@ -736,18 +736,8 @@ def sensitivity_job(folder, device, w_um, l_um, points, kit_text, kit_digest, te
     deck = render("device_sensitivity.sp", device=device, w_um=w_um, l_um=l_um, temp_c=temp_c,
                   kit_models=kit_text, instance=instance_line("xdut", "d", device, w_um, l_um),
                   control="\n".join(control))
-    ngspice.run(deck, folder, "sensitivity")
-    values = read_values(folder, "sensitivity")
-    passes = 1 + 2 * len(handles)
-    count = len(points)
-    current = np.array(series(values, f"{path}[id]", passes * count)).reshape(passes, count)
-    gain = np.array(series(values, f"{path}[gm]", passes * count)).reshape(passes, count)
-    for position, node in enumerate(("v(d)", "v(g)", "v(b)")):
-        found = np.array(series(values, node, passes * count)).reshape(passes, count)
-        if np.any(np.abs(found - np.array(points)[:, position][None, :]) > 1e-9):
-            raise DeviceError(f"node {node} of the sensitivity deck left its bias")
-    lnid, gmid = _responses(current.ravel(), gain.ravel())
-    lnid, gmid = lnid.reshape(passes, count), gmid.reshape(passes, count)
+    values = ngspice.run(deck, folder, "sensitivity")
+    lnid, gmid = stepped_responses(values, path, points, 1 + 2 * len(handles), "sensitivity")
     result = {"nominal": {"lnid": lnid[0].tolist(), "gmid": gmid[0].tolist()}, "handles": {}}
     for k, h in enumerate(handles):
         ref = parameter_ref("xdut", device, h["where"], h["handle"], model_bin)
@@ -800,18 +790,8 @@ def linearity_job(folder, device, w_um, l_um, points, kit_text, kit_digest, temp
     deck = render("device_sensitivity.sp", device=device, w_um=w_um, l_um=l_um, temp_c=temp_c,
                   kit_models=kit_text, instance=instance_line("xdut", "d", device, w_um, l_um),
                   control="\n".join(control))
-    ngspice.run(deck, folder, "linearity")
-    values = read_values(folder, "linearity")
-    passes = 1 + 2 * len(steps)
-    count = len(points)
-    current = np.array(series(values, f"{path}[id]", passes * count)).reshape(passes, count)
-    gain = np.array(series(values, f"{path}[gm]", passes * count)).reshape(passes, count)
-    for position, node in enumerate(("v(d)", "v(g)", "v(b)")):
-        found = np.array(series(values, node, passes * count)).reshape(passes, count)
-        if np.any(np.abs(found - np.array(points)[:, position][None, :]) > 1e-9):
-            raise DeviceError(f"node {node} of the linearity deck left its bias")
-    lnid, gmid = _responses(current.ravel(), gain.ravel())
-    lnid, gmid = lnid.reshape(passes, count), gmid.reshape(passes, count)
+    values = ngspice.run(deck, folder, "linearity")
+    lnid, gmid = stepped_responses(values, path, points, 1 + 2 * len(steps), "linearity")
     result = {"nominal": {"lnid": lnid[0].tolist(), "gmid": gmid[0].tolist()}, "handles": {}}
     for k, s in enumerate(steps):
         applied = series(values, parameter_ref("xdut", device, s["where"], s["handle"], model_bin),

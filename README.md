@@ -23,10 +23,15 @@ stages that this release builds.
 
 | Stage | Command | Output |
 | --- | --- | --- |
+| netlists | `zevar netlists` | netlists/CELL.spice, the C-only extraction of the kit's layout |
 | devices | `zevar devices`, `zevar devices-check` | build/models/DEVICE.toml, reports/device_fit.md, reports/device_checks.md |
 | cells | `zevar cells`, `zevar propagate` | build/cells/CORNER/CELL.json and CELL.sigma.json |
 | liberty | `zevar liberty` | build/liberty/CORNER/CELL.lib |
 | proof | `zevar proof`, `zevar proof-compare` | build/proof/CORNER/CELL.json, reports/proof_CORNER.md |
+
+Cells are simulated on the extraction of the kit's layout that signoff
+simulates too, not on the kit's plain netlist, which has no drain and source
+areas. Section 1 of the Zevar method gives the reason and the figures.
 
 `zevar publish` copies the built device models and Liberty files over the
 committed ones in models/ and liberty/. The committed files say that they are
