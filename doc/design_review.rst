@@ -209,8 +209,9 @@ weaknesses are known by measurement. Each change was read afresh from the
 code, the configuration, the reports, the sign-off configuration, the pending
 list and the tests, along the same three lines as the plan's review, which are
 ordinary operation, limits with errors and mode changes, and budgets. No fix
-below has been made, so each finding stands open with the release that should
-carry it.
+below had been made when the review was written, so each finding stood open
+with the release that should carry it. The project's answer stands in the
+column of the fix or reason.
 
 Table 3 gives the findings. A case called computed comes from the committed
 Liberty of dfxtp_1 at tt_025C_1v80, from the kit's model cards or from the
@@ -302,10 +303,13 @@ results that the build keeps, with no new simulation.
        check stands pending. The figure also counts wherever it appears in
        the reason.
      - medium
-     - Open for release 2. Until the paired prediction can show a miss to
-       be sampling (DR-6), a proof miss fails CI whatever the list says,
-       and the gate pattern covers plan:proof rows. The missed group stays
-       out of the Liberty as now.
+     - No change for now, by the project's rules. A quantity whose sigma
+       misses leaves the written Liberty and stands by name with its
+       measured error, so no sigma that the library still holds has
+       missed, and the gate itself is never listed. Whether a miss that
+       sampling cannot explain should fail CI outright is taken up with
+       the paired prediction of release 2 (case 4 of Table 2). The reason
+       text must quote the figure as printed, which the tests hold.
      - tests/test_proof.py and tests/test_pending.py (a listed proof miss
        fails), and the paired prediction of release 2
    * - RV-6
