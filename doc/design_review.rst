@@ -236,10 +236,11 @@ results that the build keeps, with no new simulation.
        no test steps a transistor of the netlist that the Liberty comes
        from.
      - medium
-     - Open for release 2. The load, alter and null-step checks and the
-       small proof Monte Carlo run on the extracted netlist of dfxtp_1
-       with X23, and the plain netlist stays only in the kit reader's
-       tests.
+     - Fixed in release 1. The load, alter, null-step, pin capacitance and
+       fine-step checks and the small proof Monte Carlo run on the
+       extracted netlist of dfxtp_1, the alter check steps X23, and the
+       pin capacitance by hand adds the netlist's own capacitors on the
+       pin to the gate oxide. The fine-step check then found RV-8.
      - tests/test_cell_ngspice.py and tests/test_proof_ngspice.py on the
        extracted netlist
    * - RV-2
@@ -346,6 +347,20 @@ results that the build keeps, with no new simulation.
        from the toxe share of its merged Vfb.
      - The recovery table of reports/device_checks.md and
        tests/test_propagate.py
+
+   * - RV-8
+     - Found when RV-1 was fixed. On the extracted netlist the nominal
+       cell_fall on the fixed time grid lies 0.114 ps from a run on 1 ps
+       steps at 3.288 fF and about 0.13 ps at 0.5 fF, past the test's
+       0.1 ps. cell_rise agrees within 0.001 ps, and steps of 1, 0.5 and
+       0.25 ps agree within 0.002 ps, so the grid's spacing around the
+       falling output is the likely cause.
+     - low
+     - Open for release 2. The output window of the time grid gains
+       points until the fine-step check holds, with the cost measured.
+       The offset is common to both sides of every ±σ step, so the
+       sensitivities are not moved by it.
+     - The strict xfail of cell_fall in tests/test_cell_ngspice.py
 
 The rest of the changes were checked and found sound. The refined grid and
 the proof points sit clear of both grids. Point A lies 0.40 of an interval

@@ -194,7 +194,7 @@ lies off the simulated and the refined grid in both axes by at least a tenth
 of an interval.
 
 The Liberty sigma is interpolated at the point as OpenSTA does, bilinear in
-the index values. A point passes when |sigma_POV - sigma_MC| is at most the
+the index values. A point passes when the magnitude of sigma_POV - sigma_MC is at most the
 larger of 10 % of sigma_MC and 1 ps. The 95 % interval of sigma_MC from the
 chi-square distribution (0.911 to 1.109 times the estimate for 200 samples),
 the mean shift against a nominal run and the skewness are reported beside

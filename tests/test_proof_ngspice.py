@@ -10,12 +10,30 @@ import numpy as np
 import pytest
 
 from zevar import config as configuration
-from zevar import jobs, liberty, proof
+from zevar import interpolate, jobs, liberty, proof
 from zevar.kit import Kit
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 CELL, CORNER = "sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80"
+# Point A of the proof, slew 0.035 ns and load 1.93 fF, on the extracted
+# netlist. Crossings in ns from a run with no grid and a largest step of 1 ps.
+POINT_A = {"slew_ns": 0.035, "load_ff": 1.93,
+           "centers": {"cell_rise": 0.29352, "cell_fall": 0.30486,
+                       "rise_transition": 0.03904, "fall_transition": 0.02459}}
+
+
+def move_nominal_to_point_a(path):
+    # The case tables are hand-made and lie up to 115 ps off the extracted
+    # netlist's crossings. Each is moved by one constant so that its value at
+    # point A is the run's, because the proof centres its time grid there.
+    record = json.loads(path.read_text())
+    for quantity, center in POINT_A["centers"].items():
+        table = np.asarray(record["nominal"][quantity])
+        found = interpolate.bilinear(record["slews_ns"], record["loads_ff"], table,
+                                     POINT_A["slew_ns"], POINT_A["load_ff"])
+        record["nominal"][quantity] = (table + (center - found)).tolist()
+    path.write_text(json.dumps(record, indent=1))
 
 
 @pytest.mark.ngspice
@@ -30,22 +48,28 @@ def test_small_montecarlo_runs_keeps_and_reads_back(tmp_path, monkeypatch, capsy
     pending_path.write_text("")
     monkeypatch.setattr(proof, "PENDING", pending_path)
     shutil.copytree(CASES / "liberty_cells", build / "cells")
+    move_nominal_to_point_a(build / "cells" / CORNER / f"{CELL}.json")
     config = configuration.load(ROOT / "config" / "library.toml")
     config["proof"].update(samples=4, decks=2, copies=2)
-    kit = Kit("sky130A")
+    kit = Kit("sky130A", netlists=str(ROOT / "netlists" / "{cell}.spice"))
     folder = tmp_path / "liberty"
     liberty.build(config, kit, build / "cells", CASES / "liberty_models", folder, CELL, CORNER)
 
     proof.run(config, kit, folder, CELL, CORNER, tmp_path / "reports")
     record = json.loads(proof.montecarlo_path(CORNER, CELL).read_text())
     point = record["points"]["A"]
-    assert point["load_ff"] == pytest.approx(1.93)
+    assert point["slew_ns"] == pytest.approx(POINT_A["slew_ns"])
+    assert point["load_ff"] == pytest.approx(POINT_A["load_ff"])
     assert len({deck["seed"] for deck in point["decks"]}) == 2
     rise = [v for deck in point["decks"] for v in deck["values"]["cell_rise"]]
     assert len(set(rise)) == 4
     # clock-to-Q rise of dfxtp_1 lies between 0.1 and 0.5 ns at this point
     assert all(0.1 < v < 0.5 for v in rise)
     assert 0.1 < point["nominal"]["cell_rise"] < 0.5
+    # the nominal deck on its time grid against the run without one
+    for quantity in ("cell_rise", "cell_fall"):
+        assert point["nominal"][quantity] == pytest.approx(POINT_A["centers"][quantity],
+                                                           abs=1e-4)
     rows = json.loads(liberty.proof_path(CORNER, CELL).read_text())["rows"]
     row = {r["quantity"]: r for r in rows}["cell_rise"]
     assert row["sigma_mc_ns"] == pytest.approx(np.std(rise, ddof=1), rel=1e-12)
