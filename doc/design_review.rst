@@ -46,8 +46,8 @@ Table 1 gives the findings of the review made before any design work.
        line a parameter, a gate level near threshold, and (L 0.17, W 0.40)
        is held out.
      - The handle check against the kit's own step at 2 % in
-       tests/test_device.py, and the recovery check of all three
-       parameters
+       tests/test_device.py and tests/test_device_ngspice.py, and the
+       recovery check of all three parameters
    * - DR-3
      - CI overran its budget once constraint sigma was rebuilt with all
        eight parameters of all transistors.
@@ -56,7 +56,7 @@ Table 1 gives the findings of the review made before any design work.
        of the variance with the dropped share reported, both output edges
        in one transient, and a budget measured on two cores.
      - The per-stage counts and times that CI prints, and the screening
-       tests in tests/test_propagate.py. Constraints come in release 3.
+       tests in tests/test_cell.py. Constraints come in release 3.
    * - DR-4
      - The constraint criterion had no value for latches, the clock gate
        and removal.
@@ -90,7 +90,8 @@ Table 1 gives the findings of the review made before any design work.
      - Models hold coefficients in a fixed number of significant digits and
        no run data, packages are pinned in requirements.lock, and
        [[rebuilt]] names exactly the three files CI builds.
-     - The worker-count test in tests/test_device.py and [[rebuilt]] in CI
+     - The worker-count test in tests/test_device_ngspice.py and
+       [[rebuilt]] in CI
    * - DR-8
      - CI copied the lock from outside the repository.
      - medium
@@ -136,7 +137,7 @@ Table 1 gives the findings of the review made before any design work.
      - medium
      - ΔL and ΔW are stepped through lint and wint of the instance's model
        copy.
-     - The handle check in tests/test_device.py
+     - The handle check in tests/test_device_ngspice.py
 
 3. Cases of the second review
 =============================

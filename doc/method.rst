@@ -19,9 +19,8 @@ netlist gives its transistors no drain and source areas, so its junction
 capacitance is missing and its delays lie 29 to 38 % (median of each delay
 table) under the kit's own tables. Its median error over the dfxtp_1 delay
 and transition tables is 24.9997 %, against the 25 % that the
-specification allows for plain netlists, so one more digit of a table
-decides the gate. An earlier build of the same cell at another grid gave
-25.03 % and failed it. The extracted netlist gives 5.17 % against the 10 %
+specification allows for plain netlists, so the last digits of a table
+decide the gate. The extracted netlist gives 5.17 % against the 10 %
 allowed for extracted netlists.
 
 Both figures are the ``reference`` figure of ``signoff run``. The plain one
@@ -82,9 +81,10 @@ variance. The report gives each variance with its asymptotic standard
 error, and an analysis of variance in the short form of Drennan Table 5.4.
 
 The linear propagation that the fit inverts does not hold at every bias.
-Near threshold, gm/ID bends over a spread of 30 mV, and its variance there
-is 0.74 to 0.82 of the linear value for the kit's voff draw of
-special_nfet_01v8. After a first fit, each handle with a real effect is
+Near threshold, gm/ID bends over the spread of the kit's voff draw of
+special_nfet_01v8, and at W 0.36 µm, L 0.15 µm its variance there departs
+from the linear one by -11.6 to -19.9 % (the linearity screen of the fit
+report, made by ``zevar devices`` at commit fc70c97). After a first fit, each handle with a real effect is
 therefore stepped by ±√3 times its fitted sigma, and the three-point
 Gauss-Hermite variance is compared with the linear one. A response point
 whose departure exceeds 4.5 %, one sampling standard deviation of a
@@ -194,8 +194,8 @@ lies off the simulated and the refined grid in both axes by at least a tenth
 of an interval.
 
 The Liberty sigma is interpolated at the point as OpenSTA does, bilinear in
-the index values. A point passes when the magnitude of sigma_POV - sigma_MC is at most the
-larger of 10 % of sigma_MC and 1 ps. The 95 % interval of sigma_MC from the
+the index values. A point passes when the magnitude of sigma_POV - sigma_MC
+is at most the larger of 10 % of sigma_MC and 1 ps. The 95 % interval of sigma_MC from the
 chi-square distribution (0.911 to 1.109 times the estimate for 200 samples),
 the mean shift against a nominal run and the skewness are reported beside
 each row.
