@@ -702,20 +702,22 @@ def _check_biases(values, points, nodes=("d", "g", "b")):
                 raise DeviceError(f"node {node} sat at {value} V instead of {point[position]} V")
 
 
+def bias_sweep(path, points):
+    # Control lines that set every bias and print the responses there.
+    probes = f"print {path}[id] {path}[gm] v(d) v(g) v(b)"
+    lines = []
+    for point in points:
+        lines.extend(bias_lines(point))
+        lines.append(probes)
+    return lines
+
+
 def sensitivity_job(folder, device, w_um, l_um, points, kit_text, kit_digest, temp_c, handles,
                     model_bin):
     # Central differences on one nominal instance; each step is applied,
     # read back, swept over all biases and undone.
     path = instance_path("xdut", device)
-    probes = f"print {path}[id] {path}[gm] v(d) v(g) v(b)"
-    control = []
-
-    def sweep():
-        for point in points:
-            control.extend(bias_lines(point))
-            control.append(probes)
-
-    sweep()
+    control = bias_sweep(path, points)
     for h in handles:
         ref = parameter_ref("xdut", device, h["where"], h["handle"], model_bin)
         s = h["step"]
@@ -732,7 +734,7 @@ def sensitivity_job(folder, device, w_um, l_um, points, kit_text, kit_digest, te
                                          expression))
             control.append(f"print {ref}")
             if swept:
-                sweep()
+                control += bias_sweep(path, points)
     deck = render("device_sensitivity.sp", device=device, w_um=w_um, l_um=l_um, temp_c=temp_c,
                   kit_models=kit_text, instance=instance_line("xdut", "d", device, w_um, l_um),
                   control="\n".join(control))
@@ -765,15 +767,7 @@ def linearity_job(folder, device, w_um, l_um, points, kit_text, kit_digest, temp
     # Each handle moved up and down by its absolute step on one nominal
     # instance, swept over all biases and restored.
     path = instance_path("xdut", device)
-    probes = f"print {path}[id] {path}[gm] v(d) v(g) v(b)"
-    control = []
-
-    def sweep():
-        for point in points:
-            control.extend(bias_lines(point))
-            control.append(probes)
-
-    sweep()
+    control = bias_sweep(path, points)
     for s in steps:
         ref = parameter_ref("xdut", device, s["where"], s["handle"], model_bin)
         step = float(s["step"])
@@ -786,7 +780,7 @@ def linearity_job(folder, device, w_um, l_um, points, kit_text, kit_digest, temp
                                          expression))
             control.append(f"print {ref}")
             if swept:
-                sweep()
+                control += bias_sweep(path, points)
     deck = render("device_sensitivity.sp", device=device, w_um=w_um, l_um=l_um, temp_c=temp_c,
                   kit_models=kit_text, instance=instance_line("xdut", "d", device, w_um, l_um),
                   control="\n".join(control))
