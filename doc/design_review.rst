@@ -216,7 +216,8 @@ column of the fix or reason.
 
 Table 3 gives the findings. A case called computed comes from the committed
 Liberty of dfxtp_1 at tt_025C_1v80, from the kit's model cards or from the
-results that the build keeps, with no new simulation.
+results that the build keeps, with no new simulation. The committed Liberty
+is the one made by ``make run`` and ``zevar publish`` at commit fc70c97.
 
 .. list-table:: Table 3. Findings of the review of release 1's changes
    :header-rows: 1
@@ -350,7 +351,8 @@ results that the build keeps, with no new simulation.
        tests/test_propagate.py
 
    * - RV-8
-     - Found when RV-1 was fixed. On the extracted netlist the nominal
+     - Found when RV-1 was fixed, by ``pytest tests/test_cell_ngspice.py``
+       at commit 4ef2a29. On the extracted netlist the nominal
        cell_fall on the fixed time grid lies 0.114 ps from a run on 1 ps
        steps at 3.288 fF and about 0.13 ps at 0.5 fF, past the test's
        0.1 ps. cell_rise agrees within 0.001 ps, and steps of 1, 0.5 and

@@ -126,3 +126,13 @@ def test_missing_ngspice_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(shutil, "which", lambda name: None)
     with pytest.raises(ngspice.NgspiceError, match="not on PATH"):
         ngspice.run("* x\n.end\n", tmp_path, "x")
+
+
+def test_section_text_reads_one_section_and_fails_on_a_missing_one(tmp_path):
+    from zevar.kit import section_text
+    lib = tmp_path / "models.lib"
+    lib.write_text(".lib tt\n.param a=1\n.endl tt\n.lib tt_mm\n.param a=2\n.endl tt_mm\n")
+    assert section_text(lib, "tt").strip() == ".param a=1"
+    assert section_text(lib, "tt_mm").strip() == ".param a=2"
+    with pytest.raises(KitError, match="section ss is not in"):
+        section_text(lib, "ss")

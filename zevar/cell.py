@@ -15,6 +15,7 @@ from zevar import config as configuration
 from zevar import models as device_models
 from zevar.jobs import Job, run_jobs
 from zevar.kit import DEVICE_INSTANCE, Kit
+from zevar.kit import section_text as kit_section_text
 
 GENERATOR = "zevar cells (zevar.cell)"
 
@@ -266,15 +267,6 @@ BASE       = re.compile(r"^\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*"
                         r"(\+\s*MC_MM_SWITCH\s*\*.*)?$", re.I | re.S)
 
 
-def _section_text(lib_path, section):
-    text = Path(lib_path).read_text()
-    match = re.search(rf"^\.lib\s+{re.escape(section)}\s*$(.*?)^\.endl\s+{re.escape(section)}",
-                      text, re.M | re.S | re.I)
-    if not match:
-        raise CellError(f"section {section} is not in {lib_path}")
-    return match.group(1)
-
-
 def _included_files(path, text, seen):
     for name in INCLUDE.findall(text):
         child = (Path(path).parent / name).resolve()
@@ -293,7 +285,7 @@ def device_cards(kit, section, device):
 
 @functools.lru_cache(maxsize=None)
 def _device_cards(models_lib, section, device):
-    section_text = _section_text(models_lib, section)
+    section_text = kit_section_text(models_lib, section)
     if not re.search(r"^\.param\s+MC_MM_SWITCH\s*=\s*0\s*$", section_text, re.M | re.I):
         raise CellError(f"section {section} draws mismatch, so a model card has no "
                         "single base value to step from")

@@ -15,7 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from zevar import bpv, jobs, models, ngspice
-from zevar.kit import DEVICE_INSTANCE, POLARITY, KitError, digest_files
+from zevar.kit import DEVICE_INSTANCE, POLARITY, KitError, digest_files, section_text
 
 ROOT = Path(__file__).resolve().parent.parent
 SPICE = ROOT / "spice"
@@ -103,15 +103,6 @@ def statements(text):
 
 def assignments(statement):
     return {name.lower(): value for name, value in ASSIGNMENT.findall(statement)}
-
-
-def section_text(models_lib, section):
-    text = Path(models_lib).read_text()
-    match = re.search(rf"^\.lib\s+{re.escape(section)}\s*$(.*?)^\.endl\s+{re.escape(section)}\s*$",
-                      text, re.M | re.S | re.I)
-    if not match:
-        raise KitError(f"section {section} is not in {models_lib}")
-    return match.group(1)
 
 
 def _kind(text, device):

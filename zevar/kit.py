@@ -111,6 +111,16 @@ class Kit:
         return float(size.group(1)), float(size.group(2))
 
 
+def section_text(models_lib, section):
+    # Body of one .lib section of the kit's combined model library.
+    text = Path(models_lib).read_text()
+    match = re.search(rf"^\.lib\s+{re.escape(section)}\s*$(.*?)^\.endl\s+{re.escape(section)}\s*$",
+                      text, re.M | re.S | re.I)
+    if not match:
+        raise KitError(f"section {section} is not in {models_lib}")
+    return match.group(1)
+
+
 # ===========================================================================
 #  Netlist parsing
 # ===========================================================================
