@@ -77,8 +77,20 @@ E = S P by bounded Levenberg-Marquardt in lmfit, with each point weighted by
 its sampling variance 2E²/(n - 1). Handles whose weighted squared
 sensitivity columns correlate above 0.95 are merged into the first before
 the fit, and the merged variance is reported as a threshold-equivalent
-variance. The report gives each variance with its asymptotic standard
-error, and an analysis of variance in the short form of Drennan Table 5.4.
+variance. The report gives each variance with its standard error, and an
+analysis of variance in the short form of Drennan Table 5.4.
+
+The weights are absolute sampling variances, so the covariance of the fit is
+never scaled below them. It is scaled up by the residual mean square only
+where that exceeds one. Every bias of a geometry is measured on the same
+1000 instances, so their common sampling error moves all points together and
+never shows in the residuals. The stated standard error of each variance is
+therefore the larger of the asymptotic error and the spread of 200 refits on
+instances drawn again with replacement, with a fixed seed for each device
+and geometry. On a synthetic device with known variances this error lies
+within a factor of 1.5 of the spread of fits over 300 fresh Monte Carlo runs
+(tests/test_bpv.py), where the residual mean square alone states errors 14
+to 47 times too small.
 
 The linear propagation that the fit inverts does not hold at every bias.
 Near threshold, gm/ID bends over the spread of the kit's voff draw of

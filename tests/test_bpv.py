@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 from scipy import stats
 
-from zevar import bpv
+from zevar import bpv, models
 
 
 # ===========================================================================
@@ -25,9 +25,12 @@ def test_sampling_sd_by_hand():
     assert bpv.sampling_sd(2.0, 1001) == pytest.approx(2 * math.sqrt(0.002), rel=1e-12)
 
 
-@pytest.mark.parametrize("samples", [[1.0], [1.0, float("nan"), 2.0]])
-def test_garbled_samples_fail(samples):
-    with pytest.raises(bpv.FitError):
+@pytest.mark.parametrize("samples, message", [
+    ([1.0],                    "at least two instances"),
+    ([1.0, float("nan"), 2.0], "value that is not a number"),
+])
+def test_garbled_samples_fail(samples, message):
+    with pytest.raises(bpv.FitError, match=message):
         bpv.pair_variance(samples)
 
 
@@ -63,25 +66,117 @@ def test_bound_holds_a_negative_variance_at_zero():
     assert min(fit.variances) >= 0.0
 
 
-def test_standard_error_of_one_column_by_hand():
+def one_column_by_hand(measured, n):
     # One column s, weights w = 1/(E sqrt(2/(n-1))): the estimate is the
-    # weighted least squares p = sum(w² s E)/sum(w² s²), and its standard
-    # error sqrt(MS / sum(w² s²)) with MS = residual SS / (points - 1).
-    squared = np.array([[1.0], [2.0], [3.0], [4.0]])
-    measured = np.array([1.1, 1.9, 3.2, 3.9])
-    n = 101
+    # weighted least squares p = sum(w² s E)/sum(w² s²), with the residual
+    # mean square MS = residual SS / (points - 1).
+    s = np.array([1.0, 2.0, 3.0, 4.0])
     w = 1 / (measured * math.sqrt(2 / (n - 1)))
-    s = squared[:, 0]
     p = (w ** 2 * s * measured).sum() / (w ** 2 * s * s).sum()
     ms = ((w * (measured - p * s)) ** 2).sum() / 3
-    error = math.sqrt(ms / (w ** 2 * s * s).sum())
-    fit = bpv.fit_geometry(measured, squared, n, ["only"])
+    return s[:, None], p, ms, (w ** 2 * s * s).sum()
+
+
+def test_standard_error_below_the_weights_is_not_scaled_down():
+    # MS 0.26 here, so the error stays at the weights' own sqrt(1 / sum(w² s²))
+    measured = np.array([1.1, 1.9, 3.2, 3.9])
+    squared, p, ms, information = one_column_by_hand(measured, 101)
+    assert ms < 1
+    fit = bpv.fit_geometry(measured, squared, 101, ["only"])
     assert fit.variances[0] == pytest.approx(p, rel=1e-7)
-    assert fit.errors[0] == pytest.approx(error, rel=1e-7)
+    assert fit.errors[0] == pytest.approx(math.sqrt(1 / information), rel=1e-7)
 
 
-@pytest.mark.parametrize("change", ["negative", "nan", "shape", "points"])
-def test_garbled_fit_input_fails(change):
+def test_standard_error_above_the_weights_takes_the_mean_square():
+    # MS 2.3 here, so the error is sqrt(MS / sum(w² s²))
+    measured = np.array([1.3, 1.7, 3.4, 3.7])
+    squared, p, ms, information = one_column_by_hand(measured, 101)
+    assert ms > 1
+    fit = bpv.fit_geometry(measured, squared, 101, ["only"])
+    assert fit.errors[0] == pytest.approx(math.sqrt(ms / information), rel=1e-7)
+
+
+def test_stated_error_is_the_greater_of_the_two_in_either_order():
+    measured = np.array([1.1, 1.9, 3.2, 3.9])
+    squared, p, ms, information = one_column_by_hand(measured, 101)
+    own = math.sqrt(1 / information)
+    larger = bpv.fit_geometry(measured, squared, 101, ["only"], resampled=[3 * own])
+    smaller = bpv.fit_geometry(measured, squared, 101, ["only"], resampled=[own / 3])
+    assert larger.errors[0] == pytest.approx(3 * own, rel=1e-12)
+    assert smaller.errors[0] == pytest.approx(own, rel=1e-7)
+
+
+@pytest.mark.parametrize("resampled", [[1.0, 2.0], [float("nan")]])
+def test_garbled_resampled_errors_fail(resampled):
+    measured = np.array([1.1, 1.9, 3.2, 3.9])
+    squared, *_ = one_column_by_hand(measured, 101)
+    with pytest.raises(bpv.FitError, match="resampled errors for 1 parameters"):
+        bpv.fit_geometry(measured, squared, 101, ["only"], resampled=resampled)
+
+
+# ===========================================================================
+#  Resampled instances
+# ===========================================================================
+
+def device_draws(seed, instances=1000):
+    # A synthetic device: 24 response points linear in three Gaussian
+    # parameters of sigma 3, 1 and 0.5, every point from the same instances,
+    # as in the kit's Monte Carlo. The pair variances are 2 sigma².
+    rng = np.random.default_rng(seed)
+    sensitivity = np.random.default_rng(11).uniform(0.2, 1.5, size=(24, 3))
+    sensitivity[:12, 1] *= 0.2
+    draws = rng.normal(size=(instances, 3)) * np.array([3.0, 1.0, 0.5])
+    noise = rng.normal(scale=0.05, size=(instances, 24))
+    return (draws @ sensitivity.T + noise).T, sensitivity ** 2
+
+
+def test_stated_error_matches_the_spread_over_fresh_instances():
+    # Truth: the spread of fits over 300 independent Monte Carlo runs of
+    # the synthetic device. The stated error of one run must lie within a
+    # factor of 1.5 of it for every parameter.
+    names = ["first", "second", "third"]
+    fits = []
+    for seed in range(300):
+        samples, squared = device_draws(1000 + seed)
+        fits.append(bpv.solve(bpv.pair_variance(samples), squared, 1000, names))
+    spread = np.std(fits, axis=0, ddof=1)
+    samples, squared = device_draws(7)
+    resampled = bpv.resampled_errors(samples, squared, names, 200, seed=5)
+    fit = bpv.fit_geometry(bpv.pair_variance(samples), squared, 1000, names, resampled)
+    ratio = np.asarray(fit.errors) / spread
+    assert np.all((ratio > 1 / 1.5) & (ratio < 1.5)), ratio
+    # the residual mean square alone states errors far below the spread
+    mean_square = fit.anova["residual"]["ms"]
+    assert np.all(np.sqrt(mean_square) * np.asarray(fit.asymptotic) < spread / 1.5)
+
+
+def test_resampled_errors_repeat_with_their_seed():
+    names = ["first", "second", "third"]
+    samples, squared = device_draws(7, instances=200)
+    one = bpv.resampled_errors(samples, squared, names, 20, seed=5)
+    two = bpv.resampled_errors(samples, squared, names, 20, seed=5)
+    other = bpv.resampled_errors(samples, squared, names, 20, seed=6)
+    assert np.array_equal(one, two)
+    assert not np.array_equal(one, other)
+
+
+@pytest.mark.parametrize("rows, replicates, message", [
+    (23, 20, "23 sample rows for 24 sensitivity rows"),
+    (24, 1,  "at least two refits"),
+])
+def test_resampling_with_garbled_input_fails(rows, replicates, message):
+    samples, squared = device_draws(7, instances=200)
+    with pytest.raises(bpv.FitError, match=message):
+        bpv.resampled_errors(samples[:rows], squared, ["a", "b", "c"], replicates, seed=5)
+
+
+@pytest.mark.parametrize("change, message", [
+    ("negative", "pair variance is not positive"),
+    ("nan",      "variance or sensitivity is not a number"),
+    ("shape",    "39 measured points for 40 sensitivity rows"),
+    ("points",   "3 points cannot fit 3 parameters"),
+])
+def test_garbled_fit_input_fails(change, message):
     squared, truth, measured = synthetic()
     names = ["a", "b", "c"]
     if change == "negative":
@@ -92,7 +187,7 @@ def test_garbled_fit_input_fails(change):
         measured = measured[:-1]
     else:
         squared, measured = squared[:3], measured[:3]
-    with pytest.raises(bpv.FitError):
+    with pytest.raises(bpv.FitError, match=message):
         bpv.fit_geometry(measured, squared, 1000, names)
 
 
@@ -141,7 +236,7 @@ def test_merge_joins_the_first_leader_it_follows():
 
 def test_equivalent_ratio_by_hand():
     assert bpv.equivalent_ratio([1.0, 2.0], [2.0, 4.0], [1.0, 1.0]) == pytest.approx(2.0)
-    with pytest.raises(bpv.FitError):
+    with pytest.raises(bpv.FitError, match="leading column of a merge is zero"):
         bpv.equivalent_ratio([0.0, 0.0], [1.0, 1.0], [1.0, 1.0])
 
 
@@ -198,24 +293,38 @@ def test_worst_index_in_both_orders(errors, index):
     assert bpv.worst_index(errors) == index
 
 
-@pytest.mark.parametrize("call", [
-    lambda: bpv.three_point_variance([1.0, float("nan")], [1.0, 1.0], [1.0, 1.0]),
-    lambda: bpv.three_point_variance([1.0], [1.0, 1.0], [1.0, 1.0]),
-    lambda: bpv.linearity_errors([[1.0, 2.0]], [[1.0]]),
-    lambda: bpv.linearity_errors([[0.0, 0.0]], [[0.1, 0.0]]),
-    lambda: bpv.linearity_errors([[1.0, float("inf")]], [[1.0, 1.0]]),
-    lambda: bpv.linearity_keep([0.01, float("nan")], 0.045),
-    lambda: bpv.worst_index([]),
-    lambda: bpv.worst_index([0.1, float("nan")]),
+@pytest.mark.parametrize("call, message", [
+    (lambda: bpv.three_point_variance([1.0, float("nan")], [1.0, 1.0], [1.0, 1.0]),
+     "response that is not a number"),
+    (lambda: bpv.three_point_variance([1.0], [1.0, 1.0], [1.0, 1.0]), "differ in length"),
+    (lambda: bpv.linearity_errors([[1.0, 2.0]], [[1.0]]), "differ in shape"),
+    (lambda: bpv.linearity_errors([[0.0, 0.0]], [[0.1, 0.0]]), "no predicted variance"),
+    (lambda: bpv.linearity_errors([[1.0, float("inf")]], [[1.0, 1.0]]),
+     "linearity variance is not a number"),
+    (lambda: bpv.linearity_keep([0.01, float("nan")], 0.045), "linearity error is not a number"),
+    (lambda: bpv.worst_index([]), "no error to judge"),
+    (lambda: bpv.worst_index([0.1, float("nan")]), "an error is not a number"),
 ])
-def test_garbled_linearity_input_fails(call):
-    with pytest.raises(bpv.FitError):
+def test_garbled_linearity_input_fails(call, message):
+    with pytest.raises(bpv.FitError, match=message):
         call()
 
 
 # ===========================================================================
 #  Geometry law and F-test
 # ===========================================================================
+
+def test_law_and_device_model_by_hand():
+    # law at two geometries by hand, base 1/(WL), a 0.1, b 0.2, c 0.05
+    parameter = models.Parameter("Vfb", "delvto", "V", "1/(WL)", 2e-5, 0.1, 0.2, 0.05)
+    for w, l, hand in [
+        (1.0, 0.5,  1.0036224e-4),    # 2e-5 / 0.5 x (1.2 x 1.2 x 1.1)² = 2e-5 x 2 x 2.509056
+        (0.5, 0.25, 1.20472576e-3),   # 2e-5 / 0.125 x (1.4 x 1.4 x 1.4)² = 2e-5 x 8 x 7.529536
+    ]:
+        law = bpv.law_value("1/(WL)", 2e-5, 0.1, 0.2, 0.05, w, l)
+        assert law == pytest.approx(hand, rel=1e-12)
+        assert parameter.variance(w, l) == pytest.approx(hand, rel=1e-12)
+
 
 def test_f_test_just_past_the_threshold():
     alpha, points, full = 0.05, 7, 3
@@ -273,11 +382,11 @@ def test_tiny_variances_are_fitted_on_their_own_scale():
     assert law.coefficient == pytest.approx(3e-21, rel=1e-6)
 
 
-@pytest.mark.parametrize("errors, base, terms", [
-    ([0.0, 1.0], "1/(WL)", []),
-    ([1.0, 1.0], "1/(W²)", []),
-    ([1.0, 1.0], "1/(WL)", ["d"]),
+@pytest.mark.parametrize("errors, base, terms, message", [
+    ([0.0, 1.0], "1/(WL)", [],    "positive standard errors"),
+    ([1.0, 1.0], "1/(W²)", [],    "unknown base scaling"),
+    ([1.0, 1.0], "1/(WL)", ["d"], "unknown geometry term d"),
 ])
-def test_garbled_law_input_fails(errors, base, terms):
-    with pytest.raises(bpv.FitError):
+def test_garbled_law_input_fails(errors, base, terms, message):
+    with pytest.raises(bpv.FitError, match=message):
         bpv.fit_law(base, [0.4, 0.5], [0.15, 0.2], [1.0, 2.0], errors, terms, 0.05)

@@ -235,8 +235,9 @@ def test_missing_template_fails():
 # ===========================================================================
 
 def first_fit(names, variances):
-    return bpv.GeometryFit(names=names, variances=variances, errors=[0.0] * len(names),
-                           anova={}, condition=1.0, weights=[], predicted=[])
+    zeros = [0.0] * len(names)
+    return bpv.GeometryFit(names=names, variances=variances, errors=zeros, asymptotic=zeros,
+                           resampled=zeros, anova={}, condition=1.0, weights=[], predicted=[])
 
 
 def sensitivity_of(columns):
@@ -302,7 +303,7 @@ def test_worst_error_in_both_orders(errors, index):
 
 
 def test_worst_of_nothing_fails():
-    with pytest.raises(devicecheck.CheckError):
+    with pytest.raises(devicecheck.CheckError, match="no error to judge"):
         devicecheck.worst([])
 
 

@@ -100,18 +100,28 @@ def equivalent_ratio(leader_squared, member_squared, weights):
 class GeometryFit:
     names: list             # parameter names, columns of the fit
     variances: list         # pair variances, unit² of the parameter
-    errors: list            # asymptotic standard errors of the variances
+    errors: list            # stated standard errors, the larger of the two below
+    asymptotic: list        # from the weights, scaled up by a residual mean square over one
+    resampled: list         # spread of refits over instances drawn again, or zeros
     anova: dict             # rows of the ANOVA table
     condition: float        # condition number of the scaled design matrix
     weights: list           # 1 / sampling standard deviation of each point
     predicted: list         # fitted pair variances of the responses
 
 
-def fit_geometry(measured, squared, instances, names):
-    # E = S P (Drennan Eq. 3.23) by bounded Levenberg-Marquardt, each point
-    # weighted by the inverse of its sampling standard deviation.
-    measured = np.asarray(measured, dtype=float)
-    squared = np.asarray(squared, dtype=float)
+def _weighted_design(measured, squared, instances, names):
+    # Each point weighted by the inverse of its sampling standard deviation,
+    # each column scaled to unit length.
+    weights = 1.0 / sampling_sd(measured, instances)
+    design = squared * weights[:, None]
+    norms = np.sqrt((design ** 2).sum(axis=0))
+    if np.any(norms == 0):
+        zero = [names[k] for k in range(len(names)) if norms[k] == 0]
+        raise FitError(f"zero sensitivity column {', '.join(zero)} reached the fit")
+    return weights, design / norms, measured * weights, norms
+
+
+def _check_fit_input(measured, squared):
     rows, count = squared.shape
     if measured.shape != (rows,):
         raise FitError(f"{measured.shape[0]} measured points for {rows} sensitivity rows")
@@ -121,16 +131,16 @@ def fit_geometry(measured, squared, instances, names):
         raise FitError("a measured variance or sensitivity is not a number")
     if np.any(measured <= 0):
         raise FitError("a measured pair variance is not positive")
-    weights = 1.0 / sampling_sd(measured, instances)
-    design = squared * weights[:, None]
-    target = measured * weights
 
-    # column scaling
-    norms = np.sqrt((design ** 2).sum(axis=0))
-    if np.any(norms == 0):
-        zero = [names[k] for k in range(count) if norms[k] == 0]
-        raise FitError(f"zero sensitivity column {', '.join(zero)} reached the fit")
-    scaled = design / norms
+
+def fit_geometry(measured, squared, instances, names, resampled=None):
+    # E = S P (Drennan Eq. 3.23) by bounded Levenberg-Marquardt, each point
+    # weighted by the inverse of its sampling standard deviation.
+    measured = np.asarray(measured, dtype=float)
+    squared = np.asarray(squared, dtype=float)
+    _check_fit_input(measured, squared)
+    rows, count = squared.shape
+    weights, scaled, target, norms = _weighted_design(measured, squared, instances, names)
 
     # start from the non-negative least-squares solution
     start, _ = optimize.nnls(scaled, target)
@@ -148,15 +158,26 @@ def fit_geometry(measured, squared, instances, names):
     x = np.array([result.params[f"p{k}"].value for k in range(count)])
     fitted = scaled @ x
 
-    # asymptotic standard errors from the residual mean square
+    # analysis of variance
     residual_ss = float(((target - fitted) ** 2).sum())
     regression_ss = float((fitted ** 2).sum())
     total_ss = float((target ** 2).sum())
     dof = rows - count
     mean_square = residual_ss / dof
+
+    # The weights are absolute sampling variances, so the covariance is never
+    # scaled below them. Every bias shares the same instances, and their
+    # common sampling error never shows in the residuals, so the stated error
+    # is the larger of this and the spread of refits over resampled instances.
     information = scaled.T @ scaled
-    covariance = mean_square * np.linalg.pinv(information)
-    errors = np.sqrt(np.clip(np.diag(covariance), 0.0, None)) / norms
+    covariance = max(1.0, mean_square) * np.linalg.pinv(information)
+    asymptotic = np.sqrt(np.clip(np.diag(covariance), 0.0, None)) / norms
+    if resampled is None:
+        resampled = np.zeros(count)
+    resampled = np.asarray(resampled, dtype=float)
+    if resampled.shape != (count,) or not np.all(np.isfinite(resampled)):
+        raise FitError(f"{resampled.size} resampled errors for {count} parameters")
+    errors = np.maximum(asymptotic, resampled)
     singular = np.linalg.svd(scaled, compute_uv=False)
     condition = float(singular[0] / singular[-1]) if singular[-1] > 0 else math.inf
 
@@ -167,8 +188,44 @@ def fit_geometry(measured, squared, instances, names):
         "f_ratio":           (regression_ss / count) / mean_square if mean_square > 0 else math.inf,
     }
     return GeometryFit(names=list(names), variances=list(x / norms), errors=list(errors),
-                       anova=anova, condition=condition, weights=list(weights),
+                       asymptotic=list(asymptotic), resampled=list(resampled), anova=anova,
+                       condition=condition, weights=list(weights),
                        predicted=list(fitted / weights))
+
+
+# ===========================================================================
+#  Resampled instances
+# ===========================================================================
+
+def solve(measured, squared, instances, names):
+    # The fit's estimate without its statistics: weighted non-negative least
+    # squares, which is where the bounded Levenberg-Marquardt fit ends.
+    measured = np.asarray(measured, dtype=float)
+    squared = np.asarray(squared, dtype=float)
+    _check_fit_input(measured, squared)
+    _, scaled, target, norms = _weighted_design(measured, squared, instances, names)
+    solution, _ = optimize.nnls(scaled, target)
+    return solution / norms
+
+
+def resampled_errors(samples, squared, names, replicates, seed):
+    # Standard deviation of the fitted variances over refits on instances
+    # drawn again with replacement. samples holds one row a response point
+    # and one column an instance, so every point of a refit shares its draw.
+    samples = np.asarray(samples, dtype=float)
+    squared = np.asarray(squared, dtype=float)
+    if samples.ndim != 2 or samples.shape[0] != squared.shape[0]:
+        raise FitError(f"{samples.shape[0] if samples.ndim == 2 else 0} sample rows for "
+                       f"{squared.shape[0]} sensitivity rows")
+    if replicates < 2:
+        raise FitError("a resampled error needs at least two refits")
+    instances = samples.shape[1]
+    rng = np.random.default_rng(seed)
+    fits = np.empty((replicates, squared.shape[1]))
+    for replicate in range(replicates):
+        chosen = rng.integers(0, instances, size=instances)
+        fits[replicate] = solve(pair_variance(samples[:, chosen]), squared, instances, names)
+    return fits.std(axis=0, ddof=1)
 
 
 def shares(squared, variances):

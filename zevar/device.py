@@ -1008,14 +1008,16 @@ def _short(device):
 #  Assembly
 # ===========================================================================
 
-def measured_pair_variances(decks):
+def response_samples(decks):
     # Stack the decks per bias; rows are ln(ID) over the biases, then gm/ID.
-    rows = []
-    for response in RESPONSES:
-        stacked = np.concatenate([np.asarray(d[response], float) for d in decks], axis=1)
-        rows.append(bpv.pair_variance(stacked))
-    instances = sum(len(d["lnid"][0]) for d in decks)
-    return np.concatenate(rows), instances
+    rows = [np.concatenate([np.asarray(d[response], float) for d in decks], axis=1)
+            for response in RESPONSES]
+    return np.concatenate(rows)
+
+
+def measured_pair_variances(decks):
+    samples = response_samples(decks)
+    return bpv.pair_variance(samples), samples.shape[1]
 
 
 def squared_columns(sensitivity, names):
@@ -1121,7 +1123,7 @@ class DeviceFit:
     shares: dict            # leader handle -> greatest share at the cell geometries
     left_out: float         # greatest share left out at the cell geometries
     cell_geometries: list
-    measured: dict          # geometry name -> (E, instances)
+    measured: dict          # geometry name -> (E, instances, samples)
     model: models.DeviceModel
     screens: dict           # geometry name -> LinearityScreen
 
@@ -1142,8 +1144,9 @@ def fit_device(config, kit, entry, inputs):
     measured = {}
     correlation = None
     for g in geometries:
-        E, instances = measured_pair_variances(inputs.montecarlo[g.name])
-        measured[g.name] = (E, instances)
+        samples = response_samples(inputs.montecarlo[g.name])
+        E, instances = bpv.pair_variance(samples), samples.shape[1]
+        measured[g.name] = (E, instances, samples)
         weights = 1.0 / bpv.sampling_sd(E, instances)
         matrix = bpv.column_correlation(squared_columns(inputs.sensitivities[g.name], kept)
                                         * weights[:, None])
@@ -1154,7 +1157,8 @@ def fit_device(config, kit, entry, inputs):
     # first fits on every point, then the screen, then the fits it keeps
     first = _fit_geometries(inputs, measured, leaders, zero_at, None)
     screens = linearity_screens(config, kit, inputs, first)
-    fits = _fit_geometries(inputs, measured, leaders, zero_at, screens)
+    fits = _fit_geometries(inputs, measured, leaders, zero_at, screens,
+                           settings["resampled_fits"])
 
     # geometry laws on single-device variances
     laws = {}
@@ -1209,17 +1213,22 @@ def fit_device(config, kit, entry, inputs):
                      cell_geometries=cells, measured=measured, model=model, screens=screens)
 
 
-def _fit_geometries(inputs, measured, leaders, zero_at, screens):
+def _fit_geometries(inputs, measured, leaders, zero_at, screens, replicates=None):
     # One fit a geometry, on the points its screen keeps or on all of them.
+    # The first fit only sets the screen's steps, so it is not resampled.
     fits = {}
     for index, g in enumerate(inputs.geometries):
-        E, instances = measured[g.name]
+        E, instances, samples = measured[g.name]
         present = [n for n in leaders if not zero_at[n][index]]
         squared = squared_columns(inputs.sensitivities[g.name], present)
         if screens is not None:
             kept = np.asarray(screens[g.name].kept, bool)
-            E, squared = E[kept], squared[kept]
-        fits[g.name] = bpv.fit_geometry(E, squared, instances, present)
+            E, squared, samples = E[kept], squared[kept], samples[kept]
+        resampled = None
+        if replicates:
+            resampled = bpv.resampled_errors(samples, squared, present, replicates,
+                                             jobs.seed_of(inputs.device, g.name, "resampled"))
+        fits[g.name] = bpv.fit_geometry(E, squared, instances, present, resampled)
     return fits
 
 
@@ -1340,8 +1349,12 @@ def write_fit_report(path, config, fitted, commit_id, machine):
         "At each geometry the pair variances of ln(ID) and gm/ID over all biases are fitted to "
         "E = S P (Drennan, Integrated Circuit Device Mismatch Modeling and Characterization for "
         "Analog Circuit Design, §3.3 and §5.2) by bounded Levenberg-Marquardt, each point weighted "
-        "by its sampling variance 2E²/(n-1). Standard errors are asymptotic, from the residual mean "
-        "square. Handles whose weighted squared sensitivity columns correlate above "
+        "by its sampling variance 2E²/(n-1). Every bias shares the same instances, so their common "
+        "sampling error does not show in the residuals. The stated standard error of a variance is "
+        "therefore the larger of two figures. One is asymptotic, from the weights, scaled up by the "
+        "residual mean square where that exceeds one and never scaled down. The other is the "
+        f"spread of {settings['resampled_fits']} refits on instances drawn again with replacement, "
+        "with a fixed seed for each geometry. Handles whose weighted squared sensitivity columns correlate above "
         f"{settings['merge_above']} are merged into the first before the fit, and the merged "
         "variance is a threshold-equivalent variance. Weighted by its own sampling variance every "
         "point carries the same weighted value, so the corrected total of the ANOVA is zero and is "
@@ -1486,7 +1499,7 @@ def _device_section(number, fit, config, tables):
             else:
                 cells_.append("zero")
         rows.append([g.name] + cells_)
-    lines += _table(f"Table {n} gives the fitted pair variances with their asymptotic standard "
+    lines += _table(f"Table {n} gives the fitted pair variances with their stated standard "
                     "errors, in the unit² of each parameter.",
                     ["Geometry"] + [parameter_of[h] for h in leaders], rows)
 
