@@ -4,6 +4,7 @@
 
 import json
 import math
+import re
 import shutil
 from pathlib import Path
 
@@ -46,9 +47,13 @@ def test_interval_factors_for_1000_samples():
     assert (round(low, 3), round(high, 3)) == (0.958, 1.046)
 
 
-@pytest.mark.parametrize("count, confidence", [(1, 0.95), (200, 1.0), (200, 0.0)])
-def test_interval_without_meaning_fails(count, confidence):
-    with pytest.raises(statistics.StatisticsError):
+@pytest.mark.parametrize("count, confidence, message", [
+    (1,   0.95, "at least 2 samples"),
+    (200, 1.0,  "not between 0 and 1"),
+    (200, 0.0,  "not between 0 and 1"),
+])
+def test_interval_without_meaning_fails(count, confidence, message):
+    with pytest.raises(statistics.StatisticsError, match=message):
         statistics.sigma_interval_factors(count, confidence)
 
 
@@ -59,9 +64,13 @@ def test_sigma_and_skewness_by_hand():
     assert statistics.skewness([0.0, 1.0, 1.0, 1.0]) == pytest.approx(-2.0)
 
 
-@pytest.mark.parametrize("values", [[1.0], [1.0, float("nan"), 2.0], [[1.0, 2.0]]])
-def test_garbled_sample_fails(values):
-    with pytest.raises(statistics.StatisticsError):
+@pytest.mark.parametrize("values, message", [
+    ([1.0],                    "too small"),
+    ([1.0, float("nan"), 2.0], "not finite"),
+    ([[1.0, 2.0]],             "one row of values"),
+])
+def test_garbled_sample_fails(values, message):
+    with pytest.raises(statistics.StatisticsError, match=message):
         statistics.sample_sigma(values)
 
 
@@ -86,20 +95,36 @@ def test_criterion_just_past_each_limit(pov_ps, mc_ps, passed):
     assert proof.passes(pov_ps * 1e-3, mc_ps * 1e-3, 0.10, 1.0) is passed
 
 
+# Each pair differs by exactly its bound in binary. The 1 ps floor is the
+# double nearest 0.001 ns, and 10 % of 0.01953125 ns (5 x 2^-8) is
+# 2^-9 = 0.001953125 ns, to which 0.1 x 0.01953125 rounds exactly.
+@pytest.mark.parametrize("pov_ns, mc_ns, bound", [
+    (0.002953125, 0.001953125, 1e-3),          # 1 ps above, 10 % is 0.195 ps
+    (0.0068125,   0.0078125,   1e-3),          # 1 ps below, 10 % is 0.781 ps
+    (0.021484375, 0.01953125,  0.001953125),   # 10 % above, 11 x 2^-9 against 10 x 2^-9
+    (0.017578125, 0.01953125,  0.001953125),   # 10 % below, 9 x 2^-9
+])
+def test_criterion_holds_an_error_of_exactly_the_bound(pov_ns, mc_ns, bound):
+    assert abs(pov_ns - mc_ns) == bound
+    assert proof.bound_ns(mc_ns, 0.10, 1.0) == bound
+    assert proof.passes(pov_ns, mc_ns, 0.10, 1.0) is True
+
+
 # ===========================================================================
 #  Points
 # ===========================================================================
 
-@pytest.mark.parametrize("value, passed", [
-    (1.0999, False), (1.1001, True), (1.8999, True), (1.9001, False),
-    (-0.5, False), (3.5, False), (2.0, False), (0.5, True),
+@pytest.mark.parametrize("value, message", [
+    (1.0999, "nearer a grid point"), (1.1001, None), (1.8999, None),
+    (1.9001, "nearer a grid point"), (-0.5, "outside its grid"), (3.5, "outside its grid"),
+    (2.0, "nearer a grid point"), (0.5, None),
 ])
-def test_point_off_grid_just_past_each_limit(value, passed):
+def test_point_off_grid_just_past_each_limit(value, message):
     axis = [0.0, 1.0, 2.0, 3.0]
-    if passed:
+    if message is None:
         assert 0.0 < proof.off_grid(value, axis, "load", 0.1) < 1.0
     else:
-        with pytest.raises(proof.ProofError):
+        with pytest.raises(proof.ProofError, match=message):
             proof.off_grid(value, axis, "load", 0.1)
 
 
@@ -142,7 +167,7 @@ def bench(tmp_path, monkeypatch):
     config = configuration.load(CONFIG)
     folder = tmp_path / "liberty"
     liberty.build(config, Kit("sky130A"), build / "cells", CASES / "liberty_models", folder,
-                  CELL, CORNER)
+                  CELL, CORNER, candidate=True)
     return config, folder, tmp_path
 
 
@@ -204,7 +229,7 @@ def test_summed_sigmas_are_a_proof_miss(bench):
     data["sigma"] = {q: (np.array(t) * 2.3).tolist() for q, t in data["sigma"].items()}
     tables.write_text(json.dumps(data))
     liberty.build(config, Kit("sky130A"), tables.parent.parent, CASES / "liberty_models",
-                  folder, CELL, CORNER)
+                  folder, CELL, CORNER, candidate=True)
     misses = compare(config, folder, tmp_path, "")
     assert len(misses) == 4
     assert all("beyond the bound" in miss for miss in misses)
@@ -223,6 +248,27 @@ def test_a_listed_miss_stands_only_with_its_error(bench):
     assert len(compare(config, folder, tmp_path, f"{other}  missed by +30.0 %\n")) == 1
 
 
+def report_results(tmp_path):
+    # Result column of each report row, by quantity
+    lines = (tmp_path / "reports" / f"proof_{CORNER}.md").read_text().splitlines()
+    header = next(line for line in lines if line.startswith("| Arc "))
+    names = [cell.strip() for cell in header.strip("|").split("|")]
+    rows = [[cell.strip() for cell in line.strip("|").split("|")]
+            for line in lines if line.startswith(f"| {ARC} ")]
+    return {row[names.index("Quantity")]: row[names.index("Result")] for row in rows}
+
+
+def test_a_listed_miss_is_reported_as_a_miss(bench):
+    # listed miss in the written report
+    config, folder, tmp_path = bench
+    write_montecarlo(config, folder, dict(CLEAN, cell_rise=1.3))
+    key = proof.pending_key(CORNER, CELL, ARC, "cell_rise", "A")
+    assert compare(config, folder, tmp_path, f"{key}  missed by +30.0 % at point A\n") == []
+    results = report_results(tmp_path)
+    assert results["cell_rise"].startswith("miss")
+    assert results["cell_fall"].startswith("pass")
+
+
 def test_a_miss_with_no_pending_list_fails(bench):
     config, folder, tmp_path = bench
     write_montecarlo(config, folder, dict(CLEAN, cell_rise=0.8))
@@ -230,20 +276,29 @@ def test_a_miss_with_no_pending_list_fails(bench):
         compare(config, folder, tmp_path)
 
 
-def test_missed_sigma_left_out_is_judged_from_the_cell_tables(bench):
+def test_a_missed_group_is_judged_again_from_the_candidate(bench):
+    # The library proper loses the group, the candidate keeps it for the proof.
     config, folder, tmp_path = bench
     write_montecarlo(config, folder, dict(CLEAN, cell_rise=1.25))
     assert len(compare(config, folder, tmp_path, "")) == 1
+    final = tmp_path / "final"
     liberty.build(config, Kit("sky130A"), liberty.BUILD / "cells", CASES / "liberty_models",
-                  folder, CELL, CORNER)
-    library = liberty.read(folder / CORNER / f"{CELL}.lib")
+                  final, CELL, CORNER)
+    library = liberty.read(final / CORNER / f"{CELL}.lib")
     assert not library.has_table(CELL, "Q", "CLK", "ocv_sigma_cell_rise")
+    assert library.has_table(CELL, "Q", "CLK", "ocv_sigma_cell_fall")
     misses = compare(config, folder, tmp_path, "")
     assert len(misses) == 1 and "+25.0 %" in misses[0]
-    record = json.loads(liberty.proof_path(CORNER, CELL).read_text())
-    sources = {r["quantity"]: r["sigma_pov_source"] for r in record["rows"]}
-    assert sources["cell_rise"] == "cell tables"
-    assert sources["cell_fall"] == "liberty"
+
+
+def test_a_candidate_without_a_group_fails(bench):
+    config, folder, tmp_path = bench
+    write_montecarlo(config, folder, CLEAN)
+    final = tmp_path / "final"
+    liberty.build(config, Kit("sky130A"), liberty.BUILD / "cells", CASES / "liberty_models",
+                  final, CELL, CORNER)
+    with pytest.raises(proof.ProofError, match="candidate Liberty of .* has no ocv_sigma_cell_rise"):
+        compare(config, final, tmp_path, "")
 
 
 def test_sigma_mc_by_a_second_route(bench):
@@ -328,7 +383,48 @@ def test_copy_just_past_the_time_grid_fails(sense, delay, slew, sign):
 def test_record_is_written_before_the_pending_list_is_read(bench):
     config, folder, tmp_path = bench
     write_montecarlo(config, folder, dict(CLEAN, cell_rise=0.8))
-    with pytest.raises(pending.PendingError):
+    with pytest.raises(pending.PendingError, match="missing"):
         compare(config, folder, tmp_path)
     rows = json.loads(liberty.proof_path(CORNER, CELL).read_text())["rows"]
     assert [r["quantity"] for r in rows if not r["passed"]] == ["cell_rise"]
+
+
+# ===========================================================================
+#  Ratio against the interval
+# ===========================================================================
+
+def test_ratio_outside_the_interval_is_a_finding_on_either_side(bench):
+    # Factors 0.9107 and 1.1086 for 200 samples: 0.905 passes the 10 % bound
+    # but lies under the interval, 1.105 lies inside, 1.112 lies over it.
+    config, folder, tmp_path = bench
+    ratios = dict(cell_rise=1.105, cell_fall=0.905, rise_transition=1.0, fall_transition=1.112)
+    write_montecarlo(config, folder, ratios)
+    compare(config, folder, tmp_path, "")
+    record = json.loads(liberty.proof_path(CORNER, CELL).read_text())
+    rows = {r["quantity"]: r for r in record["rows"]}
+    assert rows["cell_fall"]["ratio"] == pytest.approx(0.905, rel=1e-9)
+    assert rows["cell_fall"]["passed"] and not rows["cell_fall"]["inside"]
+    assert rows["cell_rise"]["inside"] and not rows["fall_transition"]["inside"]
+    text = (tmp_path / "reports" / f"proof_{CORNER}.md").read_text()
+    assert "cell_fall at point A (ratio 0.905), fall_transition at point A (ratio 1.112)" in text
+
+
+def test_report_gives_the_share_with_no_kit_draw(bench):
+    config, folder, tmp_path = bench
+    write_montecarlo(config, folder, CLEAN)
+    compare(config, folder, tmp_path)
+    text = (tmp_path / "reports" / f"proof_{CORNER}.md").read_text()
+    row = re.search(r"^\| sky130_fd_sc_hd__dfxtp_1 \| X12 Nsub .*$", text, re.M).group(0)
+    assert [cell.strip() for cell in row.split("|")[3:7]] == ["1.25%", "2.50%", "0.00%",
+                                                              "50.00%"]
+
+
+def test_a_sigma_record_without_the_share_fails(bench):
+    config, folder, tmp_path = bench
+    write_montecarlo(config, folder, CLEAN)
+    path = liberty.BUILD / "cells" / CORNER / f"{CELL}.sigma.json"
+    data = json.loads(path.read_text())
+    del data["undrawn_share"]["fall_transition"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(proof.ProofError, match="gives no share of variance with no kit draw"):
+        compare(config, folder, tmp_path)

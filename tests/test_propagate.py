@@ -2,6 +2,7 @@
 #  test_propagate.py       sum of variances on the refined grid
 # ---------------------------------------------------------------------------
 
+import copy
 import json
 import math
 import shutil
@@ -61,7 +62,7 @@ def test_sign_of_a_sensitivity_does_not_matter():
 
 
 def test_sensitivities_and_sigmas_must_pair_up():
-    with pytest.raises(PropagationError):
+    with pytest.raises(PropagationError, match="2 sensitivities against 1 sigmas"):
         propagate.arc_variance([[1.0], [2.0]], [1.0])
 
 
@@ -110,13 +111,18 @@ PAIRS = [
 ]
 
 
+# handles the kit draws, as the device stage reads them from the kit
+DRAWN = {"sky130_fd_pr__nfet_01v8":         ["delvto"],
+         "sky130_fd_pr__special_nfet_01v8": ["delvto", "toxe", "voff"]}
+
+
 def write_cell(folder, change=None):
     # a small cell file with two pairs on a 3x3 grid, in ns per volt
     slews, loads = [0.01, 0.1, 1.5], [0.5, 10.0, 140.0]
     first = [[0.045, 0.046, 0.047], [0.10, 0.11, 0.12], [1.30, 1.31, 1.33]]
     second = [[0.002, 0.004, 0.009], [0.003, 0.005, 0.010], [0.004, 0.006, 0.012]]
     data = {"cell": CELL, "corner": CORNER, "slews_ns": slews, "loads_ff": loads,
-            "pairs": PAIRS,
+            "pairs": copy.deepcopy(PAIRS),
             "sensitivities": {q: [first, second] for q in propagate.QUANTITIES}}
     if change:
         change(data)
@@ -128,7 +134,7 @@ def write_cell(folder, change=None):
 
 def test_build_matches_a_hand_sum_at_a_grid_point(tmp_path):
     data = write_cell(tmp_path)
-    record = propagate.build(tmp_path, MODELS, CELL, CORNER)
+    record = propagate.build(tmp_path, MODELS, CELL, CORNER, DRAWN)
     # by hand at slew 0.1 ns, load 10 fF, with the device sigmas of the models
     vfb = 3.356e-3 * 0.992 * 0.965 * 0.999 / math.sqrt(0.42 * 0.15) \
         * (1 + 0.064 / 0.992 / 0.15) * (1 + 0.245 / 0.965 / 0.42) \
@@ -144,7 +150,7 @@ def test_build_matches_a_hand_sum_at_a_grid_point(tmp_path):
 
 def test_build_between_grid_points_interpolates_sensitivities_not_sigma(tmp_path):
     write_cell(tmp_path)
-    record = propagate.build(tmp_path, MODELS, CELL, CORNER)
+    record = propagate.build(tmp_path, MODELS, CELL, CORNER, DRAWN)
     vfb, voff = record["sigma_by_pair"]
     # midpoint in both axes of the last cell
     first = (0.11 + 0.12 + 1.31 + 1.33) / 4
@@ -155,7 +161,7 @@ def test_build_between_grid_points_interpolates_sensitivities_not_sigma(tmp_path
 
 def test_a_missing_cell_file_fails(tmp_path):
     with pytest.raises(PropagationError, match="run the cell stage"):
-        propagate.build(tmp_path, MODELS, CELL, CORNER)
+        propagate.build(tmp_path, MODELS, CELL, CORNER, DRAWN)
 
 
 def test_a_garbled_cell_file_fails(tmp_path):
@@ -163,7 +169,7 @@ def test_a_garbled_cell_file_fails(tmp_path):
     path.parent.mkdir(parents=True)
     path.write_text('{"cell": "sky130_fd_sc_hd__dfxtp_1", "slews_ns": [0.01,')
     with pytest.raises(PropagationError, match="cannot be read"):
-        propagate.build(tmp_path, MODELS, CELL, CORNER)
+        propagate.build(tmp_path, MODELS, CELL, CORNER, DRAWN)
 
 
 @pytest.mark.parametrize("change, message", [
@@ -175,7 +181,7 @@ def test_a_garbled_cell_file_fails(tmp_path):
 def test_an_incomplete_cell_file_fails(tmp_path, change, message):
     write_cell(tmp_path, change)
     with pytest.raises(PropagationError, match=message):
-        propagate.build(tmp_path, MODELS, CELL, CORNER)
+        propagate.build(tmp_path, MODELS, CELL, CORNER, DRAWN)
 
 
 def test_a_missing_device_model_fails(tmp_path):
@@ -184,7 +190,7 @@ def test_a_missing_device_model_fails(tmp_path):
     (models / "sky130_fd_pr__special_nfet_01v8.toml").unlink()
     write_cell(tmp_path)
     with pytest.raises(ModelError, match="missing"):
-        propagate.build(tmp_path, models, CELL, CORNER)
+        propagate.build(tmp_path, models, CELL, CORNER, DRAWN)
 
 
 def test_a_model_that_steps_another_handle_fails(tmp_path):
@@ -192,4 +198,27 @@ def test_a_model_that_steps_another_handle_fails(tmp_path):
         data["pairs"][0]["handle"] = "mulu0"
     write_cell(tmp_path, other_handle)
     with pytest.raises(PropagationError, match="handle"):
-        propagate.build(tmp_path, MODELS, CELL, CORNER)
+        propagate.build(tmp_path, MODELS, CELL, CORNER, DRAWN)
+
+
+def test_share_with_no_kit_draw_by_hand(tmp_path):
+    # Without voff among the kit's draws, X12 voff carries the greatest share
+    # at the largest slew and load: 0.012² voff² / (1.33² vfb² + 0.012² voff²).
+    write_cell(tmp_path)
+    drawn = dict(DRAWN, sky130_fd_pr__special_nfet_01v8=["delvto", "toxe"])
+    record = propagate.build(tmp_path, MODELS, CELL, CORNER, drawn)
+    vfb, voff = record["sigma_by_pair"]
+    shares = [(s2 * voff) ** 2 / ((s1 * vfb) ** 2 + (s2 * voff) ** 2)
+              for s1, s2 in ((0.045, 0.002), (1.33, 0.012), (0.047, 0.009),
+                             (0.0455, 0.0055), (0.10, 0.003))]
+    assert record["undrawn_pairs"] == ["X12 voff"]
+    assert record["undrawn_share"]["cell_rise"] == pytest.approx(max(shares), rel=1e-9)
+    assert propagate.build(tmp_path, MODELS, CELL, CORNER, DRAWN)["undrawn_share"] == {
+        q: 0.0 for q in propagate.QUANTITIES}
+
+
+def test_a_device_with_no_list_of_draws_fails(tmp_path):
+    write_cell(tmp_path)
+    with pytest.raises(PropagationError, match="no list of kit draws for sky130_fd_pr__nfet"):
+        propagate.build(tmp_path, MODELS, CELL, CORNER,
+                        {"sky130_fd_pr__special_nfet_01v8": ["voff"]})

@@ -51,29 +51,37 @@ def cells(args, config, kit):
 
 
 def propagate(args, config, kit):
+    from zevar import device
     from zevar import propagate as propagation
+    drawn = {entry["name"]: [d.handle for d in device.device_text(
+                 kit, config["section_nominal"], entry["name"]).draws()]
+             for entry in config["device"]}
     return _timed("propagate", lambda: propagation.build(
-        Path(args.cells), Path(args.models), args.cell, args.corner))
+        Path(args.cells), Path(args.models), args.cell, args.corner, drawn))
 
 
 def liberty(args, config, kit):
     from zevar import liberty as writer
-    return _timed("liberty", lambda: writer.build(
-        config, kit, Path(args.cells), Path(args.models), Path(args.liberty),
-        args.cell, args.corner))
+
+    def both():
+        writer.build(config, kit, Path(args.cells), Path(args.models), Path(args.candidate),
+                     args.cell, args.corner, candidate=True)
+        return writer.build(config, kit, Path(args.cells), Path(args.models),
+                            Path(args.liberty), args.cell, args.corner)
+    return _timed("liberty", both)
 
 
 def proof(args, config, kit):
     from zevar import proof as prover
     misses = _timed("proof", lambda: prover.run(
-        config, kit, Path(args.liberty), args.cell, args.corner, Path(args.reports)))
+        config, kit, Path(args.candidate), args.cell, args.corner, Path(args.reports)))
     return _misses(misses)
 
 
 def proof_compare(args, config, kit):
     from zevar import proof as prover
     misses = _timed("proof-compare", lambda: prover.compare(
-        config, Path(args.liberty), args.cell, args.corner, Path(args.reports), PENDING))
+        config, Path(args.candidate), args.cell, args.corner, Path(args.reports), PENDING))
     return _misses(misses)
 
 
@@ -93,7 +101,7 @@ def run_all(args, config, kit):
     propagate(args, config, kit)
     liberty(args, config, kit)
     code |= proof(args, config, kit)
-    # The Liberty is written again so that a missed arc loses its sigma.
+    # written again with the verdicts of the proof
     liberty(args, config, kit)
     return code
 
@@ -174,6 +182,8 @@ def parser():
         command.add_argument("--models",  default="build/models")
         command.add_argument("--cells",   default="build/cells")
         command.add_argument("--liberty", default="build/liberty")
+        command.add_argument("--candidate", default="build/candidate",
+                             help="Liberty with every sigma group, for the proof")
         command.add_argument("--reports", default="reports")
         command.add_argument("--full",    action="store_true",
                              help="every device and held-out geometry")

@@ -475,11 +475,13 @@ class Verdict:
 
 
 def verdicts(tables, path):
-    # One verdict a quantity from the proof record, judged against the sigma
-    # about to be written, so that a record of other sigma decides nothing.
+    # A sigma group is written only where the proof record holds a passing
+    # row for the very values about to be written, at every point it judged.
+    # A miss is tested first, so that a later change never brings back a
+    # group that missed before a new proof has passed it.
     path = Path(path)
     if not path.is_file():
-        return {q: Verdict(True, f"{SIGMA_GROUP[q]} has no proof recorded yet")
+        return {q: Verdict(False, f"{SIGMA_GROUP[q]} is left out: no proof is recorded yet")
                 for q in QUANTITIES}
     record = _load_json(path, "proof record")
     try:
@@ -495,26 +497,27 @@ def verdicts(tables, path):
         group = SIGMA_GROUP[q]
         mine = [row for row in rows if row[0] == q]
         if not mine:
-            result[q] = Verdict(True, f"{group} has no proof recorded yet")
+            result[q] = Verdict(False, f"{group} is left out: no proof is recorded yet")
             continue
         changed, missed, proved = [], [], []
         for _, point, slew, load, pov, mc, share, passed in mine:
             now = interpolate(tables.sigma_slews_ns, tables.sigma_loads_ff,
                               np.round(tables.sigma[q], DIGITS), slew, load)
             where = f"point {point} (slew {slew:.4g} ns, load {load:.4g} fF)"
-            if abs(now - pov) > PROOF_SAME_NS:
+            error = f"error {round(share * 100, 1) + 0.0:+.1f} %"
+            if not passed:
+                missed.append(f"{where} with {error} (sigma_POV {pov * 1e3:.3f} ps, "
+                              f"sigma_MC {mc * 1e3:.3f} ps)")
+            elif abs(now - pov) > PROOF_SAME_NS:
                 changed.append(where)
-            elif passed:
-                proved.append(f"{where} with error {round(share * 100, 1) + 0.0:+.1f} %")
             else:
-                missed.append(f"{where} with error {round(share * 100, 1) + 0.0:+.1f} % "
-                              f"(sigma_POV {pov * 1e3:.3f} ps, sigma_MC {mc * 1e3:.3f} ps)")
-        if changed:
-            result[q] = Verdict(True, f"{group} changed since its proof at "
-                                      f"{', '.join(changed)} and is not proved again yet")
-        elif missed:
+                proved.append(f"{where} with {error}")
+        if missed:
             result[q] = Verdict(False, f"{group} is left out: it missed the proof at "
                                        f"{'; '.join(missed)}")
+        elif changed:
+            result[q] = Verdict(False, f"{group} is left out: it changed since its proof at "
+                                       f"{', '.join(changed)} and is not proved again yet")
         else:
             result[q] = Verdict(True, f"{group} passed the proof at {'; '.join(proved)}")
     return result
@@ -667,7 +670,7 @@ def render(cell, corner, pins, tables, header, conditions, area_um2, inputs, sou
 
     text.open(f'cell ("{cell}")')
     text.line(f"area : {area_um2:.6f};")
-    text.open('ff ("IQ", "IQN")')
+    text.open('ff ("IQ", "IQ_N")')
     text.attributes([("clocked_on", f'"{pins["clock"]}"'), ("next_state", f'"{pins["data"]}"')])
     text.close()
 
@@ -729,7 +732,10 @@ def render(cell, corner, pins, tables, header, conditions, area_um2, inputs, sou
     return text.text()
 
 
-def build(config, kit, cells_dir, models_dir, out_dir, cell, corner):
+def build(config, kit, cells_dir, models_dir, out_dir, cell, corner, candidate=False):
+    # The candidate holds every sigma group for the proof to read. The
+    # library proper is written from the same records with only the groups
+    # that passed, so the two agree wherever both hold a group.
     entry = configuration.cell(config, cell)
     pins = {"clock": entry["clock"], "data": entry["data"], "output": entry["output"]}
     tables = read_cell_tables(cells_dir, corner, cell)
@@ -738,9 +744,14 @@ def build(config, kit, cells_dir, models_dir, out_dir, cell, corner):
     conditions = operating_point(config, corner)
     width, height = kit.cell_size_um(cell)
     inputs = data_inputs(config, kit, models_dir, cell, corner)
-    judged = verdicts(tables, proof_path(corner, cell))
-    notes = [judged[q].note for q in QUANTITIES]
-    written = {q: judged[q].write for q in QUANTITIES}
+    if candidate:
+        notes = [f"Candidate for the proof: {SIGMA_GROUP[q]} is written whatever its verdict"
+                 for q in QUANTITIES]
+        written = {q: True for q in QUANTITIES}
+    else:
+        judged = verdicts(tables, proof_path(corner, cell))
+        notes = [judged[q].note for q in QUANTITIES]
+        written = {q: judged[q].write for q in QUANTITIES}
     text = render(cell, corner, pins, tables, header, conditions, width * height, inputs,
                   source_digest(), notes, written)
     path = Path(out_dir) / corner / f"{cell}.lib"

@@ -114,22 +114,21 @@ def _index(table, library):
     return slews / library.time_per_ns, loads * 1e3 / library.capacitance_per_pf
 
 
-def grids_of(library, cell, pins, corner):
+def grids_of(library, cell, pins):
     # The simulated grid from the nominal tables, the refined one from the
-    # sigma tables, or from the cell stage when every sigma group is left out.
+    # sigma tables of the candidate Liberty.
     where = (cell, pins["output"], pins["clock"])
     slews, loads = _index(library.table(*where, "cell_rise"), library)
-    fine = [_index(library.table(*where, liberty.SIGMA_GROUP[q]), library)
-            for q in QUANTITIES if library.has_table(*where, liberty.SIGMA_GROUP[q])]
-    if fine:
-        for other in fine[1:]:
-            if not (np.allclose(other[0], fine[0][0]) and np.allclose(other[1], fine[0][1])):
-                raise ProofError(f"the sigma tables of {cell} do not share one grid")
-        fine_slews, fine_loads = fine[0]
-    else:
-        tables = liberty.read_cell_tables(BUILD / "cells", corner, cell)
-        fine_slews, fine_loads = tables.sigma_slews_ns, tables.sigma_loads_ff
-    return Grids(slews, loads, fine_slews, fine_loads)
+    fine = []
+    for quantity in QUANTITIES:
+        group = liberty.SIGMA_GROUP[quantity]
+        if not library.has_table(*where, group):
+            raise ProofError(f"the candidate Liberty of {cell} has no {group}")
+        fine.append(_index(library.table(*where, group), library))
+    for other in fine[1:]:
+        if not (np.allclose(other[0], fine[0][0]) and np.allclose(other[1], fine[0][1])):
+            raise ProofError(f"the sigma tables of {cell} do not share one grid")
+    return Grids(slews, loads, *fine[0])
 
 
 # ===========================================================================
@@ -190,7 +189,7 @@ def _inputs_digest(kit, cell):
 def run(config, kit, liberty_dir, cell, corner, report_dir):
     pins, arc, part = _setup(config, cell)
     library = liberty.read(liberty_path(liberty_dir, corner, cell))
-    grids = grids_of(library, cell, pins, corner)
+    grids = grids_of(library, cell, pins)
     temp_c = configuration.corner(config, corner)["temp_c"]
     common = dict(kit=kit.name, pdk_root=str(kit.root.parent), netlists=kit.netlists,
                   cell=cell, corner=corner, pins=pins, temp_c=temp_c, vdd=config["vdd"],
@@ -281,18 +280,11 @@ def error_text(error_share):
     return f"{round(error_share * 100, 1) + 0.0:+.1f} %"
 
 
-def sigma_pov(library, cell, pins, corner, quantity, point):
-    # A group that missed before is left out of the Liberty; its sigma is
-    # then read from the cell stage, rounded as the writer rounds it.
+def sigma_pov(library, cell, pins, quantity, point):
+    # Interpolated in the candidate Liberty as OpenSTA does.
     group = liberty.SIGMA_GROUP[quantity]
-    where = (cell, pins["output"], pins["clock"])
-    if library.has_table(*where, group):
-        return library.lookup_ns(*where, group, point.slew_ns, point.load_ff), "liberty"
-    tables = liberty.read_cell_tables(BUILD / "cells", corner, cell)
-    value = liberty.interpolate(tables.sigma_slews_ns, tables.sigma_loads_ff,
-                                np.round(tables.sigma[quantity], liberty.DIGITS),
-                                point.slew_ns, point.load_ff)
-    return value, "cell tables"
+    return library.lookup_ns(cell, pins["output"], pins["clock"], group, point.slew_ns,
+                             point.load_ff)
 
 
 def judge(quantity, point, samples, nominal_ns, pov_ns, part):
@@ -314,6 +306,8 @@ def judge(quantity, point, samples, nominal_ns, pov_ns, part):
         "skewness":      statistics.skewness(samples),
         "error_ns":      error,
         "error_share":   error / sigma,
+        "ratio":         pov_ns / sigma,
+        "inside":        low <= pov_ns / sigma <= high,
         "bound_ns":      bound_ns(sigma, part["bound_share"], part["bound_ps"]),
         "passed":        passes(pov_ns, sigma, part["bound_share"], part["bound_ps"]),
     }
@@ -324,7 +318,7 @@ def compare(config, liberty_dir, cell, corner, report_dir, pending_path,
     pins, arc, part = _setup(config, cell)
     recorded = read_montecarlo(montecarlo_path(corner, cell), cell, corner, arc, part)
     library = liberty.read(liberty_path(liberty_dir, corner, cell))
-    grids = grids_of(library, cell, pins, corner)
+    grids = grids_of(library, cell, pins)
     rows = []
     for name in POINTS:
         # point from today's grid, against the one simulated
@@ -339,9 +333,8 @@ def compare(config, liberty_dir, cell, corner, report_dir, pending_path,
                              f"but the grid now puts it at {point.slew_ns:.6g} ns and "
                              f"{point.load_ff:.6g} fF: run zevar proof")
         for quantity in QUANTITIES:
-            pov, source = sigma_pov(library, cell, pins, corner, quantity, point)
+            pov = sigma_pov(library, cell, pins, quantity, point)
             row = judge(quantity, point, samples[quantity], nominal[quantity], pov, part)
-            row["sigma_pov_source"] = source
             row["pending_key"] = pending_key(corner, cell, arc, quantity, name)
             rows.append(row)
     # The record is written even when the pending list cannot be read, so
@@ -419,9 +412,19 @@ def _result(row):
     if row["passed"]:
         return "pass"
     text = "miss, listed pending" if row.get("listed_pending") else "miss"
-    if row["sigma_pov_source"] != "liberty":
-        text += ", left out of the Liberty"
-    return text
+    return text + ", left out of the Liberty"
+
+
+def undrawn_share(corner, cell):
+    path = BUILD / "cells" / corner / f"{cell}.sigma.json"
+    try:
+        record = json.loads(path.read_text())
+        shares = {q: float(record["undrawn_share"][q]) for q in QUANTITIES}
+        pairs = [str(pair) for pair in record["undrawn_pairs"]]
+    except (OSError, KeyError, TypeError, ValueError) as error:
+        raise ProofError(f"sigma record {path} gives no share of variance with no kit draw "
+                         f"({error})") from error
+    return shares, pairs
 
 
 def write_report(config, corner, report_dir):
@@ -455,7 +458,9 @@ def write_report(config, corner, report_dir):
         f"for {part['samples']} samples. The mean shift is the Monte Carlo mean less one nominal "
         f"run at the point (section {config['section_nominal']}), and the skewness is the "
         f"adjusted sample skewness. Sampling alone can make a correct method miss the bound, "
-        f"so each miss is read beside its interval.",
+        f"so each miss is read beside its interval. The ratio is sigma_POV over sigma_MC. A "
+        f"ratio outside the interval factors is a finding even where the 1 ps floor passes "
+        f"the point.",
         "",
         "## 2. Points",
         "",
@@ -476,7 +481,7 @@ def write_report(config, corner, report_dir):
                  f"{row['sigma_mc_ns'] * 1e3:.3f}",
                  f"{row['interval_ns'][0] * 1e3:.3f} to {row['interval_ns'][1] * 1e3:.3f}",
                  f"{row['mean_shift_ns'] * 1e3:+.3f}", f"{row['skewness']:+.3f}",
-                 error_text(row["error_share"]), _result(row)]
+                 f"{row['ratio']:.3f}", error_text(row["error_share"]), _result(row)]
                 for row in record["rows"]]
         lines += [
             "",
@@ -486,7 +491,27 @@ def write_report(config, corner, report_dir):
         ]
         lines += _table(["Arc", "Quantity", "Point", "Slew (ns)", "Load (fF)",
                          "sigma_POV (ps)", "sigma_MC (ps)", "Interval (ps)",
-                         "Mean shift (ps)", "Skewness", "Error", "Result"], rows)
+                         "Mean shift (ps)", "Skewness", "Ratio", "Error", "Result"], rows)
+        outside = [row for row in record["rows"] if not row["inside"]]
+        if outside:
+            lines += ["", "These quantities have a sigma_POV outside the interval of their "
+                      "Monte Carlo sigma, whatever the verdict, and each stands as a finding "
+                      "about the method: " + ", ".join(
+                          f"{row['quantity']} at point {row['point']} (ratio "
+                          f"{row['ratio']:.3f})" for row in outside) + "."]
+        else:
+            lines += ["", "Every sigma_POV lies inside the interval of its Monte Carlo sigma."]
+    lines += ["", "## 4. Variance with no kit draw behind it", "",
+              "Some carried parameters stand for no draw of the kit's Monte Carlo, which "
+              "therefore cannot prove their part of sigma. Table "
+              f"{len(records) + 1} gives the greatest share of each quantity's variance over "
+              "the refined sigma grid that such parameters carry, from the propagation.", ""]
+    rows = []
+    for record in records:
+        shares, pairs = undrawn_share(corner, record["cell"])
+        rows.append([record["cell"], ", ".join(pairs) or "none"]
+                    + [f"{shares[q]:.2%}" for q in QUANTITIES])
+    lines += _table(["Cell", "Pairs with no kit draw"] + list(QUANTITIES), rows)
     path = Path(report_dir) / f"proof_{corner}.md"
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
