@@ -2,6 +2,7 @@
 #  test_cell.py            cell stage checks without ngspice
 # ---------------------------------------------------------------------------
 
+import math
 import shutil
 from pathlib import Path
 
@@ -108,9 +109,31 @@ def test_time_grid_is_fine_around_each_crossing_and_coarse_far_from_it():
     assert not [t for t in grid if timing.clock_half(2) + 1.0 < t < timing.clock_rise(3)]
 
 
+def widest_step(grid, center, reach=0.005):
+    # widest gap of the grid across center plus and minus reach
+    below = [t for t in grid if t <= center - reach]
+    above = [t for t in grid if t >= center + reach]
+    if not (below and above):
+        return math.inf
+    inside = [t for t in grid if below[-1] <= t <= above[0]]
+    return max(b - a for a, b in zip(inside, inside[1:]))
+
+
+def test_each_crossing_is_fine_on_its_own_clock_edge():
+    # Q rises after clock edge 2 and falls after edge 3. Delays 0.2 ns apart
+    # leave each crossing on the coarse clock path if the edges swap.
+    timing = bench.Timing(0.01, bench.settle_for(1.5))
+    centers = {"cell_rise": 0.20, "cell_fall": 0.40, "rise_transition": 0.015,
+               "fall_transition": 0.011}
+    grid = cell.time_grid(timing, cell.copy_edges(centers), GRID)
+    # output slew over 5 window points, plus the 0.05 ps least gap
+    assert widest_step(grid, timing.clock_half(2) + 0.20) <= 0.015 / 5 + 0.05e-3
+    assert widest_step(grid, timing.clock_half(3) + 0.40) <= 0.011 / 5 + 0.05e-3
+
+
 def test_time_grid_refuses_an_edge_with_no_slew():
     timing = bench.Timing(0.01, 1.0)
-    with pytest.raises(CellError):
+    with pytest.raises(CellError, match="no time grid for delay 0.2 ns and slew 0.0 ns"):
         cell.time_grid(timing, [(2, 0.2, 0.0)], GRID)
 
 
@@ -208,6 +231,16 @@ def test_central_terms_take_half_the_spread():
     assert cell.central_terms(result)["cell_rise"][0] == pytest.approx(0.0020)
 
 
+def test_sensitivity_is_the_spread_over_two_sigma():
+    # central difference by hand
+    vfb = Pair("X18", "sky130_fd_pr__nfet_01v8", "Vfb", "delvto", "V", 0.05, 0.42, 0.15)
+    result = {"plus": [dict(QUIET, cell_rise=0.2010)], "minus": [dict(QUIET, cell_rise=0.1990)]}
+    found = cell.central_sensitivities(result, [vfb])
+    # (0.2010 - 0.1990) ns / (2 x 0.05 V) = 0.02 ns/V
+    assert found["cell_rise"][0] == pytest.approx(0.02, rel=1e-9)
+    assert found["cell_fall"][0] == 0.0
+
+
 # ===========================================================================
 #  Pairs and handles
 # ===========================================================================
@@ -237,7 +270,7 @@ def test_a_garbled_device_model_fails(kit, tmp_path):
     shutil.copytree(MODELS, tmp_path / "models")
     path = tmp_path / "models" / "sky130_fd_pr__nfet_01v8.toml"
     path.write_text(path.read_text().replace("coefficient = ", "coefficient = = "))
-    with pytest.raises(ModelError):
+    with pytest.raises(ModelError, match="cannot be read"):
         cell.cell_pairs(kit, CELL, tmp_path / "models", "tt")
 
 

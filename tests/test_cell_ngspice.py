@@ -99,16 +99,21 @@ def test_an_output_that_never_switches_fails(tmp_path):
     ideal = IdealKit(".subckt stuck_flop CLK D VGND VNB VPB VPWR Q\n"
                      "rq Q VGND 1k\nrc CLK VGND 1meg\nrd D VGND 1meg\n.ends\n")
     timing = bench.Timing(0.1, 1.0, 0.05)
-    with pytest.raises(ngspice.NgspiceError):
+    with pytest.raises(ngspice.NgspiceError, match=r"meas tran drs0c0 .* failed"):
         bench.simulate(tmp_path, ideal, "stuck_flop", PINS, 25, VDD, "tt", timing, [1.0], [[]])
 
 
 @pytest.mark.ngspice
-def test_a_garbled_netlist_fails(tmp_path):
-    ideal = IdealKit(".subckt garbled_flop CLK D VGND VNB VPB VPWR Q\n"
-                     "rq Q VGND\n.ends\n")
+@pytest.mark.parametrize("body, message", [
+    pytest.param("rq Q VGND 1k\nxq Q VGND nosuch_flop\n", "unknown subckt",
+                 id="unknown_subcircuit"),
+    pytest.param("rq Q VGND\n", "not a valid resistor instance line",
+                 id="resistor_without_value"),
+])
+def test_a_garbled_netlist_fails(tmp_path, body, message):
+    ideal = IdealKit(".subckt garbled_flop CLK D VGND VNB VPB VPWR Q\n" + body + ".ends\n")
     timing = bench.Timing(0.1, 1.0, 0.05)
-    with pytest.raises(ngspice.NgspiceError):
+    with pytest.raises(ngspice.NgspiceError, match=message):
         bench.simulate(tmp_path, ideal, "garbled_flop", PINS, 25, VDD, "tt", timing, [1.0], [[]])
 
 

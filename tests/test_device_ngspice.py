@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import math
+import re
 
 import numpy as np
 import pytest
@@ -148,13 +149,14 @@ def test_handle_check_and_a_step_just_past_its_bound(kit, tmp_path, scale, passe
 @pytest.mark.parametrize("model_bin", ["sky130_fd_pr__special_nfet_01v8__model.0", "nokit"])
 def test_wrong_model_name_stops_ngspice(kit, tmp_path, model_bin):
     handles = [h for h in device._handle_arguments() if h["handle"] == "voff"]
-    with pytest.raises(NgspiceError):
+    message = re.escape(f"no such device or model name xdut:{model_bin}")
+    with pytest.raises(NgspiceError, match=message):
         device.sensitivity_job(tmp_path, SPECIAL, 0.36, 0.15, POINTS,
                                device.kit_models(kit, "tt", SPECIAL), "", 25, handles, model_bin)
 
 
 def test_garbled_kit_text_stops_ngspice(kit, tmp_path):
-    with pytest.raises(NgspiceError):
+    with pytest.raises(NgspiceError, match=r"Could not find include file nokit\.spice"):
         montecarlo(kit, tmp_path, SPECIAL, 5, 2, kit_text='.include "nokit.spice"')
 
 

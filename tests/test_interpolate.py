@@ -34,13 +34,18 @@ def test_log_axis_runs_end_to_end_with_one_ratio():
 
 @pytest.mark.parametrize("first, last, count", [(0.0, 1.5, 7), (1.5, 0.01, 7), (0.01, 1.5, 1)])
 def test_a_log_axis_that_cannot_exist_fails(first, last, count):
-    with pytest.raises(InterpolationError):
+    with pytest.raises(InterpolationError, match="no log axis"):
         interpolate.log_axis(first, last, count)
 
 
-@pytest.mark.parametrize("axis", [[1.0], [1.0, 1.0, 2.0], [2.0, 1.0], [1.0, float("nan")]])
-def test_a_garbled_axis_fails(axis):
-    with pytest.raises(InterpolationError):
+@pytest.mark.parametrize("axis, message", [
+    ([1.0],               "two or more values"),
+    ([1.0, 1.0, 2.0],     "rise strictly"),
+    ([2.0, 1.0],          "rise strictly"),
+    ([1.0, float("nan")], "rise strictly"),
+])
+def test_a_garbled_axis_fails(axis, message):
+    with pytest.raises(InterpolationError, match=message):
         interpolate.check_axis(axis)
 
 
@@ -64,7 +69,7 @@ def test_proof_point_a_slew_is_off_the_refined_grid():
 def test_point_in_interval_counts_from_zero():
     assert interpolate.point_in_interval(YS, 1, 0.25) == pytest.approx(40.0)
     assert interpolate.point_in_interval(YS, 2, 1.0) == pytest.approx(150.0)
-    with pytest.raises(InterpolationError):
+    with pytest.raises(InterpolationError, match="no interval 3"):
         interpolate.point_in_interval(YS, 3, 0.5)
 
 
@@ -98,14 +103,14 @@ def test_bilinear_keeps_the_axes_apart():
 @pytest.mark.parametrize("x, y", [(0.99, 20.0), (4.01, 20.0), (2.0, 9.0), (2.0, 151.0),
                                   (float("nan"), 20.0)])
 def test_bilinear_never_extrapolates(x, y):
-    with pytest.raises(InterpolationError):
+    with pytest.raises(InterpolationError, match="lies outside the table"):
         interpolate.bilinear(XS, YS, TABLE, x, y)
 
 
 def test_a_table_that_does_not_fit_its_axes_fails():
-    with pytest.raises(InterpolationError):
+    with pytest.raises(InterpolationError, match=r"shape \(4, 3\) does not fit"):
         interpolate.bilinear(XS, YS, TABLE.T, 2.0, 20.0)
-    with pytest.raises(InterpolationError):
+    with pytest.raises(InterpolationError, match=r"shape \(3, 3\) does not fit"):
         interpolate.refine_table(XS, YS, TABLE[:, :3])
 
 

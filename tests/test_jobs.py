@@ -13,6 +13,8 @@ def square(folder, value):
 
 
 def test_seed_follows_names_only():
+    # sha256 of "proof/dfxtp_1/3" begins b0cf778, which is 185399160, plus one
+    assert jobs.seed_of("proof", "dfxtp_1", 3) == 185399161
     assert jobs.seed_of("proof", "dfxtp_1", 3) == jobs.seed_of("proof", "dfxtp_1", 3)
     assert jobs.seed_of("proof", "dfxtp_1", 3) != jobs.seed_of("proof", "dfxtp_1", 4)
     assert jobs.seed_of("a", "bc") != jobs.seed_of("ab", "c")
@@ -23,6 +25,9 @@ def test_key_changes_with_arguments():
     two = jobs.Job("t", "x", square, {"value": 3})
     assert one.key() != two.key()
     assert one.key() == jobs.Job("t", "x", square, {"value": 2}).key()
+    # first 24 hex digits of the sha256 of the sorted JSON
+    # {"arguments": {"value": 2}, "function": "test_jobs.square", "name": "x", "stage": "t"}
+    assert one.key() == "7bdf3638dd0d99d809d3f35e"
 
 
 def test_finished_jobs_are_read_back_not_rerun(tmp_path, monkeypatch, capsys):

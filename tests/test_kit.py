@@ -109,6 +109,14 @@ def test_failed_measure_is_a_failure():
     assert ngspice.failures(log)
 
 
+def test_an_ignored_netlist_line_is_a_failure():
+    # ngspice drops such a line with a warning and simulates the rest
+    log = "Warning: 'rq q vgnd' is not a valid resistor instance line, ignored!\nvout = 1\n"
+    assert ngspice.failures(log) == [
+        "Warning: 'rq q vgnd' is not a valid resistor instance line, ignored!"]
+
+
+@pytest.mark.ngspice
 def test_small_deck_runs_and_reports(tmp_path):
     deck = "* divider\nv1 a 0 1.8\nr1 a b 1k\nr2 b 0 2k\n.control\nop\nprint v(b)\n.endc\n.end\n"
     values = ngspice.run(deck, tmp_path, "divider")
@@ -116,9 +124,10 @@ def test_small_deck_runs_and_reports(tmp_path):
     assert (tmp_path / ".spiceinit").read_text().strip() == "set num_threads=1"
 
 
+@pytest.mark.ngspice
 def test_deck_with_an_error_fails(tmp_path):
     deck = "* broken\nv1 a 0 1.8\nr1 a b 1k\n.control\nop\nprint v(nonode)\n.endc\n.end\n"
-    with pytest.raises(ngspice.NgspiceError):
+    with pytest.raises(ngspice.NgspiceError, match="vector nonode is not available"):
         ngspice.run(deck, tmp_path, "broken")
 
 

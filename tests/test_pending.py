@@ -36,6 +36,7 @@ def test_row_without_reason_fails(tmp_path):
     "zevar:goals:kit_median_error_tt_025C_1v80_constraints_pct",
     "plan:proof_gate:dfxtp_1",
     "plan:timed_paths",
+    "plan:unseen_points:dfxtp_1",     # the proof at unseen points
 ])
 def test_accuracy_gate_on_the_list_fails(tmp_path, key):
     path = write(tmp_path, f"{key}  waiting\n")

@@ -406,6 +406,12 @@ def central_terms(result):
             for quantity in QUANTITIES}
 
 
+def central_sensitivities(result, pairs):
+    # quantity -> per pair dt/dp in ns per unit of the parameter
+    return {quantity: [half / pair.sigma for half, pair in zip(halves, pairs)]
+            for quantity, halves in central_terms(result).items()}
+
+
 # ===========================================================================
 #  Pin capacitance
 # ===========================================================================
@@ -644,9 +650,9 @@ def build(config, kit, models_dir, out_dir, cell, corner):
     sensitivities = {quantity: [[[None] * len(loads) for _ in slews] for _ in kept]
                      for quantity in QUANTITIES}
     for (slew, load), row in done.items():
-        for quantity, halves in central_terms(row).items():
-            for number, (half, pair) in enumerate(zip(halves, kept)):
-                sensitivities[quantity][number][slew][load] = half / pair.sigma
+        for quantity, values in central_sensitivities(row, kept).items():
+            for number, value in enumerate(values):
+                sensitivities[quantity][number][slew][load] = value
 
     record = {
         "generator":              GENERATOR,

@@ -26,6 +26,7 @@ FAILURE_MARKS = (
     "measure statement",
     "is not available",
     "warning from checkvalid",
+    "ignored!",
 )
 
 # Harmless lines that contain a failure word.
@@ -56,7 +57,9 @@ def run(deck, folder, name="deck"):
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0:
         raise NgspiceError(f"ngspice exited {done.returncode} on {deck_path}: {_tail(log)}")
-    problems = failures(log)
+    # A dropped netlist line is named first, because the measure that then
+    # fails is only its consequence.
+    problems = sorted(failures(log), key=lambda line: "ignored!" not in line.lower())
     if problems:
         raise NgspiceError(f"ngspice reported on {deck_path}: {problems[0]}")
     return parse_values(log)
