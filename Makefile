@@ -6,7 +6,7 @@ PYTHON ?= .venv/bin/python
 ZEVAR  := $(PYTHON) -m zevar.cli
 
 .PHONY: setup test run netlists devices devices-check cells propagate liberty proof \
-        proof-compare ci-build publish pending library clean
+        proof-compare ci-build publish pending library use clean
 
 # environment
 setup:
@@ -64,6 +64,10 @@ publish:
 
 pending:
 	$(ZEVAR) pending
+
+# Yosys mapping and OpenSTA timing of the register design
+use:
+	$(PYTHON) -m zevar.use
 
 clean:
 	rm -rf build

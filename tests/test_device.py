@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import math
+import types
 
 import numpy as np
 import pytest
@@ -294,6 +295,74 @@ def test_linearity_step_that_is_not_positive_fails(tmp_path):
 
 
 # ===========================================================================
+#  Merge test
+# ===========================================================================
+
+def merge_case(member_variances):
+    # Two geometries of 24 points. toxe follows delvto within a bend of up to
+    # 10 %, so the two squared columns correlate at 0.99, and voff stands
+    # alone. The measured variances carry a fixed ±2 % sampling pattern.
+    rows = np.arange(24)
+    leader = np.linspace(1.0, 3.0, 24)
+    member = leader * (1 + 0.1 * np.sin(rows))
+    lone = np.where(rows < 6, 4.0, 0.2)
+    geometries = [device.Geometry(w_um=0.36, l_um=0.15), device.Geometry(w_um=0.42, l_um=0.18)]
+    inputs = types.SimpleNamespace(geometries=geometries, sensitivities={})
+    measured = {}
+    for g, member_variance in zip(geometries, member_variances):
+        columns = {"delvto": leader, "toxe": member, "voff": lone}
+        inputs.sensitivities[g.name] = {"handles": {
+            name: {"lnid": list(values[:12]), "gmid": list(values[12:])}
+            for name, values in columns.items()}}
+        exact = leader ** 2 + member ** 2 * member_variance + lone ** 2 * 0.5
+        # the merge test fits every point without resampling, so it needs no samples
+        measured[g.name] = (exact * (1 + 0.02 * (-1.0) ** rows), 1000, None)
+    zero_at = {name: [False, False] for name in ("delvto", "toxe", "voff")}
+    return inputs, measured, zero_at
+
+
+def test_merge_case_correlates_above_the_merge_level():
+    inputs, _, _ = merge_case([0.8, 0.8])
+    columns = device.squared_columns(inputs.sensitivities["W0.36_L0.15"], ["delvto", "toxe"])
+    assert bpv.column_correlation(columns)[0][1] > 0.95
+
+
+@pytest.mark.parametrize("second, apart", [(0.8, True), (0.0, False)])
+def test_member_is_fitted_apart_only_where_every_geometry_supports_it(second, apart):
+    inputs, measured, zero_at = merge_case([0.8, second])
+    groups, separations = device.separate_members(
+        inputs, measured, [["delvto", "toxe"], ["voff"]], zero_at, 0.05)
+    test = separations["toxe"]
+    assert test.leader == "delvto"
+    assert [name for name, _, _ in test.tests] == ["W0.36_L0.15", "W0.42_L0.18"]
+    assert test.tests[0][2] < 0.05
+    assert (test.tests[1][2] < 0.05) is apart
+    assert test.apart is apart
+    expected = [["delvto"], ["toxe"], ["voff"]] if apart else [["delvto", "toxe"], ["voff"]]
+    assert groups == expected
+
+
+def test_member_proportional_to_its_leader_stays_merged():
+    inputs, measured, zero_at = merge_case([0.8, 0.8])
+    for sensitivity in inputs.sensitivities.values():
+        handles = sensitivity["handles"]
+        handles["toxe"] = {r: [2.0 * v for v in handles["delvto"][r]] for r in ("lnid", "gmid")}
+    groups, separations = device.separate_members(
+        inputs, measured, [["delvto", "toxe"], ["voff"]], zero_at, 0.05)
+    assert all(p > 0.05 for _, _, p in separations["toxe"].tests)
+    assert groups == [["delvto", "toxe"], ["voff"]]
+
+
+def test_member_zero_at_a_geometry_is_tested_at_the_others():
+    inputs, measured, zero_at = merge_case([0.8, 0.8])
+    zero_at["toxe"] = [False, True]
+    groups, separations = device.separate_members(
+        inputs, measured, [["delvto", "toxe"], ["voff"]], zero_at, 0.05)
+    assert [name for name, _, _ in separations["toxe"].tests] == ["W0.36_L0.15"]
+    assert groups == [["delvto"], ["toxe"], ["voff"]]
+
+
+# ===========================================================================
 #  Check rules
 # ===========================================================================
 
@@ -336,20 +405,7 @@ def test_recovered_variance_at_the_cell_geometry_by_hand():
     assert abs(hand / 0.05545 - 1) < 0.10
 
 
-PFET_TOX = ("pfet_01v8_hvt carries tox at 2.86 standard errors and a 4.27 % share, which the "
-            "kit does not draw: delvto bends gm/ID in strong inversion by up to 3.1 % of its "
-            "variance for a normal draw and up to 6.8 % with the -0.09 skew of the 1000 draws at "
-            "W 0.42 um, L 0.15 um, and the points under the screen's 4.5 % stay in the fit")
-SPECIAL_NSUB = ("special_nfet_01v8 carries Nsub at 2.35 standard errors and a 15.47 % share, "
-                "which the kit does not draw: the toxe draw merged into Vfb leaves its body-effect "
-                "part to k1")
-
-
-@pytest.mark.parametrize("name", [
-    NFET,
-    pytest.param(PFET_HVT, marks=pytest.mark.xfail(strict=True, reason=PFET_TOX)),
-    pytest.param(SPECIAL, marks=pytest.mark.xfail(strict=True, reason=SPECIAL_NSUB)),
-])
+@pytest.mark.parametrize("name", [NFET, PFET_HVT, SPECIAL])
 def test_committed_models_carry_only_what_the_kit_draws(kit, name):
     drawn = {d.handle for d in device.device_text(kit, "tt", name).draws()}
     model = models.load(device.ROOT / "models" / f"{name}.toml")

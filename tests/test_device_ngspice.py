@@ -265,12 +265,6 @@ def test_committed_models_recover_the_kit(recovery, name, parameter):
     assert all(r.passed for r in rows), [f"{r.geometry} {r.error:+.1%}" for r in rows]
 
 
-PLAYBACK_MISS = ("special_nfet_01v8 at W 0.40 um, L 0.17 um plays back gm/ID at -20.7 % of the "
-                 "kit's sigma at Vd 0.1 V, Vg 1.8 V (bound 10 %): the toxe draw merged into Vfb "
-                 "no longer moves gm/ID in strong inversion")
-
-
-@pytest.mark.xfail(strict=True, reason=PLAYBACK_MISS)
 def test_committed_special_model_plays_back(kit, tmp_path, monkeypatch):
     monkeypatch.setattr(jobs, "BUILD", tmp_path / "build")
     settings = config.load()

@@ -1126,6 +1126,7 @@ class DeviceFit:
     measured: dict          # geometry name -> (E, instances, samples)
     model: models.DeviceModel
     screens: dict           # geometry name -> LinearityScreen
+    separations: dict       # correlated member -> Separation
 
 
 def fit_device(config, kit, entry, inputs):
@@ -1152,6 +1153,8 @@ def fit_device(config, kit, entry, inputs):
                                         * weights[:, None])
         correlation = matrix if correlation is None else np.maximum(correlation, matrix)
     groups = bpv.merge_groups(kept, correlation, settings["merge_above"])
+    groups, separations = separate_members(inputs, measured, groups, zero_at,
+                                           settings["f_test_alpha"])
     leaders = [group[0] for group in groups]
 
     # first fits on every point, then the screen, then the fits it keeps
@@ -1210,7 +1213,8 @@ def fit_device(config, kit, entry, inputs):
     return DeviceFit(device=device, entry=entry, inputs=inputs, zero=zero, zero_at=zero_at,
                      correlation=correlation, correlation_names=kept, groups=groups, fits=fits,
                      laws=laws, carried=carried, shares=greatest, left_out=left_out,
-                     cell_geometries=cells, measured=measured, model=model, screens=screens)
+                     cell_geometries=cells, measured=measured, model=model, screens=screens,
+                     separations=separations)
 
 
 def _fit_geometries(inputs, measured, leaders, zero_at, screens, replicates=None):
@@ -1236,6 +1240,51 @@ def fit_value(fit, name):
     # Pair variance and its standard error of one parameter at one geometry.
     k = fit.names.index(name)
     return fit.variances[k], fit.errors[k]
+
+
+# ===========================================================================
+#  Merge test
+# ===========================================================================
+
+@dataclass
+class Separation:
+    leader: str             # handle the correlation merged it into
+    tests: list             # (geometry name, F, p) where its column is not zero
+    apart: bool             # fitted as a parameter of its own
+
+
+def separate_members(inputs, measured, groups, zero_at, alpha):
+    # A merge plays the member back through its leader's column, which is
+    # right only while the two columns stay in proportion at every bias.
+    # Each member is therefore fitted apart on every point as well, and kept
+    # apart where the F-test at alpha supports it at every geometry.
+    leaders = [group[0] for group in groups]
+    merged = _fit_geometries(inputs, measured, leaders, zero_at, None)
+    separations = {}
+    for group in groups:
+        for member in group[1:]:
+            apart = _fit_geometries(inputs, measured, leaders + [member], zero_at, None)
+            tests = []
+            for index, g in enumerate(inputs.geometries):
+                if zero_at[member][index]:
+                    continue
+                reduced = merged[g.name].anova["residual"]["ss"]
+                full = apart[g.name].anova["residual"]["ss"]
+                points = apart[g.name].anova["uncorrected_total"]["dof"]
+                statistic, probability = bpv.f_test(reduced, full, points,
+                                                    len(apart[g.name].names))
+                # No gain counts as no support, because f_test reads two
+                # zero residuals of exact data as an infinite F.
+                if not full < reduced:
+                    statistic, probability = 0.0, 1.0
+                tests.append((g.name, statistic, probability))
+            held = bool(tests) and all(p < alpha for _, _, p in tests)
+            separations[member] = Separation(leader=group[0], tests=tests, apart=held)
+    regrouped = []
+    for group in groups:
+        regrouped.append([group[0]] + [m for m in group[1:] if not separations[m].apart])
+        regrouped += [[m] for m in group[1:] if separations[m].apart]
+    return regrouped, separations
 
 
 def handle_check_misses(inputs, bound):
@@ -1365,6 +1414,12 @@ def write_fit_report(path, config, fitted, commit_id, machine):
         f"errors and its share of the electrical variance reaches {settings['carry_share']:.0%} "
         "at some bias. Model coefficients are single-device variances, half the pair variances.",
         "",
+        "A merge plays each member back through its leader's column, which holds only while "
+        "the two columns stay in proportion at every bias. Each correlated member is therefore "
+        "also fitted apart on every point, and it stays a parameter of its own where an F-test at "
+        f"{settings['f_test_alpha']} of that fit against the merged one supports it at every "
+        "geometry where its column is not zero.",
+        "",
         "E = S P holds only where each response is linear in the handles over their spread, so "
         "every geometry is fitted twice. The first fit takes every point. Each handle whose share "
         "of the predicted electrical variance reaches "
@@ -1451,13 +1506,35 @@ def _device_section(number, fit, config, tables):
     lines += _table(f"Table {n} gives the greatest correlation over the fitted geometries of the "
                     "weighted squared sensitivity columns.",
                     ["Parameter"] + [parameter_of[a] for a in names], rows)
+    if fit.separations:
+        n = tables.next()
+        rows = []
+        alpha = settings["f_test_alpha"]
+        for member, separation in fit.separations.items():
+            statistics = [f for _, f, _ in separation.tests]
+            probabilities = [p for _, _, p in separation.tests]
+            supported = sum(p < alpha for p in probabilities)
+            rows.append([parameter_of[member], parameter_of[separation.leader],
+                         f"{supported} of {len(separation.tests)}",
+                         f"{min(statistics):.4g}" if statistics else "",
+                         f"{max(probabilities):.3g}" if probabilities else "",
+                         "fitted apart" if separation.apart else "merged"])
+        lines += _table(f"Table {n} gives, for each parameter that correlates with an earlier one "
+                        f"above {settings['merge_above']}, the F-test at {alpha} of fitting it "
+                        "apart against the merged fit on every point. It gives the geometries "
+                        "whose test supports fitting it apart, out of those where its column is "
+                        "not zero, and the least F and greatest probability over them.",
+                        ["Parameter", "Correlates with", "Supported at", "Least F", "Greatest p",
+                         "Decision"], rows)
+    else:
+        lines += [f"No pair correlates above {settings['merge_above']}.", ""]
     merged = [g for g in fit.groups if len(g) > 1]
     if merged:
         text = "; ".join(f"{', '.join(parameter_of[m] for m in g[1:])} into {parameter_of[g[0]]}"
                          for g in merged)
-        lines += [f"Above {settings['merge_above']} the fit merges {text}.", ""]
+        lines += [f"The fit merges {text}.", ""]
     else:
-        lines += [f"No pair correlates above {settings['merge_above']}, so nothing is merged.", ""]
+        lines += ["Nothing is merged.", ""]
     if fit.zero:
         lines += [f"The columns of {', '.join(parameter_of[z] for z in fit.zero)} are zero at "
                   "every bias and geometry, so they are dropped.", ""]
