@@ -11,7 +11,7 @@ liberty/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.lib. It carries the nominal
 clock-to-Q delay and transition tables of CLK rise to Q rise and fall, their
 LVF sigma, the capacitance of CLK and D and the max_capacitance of Q. Every
 figure below comes from ``make run`` followed by ``zevar publish`` at commit
-fc70c97, unless its sentence names another run.
+682c786, unless its sentence names another run.
 
 The cell is simulated on the C-only extraction of the kit's layout, as
 section 1 of the Zevar method explains. Setup, hold, pulse width, leakage
@@ -29,20 +29,19 @@ their sigma at the smallest cell geometry, from reports/device_fit.md.
    ==================  =========  ==========  ===========================
    Device              Parameter  W (µm)      Sigma
    ==================  =========  ==========  ===========================
-   nfet_01v8           Vfb        0.42        53.9 mV
-   pfet_01v8_hvt       Vfb        0.42        22.1 mV
-   pfet_01v8_hvt       tox        0.42        1.12 pm
-   special_nfet_01v8   Vfb        0.36        21.0 mV
-   special_nfet_01v8   Nsub (k1)  0.36        0.0125 V^0.5
-   special_nfet_01v8   voff       0.36        28.4 mV
+   nfet_01v8           Vfb        0.42        53.2 mV
+   pfet_01v8_hvt       Vfb        0.42        21.7 mV
+   special_nfet_01v8   Vfb        0.36        15.3 mV
+   special_nfet_01v8   tox        0.36        0.0595 nm
+   special_nfet_01v8   voff       0.36        29.5 mV
    ==================  =========  ==========  ===========================
 
-The Vfb of nfet_01v8 and special_nfet_01v8 is threshold-equivalent, with
-the toxe handle merged into it. The tox of pfet_01v8_hvt and the Nsub of
-special_nfet_01v8 stand for no draw of their own in the kit. The first
-absorbs the bending of gm/ID in strong inversion, and the second is the
-body-effect part of the kit's toxe draw. Both are kept because the carry
-rule keeps them, and both are listed as known misses in the tests.
+The Vfb of nfet_01v8 is threshold-equivalent, with the toxe handle merged
+into it, because an F-test of fitting tox apart supports it at only two of
+seven geometries. The toxe of special_nfet_01v8 moves gm/ID in strong
+inversion about twice as much as a threshold shift of the same effect near
+threshold, so it is fitted as a parameter of its own. Every carried
+parameter now stands for a draw of the kit.
 
 Table 2 gives the worst error of each device check against the 10 % bound,
 from reports/device_checks.md (``zevar devices-check``).
@@ -52,22 +51,22 @@ from reports/device_checks.md (``zevar devices-check``).
    ==================  ========================  ===========  ======
    Device              Check                     Worst error  Result
    ==================  ========================  ===========  ======
-   nfet_01v8           recovery of Vfb           -2.8 %       pass
-   nfet_01v8           playback, ln(ID)          +0.7 %       pass
-   nfet_01v8           playback, gm/ID           +1.1 %       pass
-   pfet_01v8_hvt       recovery of Vfb           -1.2 %       pass
-   pfet_01v8_hvt       playback, ln(ID)          +2.4 %       pass
-   pfet_01v8_hvt       playback, gm/ID           +2.4 %       pass
-   special_nfet_01v8   recovery of Vfb           -8.6 %       pass
-   special_nfet_01v8   recovery of voff          -5.9 %       pass
-   special_nfet_01v8   playback, ln(ID)          -7.7 %       pass
-   special_nfet_01v8   playback, gm/ID           -20.7 %      miss
+   nfet_01v8           recovery of Vfb           -4.1 %       pass
+   nfet_01v8           playback, ln(ID)          -0.7 %       pass
+   nfet_01v8           playback, gm/ID           -1.7 %       pass
+   pfet_01v8_hvt       recovery of Vfb           -0.8 %       pass
+   pfet_01v8_hvt       playback, ln(ID)          +2.0 %       pass
+   pfet_01v8_hvt       playback, gm/ID           +2.8 %       pass
+   special_nfet_01v8   recovery of Vfb (vth0)    +6.2 %       pass
+   special_nfet_01v8   recovery of tox (toxe)    -3.2 %       pass
+   special_nfet_01v8   recovery of voff          -2.1 %       pass
+   special_nfet_01v8   playback, ln(ID)          -4.4 %       pass
+   special_nfet_01v8   playback, gm/ID           -5.7 %       pass
    ==================  ========================  ===========  ======
 
-The gm/ID playback of special_nfet_01v8 misses at W 0.40 µm, L 0.17 µm and
-Vd 0.1 V, Vg 1.8 V, Vb 0 V. Merging toxe into Vfb, which the plan's merge
-rule requires, removes toxe's effect on gm/ID in strong inversion. The miss
-stands in signoff/pending with its figure.
+Playback runs at the held-out geometries of CI, W 0.64 µm and L 0.15 µm for
+nfet_01v8 and pfet_01v8_hvt and W 0.40 µm and L 0.17 µm for
+special_nfet_01v8.
 
 3. sky130_fd_sc_hd__dfxtp_1
 ===========================
@@ -101,17 +100,17 @@ points of the tables, read from the Liberty.
    ================  =======  =========  =========  =========
    Quantity          Slew     Load       Nominal    Sigma
    ================  =======  =========  =========  =========
-   cell_rise         53 ps    3.29 fF    311.0 ps   8.90 ps
-   cell_fall         53 ps    3.29 fF    318.3 ps   7.20 ps
-   rise_transition   53 ps    3.29 fF    52.5 ps    1.03 ps
-   fall_transition   53 ps    3.29 fF    30.2 ps    0.71 ps
-   cell_rise         282 ps   21.6 fF    519.5 ps   17.90 ps
-   cell_fall         282 ps   21.6 fF    453.8 ps   17.05 ps
-   rise_transition   282 ps   21.6 fF    242.9 ps   5.22 ps
-   fall_transition   282 ps   21.6 fF    102.5 ps   3.99 ps
+   cell_rise         53 ps    3.28 fF    310.9 ps   8.79 ps
+   cell_fall         53 ps    3.28 fF    318.3 ps   7.13 ps
+   rise_transition   53 ps    3.28 fF    52.4 ps    1.02 ps
+   fall_transition   53 ps    3.28 fF    30.2 ps    0.70 ps
+   cell_rise         282 ps   21.5 fF    518.8 ps   17.67 ps
+   cell_fall         282 ps   21.5 fF    453.5 ps   16.84 ps
+   rise_transition   282 ps   21.5 fF    241.9 ps   5.18 ps
+   fall_transition   282 ps   21.5 fF    102.1 ps   3.94 ps
    ================  =======  =========  =========  =========
 
-Of the 44 transistor and parameter pairs, 15 are kept by the screening at
+Of the 32 transistor and parameter pairs, 15 are kept by the screening at
 the grid corners, and the dropped share of the variance is at most 0.28 %
 (fall_transition). The clock inverter's pull-down X23 carries most of the
 delay variance at slow clock edges.
@@ -129,14 +128,15 @@ interval is its 95 % interval.
    ================  =========  =========  ===============  =======  ======
    Quantity          sigma_POV  sigma_MC   Interval         Error    Result
    ================  =========  =========  ===============  =======  ======
-   cell_rise         8.554 ps   8.957 ps   8.157 to 9.932   -4.5 %   pass
-   cell_fall         6.853 ps   7.027 ps   6.399 to 7.792   -2.5 %   pass
-   rise_transition   0.687 ps   0.646 ps   0.588 to 0.716   +6.4 %   pass
-   fall_transition   0.476 ps   0.494 ps   0.450 to 0.548   -3.7 %   pass
+   cell_rise         8.452 ps   8.957 ps   8.157 to 9.932   -5.6 %   pass
+   cell_fall         6.789 ps   7.027 ps   6.399 to 7.792   -3.4 %   pass
+   rise_transition   0.685 ps   0.646 ps   0.588 to 0.716   +6.0 %   pass
+   fall_transition   0.473 ps   0.494 ps   0.450 to 0.548   -4.3 %   pass
    ================  =========  =========  ===============  =======  ======
 
-The transition sigma lies under the 1 ps floor of the criterion at point A,
-so the transitions are proved only to 1 ps there. Point B, in the last
+Every sigma_POV lies inside the 95 % interval of its Monte Carlo sigma, with
+ratios of 0.944 to 1.060. The transition sigma lies under the 1 ps floor of
+the criterion at point A, so the transitions are proved only to 1 ps there. Point B, in the last
 interval, comes in release 2.
 
 5. Agreement with ngspice and the kit

@@ -128,7 +128,9 @@ Table 1 gives the findings of the review made before any design work.
      - high
      - Handles whose squared-sensitivity columns correlate above 0.95 are
        merged into the first before the fit and reported as a
-       threshold-equivalent variance. Recovery compares the same sum.
+       threshold-equivalent variance. Recovery compares the same sum. A
+       member stays apart where an F-test supports fitting it apart at
+       every geometry (CF-2 in Table 5).
      - The merge test in tests/test_bpv.py and the correlation table of
        reports/device_fit.md
    * - DR-14
@@ -343,12 +345,13 @@ is the one made by ``make run`` and ``zevar publish`` at commit fc70c97.
        the kit, cell_fall sigma at slew 0.01 ns and 0.5 fF is 6.32 ps
        against an estimated 6.43 ps, 1.7 % low.
      - low
-     - Open for release 2. Recovery gains a row for Nsub against
-       k1 σ(toxe)/toxm, the strict xfail names that figure, and the
-       propagation carries the covariance of one transistor's Vfb and Nsub
-       from the toxe share of its merged Vfb.
+     - Fixed by the fix of CF-2 in Table 5. The toxe draw of
+       special_nfet_01v8 is fitted as tox of its own and recovered against
+       the kit's toxe formula, so Nsub is no longer carried and no
+       covariance is left to carry.
      - The recovery table of reports/device_checks.md and
-       tests/test_propagate.py
+       tests/test_device.py (committed models carry only what the kit
+       draws)
 
    * - RV-8
      - Found when RV-1 was fixed, by ``pytest tests/test_cell_ngspice.py``
@@ -364,6 +367,27 @@ is the one made by ``make run`` and ``zevar publish`` at commit fc70c97.
        The offset is common to both sides of every ±σ step, so the
        sensitivities are not moved by it.
      - The strict xfail of cell_fall in tests/test_cell_ngspice.py
+   * - RV-9
+     - Run with OpenSTA 3.1.0 on the register design of the use flow,
+       mapped by Yosys onto the committed Liberty. OpenSTA times a cell
+       with the last library read that holds a cell of its name. With the
+       kit's Liberty read after Zevar's, the flip-flop that drives the
+       output (clock slew 0.07 ns, load 30 fF) took the kit's clock-to-Q of
+       0.484843 ns rising and 0.398317 ns falling with no sigma, where
+       Zevar's tables give 0.516769 ns with sigma 10.934 ps and 0.417807 ns
+       with sigma 9.286 ps. OpenSTA printed no error, and its warnings were
+       the same in either order, so a user who reads the libraries the
+       wrong way round loses every Zevar table in silence.
+     - high
+     - Fixed in repair 2. The use flow reads the kit's Liberty first and
+       Zevar's after it, and ``make use`` in CI checks the clock-to-Q mean
+       and sigma of both edges of that flip-flop against Zevar's tables
+       interpolated by hand, to the rounding of the printed values. The
+       Zevar read-me gives the flow and the reason for the order in its
+       section 6.
+     - test_kit_read_last_times_with_the_kit_tables and
+       test_clock_to_q_equals_zevar_tables in tests/test_use.py, and
+       ``make use`` in CI
 
 The rest of the changes were checked and found sound. The refined grid and
 the proof points sit clear of both grids. Point A lies 0.40 of an interval
@@ -399,3 +423,223 @@ the extracted netlist 494 s, of which the sensitivities took 278 s, and the
 proof at point A 179 s for 8 decks and a nominal run. That is about 44 s a
 deck against the 23 s of the plan's Table 12 for the plain netlist, so the
 cost of point B in release 2 is to be measured before its budget is set.
+
+5. Findings of the plan's review after release 1
+================================================
+
+The plan changed after release 1 in its sections on operating conditions,
+the proof, peers and use, job control and the layout. One fresh review of
+those changes and of the requirements, by reading, gave the five findings of
+Table 4, each fixed in the plan. The code faults that the same review found
+by reading and rerunning release 1's code stand in Table 5.
+
+.. list-table:: Table 4. Findings of the plan's review after release 1
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covering test or run
+   * - DR-15
+     - A paired verdict whose kit-variance sigma came from the propagation's
+       own code would rise with a summed-sigma propagation. At point A
+       cell_rise the fault's 20.1 ps would meet a paired estimate of about
+       21.0 ps and pass, while the raw error is +124 %.
+     - high
+     - The paired estimate is computed by the proof's own code from the
+       kit's formula at each transistor's W and L read back from ngspice,
+       and it is used only where ρ² is at least 0.9. The fault must miss
+       under both verdicts.
+     - The sum_of_sigmas fault of signoff/zevar.toml. The paired estimate
+       and its ρ² column come with release 2 and stand in signoff/pending.
+   * - DR-16
+     - Path runs on the kit's plain netlists would run 29 to 38 % fast
+       against the extracted netlists that the Liberty comes from.
+     - high
+     - Every cell of a path run comes from ``signoff extract``, as the cell
+       stage uses.
+     - Path runs of release 6, with their row in signoff/pending
+   * - DR-17
+     - A transposed sigma table passed every check, because the proof read
+       the cell stage's arrays and points A and B lay near the diagonal in
+       index space.
+     - high
+     - The proof reads the candidate Liberty that the writer makes with
+       every sigma group. Moving point A off the diagonal to 30 % of load
+       interval 4 to 5, with a test that transposes a table copy, is left
+       for the repair that lays the stages out as packages.
+     - tests/test_proof.py (a candidate without a group fails). The moved
+       point and the transposed copy stand in signoff/pending.
+   * - DR-18
+     - Verdicts lived in build/, which CI starts empty, so a proof run only
+       by ``make proof`` would leave no verdict in CI.
+     - high
+     - Verdicts become committed files keyed by a digest of every Monte
+       Carlo input, and a stale key fails CI.
+     - The stale check of the repair of records, with its row in
+       signoff/pending
+   * - DR-19
+     - Point B and every constraint proof in CI would take the run to 56 to
+       82 minutes on two cores.
+     - high
+     - Point B and every constraint point but setup A run in
+       ``make proof`` with committed verdicts, and the setup proof is
+       measured on two cores before it joins CI.
+     - The per-stage times that CI prints, from release 3
+
+6. Faults in release 1's code
+=============================
+
+Reading release 1's code, rerunning parts of it and trying bad inputs gave
+the faults of Table 5, which are findings of the review of release 1. The
+first three are fixed here. Each one-line change of the product code in the
+lower rows is a plausible bug that the quick tests did not catch, and each
+now has a test that fails on the changed copy and passes on the product.
+
+.. list-table:: Table 5. Faults in release 1's code
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covering test or run
+   * - CF-1
+     - The per-geometry fit scaled its covariance by the residual mean
+       square, 0.2 to 1e-4, though its weights are already absolute
+       sampling variances. Every bias shares the same 1000 instances, so
+       their common sampling error never shows in the residuals. At
+       nfet_01v8 W 7 µm, L 4 µm the fitted pair variance 7.88e-07 was
+       stated as ± 7.5e-11, 412 errors from the kit's 8.19e-07, and
+       pfet_01v8_hvt tox was carried at 2.86 errors.
+     - high
+     - The covariance is never scaled below its weights, and the stated
+       error is the larger of that figure and the spread of 200 refits on
+       instances drawn again with replacement. W 7 µm, L 4 µm now states
+       ± 3.5e-08, pfet_01v8_hvt tox stands at 0.933 errors and is left out,
+       and the geometry laws are weighted by the new errors.
+     - tests/test_bpv.py (the stated error against the spread of fits over
+       300 fresh synthetic Monte Carlo runs, within a factor of 1.5, and
+       the mean square on either side of one), reports/device_fit.md
+   * - CF-2
+     - special_nfet_01v8 playback missed gm/ID by -20.7 % at W 0.40 µm,
+       L 0.17 µm, Vd 0.1 V, Vg 1.8 V, and its voff fit lay under the drawn
+       sample at all nine geometries.
+     - high
+     - The cause was the merge. One sigma of the kit's toxe draw moves
+       gm/ID at Vd 0.1 V and Vg 1.8 V as a threshold shift of 21.1 mV
+       would, against 15.0 mV for the merge's single ratio, so no one
+       multiple of the Vfb column plays toxe back. The bias set already
+       held the failing points and the weighting gave the near-threshold
+       rows only 4 % of the ratio. A correlated member now stays a
+       parameter of its own where an F-test at 0.05 of fitting it apart
+       supports it at every geometry where its column is not zero, which
+       holds for special_nfet_01v8 toxe at 9 of 9 geometries and leaves
+       nfet_01v8 tox merged (2 of 7). Playback at W 0.40 µm, L 0.17 µm is
+       now within -5.7 % for gm/ID and -4.4 % for ln(ID), recovery of vth0,
+       toxe and voff within +6.2, -3.2 and -2.1 %, and no carried
+       parameter stands for no kit draw.
+     - tests/test_device.py (merge test in both directions, a member in
+       proportion to its leader stays merged), playback and recovery in
+       reports/device_checks.md by ``zevar devices-check`` at commit
+       682c786
+   * - CF-3
+     - The Liberty writer tested "changed since its proof" before "missed",
+       so a refit that moved a missed group by 0.1 % wrote it again with a
+       comment.
+     - high
+     - A sigma group is written only where the proof record holds a
+       passing row for its present values at every point, and a miss is
+       tested first. The proof reads a candidate Liberty that holds every
+       group, and the library proper keeps the candidate's groups byte for
+       byte.
+     - tests/test_liberty.py (a miss before and after a change, in both
+       orders at two points, a pass of other values, no record)
+   * - CF-4
+     - The proof criterion with < in place of <= passed every test.
+     - medium
+     - A test at an error of exactly 1 ps and exactly 10 %, in values exact
+       in binary.
+     - tests/test_proof.py
+   * - CF-5
+     - A listed miss reported as a pass in the proof report passed every
+       test.
+     - medium
+     - A test that reads the written report row of a missed quantity.
+     - tests/test_proof.py
+   * - CF-6
+     - max_transition taken from the second-last slew passed every test.
+     - medium
+     - A test that max_transition equals the last slew of the index.
+     - tests/test_liberty.py
+   * - CF-7
+     - A data digest that left out the header corner's Liberty passed every
+       test.
+     - medium
+     - A test that the record lists the header corner's Liberty.
+     - tests/test_liberty.py
+   * - CF-8
+     - A geometry law whose shape was not squared passed every test,
+       because the tests held the law against itself.
+     - medium
+     - A test of the law against a hand value of the device model's
+       variance at two geometries.
+     - tests/test_bpv.py
+   * - CF-9
+     - A sensitivity divided by twice sigma in place of sigma passed every
+       test.
+     - medium
+     - The central difference is its own function, checked by hand:
+       0.2010 ns and 0.1990 ns at one sigma of 0.05 V give 0.02 ns/V.
+     - tests/test_cell.py
+   * - CF-10
+     - Rise and fall clock edges swapped in the cell stage passed every
+       quick test, and only a strict xfail noticed.
+     - medium
+     - A time grid with cell_rise 0.20 ns and cell_fall 0.40 ns, each
+       crossing checked on its own edge.
+     - tests/test_cell.py
+   * - CF-11
+     - A pending check that dropped unseen_points from its gate keys passed
+       every test.
+     - medium
+     - A test that a row keyed with unseen_points fails the check.
+     - tests/test_pending.py
+   * - CF-12
+     - The record reader could not read the netlist line that the writer
+       writes, and skipped a line it could not parse in silence.
+     - high
+     - Open for the repair of records: every written line is read and any
+       other fails.
+     - Its row in signoff/pending
+   * - CF-13
+     - The cell, proof and Liberty digests hashed sky130.lib.spice alone of
+       about 118 files that the tt and tt_mm sections include.
+     - high
+     - Open for the repair of records: every included file is hashed.
+     - Its row in signoff/pending
+   * - CF-14
+     - The Liberty recorded the files on disk at write time, so a cut
+       netlist or a garbled model was recorded as the input of old tables.
+     - high
+     - Open for the repair of records: each stage record carries the
+       digests of its own inputs.
+     - Its row in signoff/pending
+   * - CF-15
+     - A stopped run left its workers and ngspice runs going, and cached
+       and fresh results serialised differently, so the cell record
+       depended on how the run went.
+     - high
+     - Open for the repair of records: every child is stopped, part files
+       have unique names, and every result takes one serialisation and an
+       atomic write.
+     - Its row in signoff/pending
+   * - CF-16
+     - Every bad input ended in a traceback of 12 to 61 lines.
+     - medium
+     - Open for the repair of records: a schema check of the configuration
+       and one-line errors.
+     - Its row in signoff/pending

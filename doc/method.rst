@@ -92,6 +92,17 @@ within a factor of 1.5 of the spread of fits over 300 fresh Monte Carlo runs
 (tests/test_bpv.py), where the residual mean square alone states errors 14
 to 47 times too small.
 
+A merge plays the member back through its leader's column, which is right
+only while the two columns stay in proportion at every bias. Each correlated
+member is therefore also fitted apart on every point, and it stays a
+parameter of its own where an F-test at the 0.05 level of that fit against
+the merged one supports it at every geometry where its column is not zero.
+In a sensitivity run of special_nfet_01v8 at W 0.40 µm, L 0.17 µm, one
+sigma of the kit's toxe draw moves gm/ID at Vd 0.1 V and Vg 1.8 V as a
+threshold shift of 21.1 mV would, and near threshold as one of 10.9 mV.
+Its toxe is therefore fitted apart. The tox of nfet_01v8 and the merges of
+pfet_01v8_hvt fail the test at most geometries and stay merged.
+
 The linear propagation that the fit inverts does not hold at every bias.
 Near threshold, gm/ID bends over the spread of the kit's voff draw of
 special_nfet_01v8, and at W 0.36 µm, L 0.15 µm its variance there departs

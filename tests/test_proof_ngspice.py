@@ -53,7 +53,8 @@ def test_small_montecarlo_runs_keeps_and_reads_back(tmp_path, monkeypatch, capsy
     config["proof"].update(samples=4, decks=2, copies=2)
     kit = Kit("sky130A", netlists=str(ROOT / "netlists" / "{cell}.spice"))
     folder = tmp_path / "liberty"
-    liberty.build(config, kit, build / "cells", CASES / "liberty_models", folder, CELL, CORNER)
+    liberty.build(config, kit, build / "cells", CASES / "liberty_models", folder, CELL, CORNER,
+                  candidate=True)
 
     proof.run(config, kit, folder, CELL, CORNER, tmp_path / "reports")
     record = json.loads(proof.montecarlo_path(CORNER, CELL).read_text())

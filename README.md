@@ -26,8 +26,12 @@ stages that this release builds.
 | netlists | `zevar netlists` | netlists/CELL.spice, the C-only extraction of the kit's layout |
 | devices | `zevar devices`, `zevar devices-check` | build/models/DEVICE.toml, reports/device_fit.md, reports/device_checks.md |
 | cells | `zevar cells`, `zevar propagate` | build/cells/CORNER/CELL.json and CELL.sigma.json |
-| liberty | `zevar liberty` | build/liberty/CORNER/CELL.lib |
+| liberty | `zevar liberty` | build/candidate/CORNER/CELL.lib with every sigma group, build/liberty/CORNER/CELL.lib with the proved ones |
 | proof | `zevar proof`, `zevar proof-compare` | build/proof/CORNER/CELL.json, reports/proof_CORNER.md |
+| use | `make use` | build/use/CORNER/, the register design mapped by Yosys and timed by OpenSTA |
+
+The proof reads the candidate Liberty, and a sigma group enters the library
+proper only where the proof has passed its present values at every point.
 
 Cells are simulated on the extraction of the kit's layout that signoff
 simulates too, not on the kit's plain netlist, which has no drain and source
@@ -84,3 +88,47 @@ adds the rebuilt views and the planted faults.
 
 doc/datasheet.rst gives the library's figures, doc/method.rst the method and
 its definitions, and doc/design_review.rst the review table of the plan.
+
+## 6. Use in OpenSTA
+
+OpenSTA times each cell with the last library read that holds a cell of its
+name. A design that takes sky130_fd_sc_hd__dfxtp_1 from Zevar and its other
+cells from the kit therefore reads the kit's Liberty first and Zevar's after
+it. Read the other way round, OpenSTA times dfxtp_1 with the kit's tables and
+no sigma, and prints no error. The flow below is the core of sta/use.tcl.
+
+```tcl
+read_liberty $env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+foreach library [lsort [glob liberty/tt_025C_1v80/*.lib]] { read_liberty $library }
+read_verilog build/use/tt_025C_1v80/registers.v
+link_design registers
+
+set sta_pocv_mode     normal
+set sta_pocv_quantile 3
+
+create_clock -name clk -period 5.0 [get_ports clk]
+set_propagated_clock [all_clocks]
+set_input_delay      0.0 -clock clk [all_inputs -no_clocks]
+set_output_delay     0.0 -clock clk [all_outputs]
+set_input_transition 0.07 [all_inputs]
+set_load             0.03 [all_outputs]
+
+report_checks -path_delay max -fields {slew capacitance}
+report_arrival -report_variance -digits 6 [get_pins _5_/Q]
+```
+
+In OpenSTA 3.1.0 `sta_pocv_mode` takes scalar, normal or skew_normal, and
+`sta_pocv_quantile` is the number of sigma that a max path adds to its mean
+arrival. `report_arrival -report_variance` prints the mean of each edge with
+its sigma in brackets.
+
+`make use` maps the register design tests/cases/registers.v with Yosys, its
+flip-flops onto Zevar's Liberty and its logic onto the kit's, and times it
+with sta/use.tcl. It fails unless every register maps onto a Zevar cell with
+no Yosys warning. It fails too unless the clock-to-Q mean and sigma of the
+flip-flop that drives the output equal Zevar's tables, interpolated by hand
+at the clock slew and load of the path, to the rounding of the printed
+values. CI runs it after sign-off. Zevar's dfxtp_1 has no setup, hold or
+pulse-width groups yet, so OpenSTA takes those from the kit's cell and warns.
+The flow lets that warning pass only while the group stands in
+signoff/pending.

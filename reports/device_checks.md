@@ -4,7 +4,7 @@
 
 ## 1. Run
 
-This report was made by `zevar devices-check` at commit f3578d1. It holds the device models to the kit twice, by recovery against the kit's own mismatch formula at every fitted geometry and by playback against the kit's Monte Carlo at held-out geometries that the fit never saw. A row passes when its sigma lies within 10% of the kit's, and a row that misses stays listed.
+This report was made by `zevar devices-check` at commit 682c786. It holds the device models to the kit twice, by recovery against the kit's own mismatch formula at every fitted geometry and by playback against the kit's Monte Carlo at held-out geometries that the fit never saw. A row passes when its sigma lies within 10% of the kit's, and a row that misses stays listed.
 
 ## 2. Recovery
 
@@ -14,38 +14,47 @@ Table 1 lists the recovery rows.
 
 | Device | Geometry | Parameter (kit draws) | Kit sigma | Model sigma | Error | Result |
 | --- | --- | --- | --- | --- | --- | --- |
-| nfet_01v8 | W0.42_L0.15 | Vfb (delvto) | 0.05545 | 0.0539 | -2.8% | pass |
-| nfet_01v8 | W7_L4 | Vfb (delvto) | 0.0006399 | 0.0006278 | -1.9% | pass |
-| nfet_01v8 | W0.79_L0.29 | Vfb (delvto) | 0.01348 | 0.01324 | -1.8% | pass |
-| nfet_01v8 | W0.42_L0.29 | Vfb (delvto) | 0.02634 | 0.02567 | -2.5% | pass |
-| nfet_01v8 | W0.79_L0.15 | Vfb (delvto) | 0.02595 | 0.02549 | -1.8% | pass |
-| nfet_01v8 | W0.42_L4 | Vfb (delvto) | 0.004172 | 0.004099 | -1.7% | pass |
-| nfet_01v8 | W7_L0.15 | Vfb (delvto) | 0.004889 | 0.004895 | +0.1% | pass |
-| pfet_01v8_hvt | W0.42_L0.15 | Vfb (delvto) | 0.02191 | 0.02208 | +0.8% | pass |
-| pfet_01v8_hvt | W7_L4 | Vfb (delvto) | 0.001039 | 0.001027 | -1.2% | pass |
-| pfet_01v8_hvt | W0.79_L0.29 | Vfb (delvto) | 0.01149 | 0.01147 | -0.2% | pass |
-| pfet_01v8_hvt | W0.42_L0.29 | Vfb (delvto) | 0.01576 | 0.01588 | +0.8% | pass |
-| pfet_01v8_hvt | W0.79_L0.15 | Vfb (delvto) | 0.01598 | 0.01594 | -0.2% | pass |
-| pfet_01v8_hvt | W0.42_L4 | Vfb (delvto) | 0.004243 | 0.004275 | +0.8% | pass |
-| pfet_01v8_hvt | W7_L0.15 | Vfb (delvto) | 0.005367 | 0.005303 | -1.2% | pass |
-| special_nfet_01v8 | W0.36_L0.15 | Vfb (toxe + vth0) | 0.02242 | 0.02099 | -6.4% | pass |
-| special_nfet_01v8 | W0.36_L0.15 | voff (voff) | 0.03012 | 0.02835 | -5.9% | pass |
-| special_nfet_01v8 | W0.39_L0.15 | Vfb (toxe + vth0) | 0.02133 | 0.02017 | -5.4% | pass |
-| special_nfet_01v8 | W0.39_L0.15 | voff (voff) | 0.02894 | 0.02724 | -5.9% | pass |
-| special_nfet_01v8 | W0.42_L0.15 | Vfb (toxe + vth0) | 0.02031 | 0.01943 | -4.3% | pass |
-| special_nfet_01v8 | W0.42_L0.15 | voff (voff) | 0.02789 | 0.02625 | -5.9% | pass |
-| special_nfet_01v8 | W0.36_L0.165 | Vfb (toxe + vth0) | 0.02158 | 0.02001 | -7.3% | pass |
-| special_nfet_01v8 | W0.36_L0.165 | voff (voff) | 0.02872 | 0.02703 | -5.9% | pass |
-| special_nfet_01v8 | W0.39_L0.165 | Vfb (toxe + vth0) | 0.02058 | 0.01923 | -6.6% | pass |
-| special_nfet_01v8 | W0.39_L0.165 | voff (voff) | 0.02759 | 0.02597 | -5.9% | pass |
-| special_nfet_01v8 | W0.42_L0.165 | Vfb (toxe + vth0) | 0.01968 | 0.01853 | -5.9% | pass |
-| special_nfet_01v8 | W0.42_L0.165 | voff (voff) | 0.02659 | 0.02502 | -5.9% | pass |
-| special_nfet_01v8 | W0.36_L0.18 | Vfb (toxe + vth0) | 0.02096 | 0.01916 | -8.6% | pass |
-| special_nfet_01v8 | W0.36_L0.18 | voff (voff) | 0.0275 | 0.02588 | -5.9% | pass |
-| special_nfet_01v8 | W0.39_L0.18 | Vfb (toxe + vth0) | 0.02 | 0.01841 | -8.0% | pass |
-| special_nfet_01v8 | W0.39_L0.18 | voff (voff) | 0.02642 | 0.02486 | -5.9% | pass |
-| special_nfet_01v8 | W0.42_L0.18 | Vfb (toxe + vth0) | 0.01917 | 0.01774 | -7.5% | pass |
-| special_nfet_01v8 | W0.42_L0.18 | voff (voff) | 0.02546 | 0.02396 | -5.9% | pass |
+| nfet_01v8 | W0.42_L0.15 | Vfb (delvto) | 0.05545 | 0.05318 | -4.1% | pass |
+| nfet_01v8 | W7_L4 | Vfb (delvto) | 0.0006399 | 0.0006297 | -1.6% | pass |
+| nfet_01v8 | W0.79_L0.29 | Vfb (delvto) | 0.01348 | 0.0132 | -2.1% | pass |
+| nfet_01v8 | W0.42_L0.29 | Vfb (delvto) | 0.02634 | 0.02543 | -3.5% | pass |
+| nfet_01v8 | W0.79_L0.15 | Vfb (delvto) | 0.02595 | 0.02535 | -2.3% | pass |
+| nfet_01v8 | W0.42_L4 | Vfb (delvto) | 0.004172 | 0.004093 | -1.9% | pass |
+| nfet_01v8 | W7_L0.15 | Vfb (delvto) | 0.004889 | 0.004935 | +0.9% | pass |
+| pfet_01v8_hvt | W0.42_L0.15 | Vfb (delvto) | 0.02191 | 0.02174 | -0.8% | pass |
+| pfet_01v8_hvt | W7_L4 | Vfb (delvto) | 0.001039 | 0.001031 | -0.8% | pass |
+| pfet_01v8_hvt | W0.79_L0.29 | Vfb (delvto) | 0.01149 | 0.0114 | -0.8% | pass |
+| pfet_01v8_hvt | W0.42_L0.29 | Vfb (delvto) | 0.01576 | 0.01564 | -0.8% | pass |
+| pfet_01v8_hvt | W0.79_L0.15 | Vfb (delvto) | 0.01598 | 0.01585 | -0.8% | pass |
+| pfet_01v8_hvt | W0.42_L4 | Vfb (delvto) | 0.004243 | 0.00421 | -0.8% | pass |
+| pfet_01v8_hvt | W7_L0.15 | Vfb (delvto) | 0.005367 | 0.005326 | -0.8% | pass |
+| special_nfet_01v8 | W0.36_L0.15 | Vfb (vth0) | 0.01444 | 0.01534 | +6.2% | pass |
+| special_nfet_01v8 | W0.36_L0.15 | tox (toxe) | 6.146e-11 | 5.95e-11 | -3.2% | pass |
+| special_nfet_01v8 | W0.36_L0.15 | voff (voff) | 0.03012 | 0.02948 | -2.1% | pass |
+| special_nfet_01v8 | W0.39_L0.15 | Vfb (vth0) | 0.01388 | 0.01474 | +6.2% | pass |
+| special_nfet_01v8 | W0.39_L0.15 | tox (toxe) | 5.905e-11 | 5.717e-11 | -3.2% | pass |
+| special_nfet_01v8 | W0.39_L0.15 | voff (voff) | 0.02894 | 0.02833 | -2.1% | pass |
+| special_nfet_01v8 | W0.42_L0.15 | Vfb (vth0) | 0.01337 | 0.0142 | +6.2% | pass |
+| special_nfet_01v8 | W0.42_L0.15 | tox (toxe) | 5.69e-11 | 5.509e-11 | -3.2% | pass |
+| special_nfet_01v8 | W0.42_L0.15 | voff (voff) | 0.02789 | 0.0273 | -2.1% | pass |
+| special_nfet_01v8 | W0.36_L0.165 | Vfb (vth0) | 0.01377 | 0.01462 | +6.2% | pass |
+| special_nfet_01v8 | W0.36_L0.165 | tox (toxe) | 5.86e-11 | 5.673e-11 | -3.2% | pass |
+| special_nfet_01v8 | W0.36_L0.165 | voff (voff) | 0.02872 | 0.02811 | -2.1% | pass |
+| special_nfet_01v8 | W0.39_L0.165 | Vfb (vth0) | 0.01323 | 0.01405 | +6.2% | pass |
+| special_nfet_01v8 | W0.39_L0.165 | tox (toxe) | 5.63e-11 | 5.451e-11 | -3.2% | pass |
+| special_nfet_01v8 | W0.39_L0.165 | voff (voff) | 0.02759 | 0.02701 | -2.1% | pass |
+| special_nfet_01v8 | W0.42_L0.165 | Vfb (vth0) | 0.01275 | 0.01354 | +6.2% | pass |
+| special_nfet_01v8 | W0.42_L0.165 | tox (toxe) | 5.425e-11 | 5.252e-11 | -3.2% | pass |
+| special_nfet_01v8 | W0.42_L0.165 | voff (voff) | 0.02659 | 0.02602 | -2.1% | pass |
+| special_nfet_01v8 | W0.36_L0.18 | Vfb (vth0) | 0.01318 | 0.014 | +6.2% | pass |
+| special_nfet_01v8 | W0.36_L0.18 | tox (toxe) | 5.61e-11 | 5.432e-11 | -3.2% | pass |
+| special_nfet_01v8 | W0.36_L0.18 | voff (voff) | 0.0275 | 0.02691 | -2.1% | pass |
+| special_nfet_01v8 | W0.39_L0.18 | Vfb (vth0) | 0.01267 | 0.01345 | +6.2% | pass |
+| special_nfet_01v8 | W0.39_L0.18 | tox (toxe) | 5.39e-11 | 5.219e-11 | -3.2% | pass |
+| special_nfet_01v8 | W0.39_L0.18 | voff (voff) | 0.02642 | 0.02586 | -2.1% | pass |
+| special_nfet_01v8 | W0.42_L0.18 | Vfb (vth0) | 0.01221 | 0.01296 | +6.2% | pass |
+| special_nfet_01v8 | W0.42_L0.18 | tox (toxe) | 5.194e-11 | 5.029e-11 | -3.2% | pass |
+| special_nfet_01v8 | W0.42_L0.18 | voff (voff) | 0.02546 | 0.02492 | -2.1% | pass |
 
 ## 3. Playback
 
@@ -55,22 +64,17 @@ Table 2 lists the playback rows.
 
 | Device | Geometry | Response | Kit sigma | Model sigma | Worst error | At bias (V) | Result |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| nfet_01v8 | W0.64_L0.15 | lnid | 0.1791 | 0.1803 | +0.7% | Vd 0.1 Vg 1.1745 Vb -1.8 | pass |
-| nfet_01v8 | W0.64_L0.15 | gmid | 0.8691 | 0.8784 | +1.1% | Vd 0.1 Vg 1.1745 Vb -1.8 | pass |
-| pfet_01v8_hvt | W0.64_L0.15 | lnid | 0.02787 | 0.02852 | +2.4% | Vd -1.8 Vg -1.8 Vb 0 | pass |
-| pfet_01v8_hvt | W0.64_L0.15 | gmid | 0.8943 | 0.916 | +2.4% | Vd -0.1 Vg -0.4576 Vb 0 | pass |
-| special_nfet_01v8 | W0.4_L0.17 | lnid | 0.03095 | 0.02857 | -7.7% | Vd 0.9 Vg 1.8 Vb 0 | pass |
-| special_nfet_01v8 | W0.4_L0.17 | gmid | 0.02182 | 0.0173 | -20.7% | Vd 0.1 Vg 1.8 Vb 0 | miss |
+| nfet_01v8 | W0.64_L0.15 | lnid | 0.04264 | 0.04236 | -0.7% | Vd 1.8 Vg 1.8 Vb 0 | pass |
+| nfet_01v8 | W0.64_L0.15 | gmid | 1.53 | 1.505 | -1.7% | Vd 1.8 Vg 0.6312 Vb 0 | pass |
+| pfet_01v8_hvt | W0.64_L0.15 | lnid | 0.0783 | 0.07987 | +2.0% | Vd -0.1 Vg -1.3141 Vb 1.8 | pass |
+| pfet_01v8_hvt | W0.64_L0.15 | gmid | 0.005867 | 0.006031 | +2.8% | Vd -0.1 Vg -1.8 Vb 0 | pass |
+| special_nfet_01v8 | W0.4_L0.17 | lnid | 0.674 | 0.6447 | -4.4% | Vd 1.8 Vg 0.5592 Vb 0 | pass |
+| special_nfet_01v8 | W0.4_L0.17 | gmid | 2.774 | 2.615 | -5.7% | Vd 1.8 Vg 0.5592 Vb 0 | pass |
 
 ## 4. Misses
 
-The following 1 rows miss their bound and stay listed.
-
-- playback special_nfet_01v8 W0.4_L0.17 gmid: -20.7%
+No row misses its bound.
 
 ## 5. Parameters the kit does not draw
 
-The models carry the following parameters that no kit draw stands behind. Recovery has no reference for them, and playback judges their effect.
-
-- sky130_fd_pr__pfet_01v8_hvt tox
-- sky130_fd_pr__special_nfet_01v8 Nsub
+Every carried parameter stands for a kit draw.

@@ -4,11 +4,13 @@
 
 ## 1. Run
 
-This report was made by `zevar devices` at commit f3578d1. The kit is sky130A at 25 °C, with the mismatch Monte Carlo of section tt_mm and the sensitivities of section tt. Every geometry has 1000 instances in 4 decks of 250, each deck with its own fixed seed. The run used 6 workers on 8 cores of Intel(R) Xeon(R) Processor @ 2.00GHz, with ngspice-45.
+This report was made by `zevar devices` at commit 682c786. The kit is sky130A at 25 °C, with the mismatch Monte Carlo of section tt_mm and the sensitivities of section tt. Every geometry has 1000 instances in 4 decks of 250, each deck with its own fixed seed. The run used 8 workers on 8 cores of AMD EPYC, with ngspice-45.
 
 ## 2. Method
 
-At each geometry the pair variances of ln(ID) and gm/ID over all biases are fitted to E = S P (Drennan, Integrated Circuit Device Mismatch Modeling and Characterization for Analog Circuit Design, §3.3 and §5.2) by bounded Levenberg-Marquardt, each point weighted by its sampling variance 2E²/(n-1). Standard errors are asymptotic, from the residual mean square. Handles whose weighted squared sensitivity columns correlate above 0.95 are merged into the first before the fit, and the merged variance is a threshold-equivalent variance. Weighted by its own sampling variance every point carries the same weighted value, so the corrected total of the ANOVA is zero and is left out. A geometry law then multiplies the base scaling by (1 + a/L)²(1 + b/W)²(1 + c/(WL))², and each term is kept only where an F-test at 0.05 supports it. A parameter is carried into the cell stage only when its variance at some cell geometry exceeds 2 standard errors and its share of the electrical variance reaches 1% at some bias. Model coefficients are single-device variances, half the pair variances.
+At each geometry the pair variances of ln(ID) and gm/ID over all biases are fitted to E = S P (Drennan, Integrated Circuit Device Mismatch Modeling and Characterization for Analog Circuit Design, §3.3 and §5.2) by bounded Levenberg-Marquardt, each point weighted by its sampling variance 2E²/(n-1). Every bias shares the same instances, so their common sampling error does not show in the residuals. The stated standard error of a variance is therefore the larger of two figures. One is asymptotic, from the weights, scaled up by the residual mean square where that exceeds one and never scaled down. The other is the spread of 200 refits on instances drawn again with replacement, with a fixed seed for each geometry. Handles whose weighted squared sensitivity columns correlate above 0.95 are merged into the first before the fit, and the merged variance is a threshold-equivalent variance. Weighted by its own sampling variance every point carries the same weighted value, so the corrected total of the ANOVA is zero and is left out. A geometry law then multiplies the base scaling by (1 + a/L)²(1 + b/W)²(1 + c/(WL))², and each term is kept only where an F-test at 0.05 supports it. A parameter is carried into the cell stage only when its variance at some cell geometry exceeds 2 standard errors and its share of the electrical variance reaches 1% at some bias. Model coefficients are single-device variances, half the pair variances.
+
+A merge plays each member back through its leader's column, which holds only while the two columns stay in proportion at every bias. Each correlated member is therefore also fitted apart on every point, and it stays a parameter of its own where an F-test at 0.05 of that fit against the merged one supports it at every geometry where its column is not zero.
 
 E = S P holds only where each response is linear in the handles over their spread, so every geometry is fitted twice. The first fit takes every point. Each handle whose share of the predicted electrical variance reaches 1% at some bias of the geometry is then stepped up and down by sqrt(3) times its single-device sigma from the first fit, and the three-point Gauss-Hermite variance of each response is set against the linear variance S²σ². A point where the stepped handles together depart from the linear prediction by more than 4.5% of it is dropped, and the second fit, on the points kept, gives the variances, the geometry law and the carry rule. The correlation for the merge and the shares of the carry rule are taken over every bias.
 
@@ -20,7 +22,7 @@ Table 1 gives the carried parameters, their geometry law and their single-device
 
 | Parameter | Handle | Unit | Base | Coefficient | a (µm) | b (µm) | c (µm²) | Merged | Sigma at cell geometries |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| Vfb | delvto | V | 1/(WL) | 9.88211e-06 | 0.07003 | 0.2568 | 0.0517 | toxe | 0.0539 |
+| Vfb | delvto | V | 1/(WL) | 9.94192e-06 | 0.0717 | 0.2544 | 0.04937 | toxe | 0.05318 |
 
 ### 3.2 Correlation and merging
 
@@ -38,13 +40,21 @@ Table 2 gives the greatest correlation over the fitted geometries of the weighte
 | rsh |  |  |  |  |  |  |  | 1.000 | 0.000 |
 | voff |  |  |  |  |  |  |  |  | 1.000 |
 
-Above 0.95 the fit merges tox into Vfb; dL, dW into mu0.
+Table 3 gives, for each parameter that correlates with an earlier one above 0.95, the F-test at 0.05 of fitting it apart against the merged fit on every point. It gives the geometries whose test supports fitting it apart, out of those where its column is not zero, and the least F and greatest probability over them.
+
+| Parameter | Correlates with | Supported at | Least F | Greatest p | Decision |
+| --- | --- | --- | --- | --- | --- |
+| tox | Vfb | 2 of 7 | 0 | 1 | merged |
+| dL | mu0 | 0 of 7 | 0 | 1 | merged |
+| dW | mu0 | 1 of 7 | 0 | 1 | merged |
+
+The fit merges tox into Vfb; dL, dW into mu0.
 
 The column of Vtl is zero at W7_L4, W0.42_L4, so those fits leave it out.
 
 ### 3.3 Linearity screen
 
-Table 3 gives, for each geometry, the handles stepped by the screen with their single-device sigma from the fit over all points, the points kept and dropped, and the greatest linearity error among the points kept (bound 4.5%).
+Table 4 gives, for each geometry, the handles stepped by the screen with their single-device sigma from the fit over all points, the points kept and dropped, and the greatest linearity error among the points kept (bound 4.5%).
 
 | Geometry | Stepped handles and sigma | Points kept | Points dropped | Greatest kept error |
 | --- | --- | --- | --- | --- |
@@ -56,7 +66,7 @@ Table 3 gives, for each geometry, the handles stepped by the screen with their s
 | W0.42_L4 | Vfb 0.004099 | 72 | 0 | +0.35% |
 | W7_L0.15 | Vfb 0.004894 | 72 | 0 | -0.21% |
 
-Table 4 lists every dropped point with its linearity error.
+Table 5 lists every dropped point with its linearity error.
 
 | Geometry | Response | Bias (V) | Linearity error |
 | --- | --- | --- | --- |
@@ -113,7 +123,7 @@ Table 4 lists every dropped point with its linearity error.
 
 ### 3.4 Fits per geometry
 
-Table 5 is the analysis of variance of each fit in the short form of Drennan Table 5.4 (regression, residual and uncorrected total, with the F ratio of the regression and the condition number of the scaled design).
+Table 6 is the analysis of variance of each fit in the short form of Drennan Table 5.4 (regression, residual and uncorrected total, with the F ratio of the regression and the condition number of the scaled design).
 
 | Geometry | DF regression | SS regression | DF residual | SS residual | MS residual | SS uncorrected total | F | Condition |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -125,61 +135,61 @@ Table 5 is the analysis of variance of each fit in the short form of Drennan Tab
 | W0.42_L4 | 5 | 35964 | 67 | 0.017525 | 0.0002616 | 35964 | 2.75e+07 | 3.44 |
 | W7_L0.15 | 6 | 35964 | 66 | 0.025101 | 0.0003803 | 35964 | 1.576e+07 | 4.83 |
 
-Table 6 gives the fitted pair variances with their asymptotic standard errors, in the unit² of each parameter.
+Table 7 gives the fitted pair variances with their stated standard errors, in the unit² of each parameter.
 
 | Geometry | Vfb | Nsub | mu0 | Vtl | rsh | voff |
 | --- | --- | --- | --- | --- | --- | --- |
-| W0.42_L0.15 | 0.00567 ± 5e-05 | 7.64e-05 ± 9.9e-05 | 0 ± 0.00029 | 0 ± 0.19 | 178 ± 1.8e+02 | 0 ± 0.0001 |
-| W7_L4 | 7.88e-07 ± 7.5e-11 | 0 ± 1.9e-10 | 4.9e-10 ± 3.3e-10 | zero | 0.0415 ± 0.065 | 0 ± 3.8e-11 |
-| W0.79_L0.29 | 0.000365 ± 6e-07 | 0 ± 1.4e-06 | 0 ± 3.5e-06 | 0 ± 0.0023 | 0 ± 5 | 0 ± 2.4e-07 |
-| W0.42_L0.29 | 0.00125 ± 3.5e-06 | 5.8e-06 ± 8.1e-06 | 0 ± 1.8e-05 | 0.013 ± 0.01 | 0 ± 28 | 2.07e-06 ± 2.6e-06 |
-| W0.79_L0.15 | 0.00129 ± 5.6e-06 | 5.32e-06 ± 1.2e-05 | 0 ± 3.9e-05 | 0 ± 0.0021 | 0 ± 17 | 0 ± 3.5e-06 |
-| W0.42_L4 | 3.36e-05 ± 5.1e-09 | 0 ± 1.3e-08 | 3.03e-08 ± 2e-08 | zero | 1.69 ± 5.5 | 4.37e-08 ± 2.6e-09 |
-| W7_L0.15 | 4.79e-05 ± 1.1e-08 | 0 ± 2.4e-08 | 3e-07 ± 8.7e-08 | 1e-05 ± 6.9e-06 | 0 ± 0.029 | 3.43e-08 ± 5.5e-09 |
+| W0.42_L0.15 | 0.00567 ± 0.00026 | 7.64e-05 ± 0.00022 | 0 ± 0.00064 | 0 ± 0.42 | 178 ± 4e+02 | 0 ± 0.00022 |
+| W7_L4 | 7.88e-07 ± 3.5e-08 | 0 ± 1.9e-08 | 4.9e-10 ± 3.3e-08 | zero | 0.0415 ± 6.5 | 0 ± 3.8e-09 |
+| W0.79_L0.29 | 0.000365 ± 1.5e-05 | 0 ± 8.4e-06 | 0 ± 2.2e-05 | 0 ± 0.014 | 0 ± 31 | 0 ± 1.5e-06 |
+| W0.42_L0.29 | 0.00125 ± 5.3e-05 | 5.8e-06 ± 3.1e-05 | 0 ± 6.9e-05 | 0.013 ± 0.039 | 0 ± 1.1e+02 | 2.07e-06 ± 1e-05 |
+| W0.79_L0.15 | 0.00129 ± 5.4e-05 | 5.32e-06 ± 3.5e-05 | 0 ± 0.00011 | 0 ± 0.0059 | 0 ± 48 | 0 ± 9.8e-06 |
+| W0.42_L4 | 3.36e-05 ± 1.6e-06 | 0 ± 8e-07 | 3.03e-08 ± 1.3e-06 | zero | 1.69 ± 3.4e+02 | 4.37e-08 ± 1.6e-07 |
+| W7_L0.15 | 4.79e-05 ± 2.2e-06 | 0 ± 1.2e-06 | 3e-07 ± 4.5e-06 | 1e-05 ± 0.00035 | 0 ± 1.5 | 3.43e-08 ± 2.8e-07 |
 
 ### 3.5 Geometry law
 
-Table 7 gives the F-test of each local term in the order of the backward elimination, which drops the least supported term while its probability is not below the test level; the terms of the last step are kept.
+Table 8 gives the F-test of each local term in the order of the backward elimination, which drops the least supported term while its probability is not below the test level; the terms of the last step are kept.
 
 | Parameter | Term | F | p | Decision |
 | --- | --- | --- | --- | --- |
-| Vfb | a | 8149 | 3e-06 | kept |
-| Vfb | b | 2.455e+04 | 5.73e-07 | kept |
-| Vfb | c | 217.5 | 0.000676 | kept |
-| Nsub | a | 10.08 | 0.0503 | left out |
-| Nsub | b | 5.08 | 0.0873 | left out |
-| Nsub | c | 6.494 | 0.0514 | left out |
+| Vfb | a | 146.9 | 0.00121 | kept |
+| Vfb | b | 192.9 | 0.000808 | kept |
+| Vfb | c | 174.3 | 0.000939 | kept |
+| Nsub | a | 24.29 | 0.016 | kept |
+| Nsub | b | 35 | 0.00965 | kept |
+| Nsub | c | 50.91 | 0.00567 | kept |
+| mu0 | b | 0 | 1 | left out |
 | mu0 | c | 0 | 1 | left out |
-| mu0 | a | 289 | 7.02e-05 | kept |
-| mu0 | b | 27.23 | 0.00644 | kept |
+| mu0 | a | 9.789 | 0.026 | kept |
 | Vtl | a | 0 | 1 | left out |
 | Vtl | c | 0 | 1 | left out |
-| Vtl | b | 0.7251 | 0.457 | left out |
-| rsh | a | 1.561 | 0.3 | left out |
-| rsh | c | 0.3613 | 0.58 | left out |
-| rsh | b | 0.4158 | 0.547 | left out |
-| voff | c | 0 | 1 | left out |
-| voff | a | 8.239 | 0.0455 | kept |
-| voff | b | 84.05 | 0.000786 | kept |
+| Vtl | b | 0.6675 | 0.474 | left out |
+| rsh | a | 5.793 | 0.0953 | left out |
+| rsh | b | 1.482 | 0.29 | left out |
+| rsh | c | 1.75 | 0.243 | left out |
+| voff | a | 0 | 1 | left out |
+| voff | c | 1.227 | 0.33 | left out |
+| voff | b | 9.149 | 0.0293 | kept |
 
 ### 3.6 Carry rule
 
-Table 8 gives, at the fitted cell geometries, each parameter's greatest variance in standard errors and its greatest share of the electrical variance.
+Table 9 gives, at the fitted cell geometries, each parameter's greatest variance in standard errors and its greatest share of the electrical variance.
 
 | Parameter | Variance / standard error | Share | Decision |
 | --- | --- | --- | --- |
-| Vfb | 113 | 99.87% | carried |
-| Nsub | 0.772 | 0.86% | left out |
+| Vfb | 22 | 99.87% | carried |
+| Nsub | 0.349 | 0.86% | left out |
 | mu0 | 0 | 0.00% | left out |
 | Vtl | 0 | 0.00% | left out |
-| rsh | 0.984 | 2.41% | left out |
+| rsh | 0.445 | 2.41% | left out |
 | voff | 0 | 0.00% | left out |
 
 The parameters left out hold at most 2.54% of the electrical variance at any bias of the cell geometries.
 
 ### 3.7 Handle check
 
-Table 9 compares each handle stepped by the kit's sigma with the kit's own draw fixed at one sigma, as the relative distance of the response changes over all biases (bound 2%).
+Table 10 compares each handle stepped by the kit's sigma with the kit's own draw fixed at one sigma, as the relative distance of the response changes over all biases (bound 2%).
 
 | Geometry | Kit draw | Handle | Kit sigma | Error ln(ID) | Error gm/ID |
 | --- | --- | --- | --- | --- | --- |
@@ -193,7 +203,7 @@ Table 9 compares each handle stepped by the kit's sigma with the kit's own draw 
 
 ### 3.8 Seeds and kit draws
 
-Table 10 gives the seed of every deck and the sample sigma of the kit's draws read back from ngspice against the kit's formula.
+Table 11 gives the seed of every deck and the sample sigma of the kit's draws read back from ngspice against the kit's formula.
 
 | Geometry | Seeds | Draw sigma / formula |
 | --- | --- | --- |
@@ -209,16 +219,15 @@ Table 10 gives the seed of every deck and the sample sigma of the kit's draws re
 
 ### 4.1 Carried parameters
 
-Table 11 gives the carried parameters, their geometry law and their single-device sigma at the fitted cell geometries (W0.42_L0.15).
+Table 12 gives the carried parameters, their geometry law and their single-device sigma at the fitted cell geometries (W0.42_L0.15).
 
 | Parameter | Handle | Unit | Base | Coefficient | a (µm) | b (µm) | c (µm²) | Merged | Sigma at cell geometries |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| Vfb | delvto | V | 1/(WL) | 2.94563e-05 | 0 | 0.008843 | 0 | none | 0.02208 |
-| tox | toxe | m | 1/(WL) | 7.88455e-26 | 0 | 0 | 0 | rdsw | 1.119e-12 |
+| Vfb | delvto | V | 1/(WL) | 2.97817e-05 | 0 | 0 | 0 | none | 0.02174 |
 
 ### 4.2 Correlation and merging
 
-Table 12 gives the greatest correlation over the fitted geometries of the weighted squared sensitivity columns.
+Table 13 gives the greatest correlation over the fitted geometries of the weighted squared sensitivity columns.
 
 | Parameter | Vfb | tox | Nsub | mu0 | dL | dW | Vtl | rsh | voff |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -232,13 +241,21 @@ Table 12 gives the greatest correlation over the fitted geometries of the weight
 | rsh |  |  |  |  |  |  |  | 1.000 | 0.000 |
 | voff |  |  |  |  |  |  |  |  | 1.000 |
 
-Above 0.95 the fit merges rsh into tox; dL, dW into mu0.
+Table 14 gives, for each parameter that correlates with an earlier one above 0.95, the F-test at 0.05 of fitting it apart against the merged fit on every point. It gives the geometries whose test supports fitting it apart, out of those where its column is not zero, and the least F and greatest probability over them.
+
+| Parameter | Correlates with | Supported at | Least F | Greatest p | Decision |
+| --- | --- | --- | --- | --- | --- |
+| rsh | tox | 0 of 7 | 0 | 1 | merged |
+| dL | mu0 | 0 of 7 | 0 | 1 | merged |
+| dW | mu0 | 0 of 7 | 0 | 1 | merged |
+
+The fit merges rsh into tox; dL, dW into mu0.
 
 The column of Vtl is zero at W7_L4, W0.42_L4, so those fits leave it out.
 
 ### 4.3 Linearity screen
 
-Table 13 gives, for each geometry, the handles stepped by the screen with their single-device sigma from the fit over all points, the points kept and dropped, and the greatest linearity error among the points kept (bound 4.5%).
+Table 15 gives, for each geometry, the handles stepped by the screen with their single-device sigma from the fit over all points, the points kept and dropped, and the greatest linearity error among the points kept (bound 4.5%).
 
 | Geometry | Stepped handles and sigma | Points kept | Points dropped | Greatest kept error |
 | --- | --- | --- | --- | --- |
@@ -250,7 +267,7 @@ Table 13 gives, for each geometry, the handles stepped by the screen with their 
 | W0.42_L4 | Vfb 0.004278 | 72 | 0 | -0.12% |
 | W7_L0.15 | Vfb 0.005332 | 72 | 0 | -0.27% |
 
-Table 14 lists every dropped point with its linearity error.
+Table 16 lists every dropped point with its linearity error.
 
 | Geometry | Response | Bias (V) | Linearity error |
 | --- | --- | --- | --- |
@@ -266,7 +283,7 @@ Table 14 lists every dropped point with its linearity error.
 
 ### 4.4 Fits per geometry
 
-Table 15 is the analysis of variance of each fit in the short form of Drennan Table 5.4 (regression, residual and uncorrected total, with the F ratio of the regression and the condition number of the scaled design).
+Table 17 is the analysis of variance of each fit in the short form of Drennan Table 5.4 (regression, residual and uncorrected total, with the F ratio of the regression and the condition number of the scaled design).
 
 | Geometry | DF regression | SS regression | DF residual | SS residual | MS residual | SS uncorrected total | F | Condition |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -278,61 +295,61 @@ Table 15 is the analysis of variance of each fit in the short form of Drennan Ta
 | W0.42_L4 | 5 | 35964 | 67 | 0.15694 | 0.002342 | 35964 | 3.071e+06 | 17 |
 | W7_L0.15 | 6 | 35964 | 66 | 0.069377 | 0.001051 | 35964 | 5.702e+06 | 26.1 |
 
-Table 16 gives the fitted pair variances with their asymptotic standard errors, in the unit² of each parameter.
+Table 18 gives the fitted pair variances with their stated standard errors, in the unit² of each parameter.
 
 | Geometry | Vfb | tox | Nsub | mu0 | Vtl | voff |
 | --- | --- | --- | --- | --- | --- | --- |
-| W0.42_L0.15 | 0.000958 ± 1.3e-05 | 1.36e-23 ± 4.8e-24 | 0 ± 3.2e-05 | 0 ± 1.8e-05 | 1.43e-06 ± 3.2e-06 | 0 ± 3.3e-06 |
-| W7_L4 | 2.11e-06 ± 3.6e-10 | 0 ± 2.6e-26 | 0 ± 1.1e-09 | 5.51e-09 ± 2e-09 | zero | 8.15e-10 ± 7.1e-11 |
-| W0.79_L0.29 | 0.000262 ± 1.5e-06 | 8.71e-23 ± 3.9e-23 | 0 ± 4.4e-06 | 0 ± 3.8e-06 | 0 ± 5e-06 | 0 ± 2.3e-07 |
-| W0.42_L0.29 | 0.000462 ± 4.8e-06 | 4.56e-23 ± 2e-23 | 1.68e-06 ± 1.5e-05 | 4.45e-06 ± 1.1e-05 | 9.31e-07 ± 1.6e-05 | 0 ± 6.3e-07 |
-| W0.79_L0.15 | 0.000502 ± 4.5e-06 | 3.33e-24 ± 2.4e-24 | 1.81e-06 ± 1.1e-05 | 7.84e-06 ± 7.3e-06 | 0 ± 1.1e-06 | 0 ± 5e-07 |
-| W0.42_L4 | 3.66e-05 ± 3.8e-08 | 2.93e-24 ± 4.1e-24 | 0 ± 1.2e-07 | 0 ± 2.7e-07 | zero | 0 ± 1.1e-08 |
-| W7_L0.15 | 5.69e-05 ± 7e-08 | 1.13e-25 ± 5.5e-26 | 3.8e-08 ± 1.7e-07 | 3.43e-08 ± 1.3e-07 | 0 ± 1.7e-08 | 0 ± 7.9e-09 |
+| W0.42_L0.15 | 0.000958 ± 4.6e-05 | 1.36e-23 ± 1.5e-23 | 0 ± 9.9e-05 | 0 ± 5.7e-05 | 1.43e-06 ± 9.9e-06 | 0 ± 1e-05 |
+| W7_L4 | 2.11e-06 ± 8.6e-08 | 0 ± 4.8e-24 | 0 ± 2e-07 | 5.51e-09 ± 3.7e-07 | zero | 8.15e-10 ± 1.3e-08 |
+| W0.79_L0.29 | 0.000262 ± 1.1e-05 | 8.71e-23 ± 2.3e-22 | 0 ± 2.6e-05 | 0 ± 2.2e-05 | 0 ± 2.9e-05 | 0 ± 1.4e-06 |
+| W0.42_L0.29 | 0.000462 ± 2.5e-05 | 4.56e-23 ± 6.3e-23 | 1.68e-06 ± 4.5e-05 | 4.45e-06 ± 3.5e-05 | 9.31e-07 ± 5.1e-05 | 0 ± 2e-06 |
+| W0.79_L0.15 | 0.000502 ± 2e-05 | 3.33e-24 ± 1e-23 | 1.81e-06 ± 4.7e-05 | 7.84e-06 ± 3.1e-05 | 0 ± 4.8e-06 | 0 ± 2.1e-06 |
+| W0.42_L4 | 3.66e-05 ± 1.5e-06 | 2.93e-24 ± 8.5e-23 | 0 ± 2.5e-06 | 0 ± 5.7e-06 | zero | 0 ± 2.2e-07 |
+| W7_L0.15 | 5.69e-05 ± 2.7e-06 | 1.13e-25 ± 1.7e-24 | 3.8e-08 ± 5.3e-06 | 3.43e-08 ± 4e-06 | 0 ± 5.4e-07 | 0 ± 2.4e-07 |
 
 ### 4.5 Geometry law
 
-Table 17 gives the F-test of each local term in the order of the backward elimination, which drops the least supported term while its probability is not below the test level; the terms of the last step are kept.
+Table 19 gives the F-test of each local term in the order of the backward elimination, which drops the least supported term while its probability is not below the test level; the terms of the last step are kept.
 
 | Parameter | Term | F | p | Decision |
 | --- | --- | --- | --- | --- |
+| Vfb | a | 0 | 1 | left out |
 | Vfb | c | 0 | 1 | left out |
-| Vfb | a | 2.264 | 0.207 | left out |
-| Vfb | b | 43.92 | 0.00118 | kept |
+| Vfb | b | 0.03099 | 0.867 | left out |
 | tox | a | 0 | 1 | left out |
 | tox | c | 0 | 1 | left out |
-| tox | b | 4.67 | 0.0831 | left out |
+| tox | b | 2.172 | 0.201 | left out |
 | Nsub | c | 0 | 1 | left out |
-| Nsub | b | 0.9596 | 0.383 | left out |
-| Nsub | a | 9.589 | 0.027 | kept |
-| mu0 | a | 0 | 1 | left out |
-| mu0 | b | 0 | 1 | left out |
-| mu0 | c | 0.0795 | 0.789 | left out |
+| Nsub | b | 0.1037 | 0.764 | left out |
+| Nsub | a | 0.9247 | 0.38 | left out |
+| mu0 | c | 0 | 1 | left out |
+| mu0 | b | 0.0001831 | 0.99 | left out |
+| mu0 | a | 0.08776 | 0.779 | left out |
 | Vtl | a | 0 | 1 | left out |
-| Vtl | c | 10.71 | 0.082 | left out |
-| Vtl | b | 15.64 | 0.0288 | kept |
+| Vtl | c | 8.14 | 0.104 | left out |
+| Vtl | b | 20.64 | 0.02 | kept |
 | voff | a | 0 | 1 | left out |
 | voff | b | 0 | 1 | left out |
 | voff | c | 0 | 1 | left out |
 
 ### 4.6 Carry rule
 
-Table 18 gives, at the fitted cell geometries, each parameter's greatest variance in standard errors and its greatest share of the electrical variance.
+Table 20 gives, at the fitted cell geometries, each parameter's greatest variance in standard errors and its greatest share of the electrical variance.
 
 | Parameter | Variance / standard error | Share | Decision |
 | --- | --- | --- | --- |
-| Vfb | 73.2 | 99.51% | carried |
-| tox | 2.86 | 4.27% | carried |
+| Vfb | 20.7 | 99.51% | carried |
+| tox | 0.933 | 4.27% | left out |
 | Nsub | 0 | 0.00% | left out |
 | mu0 | 0 | 0.00% | left out |
-| Vtl | 0.442 | 1.28% | left out |
+| Vtl | 0.144 | 1.28% | left out |
 | voff | 0 | 0.00% | left out |
 
-The parameters left out hold at most 1.28% of the electrical variance at any bias of the cell geometries.
+The parameters left out hold at most 4.74% of the electrical variance at any bias of the cell geometries.
 
 ### 4.7 Handle check
 
-Table 19 compares each handle stepped by the kit's sigma with the kit's own draw fixed at one sigma, as the relative distance of the response changes over all biases (bound 2%).
+Table 21 compares each handle stepped by the kit's sigma with the kit's own draw fixed at one sigma, as the relative distance of the response changes over all biases (bound 2%).
 
 | Geometry | Kit draw | Handle | Kit sigma | Error ln(ID) | Error gm/ID |
 | --- | --- | --- | --- | --- | --- |
@@ -346,7 +363,7 @@ Table 19 compares each handle stepped by the kit's sigma with the kit's own draw
 
 ### 4.8 Seeds and kit draws
 
-Table 20 gives the seed of every deck and the sample sigma of the kit's draws read back from ngspice against the kit's formula.
+Table 22 gives the seed of every deck and the sample sigma of the kit's draws read back from ngspice against the kit's formula.
 
 | Geometry | Seeds | Draw sigma / formula |
 | --- | --- | --- |
@@ -362,17 +379,17 @@ Table 20 gives the seed of every deck and the sample sigma of the kit's draws re
 
 ### 5.1 Carried parameters
 
-Table 21 gives the carried parameters, their geometry law and their single-device sigma at the fitted cell geometries (W0.36_L0.15, W0.39_L0.15).
+Table 23 gives the carried parameters, their geometry law and their single-device sigma at the fitted cell geometries (W0.36_L0.15, W0.39_L0.15).
 
 | Parameter | Handle | Unit | Base | Coefficient | a (µm) | b (µm) | c (µm²) | Merged | Sigma at cell geometries |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| Vfb | delvto | V | 1/(WL) | 2.3794e-05 | 0 | 0 | 0 | toxe | 0.02099, 0.02017 |
-| Nsub | k1 | V^0.5 | 1/(WL) | 8.42852e-06 | 0 | 0 | 0 | none | 0.01249, 0.012 |
-| voff | voff | V | 1/(WL) | 4.3398e-05 | 0 | 0 | 0 | none | 0.02835, 0.02724 |
+| Vfb | delvto | V | 1/(WL) | 1.27036e-05 | 0 | 0 | 0 | none | 0.01534, 0.01474 |
+| tox | toxe | m | 1/(WL) | 1.91188e-22 | 0 | 0 | 0 | none | 5.95e-11, 5.717e-11 |
+| voff | voff | V | 1/(WL) | 4.69368e-05 | 0 | 0 | 0 | none | 0.02948, 0.02833 |
 
 ### 5.2 Correlation and merging
 
-Table 22 gives the greatest correlation over the fitted geometries of the weighted squared sensitivity columns.
+Table 24 gives the greatest correlation over the fitted geometries of the weighted squared sensitivity columns.
 
 | Parameter | Vfb | tox | Nsub | mu0 | dL | dW | Vtl | rsh | voff |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -386,166 +403,166 @@ Table 22 gives the greatest correlation over the fitted geometries of the weight
 | rsh |  |  |  |  |  |  |  | 1.000 | 0.000 |
 | voff |  |  |  |  |  |  |  |  | 1.000 |
 
-Above 0.95 the fit merges tox into Vfb.
+Table 25 gives, for each parameter that correlates with an earlier one above 0.95, the F-test at 0.05 of fitting it apart against the merged fit on every point. It gives the geometries whose test supports fitting it apart, out of those where its column is not zero, and the least F and greatest probability over them.
+
+| Parameter | Correlates with | Supported at | Least F | Greatest p | Decision |
+| --- | --- | --- | --- | --- | --- |
+| tox | Vfb | 9 of 9 | 121.2 | 2.56e-16 | fitted apart |
+
+Nothing is merged.
 
 ### 5.3 Linearity screen
 
-Table 23 gives, for each geometry, the handles stepped by the screen with their single-device sigma from the fit over all points, the points kept and dropped, and the greatest linearity error among the points kept (bound 4.5%).
+Table 26 gives, for each geometry, the handles stepped by the screen with their single-device sigma from the fit over all points, the points kept and dropped, and the greatest linearity error among the points kept (bound 4.5%).
 
 | Geometry | Stepped handles and sigma | Points kept | Points dropped | Greatest kept error |
 | --- | --- | --- | --- | --- |
-| W0.36_L0.15 | Vfb 0.02152, Nsub 0.01122, dW 9.889e-10, voff 0.02594 | 56 | 16 | +4.49% |
-| W0.39_L0.15 | Vfb 0.02084, Nsub 0.01076, dW 1.512e-09, voff 0.02525 | 56 | 16 | +4.30% |
-| W0.42_L0.15 | Vfb 0.01929, Nsub 0.01042, rsh 7.469, voff 0.02353 | 58 | 14 | +4.24% |
-| W0.36_L0.165 | Vfb 0.0208, Nsub 0.01205, dW 9.219e-10, rsh 7.666, voff 0.02399 | 63 | 9 | +4.42% |
-| W0.39_L0.165 | Vfb 0.01889, Nsub 0.01053, dW 1.184e-09, rsh 7.797, voff 0.02467 | 63 | 9 | +3.83% |
-| W0.42_L0.165 | Vfb 0.01824, Nsub 0.01044, dW 3.214e-09, rsh 9.583, voff 0.02342 | 63 | 9 | +3.48% |
-| W0.36_L0.18 | Vfb 0.01993, Nsub 0.01267, dW 1.126e-09, Vtl 0.07566, rsh 13.43, voff 0.02383 | 63 | 9 | +3.77% |
-| W0.39_L0.18 | Vfb 0.01834, Nsub 0.01153, dW 1.344e-09, Vtl 0.05291, rsh 12.25, voff 0.02193 | 63 | 9 | +3.17% |
-| W0.42_L0.18 | Vfb 0.01782, Nsub 0.01076, dW 1.396e-09, rsh 11.45, voff 0.02174 | 63 | 9 | +3.00% |
+| W0.36_L0.15 | Vfb 0.01609, tox 5.73e-11, Nsub 0.003944, voff 0.02646 | 59 | 13 | +4.46% |
+| W0.39_L0.15 | Vfb 0.01583, tox 5.569e-11, Nsub 0.003872, voff 0.02577 | 59 | 13 | +4.45% |
+| W0.42_L0.15 | Vfb 0.01436, tox 5.453e-11, voff 0.02408 | 59 | 13 | +3.96% |
+| W0.36_L0.165 | Vfb 0.01578, tox 5.47e-11, Nsub 0.005109, voff 0.02446 | 63 | 9 | +2.47% |
+| W0.39_L0.165 | Vfb 0.0145, tox 5.001e-11, Nsub 0.003689, voff 0.02507 | 63 | 9 | +2.45% |
+| W0.42_L0.165 | Vfb 0.01419, tox 4.895e-11, Nsub 0.003506, voff 0.02381 | 63 | 9 | +2.18% |
+| W0.36_L0.18 | Vfb 0.01504, tox 5.372e-11, Nsub 0.005181, Vtl 0.1015, voff 0.02423 | 63 | 9 | +2.23% |
+| W0.39_L0.18 | Vfb 0.01355, tox 5.179e-11, Nsub 0.003544, Vtl 0.08441, voff 0.02233 | 63 | 9 | +1.90% |
+| W0.42_L0.18 | Vfb 0.01358, tox 4.878e-11, Nsub 0.003377, Vtl 0.08006, voff 0.02211 | 63 | 9 | +1.75% |
 
-Table 24 lists every dropped point with its linearity error.
+Table 27 lists every dropped point with its linearity error.
 
 | Geometry | Response | Bias (V) | Linearity error |
 | --- | --- | --- | --- |
-| W0.36_L0.15 | gm/ID | Vd 0.1 Vg 0.595 Vb 0 | -16.6% |
-| W0.36_L0.15 | gm/ID | Vd 0.1 Vg 0.9735 Vb 0 | +6.3% |
-| W0.36_L0.15 | gm/ID | Vd 0.1 Vg 0.7145 Vb -0.9 | -19.0% |
-| W0.36_L0.15 | gm/ID | Vd 0.1 Vg 1.0942 Vb -0.9 | +5.3% |
-| W0.36_L0.15 | gm/ID | Vd 0.1 Vg 0.7619 Vb -1.8 | -19.9% |
-| W0.36_L0.15 | gm/ID | Vd 0.1 Vg 1.1407 Vb -1.8 | +4.8% |
-| W0.36_L0.15 | gm/ID | Vd 0.9 Vg 0.595 Vb 0 | -15.1% |
-| W0.36_L0.15 | gm/ID | Vd 0.9 Vg 0.9735 Vb 0 | +5.9% |
-| W0.36_L0.15 | gm/ID | Vd 0.9 Vg 0.7145 Vb -0.9 | -15.9% |
-| W0.36_L0.15 | gm/ID | Vd 0.9 Vg 0.7619 Vb -1.8 | -15.7% |
-| W0.36_L0.15 | gm/ID | Vd 1.8 Vg 0.595 Vb 0 | -13.2% |
-| W0.36_L0.15 | gm/ID | Vd 1.8 Vg 0.9735 Vb 0 | +7.3% |
-| W0.36_L0.15 | gm/ID | Vd 1.8 Vg 0.7145 Vb -0.9 | -12.7% |
-| W0.36_L0.15 | gm/ID | Vd 1.8 Vg 1.0942 Vb -0.9 | +6.2% |
-| W0.36_L0.15 | gm/ID | Vd 1.8 Vg 0.7619 Vb -1.8 | -11.6% |
-| W0.36_L0.15 | gm/ID | Vd 1.8 Vg 1.1407 Vb -1.8 | +6.2% |
-| W0.39_L0.15 | gm/ID | Vd 0.1 Vg 0.5991 Vb 0 | -15.4% |
-| W0.39_L0.15 | gm/ID | Vd 0.1 Vg 0.9786 Vb 0 | +6.1% |
-| W0.39_L0.15 | gm/ID | Vd 0.1 Vg 0.7147 Vb -0.9 | -17.8% |
-| W0.39_L0.15 | gm/ID | Vd 0.1 Vg 1.0972 Vb -0.9 | +5.0% |
-| W0.39_L0.15 | gm/ID | Vd 0.1 Vg 0.7635 Vb -1.8 | -18.7% |
-| W0.39_L0.15 | gm/ID | Vd 0.1 Vg 1.1457 Vb -1.8 | +4.5% |
-| W0.39_L0.15 | gm/ID | Vd 0.9 Vg 0.5991 Vb 0 | -14.0% |
-| W0.39_L0.15 | gm/ID | Vd 0.9 Vg 0.9786 Vb 0 | +5.8% |
-| W0.39_L0.15 | gm/ID | Vd 0.9 Vg 0.7147 Vb -0.9 | -15.0% |
-| W0.39_L0.15 | gm/ID | Vd 0.9 Vg 0.7635 Vb -1.8 | -15.1% |
-| W0.39_L0.15 | gm/ID | Vd 1.8 Vg 0.5991 Vb 0 | -12.4% |
+| W0.36_L0.15 | gm/ID | Vd 0.1 Vg 0.595 Vb 0 | -17.4% |
+| W0.36_L0.15 | gm/ID | Vd 0.1 Vg 0.7145 Vb -0.9 | -19.6% |
+| W0.36_L0.15 | gm/ID | Vd 0.1 Vg 0.7619 Vb -1.8 | -20.6% |
+| W0.36_L0.15 | gm/ID | Vd 0.9 Vg 0.595 Vb 0 | -15.9% |
+| W0.36_L0.15 | gm/ID | Vd 0.9 Vg 0.9735 Vb 0 | +5.5% |
+| W0.36_L0.15 | gm/ID | Vd 0.9 Vg 0.7145 Vb -0.9 | -16.6% |
+| W0.36_L0.15 | gm/ID | Vd 0.9 Vg 0.7619 Vb -1.8 | -16.5% |
+| W0.36_L0.15 | gm/ID | Vd 1.8 Vg 0.595 Vb 0 | -14.1% |
+| W0.36_L0.15 | gm/ID | Vd 1.8 Vg 0.9735 Vb 0 | +7.0% |
+| W0.36_L0.15 | gm/ID | Vd 1.8 Vg 0.7145 Vb -0.9 | -13.5% |
+| W0.36_L0.15 | gm/ID | Vd 1.8 Vg 1.0942 Vb -0.9 | +5.7% |
+| W0.36_L0.15 | gm/ID | Vd 1.8 Vg 0.7619 Vb -1.8 | -12.3% |
+| W0.36_L0.15 | gm/ID | Vd 1.8 Vg 1.1407 Vb -1.8 | +5.9% |
+| W0.39_L0.15 | gm/ID | Vd 0.1 Vg 0.5991 Vb 0 | -16.2% |
+| W0.39_L0.15 | gm/ID | Vd 0.1 Vg 0.7147 Vb -0.9 | -18.4% |
+| W0.39_L0.15 | gm/ID | Vd 0.1 Vg 0.7635 Vb -1.8 | -19.4% |
+| W0.39_L0.15 | gm/ID | Vd 0.9 Vg 0.5991 Vb 0 | -14.8% |
+| W0.39_L0.15 | gm/ID | Vd 0.9 Vg 0.9786 Vb 0 | +5.6% |
+| W0.39_L0.15 | gm/ID | Vd 0.9 Vg 0.7147 Vb -0.9 | -15.8% |
+| W0.39_L0.15 | gm/ID | Vd 0.9 Vg 0.7635 Vb -1.8 | -15.8% |
+| W0.39_L0.15 | gm/ID | Vd 1.8 Vg 0.5991 Vb 0 | -13.1% |
 | W0.39_L0.15 | gm/ID | Vd 1.8 Vg 0.9786 Vb 0 | +7.1% |
-| W0.39_L0.15 | gm/ID | Vd 1.8 Vg 0.7147 Vb -0.9 | -12.2% |
-| W0.39_L0.15 | gm/ID | Vd 1.8 Vg 1.0972 Vb -0.9 | +5.9% |
-| W0.39_L0.15 | gm/ID | Vd 1.8 Vg 0.7635 Vb -1.8 | -11.5% |
-| W0.39_L0.15 | gm/ID | Vd 1.8 Vg 1.1457 Vb -1.8 | +5.8% |
-| W0.42_L0.15 | gm/ID | Vd 0.1 Vg 0.6285 Vb 0 | -13.3% |
-| W0.42_L0.15 | gm/ID | Vd 0.1 Vg 1.0085 Vb 0 | +5.3% |
-| W0.42_L0.15 | gm/ID | Vd 0.1 Vg 0.7473 Vb -0.9 | -15.5% |
-| W0.42_L0.15 | gm/ID | Vd 0.1 Vg 0.8037 Vb -1.8 | -16.4% |
-| W0.42_L0.15 | gm/ID | Vd 0.9 Vg 0.6285 Vb 0 | -12.1% |
-| W0.42_L0.15 | gm/ID | Vd 0.9 Vg 1.0085 Vb 0 | +5.2% |
-| W0.42_L0.15 | gm/ID | Vd 0.9 Vg 0.7473 Vb -0.9 | -13.2% |
-| W0.42_L0.15 | gm/ID | Vd 0.9 Vg 0.8037 Vb -1.8 | -13.4% |
-| W0.42_L0.15 | gm/ID | Vd 1.8 Vg 0.6285 Vb 0 | -10.7% |
-| W0.42_L0.15 | gm/ID | Vd 1.8 Vg 1.0085 Vb 0 | +6.3% |
-| W0.42_L0.15 | gm/ID | Vd 1.8 Vg 0.7473 Vb -0.9 | -10.8% |
-| W0.42_L0.15 | gm/ID | Vd 1.8 Vg 1.132 Vb -0.9 | +5.0% |
-| W0.42_L0.15 | gm/ID | Vd 1.8 Vg 0.8037 Vb -1.8 | -10.4% |
-| W0.42_L0.15 | gm/ID | Vd 1.8 Vg 1.1886 Vb -1.8 | +4.7% |
-| W0.36_L0.165 | gm/ID | Vd 0.1 Vg 0.5744 Vb 0 | -16.8% |
-| W0.36_L0.165 | gm/ID | Vd 0.1 Vg 0.7122 Vb -0.9 | -18.4% |
-| W0.36_L0.165 | gm/ID | Vd 0.1 Vg 0.7758 Vb -1.8 | -18.9% |
-| W0.36_L0.165 | gm/ID | Vd 0.9 Vg 0.5744 Vb 0 | -15.5% |
-| W0.36_L0.165 | gm/ID | Vd 0.9 Vg 0.7122 Vb -0.9 | -16.1% |
-| W0.36_L0.165 | gm/ID | Vd 0.9 Vg 0.7758 Vb -1.8 | -15.9% |
-| W0.36_L0.165 | gm/ID | Vd 1.8 Vg 0.5744 Vb 0 | -14.0% |
-| W0.36_L0.165 | gm/ID | Vd 1.8 Vg 0.7122 Vb -0.9 | -13.7% |
-| W0.36_L0.165 | gm/ID | Vd 1.8 Vg 0.7758 Vb -1.8 | -12.8% |
-| W0.39_L0.165 | gm/ID | Vd 0.1 Vg 0.5677 Vb 0 | -17.8% |
-| W0.39_L0.165 | gm/ID | Vd 0.1 Vg 0.7016 Vb -0.9 | -19.5% |
-| W0.39_L0.165 | gm/ID | Vd 0.1 Vg 0.7652 Vb -1.8 | -20.1% |
-| W0.39_L0.165 | gm/ID | Vd 0.9 Vg 0.5677 Vb 0 | -16.5% |
-| W0.39_L0.165 | gm/ID | Vd 0.9 Vg 0.7016 Vb -0.9 | -17.3% |
-| W0.39_L0.165 | gm/ID | Vd 0.9 Vg 0.7652 Vb -1.8 | -17.2% |
-| W0.39_L0.165 | gm/ID | Vd 1.8 Vg 0.5677 Vb 0 | -15.0% |
-| W0.39_L0.165 | gm/ID | Vd 1.8 Vg 0.7016 Vb -0.9 | -14.9% |
-| W0.39_L0.165 | gm/ID | Vd 1.8 Vg 0.7652 Vb -1.8 | -14.2% |
-| W0.42_L0.165 | gm/ID | Vd 0.1 Vg 0.5745 Vb 0 | -16.0% |
-| W0.42_L0.165 | gm/ID | Vd 0.1 Vg 0.7081 Vb -0.9 | -17.7% |
-| W0.42_L0.165 | gm/ID | Vd 0.1 Vg 0.7747 Vb -1.8 | -18.3% |
-| W0.42_L0.165 | gm/ID | Vd 0.9 Vg 0.5745 Vb 0 | -14.8% |
-| W0.42_L0.165 | gm/ID | Vd 0.9 Vg 0.7081 Vb -0.9 | -15.7% |
-| W0.42_L0.165 | gm/ID | Vd 0.9 Vg 0.7747 Vb -1.8 | -15.7% |
-| W0.42_L0.165 | gm/ID | Vd 1.8 Vg 0.5745 Vb 0 | -13.5% |
-| W0.42_L0.165 | gm/ID | Vd 1.8 Vg 0.7081 Vb -0.9 | -13.6% |
-| W0.42_L0.165 | gm/ID | Vd 1.8 Vg 0.7747 Vb -1.8 | -13.1% |
-| W0.36_L0.18 | gm/ID | Vd 0.1 Vg 0.5602 Vb 0 | -18.7% |
-| W0.36_L0.18 | gm/ID | Vd 0.1 Vg 0.7126 Vb -0.9 | -19.8% |
-| W0.36_L0.18 | gm/ID | Vd 0.1 Vg 0.789 Vb -1.8 | -20.1% |
-| W0.36_L0.18 | gm/ID | Vd 0.9 Vg 0.5602 Vb 0 | -17.5% |
-| W0.36_L0.18 | gm/ID | Vd 0.9 Vg 0.7126 Vb -0.9 | -17.9% |
-| W0.36_L0.18 | gm/ID | Vd 0.9 Vg 0.789 Vb -1.8 | -17.5% |
-| W0.36_L0.18 | gm/ID | Vd 1.8 Vg 0.5602 Vb 0 | -16.1% |
-| W0.36_L0.18 | gm/ID | Vd 1.8 Vg 0.7126 Vb -0.9 | -15.5% |
-| W0.36_L0.18 | gm/ID | Vd 1.8 Vg 0.789 Vb -1.8 | -14.3% |
-| W0.39_L0.18 | gm/ID | Vd 0.1 Vg 0.5447 Vb 0 | -16.2% |
-| W0.39_L0.18 | gm/ID | Vd 0.1 Vg 0.6928 Vb -0.9 | -17.2% |
-| W0.39_L0.18 | gm/ID | Vd 0.1 Vg 0.768 Vb -1.8 | -17.5% |
-| W0.39_L0.18 | gm/ID | Vd 0.9 Vg 0.5447 Vb 0 | -15.2% |
-| W0.39_L0.18 | gm/ID | Vd 0.9 Vg 0.6928 Vb -0.9 | -15.6% |
-| W0.39_L0.18 | gm/ID | Vd 0.9 Vg 0.768 Vb -1.8 | -15.3% |
-| W0.39_L0.18 | gm/ID | Vd 1.8 Vg 0.5447 Vb 0 | -14.1% |
-| W0.39_L0.18 | gm/ID | Vd 1.8 Vg 0.6928 Vb -0.9 | -13.7% |
-| W0.39_L0.18 | gm/ID | Vd 1.8 Vg 0.768 Vb -1.8 | -12.9% |
-| W0.42_L0.18 | gm/ID | Vd 0.1 Vg 0.5331 Vb 0 | -16.1% |
-| W0.42_L0.18 | gm/ID | Vd 0.1 Vg 0.6779 Vb -0.9 | -17.0% |
-| W0.42_L0.18 | gm/ID | Vd 0.1 Vg 0.7522 Vb -1.8 | -17.3% |
-| W0.42_L0.18 | gm/ID | Vd 0.9 Vg 0.5331 Vb 0 | -15.1% |
-| W0.42_L0.18 | gm/ID | Vd 0.9 Vg 0.6779 Vb -0.9 | -15.4% |
-| W0.42_L0.18 | gm/ID | Vd 0.9 Vg 0.7522 Vb -1.8 | -15.2% |
-| W0.42_L0.18 | gm/ID | Vd 1.8 Vg 0.5331 Vb 0 | -14.0% |
-| W0.42_L0.18 | gm/ID | Vd 1.8 Vg 0.6779 Vb -0.9 | -13.7% |
-| W0.42_L0.18 | gm/ID | Vd 1.8 Vg 0.7522 Vb -1.8 | -13.0% |
+| W0.39_L0.15 | gm/ID | Vd 1.8 Vg 0.7147 Vb -0.9 | -12.9% |
+| W0.39_L0.15 | gm/ID | Vd 1.8 Vg 1.0972 Vb -0.9 | +5.4% |
+| W0.39_L0.15 | gm/ID | Vd 1.8 Vg 0.7635 Vb -1.8 | -12.2% |
+| W0.39_L0.15 | gm/ID | Vd 1.8 Vg 1.1457 Vb -1.8 | +5.4% |
+| W0.42_L0.15 | gm/ID | Vd 0.1 Vg 0.6285 Vb 0 | -14.1% |
+| W0.42_L0.15 | gm/ID | Vd 0.1 Vg 0.7473 Vb -0.9 | -16.2% |
+| W0.42_L0.15 | gm/ID | Vd 0.1 Vg 0.8037 Vb -1.8 | -17.1% |
+| W0.42_L0.15 | gm/ID | Vd 0.9 Vg 0.6285 Vb 0 | -12.9% |
+| W0.42_L0.15 | gm/ID | Vd 0.9 Vg 1.0085 Vb 0 | +5.1% |
+| W0.42_L0.15 | gm/ID | Vd 0.9 Vg 0.7473 Vb -0.9 | -13.9% |
+| W0.42_L0.15 | gm/ID | Vd 0.9 Vg 0.8037 Vb -1.8 | -14.2% |
+| W0.42_L0.15 | gm/ID | Vd 1.8 Vg 0.6285 Vb 0 | -11.5% |
+| W0.42_L0.15 | gm/ID | Vd 1.8 Vg 1.0085 Vb 0 | +6.4% |
+| W0.42_L0.15 | gm/ID | Vd 1.8 Vg 0.7473 Vb -0.9 | -11.6% |
+| W0.42_L0.15 | gm/ID | Vd 1.8 Vg 1.132 Vb -0.9 | +4.7% |
+| W0.42_L0.15 | gm/ID | Vd 1.8 Vg 0.8037 Vb -1.8 | -11.3% |
+| W0.42_L0.15 | gm/ID | Vd 1.8 Vg 1.1886 Vb -1.8 | +4.6% |
+| W0.36_L0.165 | gm/ID | Vd 0.1 Vg 0.5744 Vb 0 | -17.4% |
+| W0.36_L0.165 | gm/ID | Vd 0.1 Vg 0.7122 Vb -0.9 | -18.9% |
+| W0.36_L0.165 | gm/ID | Vd 0.1 Vg 0.7758 Vb -1.8 | -19.5% |
+| W0.36_L0.165 | gm/ID | Vd 0.9 Vg 0.5744 Vb 0 | -16.2% |
+| W0.36_L0.165 | gm/ID | Vd 0.9 Vg 0.7122 Vb -0.9 | -16.7% |
+| W0.36_L0.165 | gm/ID | Vd 0.9 Vg 0.7758 Vb -1.8 | -16.6% |
+| W0.36_L0.165 | gm/ID | Vd 1.8 Vg 0.5744 Vb 0 | -14.8% |
+| W0.36_L0.165 | gm/ID | Vd 1.8 Vg 0.7122 Vb -0.9 | -14.4% |
+| W0.36_L0.165 | gm/ID | Vd 1.8 Vg 0.7758 Vb -1.8 | -13.6% |
+| W0.39_L0.165 | gm/ID | Vd 0.1 Vg 0.5677 Vb 0 | -18.4% |
+| W0.39_L0.165 | gm/ID | Vd 0.1 Vg 0.7016 Vb -0.9 | -20.1% |
+| W0.39_L0.165 | gm/ID | Vd 0.1 Vg 0.7652 Vb -1.8 | -20.8% |
+| W0.39_L0.165 | gm/ID | Vd 0.9 Vg 0.5677 Vb 0 | -17.1% |
+| W0.39_L0.165 | gm/ID | Vd 0.9 Vg 0.7016 Vb -0.9 | -17.9% |
+| W0.39_L0.165 | gm/ID | Vd 0.9 Vg 0.7652 Vb -1.8 | -17.9% |
+| W0.39_L0.165 | gm/ID | Vd 1.8 Vg 0.5677 Vb 0 | -15.7% |
+| W0.39_L0.165 | gm/ID | Vd 1.8 Vg 0.7016 Vb -0.9 | -15.6% |
+| W0.39_L0.165 | gm/ID | Vd 1.8 Vg 0.7652 Vb -1.8 | -14.9% |
+| W0.42_L0.165 | gm/ID | Vd 0.1 Vg 0.5745 Vb 0 | -16.6% |
+| W0.42_L0.165 | gm/ID | Vd 0.1 Vg 0.7081 Vb -0.9 | -18.2% |
+| W0.42_L0.165 | gm/ID | Vd 0.1 Vg 0.7747 Vb -1.8 | -18.9% |
+| W0.42_L0.165 | gm/ID | Vd 0.9 Vg 0.5745 Vb 0 | -15.4% |
+| W0.42_L0.165 | gm/ID | Vd 0.9 Vg 0.7081 Vb -0.9 | -16.2% |
+| W0.42_L0.165 | gm/ID | Vd 0.9 Vg 0.7747 Vb -1.8 | -16.3% |
+| W0.42_L0.165 | gm/ID | Vd 1.8 Vg 0.5745 Vb 0 | -14.1% |
+| W0.42_L0.165 | gm/ID | Vd 1.8 Vg 0.7081 Vb -0.9 | -14.1% |
+| W0.42_L0.165 | gm/ID | Vd 1.8 Vg 0.7747 Vb -1.8 | -13.7% |
+| W0.36_L0.18 | gm/ID | Vd 0.1 Vg 0.5602 Vb 0 | -19.3% |
+| W0.36_L0.18 | gm/ID | Vd 0.1 Vg 0.7126 Vb -0.9 | -20.3% |
+| W0.36_L0.18 | gm/ID | Vd 0.1 Vg 0.789 Vb -1.8 | -20.7% |
+| W0.36_L0.18 | gm/ID | Vd 0.9 Vg 0.5602 Vb 0 | -18.0% |
+| W0.36_L0.18 | gm/ID | Vd 0.9 Vg 0.7126 Vb -0.9 | -18.1% |
+| W0.36_L0.18 | gm/ID | Vd 0.9 Vg 0.789 Vb -1.8 | -17.6% |
+| W0.36_L0.18 | gm/ID | Vd 1.8 Vg 0.5602 Vb 0 | -16.3% |
+| W0.36_L0.18 | gm/ID | Vd 1.8 Vg 0.7126 Vb -0.9 | -14.8% |
+| W0.36_L0.18 | gm/ID | Vd 1.8 Vg 0.789 Vb -1.8 | -12.7% |
+| W0.39_L0.18 | gm/ID | Vd 0.1 Vg 0.5447 Vb 0 | -16.8% |
+| W0.39_L0.18 | gm/ID | Vd 0.1 Vg 0.6928 Vb -0.9 | -17.7% |
+| W0.39_L0.18 | gm/ID | Vd 0.1 Vg 0.768 Vb -1.8 | -18.1% |
+| W0.39_L0.18 | gm/ID | Vd 0.9 Vg 0.5447 Vb 0 | -15.8% |
+| W0.39_L0.18 | gm/ID | Vd 0.9 Vg 0.6928 Vb -0.9 | -15.9% |
+| W0.39_L0.18 | gm/ID | Vd 0.9 Vg 0.768 Vb -1.8 | -15.6% |
+| W0.39_L0.18 | gm/ID | Vd 1.8 Vg 0.5447 Vb 0 | -14.4% |
+| W0.39_L0.18 | gm/ID | Vd 1.8 Vg 0.6928 Vb -0.9 | -13.5% |
+| W0.39_L0.18 | gm/ID | Vd 1.8 Vg 0.768 Vb -1.8 | -12.1% |
+| W0.42_L0.18 | gm/ID | Vd 0.1 Vg 0.5331 Vb 0 | -16.6% |
+| W0.42_L0.18 | gm/ID | Vd 0.1 Vg 0.6779 Vb -0.9 | -17.5% |
+| W0.42_L0.18 | gm/ID | Vd 0.1 Vg 0.7522 Vb -1.8 | -17.9% |
+| W0.42_L0.18 | gm/ID | Vd 0.9 Vg 0.5331 Vb 0 | -15.6% |
+| W0.42_L0.18 | gm/ID | Vd 0.9 Vg 0.6779 Vb -0.9 | -15.8% |
+| W0.42_L0.18 | gm/ID | Vd 0.9 Vg 0.7522 Vb -1.8 | -15.5% |
+| W0.42_L0.18 | gm/ID | Vd 1.8 Vg 0.5331 Vb 0 | -14.3% |
+| W0.42_L0.18 | gm/ID | Vd 1.8 Vg 0.6779 Vb -0.9 | -13.5% |
+| W0.42_L0.18 | gm/ID | Vd 1.8 Vg 0.7522 Vb -1.8 | -12.3% |
 
 ### 5.4 Fits per geometry
 
-Table 25 is the analysis of variance of each fit in the short form of Drennan Table 5.4 (regression, residual and uncorrected total, with the F ratio of the regression and the condition number of the scaled design).
+Table 28 is the analysis of variance of each fit in the short form of Drennan Table 5.4 (regression, residual and uncorrected total, with the F ratio of the regression and the condition number of the scaled design).
 
 | Geometry | DF regression | SS regression | DF residual | SS residual | MS residual | SS uncorrected total | F | Condition |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| W0.36_L0.15 | 8 | 27578 | 48 | 393.62 | 8.2 | 27972 | 420.4 | 10.8 |
-| W0.39_L0.15 | 8 | 27603 | 48 | 369.33 | 7.694 | 27972 | 448.4 | 9.83 |
-| W0.42_L0.15 | 8 | 28647 | 50 | 323.56 | 6.471 | 28971 | 553.4 | 9.41 |
-| W0.36_L0.165 | 8 | 31155 | 55 | 313.19 | 5.694 | 31468 | 683.9 | 10 |
-| W0.39_L0.165 | 8 | 31172 | 55 | 296.57 | 5.392 | 31468 | 722.6 | 9.24 |
-| W0.42_L0.165 | 8 | 31204 | 55 | 264.4 | 4.807 | 31468 | 811.4 | 6.2 |
-| W0.36_L0.18 | 8 | 31226 | 55 | 242.35 | 4.406 | 31468 | 885.8 | 9.81 |
-| W0.39_L0.18 | 8 | 31200 | 55 | 268.97 | 4.89 | 31468 | 797.5 | 9.33 |
-| W0.42_L0.18 | 8 | 31211 | 55 | 257.4 | 4.68 | 31468 | 833.6 | 7.77 |
+| W0.36_L0.15 | 9 | 29435 | 50 | 35.873 | 0.7175 | 29470 | 4558 | 22.7 |
+| W0.39_L0.15 | 9 | 29444 | 50 | 26.703 | 0.5341 | 29470 | 6126 | 21.4 |
+| W0.42_L0.15 | 9 | 29465 | 50 | 5.9066 | 0.1181 | 29470 | 2.771e+04 | 27 |
+| W0.36_L0.165 | 9 | 31439 | 54 | 29.633 | 0.5488 | 31468 | 6366 | 24.5 |
+| W0.39_L0.165 | 9 | 31454 | 54 | 14.829 | 0.2746 | 31468 | 1.273e+04 | 23.1 |
+| W0.42_L0.165 | 9 | 31458 | 54 | 10.447 | 0.1935 | 31468 | 1.807e+04 | 16.5 |
+| W0.36_L0.18 | 9 | 31459 | 54 | 9.0237 | 0.1671 | 31468 | 2.092e+04 | 27.6 |
+| W0.39_L0.18 | 9 | 31465 | 54 | 3.1037 | 0.05748 | 31468 | 6.083e+04 | 26.1 |
+| W0.42_L0.18 | 9 | 31466 | 54 | 2.7284 | 0.05053 | 31468 | 6.92e+04 | 24.4 |
 
-Table 26 gives the fitted pair variances with their asymptotic standard errors, in the unit² of each parameter.
+Table 29 gives the fitted pair variances with their stated standard errors, in the unit² of each parameter.
 
-| Geometry | Vfb | Nsub | mu0 | dL | dW | Vtl | rsh | voff |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| W0.36_L0.15 | 0.000896 ± 4.6e-05 | 0.00026 ± 0.00011 | 0 ± 0.00049 | 0 ± 6.3e-19 | 4.66e-18 ± 8.7e-18 | 0 ± 0.33 | 0 ± 2e+02 | 0.00166 ± 0.0002 |
-| W0.39_L0.15 | 0.000847 ± 4e-05 | 0.000237 ± 0.0001 | 0 ± 0.00043 | 0 ± 6.9e-19 | 7.28e-18 ± 1e-17 | 0 ± 0.33 | 0 ± 1.7e+02 | 0.00153 ± 0.00018 |
-| W0.42_L0.15 | 0.000742 ± 4.1e-05 | 0.000219 ± 8.5e-05 | 0 ± 0.00029 | 0 ± 1.2e-18 | 0 ± 7.7e-18 | 0 ± 0.29 | 116 ± 1.8e+02 | 0.00118 ± 0.00013 |
-| W0.36_L0.165 | 0.000853 ± 3.3e-05 | 0.000293 ± 7.1e-05 | 0 ± 0.00038 | 0 ± 5.3e-19 | 2.23e-18 ± 4.6e-18 | 0 ± 0.2 | 127 ± 2e+02 | 0.00148 ± 0.00015 |
-| W0.39_L0.165 | 0.000704 ± 2.5e-05 | 0.000223 ± 5.7e-05 | 0 ± 0.0003 | 0 ± 5.4e-19 | 3.37e-18 ± 4.6e-18 | 0 ± 0.18 | 129 ± 1.5e+02 | 0.00155 ± 0.00013 |
-| W0.42_L0.165 | 0.000657 ± 2.2e-05 | 0.000221 ± 4.7e-05 | 0 ± 0.00021 | 0 ± 1.3e-18 | 2.46e-17 ± 1.8e-17 | 0 ± 0.16 | 193 ± 1.4e+02 | 0.0013 ± 0.00011 |
-| W0.36_L0.18 | 0.000783 ± 2.9e-05 | 0.000323 ± 5.4e-05 | 0 ± 0.0003 | 0 ± 4.6e-19 | 2.88e-18 ± 2.8e-18 | 0 ± 0.16 | 371 ± 2e+02 | 0.00143 ± 0.00013 |
-| W0.39_L0.18 | 0.000667 ± 2.4e-05 | 0.000267 ± 4.9e-05 | 0 ± 0.00027 | 0 ± 5.5e-19 | 3.85e-18 ± 3.1e-18 | 0 ± 0.13 | 305 ± 1.6e+02 | 0.00111 ± 0.00011 |
-| W0.42_L0.18 | 0.000627 ± 2.1e-05 | 0.000233 ± 4.3e-05 | 0 ± 0.00023 | 2.65e-19 ± 1.3e-18 | 3.98e-18 ± 3.3e-18 | 0 ± 0.13 | 253 ± 1.4e+02 | 0.00112 ± 0.0001 |
+| Geometry | Vfb | tox | Nsub | mu0 | dL | dW | Vtl | rsh | voff |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| W0.36_L0.15 | 0.000434 ± 3.8e-05 | 7.48e-21 ± 5.6e-22 | 1.87e-05 ± 4.5e-05 | 0 ± 0.00024 | 0 ± 2e-19 | 0 ± 3.7e-18 | 0 ± 0.11 | 0 ± 85 | 0.00178 ± 0.00014 |
+| W0.39_L0.15 | 0.00043 ± 3.4e-05 | 6.99e-21 ± 5.3e-22 | 2.08e-05 ± 4.1e-05 | 0 ± 0.0002 | 0 ± 2.3e-19 | 0 ± 4.4e-18 | 0 ± 0.12 | 0 ± 76 | 0.00165 ± 0.00011 |
+| W0.42_L0.15 | 0.000372 ± 4.2e-05 | 6.42e-21 ± 5.2e-22 | 2.92e-06 ± 4.9e-05 | 0 ± 0.00014 | 0 ± 4.8e-19 | 0 ± 3.9e-18 | 0 ± 0.11 | 0 ± 97 | 0.00129 ± 0.0001 |
+| W0.36_L0.165 | 0.000458 ± 3.6e-05 | 6.44e-21 ± 5.8e-22 | 3.72e-05 ± 3.7e-05 | 0 ± 0.00023 | 0 ± 2.2e-19 | 0 ± 2.4e-18 | 0 ± 0.083 | 0 ± 1.1e+02 | 0.00161 ± 0.00013 |
+| W0.39_L0.165 | 0.00039 ± 2.8e-05 | 5.36e-21 ± 4.7e-22 | 1.52e-05 ± 3e-05 | 0 ± 0.00018 | 0 ± 2.3e-19 | 0 ± 2.5e-18 | 0 ± 0.079 | 0 ± 84 | 0.00166 ± 0.00012 |
+| W0.42_L0.165 | 0.00038 ± 2.2e-05 | 5.07e-21 ± 3.5e-22 | 1.6e-05 ± 2.6e-05 | 0 ± 0.0001 | 0 ± 5.8e-19 | 0 ± 8.5e-18 | 0 ± 0.073 | 0 ± 71 | 0.00139 ± 0.00011 |
+| W0.36_L0.18 | 0.000412 ± 3.5e-05 | 6.23e-21 ± 6.3e-22 | 3.68e-05 ± 3.6e-05 | 0 ± 0.00022 | 0 ± 2.2e-19 | 0 ± 1.8e-18 | 0 ± 0.074 | 0 ± 1.3e+02 | 0.00156 ± 0.00012 |
+| W0.39_L0.18 | 0.000343 ± 2.9e-05 | 5.65e-21 ± 5.2e-22 | 1.55e-05 ± 3e-05 | 0 ± 0.00018 | 0 ± 2.6e-19 | 0 ± 1.9e-18 | 0 ± 0.06 | 0 ± 1e+02 | 0.00122 ± 0.00011 |
+| W0.42_L0.18 | 0.000345 ± 2.6e-05 | 5.04e-21 ± 4.6e-22 | 1.33e-05 ± 2.8e-05 | 0 ± 0.00015 | 0 ± 6e-19 | 0 ± 2.1e-18 | 0 ± 0.058 | 0 ± 90 | 0.00122 ± 0.0001 |
 
 ### 5.5 Geometry law
 
-Table 27 gives the F-test of each local term in the order of the backward elimination, which drops the least supported term while its probability is not below the test level; the terms of the last step are kept.
+Table 30 gives the F-test of each local term in the order of the backward elimination, which drops the least supported term while its probability is not below the test level; the terms of the last step are kept.
 
 | Parameter | Term | F | p | Decision |
 | --- | --- | --- | --- | --- |
 | Vfb | none tried |  |  | base term alone |
+| tox | none tried |  |  | base term alone |
 | Nsub | none tried |  |  | base term alone |
 | mu0 | none tried |  |  | base term alone |
 | dL | none tried |  |  | base term alone |
@@ -556,24 +573,25 @@ Table 27 gives the F-test of each local term in the order of the backward elimin
 
 ### 5.6 Carry rule
 
-Table 28 gives, at the fitted cell geometries, each parameter's greatest variance in standard errors and its greatest share of the electrical variance.
+Table 31 gives, at the fitted cell geometries, each parameter's greatest variance in standard errors and its greatest share of the electrical variance.
 
 | Parameter | Variance / standard error | Share | Decision |
 | --- | --- | --- | --- |
-| Vfb | 21.3 | 97.00% | carried |
-| Nsub | 2.35 | 15.47% | carried |
+| Vfb | 12.5 | 56.36% | carried |
+| tox | 13.2 | 71.00% | carried |
+| Nsub | 0.506 | 1.49% | left out |
 | mu0 | 0 | 0.00% | left out |
 | dL | 0 | 0.00% | left out |
-| dW | 0.721 | 8.60% | left out |
+| dW | 0 | 0.00% | left out |
 | Vtl | 0 | 0.00% | left out |
 | rsh | 0 | 0.00% | left out |
-| voff | 8.67 | 87.95% | carried |
+| voff | 14.6 | 90.62% | carried |
 
-The parameters left out hold at most 8.60% of the electrical variance at any bias of the cell geometries.
+The parameters left out hold at most 1.49% of the electrical variance at any bias of the cell geometries.
 
 ### 5.7 Handle check
 
-Table 29 compares each handle stepped by the kit's sigma with the kit's own draw fixed at one sigma, as the relative distance of the response changes over all biases (bound 2%).
+Table 32 compares each handle stepped by the kit's sigma with the kit's own draw fixed at one sigma, as the relative distance of the response changes over all biases (bound 2%).
 
 | Geometry | Kit draw | Handle | Kit sigma | Error ln(ID) | Error gm/ID |
 | --- | --- | --- | --- | --- | --- |
@@ -607,7 +625,7 @@ Table 29 compares each handle stepped by the kit's sigma with the kit's own draw
 
 ### 5.8 Seeds and kit draws
 
-Table 30 gives the seed of every deck and the sample sigma of the kit's draws read back from ngspice against the kit's formula.
+Table 33 gives the seed of every deck and the sample sigma of the kit's draws read back from ngspice against the kit's formula.
 
 | Geometry | Seeds | Draw sigma / formula |
 | --- | --- | --- |

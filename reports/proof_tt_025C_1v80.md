@@ -6,7 +6,7 @@
 
 The sigma that the Liberty gives for each arc quantity is compared with the sigma of a 200-sample Monte Carlo of the kit's mismatch (section tt_mm) on the netlist that the cell stage simulates, the C-only extraction of the kit's layout. The samples run as 8 decks of 25 cell copies, and each deck has a fixed seed derived from the cell, arc, corner, point and deck names. The Liberty sigma is interpolated at the point as OpenSTA does, bilinear in the index values of its table. Each copy is measured with the bench, time step, tolerance and fixed time grid of the cell stage's nominal tables. A point passes when |sigma_POV - sigma_MC| is at most the larger of 10 % of sigma_MC and 1 ps.
 
-The interval beside each Monte Carlo sigma is its 95 % interval from the chi-square distribution, 0.911 to 1.109 times the estimate for 200 samples. The mean shift is the Monte Carlo mean less one nominal run at the point (section tt), and the skewness is the adjusted sample skewness. Sampling alone can make a correct method miss the bound, so each miss is read beside its interval.
+The interval beside each Monte Carlo sigma is its 95 % interval from the chi-square distribution, 0.911 to 1.109 times the estimate for 200 samples. The mean shift is the Monte Carlo mean less one nominal run at the point (section tt), and the skewness is the adjusted sample skewness. Sampling alone can make a correct method miss the bound, so each miss is read beside its interval. The ratio is sigma_POV over sigma_MC. A ratio outside the interval factors is a finding even where the 1 ps floor passes the point.
 
 ## 2. Points
 
@@ -14,11 +14,21 @@ Point A lies at slew 0.035 ns and 30 % of the way from load index 1 to load inde
 
 ## 3. Results
 
-Table 1 gives the results of sky130_fd_sc_hd__dfxtp_1, made by `zevar proof` at commit f3578d1.
+Table 1 gives the results of sky130_fd_sc_hd__dfxtp_1, made by `zevar proof` at commit 682c786.
 
-| Arc        | Quantity        | Point | Slew (ns) | Load (fF) | sigma_POV (ps) | sigma_MC (ps) | Interval (ps)  | Mean shift (ps) | Skewness | Error  | Result |
-| ---------- | --------------- | ----- | --------- | --------- | -------------- | ------------- | -------------- | --------------- | -------- | ------ | ------ |
-| CLK_rise_Q | cell_rise       | A     | 0.0350    | 1.881     | 8.554          | 8.957         | 8.157 to 9.932 | +0.917          | -0.097   | -4.5 % | pass   |
-| CLK_rise_Q | cell_fall       | A     | 0.0350    | 1.881     | 6.853          | 7.027         | 6.399 to 7.792 | +0.569          | -0.068   | -2.5 % | pass   |
-| CLK_rise_Q | rise_transition | A     | 0.0350    | 1.881     | 0.687          | 0.646         | 0.588 to 0.716 | -0.058          | +0.191   | +6.4 % | pass   |
-| CLK_rise_Q | fall_transition | A     | 0.0350    | 1.881     | 0.476          | 0.494         | 0.450 to 0.548 | +0.043          | +0.043   | -3.7 % | pass   |
+| Arc        | Quantity        | Point | Slew (ns) | Load (fF) | sigma_POV (ps) | sigma_MC (ps) | Interval (ps)  | Mean shift (ps) | Skewness | Ratio | Error  | Result |
+| ---------- | --------------- | ----- | --------- | --------- | -------------- | ------------- | -------------- | --------------- | -------- | ----- | ------ | ------ |
+| CLK_rise_Q | cell_rise       | A     | 0.0350    | 1.881     | 8.452          | 8.957         | 8.157 to 9.932 | +0.917          | -0.097   | 0.944 | -5.6 % | pass   |
+| CLK_rise_Q | cell_fall       | A     | 0.0350    | 1.881     | 6.789          | 7.027         | 6.399 to 7.792 | +0.569          | -0.068   | 0.966 | -3.4 % | pass   |
+| CLK_rise_Q | rise_transition | A     | 0.0350    | 1.881     | 0.685          | 0.646         | 0.588 to 0.716 | -0.058          | +0.191   | 1.060 | +6.0 % | pass   |
+| CLK_rise_Q | fall_transition | A     | 0.0350    | 1.881     | 0.473          | 0.494         | 0.450 to 0.548 | +0.043          | +0.043   | 0.957 | -4.3 % | pass   |
+
+Every sigma_POV lies inside the interval of its Monte Carlo sigma.
+
+## 4. Variance with no kit draw behind it
+
+Some carried parameters stand for no draw of the kit's Monte Carlo, which therefore cannot prove their part of sigma. Table 2 gives the greatest share of each quantity's variance over the refined sigma grid that such parameters carry, from the propagation.
+
+| Cell                     | Pairs with no kit draw | cell_rise | cell_fall | rise_transition | fall_transition |
+| ------------------------ | ---------------------- | --------- | --------- | --------------- | --------------- |
+| sky130_fd_sc_hd__dfxtp_1 | none                   | 0.00%     | 0.00%     | 0.00%           | 0.00%           |
