@@ -20,8 +20,8 @@ CASES = ROOT / "tests" / "cases"
 CONFIG = ROOT / "config" / "library.toml"
 CELL, CORNER, ARC = "sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80", "CLK_rise_Q"
 
-# Point A of the case grids: slew 0.035 ns, 30 % from 1.3 fF to 3.4 fF.
-LOAD_A = 1.93
+# Point A of the case grids: slew 0.035 ns, 30 % from 23.3 fF to 61.0 fF.
+LOAD_A = 34.61
 
 
 # ===========================================================================
@@ -171,9 +171,9 @@ def bench(tmp_path, monkeypatch):
     return config, folder, tmp_path
 
 
-def sigma_at_a(folder, quantity):
+def sigma_at_a(folder, quantity, load_ff=LOAD_A):
     library = liberty.read(folder / CORNER / f"{CELL}.lib")
-    return library.lookup_ns(CELL, "Q", "CLK", liberty.SIGMA_GROUP[quantity], 0.035, LOAD_A)
+    return library.lookup_ns(CELL, "Q", "CLK", liberty.SIGMA_GROUP[quantity], 0.035, load_ff)
 
 
 def write_montecarlo(config, folder, ratios, shift_ns=0.0008, load_ff=LOAD_A):
@@ -186,7 +186,8 @@ def write_montecarlo(config, folder, ratios, shift_ns=0.0008, load_ff=LOAD_A):
         z = rng.standard_normal(part["samples"])
         z = (z - z.mean()) / z.std(ddof=1)
         nominal[quantity] = 0.2 + 0.01 * number
-        values = nominal[quantity] + shift_ns + z * sigma_at_a(folder, quantity) / ratios[quantity]
+        sigma = sigma_at_a(folder, quantity, load_ff)
+        values = nominal[quantity] + shift_ns + z * sigma / ratios[quantity]
         for deck in decks:
             start = deck["seed"] * part["copies"]
             deck["values"][quantity] = values[start:start + part["copies"]].tolist()
@@ -428,3 +429,49 @@ def test_a_sigma_record_without_the_share_fails(bench):
     path.write_text(json.dumps(data))
     with pytest.raises(proof.ProofError, match="gives no share of variance with no kit draw"):
         compare(config, folder, tmp_path)
+
+
+# ===========================================================================
+#  Transposed table
+# ===========================================================================
+
+def transpose_group(text, group):
+    # Swap the axes of one sigma table in a Liberty text, indexes kept.
+    start = text.index(f"{group} (")
+    opening = text.index("values (", start)
+    closing = text.index(");", opening)
+    rows = re.findall(r'"([^"]*)"', text[opening:closing])
+    values = np.array([[float(v) for v in row.split(",")] for row in rows])
+    swapped = ", \\\n".join('"' + ", ".join(f"{v:.7f}" for v in row) + '"' for row in values.T)
+    return text[:opening] + "values (" + swapped + text[closing:]
+
+
+def test_a_transposed_sigma_table_misses_at_point_a(tmp_path, monkeypatch):
+    # The committed dfxtp_1 sigma at point A is 10.5 ps for cell_rise, and
+    # the same table with its axes swapped reads 22.4 ps there.
+    build = tmp_path / "build"
+    monkeypatch.setattr(liberty, "BUILD", build)
+    monkeypatch.setattr(proof, "BUILD", build)
+    shutil.copytree(CASES / "liberty_cells", build / "cells")
+    config = configuration.load(CONFIG)
+    committed = ROOT / "liberty" / CORNER / f"{CELL}.lib"
+    folder = tmp_path / "liberty"
+    (folder / CORNER).mkdir(parents=True)
+    shutil.copy(committed, folder / CORNER / f"{CELL}.lib")
+    library = liberty.read(committed)
+    load_a = proof.delay_point(config, "A", proof.grids_of(
+        library, CELL, {"clock": "CLK", "data": "D", "output": "Q"})).load_ff
+    assert load_a == pytest.approx(31.614, abs=1e-3)
+    write_montecarlo(config, folder, CLEAN, load_ff=load_a)
+    assert compare(config, folder, tmp_path) == []
+
+    path = folder / CORNER / f"{CELL}.lib"
+    path.write_text(transpose_group(path.read_text(), "ocv_sigma_cell_rise"))
+    assert sigma_at_a_of(path, "cell_rise", load_a) == pytest.approx(0.02244, abs=1e-5)
+    misses = compare(config, folder, tmp_path, "")
+    assert len(misses) == 1 and "cell_rise at point A" in misses[0]
+
+
+def sigma_at_a_of(path, quantity, load_ff):
+    return liberty.read(path).lookup_ns(CELL, "Q", "CLK", liberty.SIGMA_GROUP[quantity],
+                                        0.035, load_ff)

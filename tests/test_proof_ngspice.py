@@ -16,8 +16,9 @@ from zevar.kit import Kit
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 CELL, CORNER = "sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80"
-# Point A of the proof, slew 0.035 ns and load 1.93 fF, on the extracted
-# netlist. Crossings in ns from a run with no grid and a largest step of 1 ps.
+# A point of point A's form, slew 0.035 ns and 30 % of load interval 1 to 2
+# of the case grid (1.93 fF), on the extracted netlist. Crossings in ns from a
+# run with no grid and a largest step of 1 ps.
 POINT_A = {"slew_ns": 0.035, "load_ff": 1.93,
            "centers": {"cell_rise": 0.29352, "cell_fall": 0.30486,
                        "rise_transition": 0.03904, "fall_transition": 0.02459}}
@@ -51,6 +52,7 @@ def test_small_montecarlo_runs_keeps_and_reads_back(tmp_path, monkeypatch, capsy
     move_nominal_to_point_a(build / "cells" / CORNER / f"{CELL}.json")
     config = configuration.load(ROOT / "config" / "library.toml")
     config["proof"].update(samples=4, decks=2, copies=2)
+    config["proof"]["delay_a"].update(load_interval=1, load_fraction=0.30)
     kit = Kit("sky130A", netlists=str(ROOT / "netlists" / "{cell}.spice"))
     folder = tmp_path / "liberty"
     liberty.build(config, kit, build / "cells", CASES / "liberty_models", folder, CELL, CORNER,
