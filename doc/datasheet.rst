@@ -118,31 +118,32 @@ delay variance at slow clock edges.
 4. Proof
 ========
 
-Table 5 gives the proof at point A, slew 0.035 ns and load 1.881 fF, from
-reports/proof_tt_025C_1v80.md (``zevar proof``). sigma_MC is the standard
+Table 5 gives the proof at point A, slew 0.035 ns and load 31.61 fF, from
+reports/proof_tt_025C_1v80.md (``make run`` at commit d69a0c7, the first
+with point A at 30 % of load interval 4 to 5). sigma_MC is the standard
 deviation of a 200-sample Monte Carlo of the kit's mismatch, and the
 interval is its 95 % interval.
 
 .. table:: Table 5. Proof at point A
 
-   ================  =========  =========  ===============  =======  ======
-   Quantity          sigma_POV  sigma_MC   Interval         Error    Result
-   ================  =========  =========  ===============  =======  ======
-   cell_rise         8.452 ps   8.957 ps   8.157 to 9.932   -5.6 %   pass
-   cell_fall         6.789 ps   7.027 ps   6.399 to 7.792   -3.4 %   pass
-   rise_transition   0.685 ps   0.646 ps   0.588 to 0.716   +6.0 %   pass
-   fall_transition   0.473 ps   0.494 ps   0.450 to 0.548   -4.3 %   pass
-   ================  =========  =========  ===============  =======  ======
+   ================  =========  =========  ================  =======  ======
+   Quantity          sigma_POV  sigma_MC   Interval          Error    Result
+   ================  =========  =========  ================  =======  ======
+   cell_rise         10.451 ps  10.799 ps  9.834 to 11.975   -3.2 %   pass
+   cell_fall         8.736 ps   9.228 ps   8.404 to 10.234   -5.3 %   pass
+   rise_transition   7.652 ps   7.461 ps   6.795 to 8.274    +2.6 %   pass
+   fall_transition   5.764 ps   6.160 ps   5.609 to 6.831    -6.4 %   pass
+   ================  =========  =========  ================  =======  ======
 
 Every sigma_POV lies inside the 95 % interval of its Monte Carlo sigma, with
-ratios of 0.944 to 1.060. The transition sigma lies under the 1 ps floor of
-the criterion at point A, so the transitions are proved only to 1 ps there. Point B, in the last
+ratios of 0.936 to 1.026. Every sigma at point A lies above 5 ps, so the
+1 ps floor of the criterion decides no row there. Point B, in the last
 interval, comes in release 2.
 
 5. Agreement with ngspice and the kit
 =====================================
 
-``signoff run signoff/zevar.toml`` at commit fc70c97 ended in SIGNOFF OPEN,
+``signoff run signoff/zevar.toml`` at commit 682c786 ended in SIGNOFF OPEN,
 with every failing item on the pending list. Its ngspice runs agree with the
 tables at every point it simulated, within 5 % or 2 ps. The median error of
 the delay and transition tables against the kit's own tt_025C_1v80 tables is

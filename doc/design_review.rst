@@ -328,11 +328,16 @@ is the one made by ``make run`` and ``zevar publish`` at commit fc70c97.
        no run that can fail them, which is the case of DR-11 for
        transitions.
      - medium
-     - Open for release 2. Point B, where the tables give a transition
-       sigma of 28.2 ps for the rise and 21.9 ps for the fall, proves
-       transitions under the 10 % bound. The bound and the floor are the
-       specification's and stay.
-     - The proof at point B, with its row in signoff/pending
+     - Fixed at point A. Point A moved to 30 % of load interval 4 to 5
+       (DR-17), where the tables give a transition sigma of 7.65 ps for the
+       rise and 5.76 ps for the fall, so the 10 % bound decides both. Every
+       proof row also gives the ratio sigma_POV / sigma_MC, and a ratio
+       outside the interval is listed as a finding whatever the verdict.
+       The bound and the floor are the specification's and stay.
+     - reports/proof_tt_025C_1v80.md by ``make run`` at commit d69a0c7
+       (+2.6 % and -6.4 %), tests/test_proof.py (a ratio outside the
+       interval on either side), and point B with its row in
+       signoff/pending
    * - RV-7
      - Computed by hand from the kit's model card. BSIM4 scales k1 by
        toxe/toxm, so the kit's toxe draw of 1.48 % at W 0.36 µm,
@@ -467,11 +472,11 @@ by reading and rerunning release 1's code stand in Table 5.
        index space.
      - high
      - The proof reads the candidate Liberty that the writer makes with
-       every sigma group. Moving point A off the diagonal to 30 % of load
-       interval 4 to 5, with a test that transposes a table copy, is left
-       for the repair that lays the stages out as packages.
-     - tests/test_proof.py (a candidate without a group fails). The moved
-       point and the transposed copy stand in signoff/pending.
+       every sigma group, and point A lies at 30 % of load interval 4 to 5,
+       31.6 fF on dfxtp_1's grid, where the committed cell_rise sigma reads
+       10.5 ps and its transpose 22.4 ps.
+     - tests/test_proof.py (a candidate without a group fails, and a
+       transposed copy of the committed cell_rise table misses at point A)
    * - DR-18
      - Verdicts lived in build/, which CI starts empty, so a proof run only
        by ``make proof`` would leave no verdict in CI.

@@ -211,8 +211,12 @@ The reference for every sigma is a 200-sample Monte Carlo of the kit's
 mismatch on the same netlist, in 8 decks of 25 copies, each deck with a
 fixed seed derived from the cell, arc, corner, point and deck names. Each
 copy is measured with the bench and time grid of the nominal tables. Point A
-lies at slew 0.035 ns and 30 % of the way from load index 1 to load index 2
-of the simulated grid, counted from zero. The proof stops unless the point
+lies at slew 0.035 ns and 30 % of the way from load index 4 to load index 5
+of the simulated grid, counted from zero, which is 31.6 fF for dfxtp_1. It
+lies far from the diagonal of the table in index space, at refined index 2.8
+in slew and 8.6 in load, so a table with swapped axes gives another value
+there. The committed cell_rise sigma reads 10.5 ps at point A, and the same
+table transposed reads 22.4 ps, which the proof misses (tests/test_proof.py). The proof stops unless the point
 lies off the simulated and the refined grid in both axes by at least a tenth
 of an interval.
 
@@ -228,10 +232,17 @@ A miss leaves that quantity's sigma out of the Liberty. ``zevar proof`` and
 quantity under its key with the measured error, and a device-check miss is
 held to the same rule by ``zevar devices-check``.
 
-The 1 ps floor of the criterion is larger than the transition sigma of
-dfxtp_1 at point A, which is under 1 ps. A transition sigma more than twice
-too large then still passes, so the transitions are proved only to 1 ps.
-The criterion is the specification's and is kept.
+The proof reads the candidate Liberty, which the writer makes with every
+sigma group. The library proper is written from the same records, and a
+sigma group enters it only where the proof record holds a passing row for
+its present values at every point, a miss being tested first. Its groups
+are the candidate's, byte for byte.
+
+Every row also gives the ratio sigma_POV / sigma_MC. A ratio outside the
+interval factors is listed as a finding about the method in the proof
+report, whatever the verdict, because the 1 ps floor can pass a small
+sigma that sampling cannot explain. At point A every transition sigma of
+dfxtp_1 lies above 5 ps, so the floor no longer decides any row there.
 
 6. Sign-off and the pending list
 ================================

@@ -10,18 +10,18 @@ The interval beside each Monte Carlo sigma is its 95 % interval from the chi-squ
 
 ## 2. Points
 
-Point A lies at slew 0.035 ns and 30 % of the way from load index 1 to load index 2 of the cell's simulated grid, counted from zero. The proof stops unless the point lies off the simulated grid and off the refined sigma grid in both axes by at least 0.1 of an interval.
+Point A lies at slew 0.035 ns and 30 % of the way from load index 4 to load index 5 of the cell's simulated grid, counted from zero. The proof stops unless the point lies off the simulated grid and off the refined sigma grid in both axes by at least 0.1 of an interval.
 
 ## 3. Results
 
-Table 1 gives the results of sky130_fd_sc_hd__dfxtp_1, made by `zevar proof` at commit 682c786.
+Table 1 gives the results of sky130_fd_sc_hd__dfxtp_1, made by `zevar proof` at commit d69a0c7.
 
-| Arc        | Quantity        | Point | Slew (ns) | Load (fF) | sigma_POV (ps) | sigma_MC (ps) | Interval (ps)  | Mean shift (ps) | Skewness | Ratio | Error  | Result |
-| ---------- | --------------- | ----- | --------- | --------- | -------------- | ------------- | -------------- | --------------- | -------- | ----- | ------ | ------ |
-| CLK_rise_Q | cell_rise       | A     | 0.0350    | 1.881     | 8.452          | 8.957         | 8.157 to 9.932 | +0.917          | -0.097   | 0.944 | -5.6 % | pass   |
-| CLK_rise_Q | cell_fall       | A     | 0.0350    | 1.881     | 6.789          | 7.027         | 6.399 to 7.792 | +0.569          | -0.068   | 0.966 | -3.4 % | pass   |
-| CLK_rise_Q | rise_transition | A     | 0.0350    | 1.881     | 0.685          | 0.646         | 0.588 to 0.716 | -0.058          | +0.191   | 1.060 | +6.0 % | pass   |
-| CLK_rise_Q | fall_transition | A     | 0.0350    | 1.881     | 0.473          | 0.494         | 0.450 to 0.548 | +0.043          | +0.043   | 0.957 | -4.3 % | pass   |
+| Arc        | Quantity        | Point | Slew (ns) | Load (fF) | sigma_POV (ps) | sigma_MC (ps) | Interval (ps)   | Mean shift (ps) | Skewness | Ratio | Error  | Result |
+| ---------- | --------------- | ----- | --------- | --------- | -------------- | ------------- | --------------- | --------------- | -------- | ----- | ------ | ------ |
+| CLK_rise_Q | cell_rise       | A     | 0.0350    | 31.614    | 10.451         | 10.799        | 9.834 to 11.975 | +0.800          | -0.051   | 0.968 | -3.2 % | pass   |
+| CLK_rise_Q | cell_fall       | A     | 0.0350    | 31.614    | 8.736          | 9.228         | 8.404 to 10.234 | +1.099          | +0.048   | 0.947 | -5.3 % | pass   |
+| CLK_rise_Q | rise_transition | A     | 0.0350    | 31.614    | 7.652          | 7.461         | 6.795 to 8.274  | -0.316          | +0.230   | 1.026 | +2.6 % | pass   |
+| CLK_rise_Q | fall_transition | A     | 0.0350    | 31.614    | 5.764          | 6.160         | 5.609 to 6.831  | +0.792          | +0.169   | 0.936 | -6.4 % | pass   |
 
 Every sigma_POV lies inside the interval of its Monte Carlo sigma.
 
