@@ -362,6 +362,29 @@ def test_member_zero_at_a_geometry_is_tested_at_the_others():
     assert groups == [["delvto"], ["toxe"], ["voff"]]
 
 
+def test_two_members_that_follow_each_other_stay_together():
+    # k1 repeats toxe's column, so each passes the test alone against the
+    # merged fit. They form one group led by toxe, not two.
+    inputs, measured, zero_at = merge_case([0.8, 0.8])
+    for sensitivity in inputs.sensitivities.values():
+        handles = sensitivity["handles"]
+        handles["k1"] = {r: [1.001 * v for v in handles["toxe"][r]] for r in ("lnid", "gmid")}
+    zero_at["k1"] = [False, False]
+    names = ["delvto", "toxe", "k1", "voff"]
+    correlation = np.eye(4)
+    correlation[0, 1] = correlation[1, 0] = correlation[0, 2] = correlation[2, 0] = 0.99
+    correlation[1, 2] = correlation[2, 1] = 1.0
+    groups, separations = device.separate_members(
+        inputs, measured, [["delvto", "toxe", "k1"], ["voff"]], zero_at, 0.05,
+        correlation, names, 0.95)
+    assert separations["toxe"].apart and separations["k1"].apart
+    assert groups == [["delvto"], ["toxe", "k1"], ["voff"]]
+    apart, _ = device.separate_members(
+        inputs, measured, [["delvto", "toxe", "k1"], ["voff"]], zero_at, 0.05,
+        correlation * 0.9 + np.eye(4) * 0.1, names, 0.95)
+    assert apart == [["delvto"], ["toxe"], ["k1"], ["voff"]]
+
+
 # ===========================================================================
 #  Check rules
 # ===========================================================================

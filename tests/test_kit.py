@@ -109,6 +109,15 @@ def test_failed_measure_is_a_failure():
     assert ngspice.failures(log)
 
 
+@pytest.mark.parametrize("line", [
+    "Warning: Model issue on line 2 : .model nmod nmos level=54 toxee=4e-9",
+    "unrecognized parameter (toxee) - ignored",
+    "Warning: IC on non-existent node - zz, ignored",
+])
+def test_a_dropped_model_parameter_or_node_is_a_failure(line):
+    assert ngspice.failures(f"{line}\nvout = 1\n") == [line]
+
+
 def test_an_ignored_netlist_line_is_a_failure():
     # ngspice drops such a line with a warning and simulates the rest
     log = "Warning: 'rq q vgnd' is not a valid resistor instance line, ignored!\nvout = 1\n"

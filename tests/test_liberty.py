@@ -277,10 +277,16 @@ def test_missing_sigma_tables_fail(kit, case):
 #  Proof verdicts
 # ===========================================================================
 
-def proof_row(quantity, point, pov_ns, passed, error_share):
+def case_digest(quantity):
+    return liberty.sigma_digest(np.round(case_tables().sigma[quantity], liberty.DIGITS))
+
+
+def proof_row(quantity, point, pov_ns, passed, error_share, digest=None):
+    # sigma_MC is set so that a row marked passed passes the criterion too
     return {"quantity": quantity, "point": point, "slew_ns": 0.035, "load_ff": 1.93,
-            "sigma_pov_ns": pov_ns, "sigma_mc_ns": 0.0050, "error_share": error_share,
-            "passed": passed}
+            "sigma_pov_ns": pov_ns, "sigma_mc_ns": pov_ns / (1 + error_share),
+            "error_share": error_share, "passed": passed,
+            "sigma_digest": digest or case_digest(quantity)}
 
 
 def proof_record(folder, *rows):
@@ -357,6 +363,38 @@ def test_the_library_keeps_the_candidate_groups_byte_for_byte(kit, case):
     assert "Candidate for the proof" in candidate and "Candidate" not in final
 
 
+def test_a_change_away_from_the_point_leaves_the_group_out(kit, case):
+    # The corner entry far from point A moves, the value at A does not.
+    proof_record(case[0], proof_row("cell_rise", "A", SIGMA_AT_A, True, 0.021))
+    path = case[1] / CORNER / f"{CELL}.sigma.json"
+    data = json.loads(path.read_text())
+    data["sigma"]["cell_rise"][12][12] *= 3.0
+    path.write_text(json.dumps(data))
+    written, text = rise_sigma_written(kit, case)
+    assert "ocv_sigma_cell_rise is left out: it changed since its proof at point A" in text
+    assert not written
+
+
+def test_a_pass_under_another_criterion_is_judged_again(kit, case, monkeypatch):
+    # error +8 % (0.42 ps) passed 10 % and 1 ps, and fails 5 % and 0.1 ps
+    proof_record(case[0], proof_row("cell_rise", "A", SIGMA_AT_A, True, 0.08))
+    assert rise_sigma_written(kit, case)[0]
+    config = configuration.load(CONFIG)
+    config["proof"].update(bound_share=0.05, bound_ps=0.1)
+    monkeypatch.setattr(configuration, "load", lambda path=None: config)
+    written, text = rise_sigma_written(kit, case)
+    assert "ocv_sigma_cell_rise is left out: it missed the proof at point A" in text
+    assert not written
+
+
+def test_a_proof_row_without_its_table_digest_fails(kit, case):
+    row = proof_row("cell_rise", "A", SIGMA_AT_A, True, 0.021)
+    del row["sigma_digest"]
+    proof_record(case[0], row)
+    with pytest.raises(liberty.LibertyError, match="lacks or garbles 'sigma_digest'"):
+        build(kit, case)
+
+
 def test_a_passed_arc_keeps_its_sigma(kit, case):
     proof_record(case[0], proof_row("cell_rise", "A", SIGMA_AT_A, True, 0.021))
     written, text = rise_sigma_written(kit, case)
@@ -417,9 +455,12 @@ def test_a_changed_cell_configuration_breaks_the_digest(kit, case, tmp_path):
     changed.write_text(CONFIG.read_text().replace("null_step_ps    = 0.01",
                                                   "null_step_ps    = 0.02"))
     assert not status(path, case[2], changed).matches
+    proof = tmp_path / "proof.toml"
+    proof.write_text(CONFIG.read_text().replace("samples      = 200", "samples      = 201"))
+    assert not status(path, case[2], proof).matches
     unrelated = tmp_path / "other.toml"
-    unrelated.write_text(CONFIG.read_text().replace("samples      = 200",
-                                                    "samples      = 201"))
+    unrelated.write_text(CONFIG.read_text().replace("resampled_fits  = 200",
+                                                    "resampled_fits  = 201"))
     assert status(path, case[2], unrelated).matches
 
 

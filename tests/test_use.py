@@ -227,3 +227,41 @@ def test_missing_sta_fails(tmp_path, monkeypatch, mapped, zevar_paths, kit_liber
     with pytest.raises(UseError, match="sta is not on PATH"):
         timing.time_design(mapped.netlist, TOP, [kit_liberty, *zevar_paths], tmp_path,
                            zevar_paths)
+
+
+# ===========================================================================
+#  Liberty without sigma
+# ===========================================================================
+
+def without_sigma(tmp_path, zevar_paths, group):
+    # A copy of Zevar's Liberty with one sigma group cut out.
+    text = zevar_paths[-1].read_text()
+    start = text.index(f"{group} (")
+    end = text.index("}", start) + 1
+    path = tmp_path / zevar_paths[-1].name
+    path.write_text(text[:start] + text[end:])
+    return [path]
+
+
+def test_a_liberty_without_rise_sigma_fails(tmp_path, timed, zevar_paths):
+    result, _ = timed
+    paths = without_sigma(tmp_path, zevar_paths, "ocv_sigma_cell_rise")
+    with pytest.raises(UseError, match="no positive ocv_sigma_cell_rise .* no proof miss"):
+        timing.check(result, paths)
+
+
+def test_a_sigma_left_out_after_a_listed_miss_passes(tmp_path, timed, zevar_paths):
+    # OpenSTA's sigma of the copy is taken as zero, as it would print it.
+    result, _ = timed
+    paths = without_sigma(tmp_path, zevar_paths, "ocv_sigma_cell_fall")
+    arrival = dict(result.arrival)
+    mean_min, _, mean_max, _ = arrival["fall"]
+    arrival["fall"] = (mean_min, 0.0, mean_max, 0.0)
+    key = f"plan:proof:{CORNER}/{CELL}/CLK_rise_Q/cell_fall/A"
+    listed = [pending.Row(key, "missed by +12.0 % at point A")]
+    rows = timing.check(dataclasses.replace(result, arrival=arrival), paths,
+                        pending_rows=listed)
+    assert all(row.agrees for row in rows)
+    other = [pending.Row(key.replace("cell_fall", "cell_rise"), "missed by +12.0 %")]
+    with pytest.raises(UseError, match="no positive ocv_sigma_cell_fall"):
+        timing.check(dataclasses.replace(result, arrival=arrival), paths, pending_rows=other)

@@ -1154,7 +1154,8 @@ def fit_device(config, kit, entry, inputs):
         correlation = matrix if correlation is None else np.maximum(correlation, matrix)
     groups = bpv.merge_groups(kept, correlation, settings["merge_above"])
     groups, separations = separate_members(inputs, measured, groups, zero_at,
-                                           settings["f_test_alpha"])
+                                           settings["f_test_alpha"], correlation, kept,
+                                           settings["merge_above"])
     leaders = [group[0] for group in groups]
 
     # first fits on every point, then the screen, then the fits it keeps
@@ -1253,7 +1254,8 @@ class Separation:
     apart: bool             # fitted as a parameter of its own
 
 
-def separate_members(inputs, measured, groups, zero_at, alpha):
+def separate_members(inputs, measured, groups, zero_at, alpha, correlation=None, names=(),
+                     threshold=None):
     # A merge plays the member back through its leader's column, which is
     # right only while the two columns stay in proportion at every bias.
     # Each member is therefore fitted apart on every point as well, and kept
@@ -1280,10 +1282,21 @@ def separate_members(inputs, measured, groups, zero_at, alpha):
                 tests.append((g.name, statistic, probability))
             held = bool(tests) and all(p < alpha for _, _, p in tests)
             separations[member] = Separation(leader=group[0], tests=tests, apart=held)
-    regrouped = []
+    # Each member is tested alone against the merged fit, so two members
+    # that follow each other can both pass. Such members form one group, led
+    # by the first, because fitting both would leave neither significant.
+    regrouped, apart_groups = [], []
     for group in groups:
         regrouped.append([group[0]] + [m for m in group[1:] if not separations[m].apart])
-        regrouped += [[m] for m in group[1:] if separations[m].apart]
+        for member in (m for m in group[1:] if separations[m].apart):
+            joined = next((g for g in apart_groups if correlation is not None
+                           and correlation[names.index(g[0])][names.index(member)] > threshold),
+                          None)
+            if joined is None:
+                apart_groups.append([member])
+                regrouped.append(apart_groups[-1])
+            else:
+                joined.append(member)
     return regrouped, separations
 
 

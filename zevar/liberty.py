@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from zevar import bench
+from zevar import bench, statistics
 from zevar import config as configuration
 from zevar.jobs import BUILD
 from zevar.kit import Kit
@@ -296,6 +296,7 @@ def config_part(config, cell, corner):
         "header_corner":    config["header_corner"],
         "kit":              config["kit"],
         "library":          config["library"],
+        "proof":            config["proof"],
         "section_mismatch": config["section_mismatch"],
         "section_nominal":  config["section_nominal"],
         "vdd":              config["vdd"],
@@ -474,7 +475,13 @@ class Verdict:
     note: str          # comment line for the file
 
 
-def verdicts(tables, path):
+def sigma_digest(values):
+    # Digest of a sigma table's entries as the writer prints them.
+    text = ",".join(_fixed(v) for v in np.ravel(np.asarray(values, dtype=float)))
+    return _sha256(text.encode())
+
+
+def verdicts(tables, path, criterion):
     # A sigma group is written only where the proof record holds a passing
     # row for the very values about to be written, at every point it judged.
     # A miss is tested first, so that a later change never brings back a
@@ -489,9 +496,10 @@ def verdicts(tables, path):
             raise LibertyError(f"{path} is the proof of {record['cell']} at {record['corner']}")
         rows = [(r["quantity"], r["point"], float(r["slew_ns"]), float(r["load_ff"]),
                  float(r["sigma_pov_ns"]), float(r["sigma_mc_ns"]), float(r["error_share"]),
-                 bool(r["passed"])) for r in record["rows"]]
+                 bool(r["passed"]), str(r["sigma_digest"])) for r in record["rows"]]
     except (KeyError, TypeError, ValueError) as error:
         raise LibertyError(f"proof record {path} lacks or garbles {error}") from error
+    share_bound, floor_ps = criterion
     result = {}
     for q in QUANTITIES:
         group = SIGMA_GROUP[q]
@@ -499,16 +507,19 @@ def verdicts(tables, path):
         if not mine:
             result[q] = Verdict(False, f"{group} is left out: no proof is recorded yet")
             continue
+        written = np.round(tables.sigma[q], DIGITS)
+        digest = sigma_digest(written)
         changed, missed, proved = [], [], []
-        for _, point, slew, load, pov, mc, share, passed in mine:
-            now = interpolate(tables.sigma_slews_ns, tables.sigma_loads_ff,
-                              np.round(tables.sigma[q], DIGITS), slew, load)
+        for _, point, slew, load, pov, mc, share, recorded, table_digest in mine:
+            # judged again, so that a record of another criterion decides nothing
+            passed = recorded and statistics.passes(pov, mc, share_bound, floor_ps)
+            now = interpolate(tables.sigma_slews_ns, tables.sigma_loads_ff, written, slew, load)
             where = f"point {point} (slew {slew:.4g} ns, load {load:.4g} fF)"
             error = f"error {round(share * 100, 1) + 0.0:+.1f} %"
             if not passed:
                 missed.append(f"{where} with {error} (sigma_POV {pov * 1e3:.3f} ps, "
                               f"sigma_MC {mc * 1e3:.3f} ps)")
-            elif abs(now - pov) > PROOF_SAME_NS:
+            elif abs(now - pov) > PROOF_SAME_NS or table_digest != digest:
                 changed.append(where)
             else:
                 proved.append(f"{where} with {error}")
@@ -749,7 +760,8 @@ def build(config, kit, cells_dir, models_dir, out_dir, cell, corner, candidate=F
                  for q in QUANTITIES]
         written = {q: True for q in QUANTITIES}
     else:
-        judged = verdicts(tables, proof_path(corner, cell))
+        criterion = (config["proof"]["bound_share"], config["proof"]["bound_ps"])
+        judged = verdicts(tables, proof_path(corner, cell), criterion)
         notes = [judged[q].note for q in QUANTITIES]
         written = {q: judged[q].write for q in QUANTITIES}
     text = render(cell, corner, pins, tables, header, conditions, width * height, inputs,

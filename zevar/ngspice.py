@@ -26,7 +26,8 @@ FAILURE_MARKS = (
     "measure statement",
     "is not available",
     "warning from checkvalid",
-    "ignored!",
+    "ignored",
+    "model issue",
 )
 
 # Harmless lines that contain a failure word.
@@ -59,7 +60,7 @@ def run(deck, folder, name="deck"):
         raise NgspiceError(f"ngspice exited {done.returncode} on {deck_path}: {_tail(log)}")
     # A dropped netlist line is named first, because the measure that then
     # fails is only its consequence.
-    problems = sorted(failures(log), key=lambda line: "ignored!" not in line.lower())
+    problems = sorted(failures(log), key=lambda line: "ignored" not in line.lower())
     if problems:
         raise NgspiceError(f"ngspice reported on {deck_path}: {problems[0]}")
     return parse_values(log)

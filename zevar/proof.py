@@ -263,12 +263,8 @@ def read_montecarlo(path, cell, corner, arc, part):
 #  Comparison
 # ===========================================================================
 
-def bound_ns(sigma_mc_ns, share, floor_ps):
-    return max(share * sigma_mc_ns, floor_ps * 1e-3)
-
-
-def passes(sigma_pov_ns, sigma_mc_ns, share, floor_ps):
-    return abs(sigma_pov_ns - sigma_mc_ns) <= bound_ns(sigma_mc_ns, share, floor_ps)
+bound_ns = statistics.bound_ns
+passes   = statistics.passes
 
 
 def pending_key(corner, cell, arc, quantity, point):
@@ -281,10 +277,13 @@ def error_text(error_share):
 
 
 def sigma_pov(library, cell, pins, quantity, point):
-    # Interpolated in the candidate Liberty as OpenSTA does.
+    # Interpolated in the candidate Liberty as OpenSTA does, with a digest of
+    # the whole table, so that the verdict holds for every entry.
     group = liberty.SIGMA_GROUP[quantity]
-    return library.lookup_ns(cell, pins["output"], pins["clock"], group, point.slew_ns,
-                             point.load_ff)
+    where = (cell, pins["output"], pins["clock"], group)
+    table = library.table(*where)
+    digest = liberty.sigma_digest(np.asarray(table.values) / library.time_per_ns)
+    return library.lookup_ns(*where, point.slew_ns, point.load_ff), digest
 
 
 def judge(quantity, point, samples, nominal_ns, pov_ns, part):
@@ -333,8 +332,9 @@ def compare(config, liberty_dir, cell, corner, report_dir, pending_path,
                              f"but the grid now puts it at {point.slew_ns:.6g} ns and "
                              f"{point.load_ff:.6g} fF: run zevar proof")
         for quantity in QUANTITIES:
-            pov = sigma_pov(library, cell, pins, quantity, point)
+            pov, digest = sigma_pov(library, cell, pins, quantity, point)
             row = judge(quantity, point, samples[quantity], nominal[quantity], pov, part)
+            row["sigma_digest"] = digest
             row["pending_key"] = pending_key(corner, cell, arc, quantity, name)
             rows.append(row)
     # The record is written even when the pending list cannot be read, so

@@ -58,3 +58,15 @@ def skewness(values):
     if np.ptp(sample) == 0.0:
         raise StatisticsError("a sample with no spread has no skewness")
     return float(stats.skew(sample, bias=False))
+
+
+# ===========================================================================
+#  Proof criterion
+# ===========================================================================
+
+def bound_ns(sigma_mc_ns, share, floor_ps):
+    return max(share * sigma_mc_ns, floor_ps * 1e-3)
+
+
+def passes(sigma_pov_ns, sigma_mc_ns, share, floor_ps):
+    return abs(sigma_pov_ns - sigma_mc_ns) <= bound_ns(sigma_mc_ns, share, floor_ps)

@@ -63,6 +63,14 @@ def run_tool(tool, arguments, log_path):
     return done.stdout
 
 
+def pending_rows(path):
+    from zevar import pending as pending_list
+    try:
+        return pending_list.read(path)
+    except pending_list.PendingError as error:
+        raise UseError(str(error)) from error
+
+
 # ===========================================================================
 #  Entry
 # ===========================================================================
@@ -82,7 +90,7 @@ def run(liberty_dir=LIBERTY, design=DESIGN, top=TOP, out_dir=BUILD, kit=None,
               f"{', '.join(sorted(set(mapped.register_cells)))}", flush=True)
         result = timing.time_design(mapped.netlist, top, [kit_liberty, *paths], folder,
                                     paths, pending)
-        rows = timing.check(result, paths, kit_liberty)
+        rows = timing.check(result, paths, kit_liberty, pending_rows(pending))
         report = timing.table(result, rows)
         (folder / "timing.txt").write_text(report)
         print(report, end="", flush=True)

@@ -274,19 +274,32 @@ def _library_of(cell, zevar_paths):
 
 def _lookup(library, result, group):
     if not library.has_table(result.cell, result.output_pin, result.clock_pin, group):
-        return 0.0
+        return None
     return library.lookup_ns(result.cell, result.output_pin, result.clock_pin, group,
                              INPUT_SLEW, OUTPUT_LOAD * 1e3)
 
 
-def hand_values(library, result):
+def listed_sigma(rows, cell, edge):
+    # A sigma group may be missing only where its proof miss stands pending.
+    return any(row.key.startswith("plan:proof:") and f"/{cell}/" in row.key
+               and f"/cell_{edge}/" in row.key for row in rows)
+
+
+def hand_values(library, result, sigma_required=True, pending_rows=()):
     # The clock reaches the pin straight from its port, so its arrival
     # carries no sigma.
     values = {}
     for edge in EDGES:
-        mean = result.clock_time + _lookup(library, result, f"cell_{edge}")
+        delay = _lookup(library, result, f"cell_{edge}")
+        if delay is None:
+            raise UseError(f"{result.cell} has no cell_{edge} table")
         sigma = _lookup(library, result, f"ocv_sigma_cell_{edge}")
-        values[edge] = (mean, sigma)
+        if sigma_required and not listed_sigma(pending_rows, result.cell, edge):
+            if sigma is None or not sigma > 0:
+                raise UseError(f"Zevar's {result.cell} gives no positive "
+                               f"ocv_sigma_cell_{edge} at the checked path, and no proof "
+                               f"miss of it stands pending")
+        values[edge] = (result.clock_time + delay, sigma or 0.0)
     return values
 
 
@@ -306,12 +319,13 @@ def rows_of(result, values):
     return rows
 
 
-def check(result, zevar_paths, kit_liberty=None):
+def check(result, zevar_paths, kit_liberty=None, pending_rows=()):
     for what, printed, wanted in (("clock slew", result.clock_slew, INPUT_SLEW),
                                   ("output load", result.load, OUTPUT_LOAD)):
         if not Row(what, printed, wanted).agrees:
             raise UseError(f"{what} at {result.instance} is {printed:g}, the flow sets {wanted:g}")
-    rows = rows_of(result, hand_values(_library_of(result.cell, zevar_paths), result))
+    rows = rows_of(result, hand_values(_library_of(result.cell, zevar_paths), result,
+                                       pending_rows=pending_rows))
     misses = [row for row in rows if not row.agrees]
     if misses:
         lines = [f"{r.quantity}: OpenSTA {r.sta:.6f} ns, Zevar's table {r.hand:.7f} ns"
@@ -325,7 +339,7 @@ def check(result, zevar_paths, kit_liberty=None):
 
 
 def _kit_tables(result, kit_liberty):
-    kit = hand_values(liberty.read(kit_liberty), result)
+    kit = hand_values(liberty.read(kit_liberty), result, sigma_required=False)
     return all(r.agrees for r in rows_of(result, kit))
 
 
