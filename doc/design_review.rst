@@ -648,3 +648,84 @@ now has a test that fails on the changed copy and passes on the product.
      - Open for the repair of records: a schema check of the configuration
        and one-line errors.
      - Its row in signoff/pending
+
+7. Review of the changes of the first repair
+============================================
+
+The first repair changed the design in five places. The fit states its
+standard errors from resampled instances, a correlated member stays apart
+where an F-test supports it, the proof reads a candidate Liberty and a sigma
+group needs a passing proof of its present values, a netlist line that
+ngspice drops fails the run, and a use flow maps and times a register design.
+One fresh review of these changes, by reading and by small runs on copies of
+the build and the committed Liberty at commit 682c786, gave the six findings
+of Table 6. It did not run the pipeline or sign-off.
+
+.. list-table:: Table 6. Findings of the review of the first repair
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covering test or run
+   * - RV2-1
+     - A verdict looked only at the value interpolated at each proof point,
+       which depends on four entries of the table. With the other 165 of
+       169 entries of every sigma table tripled, all four groups were still
+       written as passed. The record also kept a pass flag that no later
+       criterion judged again, the data digest left out the proof settings,
+       and the record stays in build/.
+     - high
+     - Each proof row records a digest of the whole sigma table as the
+       candidate prints it, and the writer requires it to match. Each row
+       is judged again under the present criterion, and a miss stays a
+       miss. The proof settings are part of the configuration digest. The
+       committed verdicts file keyed by every Monte Carlo input is left for
+       the repair that lays the stages out as packages.
+     - tests/test_liberty.py (an entry far from point A changed, a stricter
+       criterion, a row without its table digest), and the verdicts file
+       with its row in signoff/pending
+   * - RV2-2
+     - Point A at load interval 1 lay near the diagonal, and a transposed
+       table passed at -6.1 % for cell_rise.
+     - high
+     - Point A moved to 30 % of load interval 4 to 5 (DR-17).
+     - tests/test_proof.py (a transposed copy of the committed table misses)
+   * - RV2-3
+     - Each correlated member was tested alone against the merged fit. In a
+       synthetic case where toxe and k1 follow each other and delvto at
+       0.97, both passed and were fitted apart, and toxe then stood at 0.1
+       errors against 18.3 when fitted with delvto alone.
+     - medium
+     - Members fitted apart that correlate above the merge level with each
+       other form one group led by the first. No fitted device changes,
+       because only special_nfet_01v8 toxe is fitted apart.
+     - tests/test_device.py (two members that follow each other stay
+       together)
+   * - RV2-4
+     - The use flow took a missing sigma group as zero, so a Liberty with
+       its sigma stripped passed the check.
+     - medium
+     - A missing or zero ocv_sigma_cell group at the checked path fails the
+       flow, unless a proof miss of that quantity stands pending.
+     - tests/test_use.py (a Liberty without rise sigma fails, a listed miss
+       passes only for its own quantity)
+   * - RV2-5
+     - A model line with a misspelled parameter and an initial condition on
+       a missing node passed the runner, because ngspice prints "Model
+       issue" and "ignored" there without the mark the runner knew.
+     - low
+     - The runner fails on "ignored" and "Model issue" too. A build from an
+       empty cache raised neither in any deck.
+     - tests/test_kit.py (three such lines)
+   * - RV2-6
+     - Fitting toxe apart gives dfxtp_1 32 pairs before screening where the
+       plan's budget assumes 28, and the plan's device stage still says
+       that toxe merges into Vfb.
+     - low
+     - The budget is measured again on two cores in CI, and the method
+       document states the new merge rule. The plan's own text is for its
+       owner to change.
+     - The per-stage counts and times that CI prints
