@@ -157,13 +157,19 @@ def test_point_on_a_grid_fails(key, value, message):
 #  Comparison
 # ===========================================================================
 
-@pytest.fixture
-def bench(tmp_path, monkeypatch):
-    # A Liberty built from the case tables, with build/ in a scratch folder.
+def scratch_build(tmp_path, monkeypatch):
+    # build/ in a scratch folder, with the case's cell tables
     build = tmp_path / "build"
     monkeypatch.setattr(liberty, "BUILD", build)
     monkeypatch.setattr(proof, "BUILD", build)
     shutil.copytree(CASES / "liberty_cells", build / "cells")
+    return build
+
+
+@pytest.fixture
+def bench(tmp_path, monkeypatch):
+    # A candidate Liberty built from the case tables.
+    build = scratch_build(tmp_path, monkeypatch)
     config = configuration.load(CONFIG)
     folder = tmp_path / "liberty"
     liberty.build(config, Kit("sky130A"), build / "cells", CASES / "liberty_models", folder,
@@ -449,10 +455,7 @@ def transpose_group(text, group):
 def test_a_transposed_sigma_table_misses_at_point_a(tmp_path, monkeypatch):
     # The committed dfxtp_1 sigma at point A is 10.5 ps for cell_rise, and
     # the same table with its axes swapped reads 22.4 ps there.
-    build = tmp_path / "build"
-    monkeypatch.setattr(liberty, "BUILD", build)
-    monkeypatch.setattr(proof, "BUILD", build)
-    shutil.copytree(CASES / "liberty_cells", build / "cells")
+    scratch_build(tmp_path, monkeypatch)
     config = configuration.load(CONFIG)
     committed = ROOT / "liberty" / CORNER / f"{CELL}.lib"
     folder = tmp_path / "liberty"
