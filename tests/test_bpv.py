@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 from scipy import stats
 
-from zevar import bpv, models
+from zevar.devices import bpv, models
 
 
 # ===========================================================================

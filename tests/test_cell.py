@@ -8,11 +8,12 @@ from pathlib import Path
 
 import pytest
 
-from zevar import bench, cell, ngspice
+from zevar import ngspice
+from zevar.cells import bench, stage as cell
 from zevar import config as configuration
-from zevar.cell import CellError, Pair
+from zevar.cells.stage import CellError, Pair
 from zevar.kit import Kit, KitError
-from zevar.models import ModelError
+from zevar.devices.models import ModelError
 
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = ROOT / "tests" / "cases" / "cell_models"

@@ -8,7 +8,8 @@ from pathlib import Path
 
 import pytest
 
-from zevar import bench, cell, ngspice
+from zevar import ngspice
+from zevar.cells import bench, stage as cell
 from zevar import config as configuration
 from zevar.kit import Kit
 

@@ -8,7 +8,8 @@ import types
 import numpy as np
 import pytest
 
-from zevar import bpv, config, device, devicecheck, models
+from zevar import config
+from zevar.devices import bpv, stage as device, check as devicecheck, models
 from zevar.kit import Kit, KitError
 
 NFET = "sky130_fd_pr__nfet_01v8"

@@ -9,7 +9,8 @@ import numpy as np
 import pytest
 from scipy import stats
 
-from zevar import bpv, config, device, devicecheck, jobs, models, ngspice
+from zevar import config, jobs, ngspice
+from zevar.devices import bpv, stage as device, check as devicecheck, models
 from zevar.kit import Kit
 from zevar.ngspice import NgspiceError
 

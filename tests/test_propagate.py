@@ -11,9 +11,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from zevar import interpolate, propagate
-from zevar.models import ModelError
-from zevar.propagate import PropagationError
+from zevar import interpolate
+from zevar.cells import propagate
+from zevar.devices.models import ModelError
+from zevar.cells.propagate import PropagationError
 
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = ROOT / "tests" / "cases" / "cell_models"

@@ -28,13 +28,13 @@ def _timed(label, action):
 # ===========================================================================
 
 def devices(args, config, kit):
-    from zevar import device
+    from zevar.devices import stage as device
     return _timed("devices", lambda: device.build(
         config, kit, Path(args.models), Path(args.reports), full=args.full))
 
 
 def devices_check(args, config, kit):
-    from zevar import devicecheck
+    from zevar.devices import check as devicecheck
     from zevar import pending as pending_list
     rows = _timed("devices-check", lambda: devicecheck.check(
         config, kit, Path(args.models), Path(args.reports), full=args.full))
@@ -45,14 +45,14 @@ def devices_check(args, config, kit):
 
 
 def cells(args, config, kit):
-    from zevar import cell
+    from zevar.cells import stage as cell
     return _timed("cells", lambda: cell.build(
         config, kit, Path(args.models), Path(args.cells), args.cell, args.corner))
 
 
 def propagate(args, config, kit):
-    from zevar import device
-    from zevar import propagate as propagation
+    from zevar.devices import stage as device
+    from zevar.cells import propagate as propagation
     drawn = {entry["name"]: [d.handle for d in device.device_text(
                  kit, config["section_nominal"], entry["name"]).draws()]
              for entry in config["device"]}

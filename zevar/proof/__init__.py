@@ -11,8 +11,9 @@ from pathlib import Path
 
 import numpy as np
 
-from zevar import bench, liberty, statistics
-from zevar import cell as cell_stage
+from zevar import liberty, statistics
+from zevar.cells import bench
+from zevar.cells import stage as cell_stage
 from zevar import config as configuration
 from zevar import pending as pending_list
 from zevar.jobs import BUILD, Job, run_jobs, seed_of

@@ -11,7 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
-from zevar import bench, statistics
+from zevar import statistics
+from zevar.cells import bench
 from zevar import config as configuration
 from zevar.jobs import BUILD
 from zevar.kit import Kit
@@ -25,8 +26,8 @@ SIGMA_GROUP = {quantity: f"ocv_sigma_{quantity}" for quantity in QUANTITIES}
 # Decimals of every table value and index, in the library's units.
 DIGITS = 7
 
-SOURCE_ROOT = Path(__file__).resolve().parent.parent
-SOURCE_PATTERNS = ("zevar/*.py", "spice/*.sp", "config/library.toml")
+SOURCE_ROOT = Path(__file__).resolve().parents[2]
+SOURCE_PATTERNS = ("zevar/**/*.py", "spice/*.sp", "config/library.toml")
 
 # Keys of the cell stage's files. A rename there is a change here only.
 CELL_KEYS = {
@@ -637,7 +638,7 @@ def render(cell, corner, pins, tables, header, conditions, area_um2, inputs, sou
     for item in inputs:
         text.line(f"/*   {item.kind.ljust(kind_width)}  {item.digest}  {item.name} */")
     text.line(f"/* source digest {source} */")
-    text.line("/* The source digest covers zevar *.py, spice *.sp and config/library.toml. */")
+    text.line("/* The source digest covers the Python files of zevar, spice *.sp and config/library.toml. */")
     for note in notes:
         text.line(f"/* {note}. */")
     text.line()

@@ -9,7 +9,7 @@ import lmfit
 import numpy as np
 from scipy import optimize, stats
 
-from zevar.models import BASE_SCALINGS
+from zevar.devices.models import BASE_SCALINGS
 
 LAW_TERMS = ("a", "b", "c")
 

@@ -14,10 +14,11 @@ from pathlib import Path
 
 import numpy as np
 
-from zevar import bpv, jobs, models, ngspice
+from zevar import jobs, ngspice
+from zevar.devices import bpv, models
 from zevar.kit import DEVICE_INSTANCE, POLARITY, KitError, digest_files, section_text
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = Path(__file__).resolve().parents[2]
 SPICE = ROOT / "spice"
 GENERATOR = "zevar devices"
 STAGE = "devices"

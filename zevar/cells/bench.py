@@ -7,7 +7,7 @@ from pathlib import Path
 
 from zevar import ngspice
 
-TEMPLATE = Path(__file__).resolve().parent.parent / "spice" / "clock_to_q.sp"
+TEMPLATE = Path(__file__).resolve().parents[2] / "spice" / "clock_to_q.sp"
 
 # Share of the swing between the slew thresholds (20 % to 80 %).
 SLEW_SHARE = 0.6

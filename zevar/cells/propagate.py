@@ -8,9 +8,9 @@ from pathlib import Path
 import numpy as np
 
 from zevar import interpolate
-from zevar import models as device_models
+from zevar.devices import models as device_models
 
-GENERATOR = "zevar propagate (zevar.propagate)"
+GENERATOR = "zevar propagate (zevar.cells.propagate)"
 
 QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 

@@ -10,14 +10,15 @@ import re
 from dataclasses import asdict, dataclass
 from pathlib import Path
 
-from zevar import bench, interpolate, ngspice
+from zevar import interpolate, ngspice
+from zevar.cells import bench
 from zevar import config as configuration
-from zevar import models as device_models
+from zevar.devices import models as device_models
 from zevar.jobs import Job, run_jobs
 from zevar.kit import DEVICE_INSTANCE, Kit
 from zevar.kit import section_text as kit_section_text
 
-GENERATOR = "zevar cells (zevar.cell)"
+GENERATOR = "zevar cells (zevar.cells.stage)"
 
 QUANTITIES  = bench.QUANTITIES
 DELAYS      = {"rise": "cell_rise",       "fall": "cell_fall"}
@@ -32,7 +33,7 @@ INSTANCE_HANDLES = ("delvto", "mulu0")
 GRID_KEYS = ("window_slews", "window_points", "window_ramp_share", "window_delay_share",
              "grid_first_ps", "grid_growth", "grid_gap_ps")
 
-CAPACITANCE_TEMPLATE = Path(__file__).resolve().parent.parent / "spice" / "pin_capacitance.sp"
+CAPACITANCE_TEMPLATE = Path(__file__).resolve().parents[2] / "spice" / "pin_capacitance.sp"
 
 
 class CellError(RuntimeError):

@@ -7,7 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
-from zevar import bpv, device, jobs, models, ngspice
+from zevar import jobs, ngspice
+from zevar.devices import bpv, stage as device, models
 
 COMMAND = "zevar devices-check"
 
