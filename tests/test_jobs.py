@@ -2,7 +2,22 @@
 #  test_jobs.py            job keys, seeds and kept results
 # ---------------------------------------------------------------------------
 
+import json
+import os
+import signal
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import pytest
+
 from zevar import jobs
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(CASES))
+import stop_jobs  # noqa: E402
 
 CALLS = []
 
@@ -41,3 +56,108 @@ def test_finished_jobs_are_read_back_not_rerun(tmp_path, monkeypatch, capsys):
     assert CALLS == [1, 2, 3]
     assert [r["square"] for r in second] == [1, 4, 9]
     assert "simulations" in capsys.readouterr().out
+
+
+# ===========================================================================
+#  One serialisation
+# ===========================================================================
+
+def test_fresh_and_kept_results_read_the_same(tmp_path, monkeypatch):
+    # A fresh result comes back through the same JSON as a kept one, so that
+    # its keys are sorted either way.
+    monkeypatch.setattr(jobs, "BUILD", tmp_path)
+    monkeypatch.setenv("ZEVAR_WORKERS", "1")
+    batch = stop_jobs.batch(tmp_path / "marks")[:2]
+    fresh = jobs.run_jobs(batch, "fresh")
+    kept = jobs.run_jobs(batch, "kept")
+    assert fresh == kept
+    assert list(fresh[0]) == ["a", "b", "square", "value"] == list(kept[0])
+
+
+@pytest.mark.parametrize("count", ["1", "3"])
+def test_one_worker_and_several_write_the_same_bytes(tmp_path, monkeypatch, count):
+    monkeypatch.setattr(jobs, "BUILD", tmp_path / count)
+    monkeypatch.setenv("ZEVAR_WORKERS", count)
+    results = jobs.run_jobs(stop_jobs.batch(tmp_path / "marks"), "determinism")
+    written = {p.name: p.read_bytes() for p in (tmp_path / count / "cache" / "stop").iterdir()}
+    assert [r["square"] for r in results] == [0, 1, 4, 9] * 2
+    assert len(written) == 8
+    reference = tmp_path / "reference.json"
+    if reference.exists():
+        assert json.loads(reference.read_text()) == {k: v.decode() for k, v in written.items()}
+    reference.write_text(json.dumps({k: v.decode() for k, v in written.items()}))
+
+
+@pytest.mark.parametrize("value, message", [("two", "not a whole number"), ("0", "at least 1")])
+def test_a_garbled_worker_count_fails(monkeypatch, value, message):
+    monkeypatch.setenv("ZEVAR_WORKERS", value)
+    with pytest.raises(jobs.JobError, match=message):
+        jobs.workers()
+
+
+def test_an_atomic_write_leaves_no_part_file(tmp_path):
+    path = jobs.write_atomic(tmp_path / "deep" / "record.json", "{}")
+    assert path.read_text() == "{}"
+    assert [p.name for p in path.parent.iterdir()] == ["record.json"]
+
+
+# ===========================================================================
+#  Stop and resume
+# ===========================================================================
+
+def alive(pid):
+    try:
+        os.kill(pid, 0)
+    except ProcessLookupError:
+        return False
+    stat = Path(f"/proc/{pid}/stat")
+    return stat.exists() and stat.read_text().split()[2] != "Z"
+
+
+def wait_for(condition, polls=300):
+    # polls of 0.1 s, a bound on a test that must not hang
+    for _ in range(polls):
+        if condition():
+            return True
+        time.sleep(0.1)
+    return False
+
+
+def run_driver(build, marks, workers="2"):
+    environment = dict(os.environ, ZEVAR_BUILD=str(build), ZEVAR_WORKERS=workers,
+                       PYTHONPATH=f"{ROOT}{os.pathsep}{CASES}")
+    return subprocess.Popen([sys.executable, str(CASES / "stop_jobs.py"), str(marks)],
+                            env=environment, stdout=subprocess.PIPE, text=True)
+
+
+@pytest.mark.parametrize("stop", [signal.SIGTERM, signal.SIGINT])
+def test_a_stopped_run_leaves_no_process_and_resumes_to_the_same_bytes(tmp_path, stop):
+    marks = tmp_path / "marks"
+    marks.mkdir()
+    (marks / "hold").write_text("")
+    stopped = tmp_path / "stopped"
+    driver = run_driver(stopped, marks)
+    cache = stopped / "cache" / "stop"
+
+    # stop once the four quick jobs are kept and two held jobs run
+    assert wait_for(lambda: len(list(marks.glob("*.pids"))) == 2
+                    and len(list(cache.glob("*.json"))) == 4)
+    pids = [int(p) for f in marks.glob("*.pids") for p in f.read_text().split()]
+    driver.send_signal(stop)
+    driver.communicate(timeout=30)
+    assert driver.returncode != 0
+    assert wait_for(lambda: not any(alive(pid) for pid in pids)), pids
+    assert not list(cache.glob(".*.part"))
+
+    # the rerun runs only the four held jobs
+    (marks / "hold").unlink()
+    rerun = run_driver(stopped, marks)
+    output, _ = rerun.communicate(timeout=60)
+    assert rerun.returncode == 0 and "run     4" in output
+
+    clean = tmp_path / "clean"
+    whole = run_driver(clean, marks)
+    output, _ = whole.communicate(timeout=60)
+    assert whole.returncode == 0 and "run     8" in output
+    files = {p.name: p.read_bytes() for p in cache.iterdir()}
+    assert files == {p.name: p.read_bytes() for p in (clean / "cache" / "stop").iterdir()}

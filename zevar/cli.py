@@ -174,6 +174,7 @@ COMMANDS = {
 def parser():
     top = argparse.ArgumentParser(prog="zevar", description="LVF sigma by propagation of variance")
     top.add_argument("--config", default="config/library.toml")
+    top.add_argument("--debug", action="store_true", help="a traceback for every error")
     sub = top.add_subparsers(dest="command", required=True)
     for name, (_, text) in COMMANDS.items():
         command = sub.add_parser(name, help=text)
@@ -192,12 +193,34 @@ def parser():
     return top
 
 
+# Commands that read no kit file, so that they run where no kit is installed.
+WITHOUT_KIT = {"pending", "publish"}
+
+
+def _is_project_error(error):
+    return type(error).__module__.split(".")[0] == "zevar" or isinstance(error, OSError)
+
+
 def main(argv=None):
     args = parser().parse_args(argv)
-    config = configuration.load(args.config)
-    kit = Kit(config["kit"], netlists=config.get("netlists"))
-    function = COMMANDS[args.command][0]
-    result = function(args, config, kit)
+    try:
+        config = configuration.load(args.config)
+        kit = None
+        if args.command not in WITHOUT_KIT:
+            kit = Kit(config["kit"], netlists=config.get("netlists"))
+        function = COMMANDS[args.command][0]
+        result = function(args, config, kit)
+    except KeyboardInterrupt:
+        print(f"zevar {args.command}: stopped", file=sys.stderr, flush=True)
+        return 130
+    except Exception as error:
+        # One line for a fault of the input or the run; the traceback only
+        # under --debug, or for a fault of the program itself.
+        if args.debug or not _is_project_error(error):
+            raise
+        message = " ".join(str(error).split()) or type(error).__name__
+        print(f"zevar {args.command}: {message}", file=sys.stderr, flush=True)
+        return 2
     return result if isinstance(result, int) else 0
 
 

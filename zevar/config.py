@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-#  config.py               read config/library.toml
+#  config.py               read and check config/library.toml
 # ---------------------------------------------------------------------------
 
 import tomllib
@@ -12,14 +12,193 @@ class ConfigError(RuntimeError):
     pass
 
 
+# ===========================================================================
+#  Schema
+# ===========================================================================
+
+NUMBER  = "a number"
+INTEGER = "a whole number"
+TEXT    = "a string"
+FLAG    = "true or false"
+
+# A key ending in "?" may be left out. A list holds one kind of element.
+PAIR = [NUMBER]
+
+SCHEMA = {
+    "kit":              TEXT,
+    "library":          TEXT,
+    "section_nominal":  TEXT,
+    "section_mismatch": TEXT,
+    "vdd":              NUMBER,
+    "netlists?":        TEXT,
+    "built_corners":    [TEXT],
+    "header_corner":    TEXT,
+    "corner": [{
+        "name":   TEXT,
+        "temp_c": NUMBER,
+    }],
+    "devices": {
+        "temp_c":          NUMBER,
+        "instances":       INTEGER,
+        "deck_instances":  INTEGER,
+        "drain_v":         [NUMBER],
+        "body_v":          [NUMBER],
+        "sweep_drain_v":   NUMBER,
+        "sweep_step_v":    NUMBER,
+        "near_threshold":  NUMBER,
+        "handle_bound":    NUMBER,
+        "merge_above":     NUMBER,
+        "carry_share":     NUMBER,
+        "carry_errors":    NUMBER,
+        "linearity_bound": NUMBER,
+        "f_test_alpha":    NUMBER,
+        "resampled_fits":  INTEGER,
+        "check_bound":     NUMBER,
+    },
+    "device": [{
+        "name":             TEXT,
+        "l_levels":         [NUMBER],
+        "w_levels":         [NUMBER],
+        "full_grid?":       FLAG,
+        "held_out":         [PAIR],
+        "ci_playback":      [PAIR],
+        "cell_geometries":  [PAIR],
+        "law_terms":        [TEXT],
+        "full_build_only?": FLAG,
+    }],
+    "cells": {
+        "slews":                 INTEGER,
+        "slew_min_ns":           NUMBER,
+        "slew_max_ns":           NUMBER,
+        "loads":                 INTEGER,
+        "load_min_ff":           NUMBER,
+        "max_output_slew_ns":    NUMBER,
+        "null_step_ps":          NUMBER,
+        "screen_share":          NUMBER,
+        "ci_cells":              [TEXT],
+        "search_high_ff":        NUMBER,
+        "search_probes":         INTEGER,
+        "search_iterations":     INTEGER,
+        "search_tolerance":      NUMBER,
+        "search_settle_slews":   NUMBER,
+        "search_step_ns":        NUMBER,
+        "trtol":                 NUMBER,
+        "coarse_step_ns":        NUMBER,
+        "fine_step_ns":          NUMBER,
+        "window_slews":          NUMBER,
+        "window_points":         INTEGER,
+        "window_ramp_share":     NUMBER,
+        "window_delay_share":    NUMBER,
+        "grid_first_ps":         NUMBER,
+        "grid_growth":           NUMBER,
+        "grid_gap_ps":           NUMBER,
+        "points_per_job":        INTEGER,
+        "capacitance_slew_ns":   NUMBER,
+        "capacitance_settle_ns": NUMBER,
+    },
+    "cell": [{
+        "name":   TEXT,
+        "clock":  TEXT,
+        "data":   TEXT,
+        "output": TEXT,
+        "arcs":   [TEXT],
+    }],
+    "proof": {
+        "samples":     INTEGER,
+        "decks":       INTEGER,
+        "copies":      INTEGER,
+        "bound_share": NUMBER,
+        "bound_ps":    NUMBER,
+        "confidence":  NUMBER,
+        "grid_margin": NUMBER,
+        "delay_a": {
+            "slew_ns":       NUMBER,
+            "load_interval": INTEGER,
+            "load_fraction": NUMBER,
+        },
+        "delay_b": {
+            "slew_ns":       NUMBER,
+            "load_interval": INTEGER,
+            "load_fraction": NUMBER,
+        },
+    },
+}
+
+
+def _kind(value):
+    if isinstance(value, bool):
+        return f"{str(value).lower()}"
+    if isinstance(value, str):
+        return f"the string {value!r}"
+    if isinstance(value, (list, dict)):
+        return "a list" if isinstance(value, list) else "a table"
+    return f"{value!r}"
+
+
+def _describe(spec):
+    if isinstance(spec, list):
+        return f"a list of {_describe(spec[0])}s" if not isinstance(spec[0], (list, dict)) \
+            else "a list"
+    if isinstance(spec, dict):
+        return "a table"
+    return spec
+
+
+def _fits(value, spec):
+    if spec == NUMBER:
+        return isinstance(value, (int, float)) and not isinstance(value, bool)
+    if spec == INTEGER:
+        return isinstance(value, int) and not isinstance(value, bool)
+    if spec == TEXT:
+        return isinstance(value, str)
+    if spec == FLAG:
+        return isinstance(value, bool)
+    raise ConfigError(f"the schema holds an unknown type {spec!r}")
+
+
+def check(value, spec, where, path):
+    # One line for the first fault: file, key and the type it must have.
+    if isinstance(spec, dict):
+        if not isinstance(value, dict):
+            raise ConfigError(f"{path}: {where or 'the file'} must be a table, not "
+                              f"{_kind(value)}")
+        for key, inner in spec.items():
+            name = key.rstrip("?")
+            label = f"{where}.{name}" if where else name
+            if name not in value:
+                if key.endswith("?"):
+                    continue
+                raise ConfigError(f"{path}: key {label} is missing, it must be "
+                                  f"{_describe(inner)}")
+            check(value[name], inner, label, path)
+        known = {key.rstrip("?") for key in spec}
+        for name in value:
+            if name not in known:
+                label = f"{where}.{name}" if where else name
+                raise ConfigError(f"{path}: key {label} is not a key of the configuration")
+    elif isinstance(spec, list):
+        if not isinstance(value, list):
+            raise ConfigError(f"{path}: {where} must be {_describe(spec)}, not {_kind(value)}")
+        for index, item in enumerate(value):
+            check(item, spec[0], f"{where}[{index}]", path)
+    elif not _fits(value, spec):
+        raise ConfigError(f"{path}: {where} must be {spec}, not {_kind(value)}")
+
+
+# ===========================================================================
+#  Reading
+# ===========================================================================
+
 def load(path=DEFAULT):
     path = Path(path)
     if not path.is_file():
         raise ConfigError(f"configuration {path} is missing")
     try:
-        return tomllib.loads(path.read_text())
+        data = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise ConfigError(f"configuration {path} cannot be read: {error}") from error
+    check(data, SCHEMA, "", path)
+    return data
 
 
 def corner(config, name):

@@ -7,6 +7,8 @@ import shutil
 import subprocess
 from pathlib import Path
 
+from zevar.jobs import die_with_parent
+
 
 class NgspiceError(RuntimeError):
     pass
@@ -53,7 +55,7 @@ def run(deck, folder, name="deck"):
     deck_path = folder / f"{name}.sp"
     deck_path.write_text(deck)
     done = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder,
-                          capture_output=True, text=True)
+                          capture_output=True, text=True, preexec_fn=die_with_parent)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     if done.returncode != 0:
