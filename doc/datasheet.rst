@@ -14,7 +14,7 @@ figure below comes from ``make run`` followed by ``zevar publish`` at commit
 682c786, unless its sentence names another run.
 
 The cell is simulated on the C-only extraction of the kit's layout, as
-section 1 of the Zevar method explains. Setup, hold, pulse width, leakage
+section 7 of the Zevar method explains. Setup, hold, pulse width, leakage
 and internal power follow in release 3 and stand in signoff/pending.
 
 2. Device models

@@ -1,4 +1,7 @@
 * clock-to-Q of {cell} at {corner}, slew {slew_ns} ns, {copies} copies
+* ---------------------------------------------------------------------------
+*  clock_to_q.sp           clock-to-Q bench of a flip-flop
+* ---------------------------------------------------------------------------
 
 .option scale=1e-6 {seed_option}
 .option reltol=1e-4 {options}

@@ -1,4 +1,7 @@
 * handle check of {device}, W {w_um} um, L {l_um} um, kit draws fixed at one sigma
+* ---------------------------------------------------------------------------
+*  device_handles.sp       parameter handles against the kit's fixed draws
+* ---------------------------------------------------------------------------
 
 {kit_models}
 

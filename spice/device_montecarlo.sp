@@ -1,4 +1,7 @@
 * kit mismatch Monte Carlo of {device}, W {w_um} um, L {l_um} um, {instances} instances, seed {seed}
+* ---------------------------------------------------------------------------
+*  device_montecarlo.sp    kit mismatch Monte Carlo of one geometry
+* ---------------------------------------------------------------------------
 
 {kit_models}
 

@@ -1,4 +1,7 @@
 * model playback of {device}, W {w_um} um, L {l_um} um, {instances} instances, seed {seed}
+* ---------------------------------------------------------------------------
+*  device_playback.sp      fitted mismatch model drawn per instance
+* ---------------------------------------------------------------------------
 
 {kit_models}
 

@@ -1,4 +1,7 @@
 * sensitivities of {device}, W {w_um} um, L {l_um} um, one nominal instance
+* ---------------------------------------------------------------------------
+*  device_sensitivity.sp   handle steps on one nominal instance
+* ---------------------------------------------------------------------------
 
 {kit_models}
 

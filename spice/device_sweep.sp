@@ -1,4 +1,7 @@
 * nominal gate sweep of {device}, W {w_um} um, L {l_um} um, drain {drain_v} V
+* ---------------------------------------------------------------------------
+*  device_sweep.sp         nominal gate sweep for the bias levels
+* ---------------------------------------------------------------------------
 
 {kit_models}
 

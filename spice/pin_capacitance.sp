@@ -1,7 +1,7 @@
+* pin capacitance of {cell} at {corner}, input slew {slew_ns} ns
 * ---------------------------------------------------------------------------
 *  pin_capacitance.sp      input charge over swing of a cell's pins
 * ---------------------------------------------------------------------------
-* {cell} at {corner}, input slew {slew_ns} ns
 
 .option scale=1e-6
 .option reltol=1e-4 trtol=1

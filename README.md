@@ -35,7 +35,7 @@ proper only where the proof has passed its present values at every point.
 
 Cells are simulated on the extraction of the kit's layout that signoff
 simulates too, not on the kit's plain netlist, which has no drain and source
-areas. Section 1 of the Zevar method gives the reason and the figures.
+areas. Section 7 of the Zevar method gives the reason and the figures.
 
 `zevar publish` copies the built device models and Liberty files over the
 committed ones in models/ and liberty/. The committed files say that they are
