@@ -20,9 +20,9 @@ def test_pair_variance_is_twice_the_single_variance():
     assert bpv.pair_variance([1.0, 2.0, 3.0, 4.0]) == pytest.approx(10 / 3, rel=1e-12)
 
 
-def test_sampling_sd_by_hand():
+def test_sampling_deviation_by_hand():
     # E sqrt(2/(n-1)) with n = 1001: 2 x sqrt(2/1000)
-    assert bpv.sampling_sd(2.0, 1001) == pytest.approx(2 * math.sqrt(0.002), rel=1e-12)
+    assert bpv.sampling_deviation(2.0, 1001) == pytest.approx(2 * math.sqrt(0.002), rel=1e-12)
 
 
 @pytest.mark.parametrize("samples, message", [
@@ -50,11 +50,11 @@ def test_fit_recovers_exact_variances_and_anova_adds_up():
     fit = bpv.fit_geometry(measured, squared, 1000, ["a", "b", "c"])
     assert fit.variances == pytest.approx(truth, rel=1e-6, abs=1e-12)
     anova = fit.anova
-    assert anova["regression"]["dof"] == 3
-    assert anova["residual"]["dof"] == 37
-    assert anova["uncorrected_total"]["dof"] == 40
-    assert anova["regression"]["ss"] + anova["residual"]["ss"] == pytest.approx(
-        anova["uncorrected_total"]["ss"], rel=1e-9)
+    assert anova["regression"]["degrees_of_freedom"] == 3
+    assert anova["residual"]["degrees_of_freedom"] == 37
+    assert anova["uncorrected_total"]["degrees_of_freedom"] == 40
+    assert anova["regression"]["sum_of_squares"] + anova["residual"]["sum_of_squares"] == (
+        pytest.approx(anova["uncorrected_total"]["sum_of_squares"], rel=1e-9))
 
 
 def test_bound_holds_a_negative_variance_at_zero():
@@ -146,7 +146,7 @@ def test_stated_error_matches_the_spread_over_fresh_instances():
     ratio = np.asarray(fit.errors) / spread
     assert np.all((ratio > 1 / 1.5) & (ratio < 1.5)), ratio
     # the residual mean square alone states errors far below the spread
-    mean_square = fit.anova["residual"]["ms"]
+    mean_square = fit.anova["residual"]["mean_square"]
     assert np.all(np.sqrt(mean_square) * np.asarray(fit.asymptotic) < spread / 1.5)
 
 
@@ -329,10 +329,10 @@ def test_law_and_device_model_by_hand():
 def test_f_test_just_past_the_threshold():
     alpha, points, full = 0.05, 7, 3
     critical = stats.f.ppf(1 - alpha, 1, points - full)
-    ssr_full = 4.0
+    full_residual = 4.0
     for factor, kept in ((1.000001, True), (0.999999, False)):
-        ssr_reduced = ssr_full * (1 + factor * critical / (points - full))
-        statistic, probability = bpv.f_test(ssr_reduced, ssr_full, points, full)
+        reduced_residual = full_residual * (1 + factor * critical / (points - full))
+        statistic, probability = bpv.f_test(reduced_residual, full_residual, points, full)
         assert statistic == pytest.approx(factor * critical, rel=1e-9)
         assert (probability < alpha) is kept
 
@@ -342,23 +342,23 @@ GEOMETRY = [(0.42, 0.15), (7.0, 4.0), (0.79, 0.29), (0.42, 0.29), (0.79, 0.15), 
 
 
 def test_law_with_all_local_terms_is_recovered():
-    w = [g[0] for g in GEOMETRY]
-    l = [g[1] for g in GEOMETRY]
+    w = [width for width, _ in GEOMETRY]
+    l = [length for _, length in GEOMETRY]
     truth = bpv.law_value("1/(WL)", 1e-5, 0.0645, 0.254, 0.056, w, l)
     errors = truth * 0.02
     law = bpv.fit_law("1/(WL)", w, l, truth, errors, ["a", "b", "c"], 0.05)
-    assert [d.kept for d in law.decisions] == [True, True, True]
+    assert [decision.kept for decision in law.decisions] == [True, True, True]
     assert law.value(0.42, 0.15) == pytest.approx(truth[0], rel=1e-4)
     assert law.coefficient == pytest.approx(1e-5, rel=1e-3)
 
 
 def test_law_of_a_plain_area_variance_keeps_no_term():
-    w = [g[0] for g in GEOMETRY]
-    l = [g[1] for g in GEOMETRY]
+    w = [width for width, _ in GEOMETRY]
+    l = [length for _, length in GEOMETRY]
     truth = bpv.law_value("1/(WL)", 2e-5, 0, 0, 0, w, l)
     noise = np.array([1.01, 0.99, 1.005, 0.995, 1.0, 1.01, 0.99])
     law = bpv.fit_law("1/(WL)", w, l, truth * noise, truth * 0.02, ["a", "b", "c"], 0.05)
-    assert not any(d.kept for d in law.decisions)
+    assert not any(decision.kept for decision in law.decisions)
     assert (law.a_um, law.b_um, law.c_um2) == (0.0, 0.0, 0.0)
 
 
@@ -375,8 +375,8 @@ def test_area_term_alone_by_hand():
 
 
 def test_tiny_variances_are_fitted_on_their_own_scale():
-    w = [g[0] for g in GEOMETRY]
-    l = [g[1] for g in GEOMETRY]
+    w = [width for width, _ in GEOMETRY]
+    l = [length for _, length in GEOMETRY]
     truth = bpv.law_value("1/(WL)", 3e-21, 0, 0, 0, w, l)
     law = bpv.fit_law("1/(WL)", w, l, truth, truth * 0.05, [], 0.05)
     assert law.coefficient == pytest.approx(3e-21, rel=1e-6)

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-#  test_device.py          device stage without ngspice: design, kit text
+#  test_device.py          device stage without ngspice
 # ---------------------------------------------------------------------------
 
 import math
@@ -9,8 +9,9 @@ import numpy as np
 import pytest
 
 from zevar import config
-from zevar.devices import bpv, stage as device, check as devicecheck, models
-from zevar.kit import Kit, KitError
+from zevar.devices import ROOT, DeviceError, bpv, check, decks, design, fit, models
+from zevar.kit import Kit
+from zevar.kit.cards import device_text
 
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET_HVT = "sky130_fd_pr__pfet_01v8_hvt"
@@ -32,32 +33,32 @@ def kit():
 # ===========================================================================
 
 def test_incomplete_design_holds_the_cell_geometry(settings):
-    geometries = device.design(config.device(settings, NFET))
+    geometries = design.design(config.device(settings, NFET))
     assert len(geometries) == 7
-    assert geometries[0] == device.Geometry(w_um=0.42, l_um=0.15)
-    assert device.Geometry(w_um=0.79, l_um=4.0) not in geometries
+    assert geometries[0] == design.Geometry(w_um=0.42, l_um=0.15)
+    assert design.Geometry(w_um=0.79, l_um=4.0) not in geometries
 
 
 def test_special_design_is_the_full_grid(settings):
-    assert len(device.design(config.device(settings, SPECIAL))) == 9
+    assert len(design.design(config.device(settings, SPECIAL))) == 9
 
 
 def test_centre_level_off_the_harmonic_mean_fails():
     entry = {"name": "nokit_device", "l_levels": [0.15, 0.35, 4.0], "w_levels": [0.42, 0.79, 7.0]}
-    with pytest.raises(device.DeviceError, match="centre L"):
-        device.design(entry)
+    with pytest.raises(DeviceError, match="centre L"):
+        design.design(entry)
 
 
 def test_a_fitted_geometry_cannot_be_held_out(settings):
     entry = dict(config.device(settings, NFET), ci_playback=[[0.15, 0.42]])
-    with pytest.raises(device.DeviceError, match="both fitted and held out"):
-        device.held_out(entry, full=False)
+    with pytest.raises(DeviceError, match="both fitted and held out"):
+        design.held_out(entry, full=False)
 
 
 def test_bias_set_reverses_the_signs_for_pfets():
     levels = [[0.5, 1.0, 1.4, 1.8]] * 3
-    n_points = device.bias_points("n", [0.1, 0.9, 1.8], [0.0, -0.9, -1.8], levels)
-    p_points = device.bias_points("p", [0.1, 0.9, 1.8], [0.0, -0.9, -1.8], levels)
+    n_points = design.bias_points("n", [0.1, 0.9, 1.8], [0.0, -0.9, -1.8], levels)
+    p_points = design.bias_points("p", [0.1, 0.9, 1.8], [0.0, -0.9, -1.8], levels)
     assert len(n_points) == 36
     assert n_points[5] == [0.1, 1.0, -0.9]
     assert p_points[5] == [-0.1, -1.0, 0.9]
@@ -78,7 +79,7 @@ def sweep(peak_gm_at=1.0):
 
 def test_gate_levels_from_a_sweep_by_hand():
     gate, current, gm = sweep()
-    levels = device.gate_levels(gate, current, gm, 1.8, 0.8)
+    levels = design.gate_levels(gate, current, gm, 1.8, 0.8)
     # gm/ID = slope below threshold and about slope / (1 + slope (Vg - Vt))
     # just above it, so 80 % of the peak is reached near Vt + 0.25 / slope
     slope = 1 / (1.5 * 0.02585)
@@ -90,108 +91,15 @@ def test_gate_levels_from_a_sweep_by_hand():
 
 def test_gm_peak_at_the_sweep_end_fails():
     gate, current, gm = sweep(peak_gm_at=2.5)
-    with pytest.raises(device.DeviceError, match="do not rise"):
-        device.gate_levels(gate, current, gm, 1.8, 0.8)
+    with pytest.raises(DeviceError, match="do not rise"):
+        design.gate_levels(gate, current, gm, 1.8, 0.8)
 
 
 def test_zero_current_in_a_sweep_fails():
     gate, current, gm = sweep()
     current[3] = 0.0
-    with pytest.raises(device.DeviceError, match="zero drain current"):
-        device.gate_levels(gate, current, gm, 1.8, 0.8)
-
-
-# ===========================================================================
-#  Kit text and the kit's own formulas
-# ===========================================================================
-
-def test_nfet_sigma_by_hand(kit):
-    # 3.356e-3 / sqrt(W L) times the kit's width and length factor
-    w, l = 0.42, 0.15
-    hand = (3.356e-3 / math.sqrt(w * l) * (0.064 / l + 0.992) * (0.245 / w + 0.965)
-            * (0.056 / (w * l) + 0.999))
-    text = device.device_text(kit, "tt", NFET)
-    draw, = text.draws()
-    assert (draw.target, draw.handle) == ("delvto", "delvto")
-    assert text.sigma(draw, w, l) == pytest.approx(hand, rel=1e-9)
-    assert hand == pytest.approx(0.05545, rel=1e-3)
-
-
-def test_pfet_hvt_sigma_by_hand(kit):
-    text = device.device_text(kit, "tt", PFET_HVT)
-    draw, = text.draws()
-    assert text.sigma(draw, 0.42, 0.15) == pytest.approx(5.5e-3 / math.sqrt(0.063), rel=1e-9)
-
-
-def test_special_draws_by_hand(kit):
-    text = device.device_text(kit, "tt", SPECIAL)
-    sigma = {d.target: text.sigma(d, 0.36, 0.15) for d in text.draws()}
-    area = math.sqrt(0.36 * 0.15)
-    assert sigma["vth0"] == pytest.approx(3.356e-3 / area, rel=1e-9)
-    assert sigma["toxe"] == pytest.approx(4.148e-9 * 3.443e-3 / area, rel=1e-9)
-    assert sigma["voff"] == pytest.approx(0.007 / area, rel=1e-9)
-    assert {d.target: d.handle for d in text.draws()} == {
-        "toxe": "toxe", "vth0": "delvto", "voff": "voff"}
-
-
-def test_model_bins(kit):
-    # W 0.39 um lies on the edge of both special bins; ngspice takes the later card
-    special = device.device_text(kit, "tt", SPECIAL)
-    assert special.model_bin(0.39, 0.15) == "sky130_fd_pr__special_nfet_01v8__model.1"
-    assert special.model_bin(0.42, 0.18) == "sky130_fd_pr__special_nfet_01v8__model.0"
-    assert device.device_text(kit, "tt", NFET).model_bin(0.42, 0.15) == "nshort_model.48"
-    with pytest.raises(KitError, match="no model bin"):
-        special.model_bin(1.0, 0.15)
-
-
-def test_fixed_copy_fixes_one_draw_and_renames(kit):
-    text = device.device_text(kit, "tt", SPECIAL)
-    draw = next(d for d in text.draws() if d.target == "voff")
-    copy = text.fixed_copy(draw, "zevar_fixed_voff", 1.0)
-    assert copy.lstrip().lower().startswith(".subckt  zevar_fixed_voff".lower()[:8])
-    assert "zevar_fixed_voff" in copy.splitlines()[0]
-    assert ".ends zevar_fixed_voff" in copy
-    voff_lines = [line for line in copy.splitlines() if line.startswith("+ voff =")]
-    assert voff_lines and all("AGAUSS" not in line and "(1.0)" in line for line in voff_lines)
-    assert copy.count("MC_MM_SWITCH*AGAUSS(0,1.0,1)") == 2 * len(voff_lines)
-
-
-def test_kit_text_holds_the_device_and_no_diodes(kit):
-    special = device.kit_models(kit, "tt_mm", SPECIAL)
-    assert ".param MC_MM_SWITCH=1" in special
-    assert "sky130_fd_pr__special_nfet_01v8__tt.pm3.spice" in special
-    assert "models_global.spice" in special
-    assert "models_fet.spice" not in special
-    assert "models_fet.spice" in device.kit_models(kit, "tt", NFET)
-    assert "diode" not in special and "models_bjt" not in special
-
-
-def test_unknown_kit_and_missing_files_fail(tmp_path):
-    with pytest.raises(KitError, match="nokit"):
-        Kit("nokit")
-    with pytest.raises(KitError, match="missing"):
-        Kit("sky130A", pdk_root=tmp_path)
-
-
-def test_missing_section_fails(kit):
-    with pytest.raises(KitError, match="section nokit"):
-        device.kit_models(kit, "nokit", NFET)
-
-
-@pytest.mark.parametrize("text, message", [
-    ("{gauss(0, 1, 1)}", "unknown random function"),
-    ("{undefined_name * 2}", "not defined"),
-    ("{1 +* 2}", "cannot read"),
-])
-def test_garbled_kit_expressions_fail(text, message):
-    with pytest.raises(KitError, match=message):
-        device.evaluate(text, device.Scope({}), 0.0)
-
-
-def test_kit_expression_by_hand():
-    scope = device.Scope({"a": "{2*b}", "b": "3"}, fixed={"l": 0.15})
-    value = device.evaluate("{a*AGAUSS(0,1.0,1)/sqrt(l) + 1u}", scope, 1.0)
-    assert value == pytest.approx(6 / math.sqrt(0.15) + 1e-6, rel=1e-12)
+    with pytest.raises(DeviceError, match="zero drain current"):
+        design.gate_levels(gate, current, gm, 1.8, 0.8)
 
 
 # ===========================================================================
@@ -200,36 +108,36 @@ def test_kit_expression_by_hand():
 
 @pytest.mark.parametrize("error, passed", [(0.0199, True), (0.0201, False)])
 def test_handle_check_just_past_its_bound(error, passed):
-    measured = device.handle_error([0.3, 0.4], [0.3 * (1 + error), 0.4 * (1 + error)])
+    measured = decks.handle_error([0.3, 0.4], [0.3 * (1 + error), 0.4 * (1 + error)])
     assert measured == pytest.approx(error, rel=1e-9)
-    inputs = device.DeviceInputs(NFET, [], {}, {}, {}, {}, {"W0.42_L0.15": {
+    inputs = fit.DeviceInputs(NFET, [], {}, {}, {}, {}, {"W0.42_L0.15": {
         "delvto": {"lnid": measured, "gmid": 0.0}}}, {}, [], {})
-    assert (device.handle_check_misses(inputs, 0.02) == []) is passed
+    assert (fit.handle_check_misses(inputs, 0.02) == []) is passed
 
 
 def test_handle_check_of_a_draw_that_moves_nothing_fails():
-    with pytest.raises(device.DeviceError, match="moved no response"):
-        device.handle_error([0.0, 0.0], [0.1, 0.0])
+    with pytest.raises(DeviceError, match="moved no response"):
+        decks.handle_error([0.0, 0.0], [0.1, 0.0])
 
 
 def test_missing_or_garbled_values_fail(tmp_path):
     (tmp_path / "deck.log").write_text("@m.x1.m[id] = 1.5e-06\n@m.x1.m[id] = garbled\nd = 0.1\n")
-    values = device.read_values(tmp_path, "deck")
-    assert device.series(values, "@m.x1.m[id]", 1) == [1.5e-06]
-    with pytest.raises(device.DeviceError, match="printed 1 values"):
-        device.series(values, "d", 2)
-    with pytest.raises(device.DeviceError, match="printed 0 values"):
-        device.series(values, "g", 1)
+    values = decks.read_values(tmp_path, "deck")
+    assert decks.series(values, "@m.x1.m[id]", 1) == [1.5e-06]
+    with pytest.raises(DeviceError, match="printed 1 values"):
+        decks.series(values, "d", 2)
+    with pytest.raises(DeviceError, match="printed 0 values"):
+        decks.series(values, "g", 1)
 
 
 def test_zero_current_response_fails():
-    with pytest.raises(device.DeviceError, match="zero"):
-        device._responses([1e-6, 0.0], [1e-5, 1e-5])
+    with pytest.raises(DeviceError, match="zero"):
+        decks.responses([1e-6, 0.0], [1e-5, 1e-5])
 
 
 def test_missing_template_fails():
-    with pytest.raises(device.DeviceError, match="template"):
-        device.render("device_nokit.sp")
+    with pytest.raises(DeviceError, match="template"):
+        decks.render("device_nokit.sp")
 
 
 # ===========================================================================
@@ -250,9 +158,9 @@ def sensitivity_of(columns):
 def test_screen_steps_a_handle_just_past_the_share(share, stepped):
     # delvto holds pair variance 2 on a unit column, and voff the share asked.
     voff = 2 * share / (1 - share)
-    fit = first_fit(["delvto", "voff", "k1"], [2.0, voff, 0.0])
+    first = first_fit(["delvto", "voff", "k1"], [2.0, voff, 0.0])
     sensitivity = sensitivity_of({"delvto": (1.0, 1.0), "voff": (1.0, 0.0), "k1": (1.0, 1.0)})
-    sigmas = device.screen_sigmas(fit, sensitivity, 0.01)
+    sigmas = fit.screen_sigmas(first, sensitivity, 0.01)
     assert sigmas["delvto"] == pytest.approx(1.0, rel=1e-12)
     assert ("voff" in sigmas) is stepped
     assert "k1" not in sigmas
@@ -263,8 +171,10 @@ def stepped_nodes(sigma, slopes, bends):
     x = bpv.SPREAD * sigma
     return {"nominal": {"lnid": [0.0], "gmid": [0.0]},
             "handles": {"delvto": {
-                "up":   {r: [slopes[r] * x + bends[r] * x * x] for r in slopes},
-                "down": {r: [-slopes[r] * x + bends[r] * x * x] for r in slopes},
+                "up":   {response: [slopes[response] * x + bends[response] * x * x]
+                         for response in slopes},
+                "down": {response: [-slopes[response] * x + bends[response] * x * x]
+                         for response in slopes},
                 "step": x}}}
 
 
@@ -272,26 +182,26 @@ def test_screen_error_by_hand():
     # For ln(ID) delvto (slope 2, bend 0.5, sigma 0.1) gives 0.04 + 2 x 0.25 x
     # 1e-4 and voff (slope 1, sigma 0.2) a linear 0.04, so the error is
     # 5e-5 / 0.08. For gm/ID delvto is straight and the error is zero.
-    fit = first_fit(["delvto", "voff"], [2 * 0.1 ** 2, 2 * 0.2 ** 2])
+    first = first_fit(["delvto", "voff"], [2 * 0.1 ** 2, 2 * 0.2 ** 2])
     sensitivity = sensitivity_of({"delvto": (2.0, 1.0), "voff": (1.0, 0.5)})
     stepped = stepped_nodes(0.1, {"lnid": 2.0, "gmid": 1.0}, {"lnid": 0.5, "gmid": 0.0})
-    errors = device.screen_errors(fit, sensitivity, stepped, {"delvto": 0.1})
+    errors = fit.screen_errors(first, sensitivity, stepped, {"delvto": 0.1})
     assert errors == pytest.approx([5e-5 / 0.08, 0.0], abs=1e-15)
 
 
 def test_screen_of_an_unstepped_or_wrongly_stepped_handle_fails():
-    fit = first_fit(["delvto", "voff"], [2 * 0.1 ** 2, 2 * 0.2 ** 2])
+    first = first_fit(["delvto", "voff"], [2 * 0.1 ** 2, 2 * 0.2 ** 2])
     sensitivity = sensitivity_of({"delvto": (2.0, 1.0), "voff": (1.0, 0.5)})
     stepped = stepped_nodes(0.1, {"lnid": 2.0, "gmid": 1.0}, {"lnid": 0.5, "gmid": 0.0})
-    with pytest.raises(device.DeviceError, match="did not step voff"):
-        device.screen_errors(fit, sensitivity, stepped, {"delvto": 0.1, "voff": 0.2})
-    with pytest.raises(device.DeviceError, match="stepped by"):
-        device.screen_errors(fit, sensitivity, stepped, {"delvto": 0.2})
+    with pytest.raises(DeviceError, match="did not step voff"):
+        fit.screen_errors(first, sensitivity, stepped, {"delvto": 0.1, "voff": 0.2})
+    with pytest.raises(DeviceError, match="stepped by"):
+        fit.screen_errors(first, sensitivity, stepped, {"delvto": 0.2})
 
 
 def test_linearity_step_that_is_not_positive_fails(tmp_path):
-    with pytest.raises(device.DeviceError, match="not positive"):
-        device.linearity_job(tmp_path, NFET, 0.42, 0.15, [[0.1, 0.9, 0.0]], "", "", 25,
+    with pytest.raises(DeviceError, match="not positive"):
+        decks.linearity_job(tmp_path, NFET, 0.42, 0.15, [[0.1, 0.9, 0.0]], "", "", 25,
                              [{"handle": "delvto", "where": "instance", "step": 0.0}], "")
 
 
@@ -307,7 +217,7 @@ def merge_case(member_variances):
     leader = np.linspace(1.0, 3.0, 24)
     member = leader * (1 + 0.1 * np.sin(rows))
     lone = np.where(rows < 6, 4.0, 0.2)
-    geometries = [device.Geometry(w_um=0.36, l_um=0.15), device.Geometry(w_um=0.42, l_um=0.18)]
+    geometries = [design.Geometry(w_um=0.36, l_um=0.15), design.Geometry(w_um=0.42, l_um=0.18)]
     inputs = types.SimpleNamespace(geometries=geometries, sensitivities={})
     measured = {}
     for g, member_variance in zip(geometries, member_variances):
@@ -324,14 +234,14 @@ def merge_case(member_variances):
 
 def test_merge_case_correlates_above_the_merge_level():
     inputs, _, _ = merge_case([0.8, 0.8])
-    columns = device.squared_columns(inputs.sensitivities["W0.36_L0.15"], ["delvto", "toxe"])
+    columns = fit.squared_columns(inputs.sensitivities["W0.36_L0.15"], ["delvto", "toxe"])
     assert bpv.column_correlation(columns)[0][1] > 0.95
 
 
 @pytest.mark.parametrize("second, apart", [(0.8, True), (0.0, False)])
 def test_member_is_fitted_apart_only_where_every_geometry_supports_it(second, apart):
     inputs, measured, zero_at = merge_case([0.8, second])
-    groups, separations = device.separate_members(
+    groups, separations = fit.separate_members(
         inputs, measured, [["delvto", "toxe"], ["voff"]], zero_at, 0.05)
     test = separations["toxe"]
     assert test.leader == "delvto"
@@ -343,21 +253,27 @@ def test_member_is_fitted_apart_only_where_every_geometry_supports_it(second, ap
     assert groups == expected
 
 
-def test_member_proportional_to_its_leader_stays_merged():
-    inputs, measured, zero_at = merge_case([0.8, 0.8])
+def copy_column(inputs, name, source, factor):
+    # name's column made factor times source's at every geometry
     for sensitivity in inputs.sensitivities.values():
         handles = sensitivity["handles"]
-        handles["toxe"] = {r: [2.0 * v for v in handles["delvto"][r]] for r in ("lnid", "gmid")}
-    groups, separations = device.separate_members(
+        handles[name] = {response: [factor * value for value in handles[source][response]]
+                         for response in ("lnid", "gmid")}
+
+
+def test_member_proportional_to_its_leader_stays_merged():
+    inputs, measured, zero_at = merge_case([0.8, 0.8])
+    copy_column(inputs, "toxe", "delvto", 2.0)
+    groups, separations = fit.separate_members(
         inputs, measured, [["delvto", "toxe"], ["voff"]], zero_at, 0.05)
-    assert all(p > 0.05 for _, _, p in separations["toxe"].tests)
+    assert all(probability > 0.05 for _, _, probability in separations["toxe"].tests)
     assert groups == [["delvto", "toxe"], ["voff"]]
 
 
 def test_member_zero_at_a_geometry_is_tested_at_the_others():
     inputs, measured, zero_at = merge_case([0.8, 0.8])
     zero_at["toxe"] = [False, True]
-    groups, separations = device.separate_members(
+    groups, separations = fit.separate_members(
         inputs, measured, [["delvto", "toxe"], ["voff"]], zero_at, 0.05)
     assert [name for name, _, _ in separations["toxe"].tests] == ["W0.36_L0.15"]
     assert groups == [["delvto"], ["toxe"], ["voff"]]
@@ -367,20 +283,18 @@ def test_two_members_that_follow_each_other_stay_together():
     # k1 repeats toxe's column, so each passes the test alone against the
     # merged fit. They form one group led by toxe, not two.
     inputs, measured, zero_at = merge_case([0.8, 0.8])
-    for sensitivity in inputs.sensitivities.values():
-        handles = sensitivity["handles"]
-        handles["k1"] = {r: [1.001 * v for v in handles["toxe"][r]] for r in ("lnid", "gmid")}
+    copy_column(inputs, "k1", "toxe", 1.001)
     zero_at["k1"] = [False, False]
     names = ["delvto", "toxe", "k1", "voff"]
     correlation = np.eye(4)
     correlation[0, 1] = correlation[1, 0] = correlation[0, 2] = correlation[2, 0] = 0.99
     correlation[1, 2] = correlation[2, 1] = 1.0
-    groups, separations = device.separate_members(
+    groups, separations = fit.separate_members(
         inputs, measured, [["delvto", "toxe", "k1"], ["voff"]], zero_at, 0.05,
         correlation, names, 0.95)
     assert separations["toxe"].apart and separations["k1"].apart
     assert groups == [["delvto"], ["toxe", "k1"], ["voff"]]
-    apart, _ = device.separate_members(
+    apart, _ = fit.separate_members(
         inputs, measured, [["delvto", "toxe", "k1"], ["voff"]], zero_at, 0.05,
         correlation * 0.9 + np.eye(4) * 0.1, names, 0.95)
     assert apart == [["delvto"], ["toxe"], ["k1"], ["voff"]]
@@ -390,19 +304,9 @@ def test_two_members_that_follow_each_other_stay_together():
 #  Check rules
 # ===========================================================================
 
-@pytest.mark.parametrize("errors, index", [([0.05, -0.08], 1), ([-0.08, 0.05], 0)])
-def test_worst_error_in_both_orders(errors, index):
-    assert devicecheck.worst(errors) == index
-
-
-def test_worst_of_nothing_fails():
-    with pytest.raises(devicecheck.CheckError, match="no error to judge"):
-        devicecheck.worst([])
-
-
 @pytest.mark.parametrize("error, passed", [(0.0999, True), (-0.1001, False), (0.1001, False)])
 def test_check_bound_just_past_ten_percent(error, passed):
-    assert devicecheck.within(error, 0.10) is passed
+    assert check.within(error, 0.10) is passed
 
 
 def test_merged_recovery_by_hand():
@@ -410,7 +314,7 @@ def test_merged_recovery_by_hand():
     # ratio 2 of its squared column to the leading one: 0.01² + 2 x 0.005².
     parameter = models.Parameter("Vfb", "delvto", "V", "1/(WL)", 1.0, 0, 0, 0, ("toxe",))
     squared = np.array([[1.0, 2.0], [3.0, 6.0]])
-    variance = devicecheck.kit_equivalent_variance(
+    variance = check.kit_equivalent_variance(
         {"vth0": 0.01, "toxe": 0.005, "voff": 0.02},
         {"vth0": "delvto", "toxe": "toxe", "voff": "voff"}, parameter, squared, [1.0, 1.0])
     assert variance == pytest.approx(0.01 ** 2 + 2 * 0.005 ** 2, rel=1e-12)
@@ -420,7 +324,7 @@ def test_recovered_variance_at_the_cell_geometry_by_hand():
     # The committed nfet model evaluated by hand at W 0.42, L 0.15 against
     # the kit's 55.45 mV: the law is coefficient / (W L) times the three
     # local factors squared.
-    model = models.load(device.ROOT / "models" / f"{NFET}.toml")
+    model = models.load(ROOT / "models" / f"{NFET}.toml")
     p = model.parameter("Vfb")
     w, l = 0.42, 0.15
     hand = math.sqrt(p.coefficient / (w * l) * ((1 + p.a_um / l) * (1 + p.b_um / w)
@@ -431,9 +335,10 @@ def test_recovered_variance_at_the_cell_geometry_by_hand():
 
 @pytest.mark.parametrize("name", [NFET, PFET_HVT, SPECIAL])
 def test_committed_models_carry_only_what_the_kit_draws(kit, name):
-    drawn = {d.handle for d in device.device_text(kit, "tt", name).draws()}
-    model = models.load(device.ROOT / "models" / f"{name}.toml")
-    extra = [p.name for p in model.parameters if not ({p.handle, *p.merged} & drawn)]
+    drawn = {draw.handle for draw in device_text(kit, "tt", name).draws()}
+    model = models.load(ROOT / "models" / f"{name}.toml")
+    extra = [parameter.name for parameter in model.parameters
+             if not ({parameter.handle, *parameter.merged} & drawn)]
     assert extra == []
 
 
@@ -442,7 +347,7 @@ def test_garbled_or_missing_model_file_fails(tmp_path, settings, kit):
     folder.mkdir()
     (folder / f"{NFET}.toml").write_text('device = "sky130_fd_pr__nfet_01v8"\n[[parameter\n')
     with pytest.raises(models.ModelError, match="cannot be read"):
-        devicecheck.check(settings, kit, folder, None)
+        check.run(settings, kit, folder, None)
     (folder / f"{NFET}.toml").unlink()
     with pytest.raises(models.ModelError, match="missing"):
-        devicecheck.check(settings, kit, folder, None)
+        check.run(settings, kit, folder, None)

@@ -28,17 +28,17 @@ def _timed(label, action):
 # ===========================================================================
 
 def devices(args, config, kit):
-    from zevar.devices import stage as device
-    return _timed("devices", lambda: device.build(
+    from zevar.devices import fit
+    return _timed("devices", lambda: fit.build(
         config, kit, Path(args.models), Path(args.reports), full=args.full))
 
 
 def devices_check(args, config, kit):
-    from zevar.devices import check as devicecheck
+    from zevar.devices import check
     from zevar import pending as pending_list
-    rows = _timed("devices-check", lambda: devicecheck.check(
+    rows = _timed("devices-check", lambda: check.run(
         config, kit, Path(args.models), Path(args.reports), full=args.full))
-    misses = devicecheck.unlisted_misses(rows, pending_list.read(PENDING))
+    misses = check.unlisted_misses(rows, pending_list.read(PENDING))
     for miss in misses:
         print(f"device check miss not on the pending list: {miss}")
     return 1 if misses else 0
@@ -51,9 +51,10 @@ def cells(args, config, kit):
 
 
 def propagate(args, config, kit):
-    from zevar.devices import stage as device
     from zevar.cells import propagate as propagation
-    drawn = {entry["name"]: [d.handle for d in device.device_text(
+    from zevar.kit import cards
+    # handles the kit's Monte Carlo draws, by device
+    drawn = {entry["name"]: [draw.handle for draw in cards.device_text(
                  kit, config["section_nominal"], entry["name"]).draws()]
              for entry in config["device"]}
     return _timed("propagate", lambda: propagation.build(

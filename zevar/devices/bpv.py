@@ -9,7 +9,7 @@ import lmfit
 import numpy as np
 from scipy import optimize, stats
 
-from zevar.devices.models import BASE_SCALINGS
+from zevar.devices.models import BASE_SCALINGS, law_shape
 
 LAW_TERMS = ("a", "b", "c")
 
@@ -23,8 +23,7 @@ class FitError(RuntimeError):
 # ===========================================================================
 
 def pair_variance(samples):
-    # A matched pair is the difference of two independent instances, so its
-    # variance is twice the single-device variance of the samples.
+    # twice the single-device variance
     samples = np.asarray(samples, dtype=float)
     if samples.shape[-1] < 2:
         raise FitError("a variance needs at least two instances")
@@ -33,8 +32,8 @@ def pair_variance(samples):
     return 2.0 * np.var(samples, axis=-1, ddof=1)
 
 
-def sampling_sd(pair_variances, instances):
-    # Standard deviation of a variance estimated from n samples: E sqrt(2/(n-1)).
+def sampling_deviation(pair_variances, instances):
+    # E sqrt(2/(n-1)) for n samples
     return np.asarray(pair_variances, dtype=float) * math.sqrt(2.0 / (instances - 1))
 
 
@@ -43,8 +42,7 @@ def sampling_sd(pair_variances, instances):
 # ===========================================================================
 
 def zero_columns(changes, floor):
-    # changes[k] is the largest relative response change of handle k over
-    # all biases; a handle that moves nothing beyond round-off is zero.
+    # zero at or under floor
     return [float(change) <= floor for change in changes]
 
 
@@ -67,13 +65,12 @@ def column_correlation(columns):
 
 
 def merge_groups(names, correlation, threshold):
-    # Each handle joins the first earlier group whose leader it follows with a
-    # correlation above the threshold; otherwise it leads a group of its own.
+    # join the first close leader
     groups = []
-    for j, name in enumerate(names):
+    for position, name in enumerate(names):
         for group in groups:
             leader = names.index(group[0])
-            if correlation[leader][j] > threshold:
+            if correlation[leader][position] > threshold:
                 group.append(name)
                 break
         else:
@@ -82,14 +79,13 @@ def merge_groups(names, correlation, threshold):
 
 
 def equivalent_ratio(leader_squared, member_squared, weights):
-    # Weighted least-squares factor g with member column ~ g x leader column:
-    # a merged variance stands for leader variance + g x member variance.
-    a = np.asarray(leader_squared, float) * np.asarray(weights, float)
-    b = np.asarray(member_squared, float) * np.asarray(weights, float)
-    denominator = float(a @ a)
+    # least-squares g, member over leader
+    leader = np.asarray(leader_squared, float) * np.asarray(weights, float)
+    member = np.asarray(member_squared, float) * np.asarray(weights, float)
+    denominator = float(leader @ leader)
     if denominator <= 0:
         raise FitError("the leading column of a merge is zero")
-    return float(a @ b) / denominator
+    return float(leader @ member) / denominator
 
 
 # ===========================================================================
@@ -108,15 +104,19 @@ class GeometryFit:
     weights: list           # 1 / sampling standard deviation of each point
     predicted: list         # fitted pair variances of the responses
 
+    def value(self, name):
+        # variance and standard error
+        index = self.names.index(name)
+        return self.variances[index], self.errors[index]
+
 
 def _weighted_design(measured, squared, instances, names):
-    # Each point weighted by the inverse of its sampling standard deviation,
-    # each column scaled to unit length.
-    weights = 1.0 / sampling_sd(measured, instances)
+    # weighted points, unit columns
+    weights = 1.0 / sampling_deviation(measured, instances)
     design = squared * weights[:, None]
     norms = np.sqrt((design ** 2).sum(axis=0))
     if np.any(norms == 0):
-        zero = [names[k] for k in range(len(names)) if norms[k] == 0]
+        zero = [name for name, norm in zip(names, norms) if norm == 0]
         raise FitError(f"zero sensitivity column {', '.join(zero)} reached the fit")
     return weights, design / norms, measured * weights, norms
 
@@ -134,36 +134,35 @@ def _check_fit_input(measured, squared):
 
 
 def fit_geometry(measured, squared, instances, names, resampled=None):
-    # E = S P (Drennan Eq. 3.23) by bounded Levenberg-Marquardt, each point
-    # weighted by the inverse of its sampling standard deviation.
+    # bounded Levenberg-Marquardt, Drennan Eq. 3.23
     measured = np.asarray(measured, dtype=float)
     squared = np.asarray(squared, dtype=float)
     _check_fit_input(measured, squared)
     rows, count = squared.shape
     weights, scaled, target, norms = _weighted_design(measured, squared, instances, names)
 
-    # start from the non-negative least-squares solution
+    # start at non-negative least squares
     start, _ = optimize.nnls(scaled, target)
     parameters = lmfit.Parameters()
-    for k in range(count):
-        parameters.add(f"p{k}", value=float(start[k]), min=0.0)
+    for index in range(count):
+        parameters.add(f"p{index}", value=float(start[index]), min=0.0)
 
     def residual(values):
-        x = np.array([values[f"p{k}"].value for k in range(count)])
-        return scaled @ x - target
+        trial = np.array([values[f"p{index}"].value for index in range(count)])
+        return scaled @ trial - target
 
     result = lmfit.minimize(residual, parameters, method="leastsq")
     if not result.success:
         raise FitError(f"Levenberg-Marquardt did not converge: {result.message}")
-    x = np.array([result.params[f"p{k}"].value for k in range(count)])
-    fitted = scaled @ x
+    solution = np.array([result.params[f"p{index}"].value for index in range(count)])
+    fitted = scaled @ solution
 
     # analysis of variance
-    residual_ss = float(((target - fitted) ** 2).sum())
-    regression_ss = float((fitted ** 2).sum())
-    total_ss = float((target ** 2).sum())
-    dof = rows - count
-    mean_square = residual_ss / dof
+    residual_sum = float(((target - fitted) ** 2).sum())
+    regression_sum = float((fitted ** 2).sum())
+    total_sum = float((target ** 2).sum())
+    freedom = rows - count
+    mean_square = residual_sum / freedom
 
     # The weights are absolute sampling variances, so the covariance is never
     # scaled below them. Every bias shares the same instances, and their
@@ -182,12 +181,15 @@ def fit_geometry(measured, squared, instances, names, resampled=None):
     condition = float(singular[0] / singular[-1]) if singular[-1] > 0 else math.inf
 
     anova = {
-        "regression":        {"dof": count, "ss": regression_ss, "ms": regression_ss / count},
-        "residual":          {"dof": dof,   "ss": residual_ss,   "ms": mean_square},
-        "uncorrected_total": {"dof": rows,  "ss": total_ss},
-        "f_ratio":           (regression_ss / count) / mean_square if mean_square > 0 else math.inf,
+        "regression":        {"degrees_of_freedom": count, "sum_of_squares": regression_sum,
+                              "mean_square": regression_sum / count},
+        "residual":          {"degrees_of_freedom": freedom, "sum_of_squares": residual_sum,
+                              "mean_square": mean_square},
+        "uncorrected_total": {"degrees_of_freedom": rows, "sum_of_squares": total_sum},
+        "f_ratio":           (regression_sum / count) / mean_square if mean_square > 0
+                             else math.inf,
     }
-    return GeometryFit(names=list(names), variances=list(x / norms), errors=list(errors),
+    return GeometryFit(names=list(names), variances=list(solution / norms), errors=list(errors),
                        asymptotic=list(asymptotic), resampled=list(resampled), anova=anova,
                        condition=condition, weights=list(weights),
                        predicted=list(fitted / weights))
@@ -220,16 +222,16 @@ def resampled_errors(samples, squared, names, replicates, seed):
     if replicates < 2:
         raise FitError("a resampled error needs at least two refits")
     instances = samples.shape[1]
-    rng = np.random.default_rng(seed)
+    generator = np.random.default_rng(seed)
     fits = np.empty((replicates, squared.shape[1]))
     for replicate in range(replicates):
-        chosen = rng.integers(0, instances, size=instances)
+        chosen = generator.integers(0, instances, size=instances)
         fits[replicate] = solve(pair_variance(samples[:, chosen]), squared, instances, names)
     return fits.std(axis=0, ddof=1)
 
 
 def shares(squared, variances):
-    # Share of each parameter in the predicted electrical variance, per point.
+    # shares of each point's variance
     squared = np.asarray(squared, dtype=float)
     parts = squared * np.asarray(variances, dtype=float)[None, :]
     totals = parts.sum(axis=1)
@@ -249,7 +251,7 @@ def three_point_variance(down, nominal, up):
     # Variance of a response to a Gaussian handle by the three-point
     # Gauss-Hermite rule, with nodes at -sqrt(3), 0 and +sqrt(3) sigma and
     # weights 1/6, 2/3 and 1/6. It is exact for a response of second order.
-    down, nominal, up = (np.asarray(v, dtype=float) for v in (down, nominal, up))
+    down, nominal, up = (np.asarray(values, dtype=float) for values in (down, nominal, up))
     if not (down.shape == nominal.shape == up.shape):
         raise FitError("the three nodes of a linearity step differ in length")
     if not (np.all(np.isfinite(down)) and np.all(np.isfinite(nominal))
@@ -260,11 +262,8 @@ def three_point_variance(down, nominal, up):
 
 
 def linearity_errors(linear, nonlinear):
-    # Relative error of the linear propagation at each point, as the
-    # variance the stepped handles give beyond their linear terms over the
-    # linear variance of all fitted handles. Both arrays hold single-device
-    # variances, one column a handle, and a handle not stepped has the same
-    # column in both.
+    # The stepped handles' variance beyond their linear terms, over the
+    # linear variance of all. A handle not stepped has one column in both.
     linear = np.asarray(linear, dtype=float)
     nonlinear = np.asarray(nonlinear, dtype=float)
     if linear.shape != nonlinear.shape or linear.ndim != 2:
@@ -278,7 +277,7 @@ def linearity_errors(linear, nonlinear):
 
 
 def linearity_keep(errors, bound):
-    # A point stays in the fit while its linearity error is within the bound.
+    # points within the bound
     errors = np.asarray(errors, dtype=float)
     if not np.all(np.isfinite(errors)):
         raise FitError("a linearity error is not a number")
@@ -286,13 +285,13 @@ def linearity_keep(errors, bound):
 
 
 def worst_index(errors):
-    # Index of the error of greatest magnitude; the first wins a tie.
-    errors = [float(e) for e in errors]
+    # largest magnitude, first wins
+    errors = [float(error) for error in errors]
     if not errors:
         raise FitError("no error to judge")
-    if not all(math.isfinite(e) for e in errors):
+    if not all(math.isfinite(error) for error in errors):
         raise FitError("an error is not a number")
-    return max(range(len(errors)), key=lambda i: (abs(errors[i]), -i))
+    return max(range(len(errors)), key=lambda index: (abs(errors[index]), -index))
 
 
 # ===========================================================================
@@ -300,17 +299,17 @@ def worst_index(errors):
 # ===========================================================================
 
 def carried(variances, errors, share_rows, errors_needed, share_needed):
-    # Carried when its variance exceeds errors_needed standard errors at some
-    # cell geometry and its share reaches share_needed at some bias.
-    significant = any(v > errors_needed * e for v, e in zip(variances, errors))
-    visible = any(float(s) >= share_needed for s in share_rows)
+    # significant and visible somewhere
+    significant = any(variance > errors_needed * error
+                      for variance, error in zip(variances, errors))
+    visible = any(float(share) >= share_needed for share in share_rows)
     return significant and visible
 
 
 def share_left_out(share_matrix, kept):
-    # Greatest share of the electrical variance held by parameters not kept.
+    # greatest share left out
     share_matrix = np.asarray(share_matrix, dtype=float)
-    left = [k for k in range(share_matrix.shape[1]) if not kept[k]]
+    left = [index for index in range(share_matrix.shape[1]) if not kept[index]]
     if not left:
         return 0.0
     return float(share_matrix[:, left].sum(axis=1).max())
@@ -320,27 +319,23 @@ def share_left_out(share_matrix, kept):
 #  Geometry law
 # ===========================================================================
 
-def law_shape(w_um, l_um, a_um, b_um, c_um2):
-    return ((1 + a_um / l_um) * (1 + b_um / w_um) * (1 + c_um2 / (w_um * l_um))) ** 2
-
-
 def law_value(base, coefficient, a_um, b_um, c_um2, w_um, l_um):
     w_um = np.asarray(w_um, dtype=float)
     l_um = np.asarray(l_um, dtype=float)
     return coefficient * BASE_SCALINGS[base](w_um, l_um) * law_shape(w_um, l_um, a_um, b_um, c_um2)
 
 
-def f_test(ssr_reduced, ssr_full, points, parameters_full, added=1):
-    # F statistic and upper-tail probability of the added terms.
-    dof = points - parameters_full
-    if dof <= 0:
+def f_test(reduced_residual, full_residual, points, parameters_full, added=1):
+    # F and upper-tail probability
+    freedom = points - parameters_full
+    if freedom <= 0:
         return math.inf, 1.0
-    if ssr_full <= 0:
+    if full_residual <= 0:
         return math.inf, 0.0
-    statistic = ((ssr_reduced - ssr_full) / added) / (ssr_full / dof)
+    statistic = ((reduced_residual - full_residual) / added) / (full_residual / freedom)
     if statistic <= 0:
         return statistic, 1.0
-    return statistic, float(stats.f.sf(statistic, added, dof))
+    return statistic, float(stats.f.sf(statistic, added, freedom))
 
 
 @dataclass
@@ -359,27 +354,28 @@ class Law:
     b_um: float
     c_um2: float
     decisions: list
-    ssr: float
+    residual: float         # weighted residual sum of squares
     points: int
 
     def value(self, w_um, l_um):
         return law_value(self.base, self.coefficient, self.a_um, self.b_um, self.c_um2, w_um, l_um)
 
 
-def _fit_terms(base, w, l, v, se, terms, previous=None):
+def _fit_terms(base, widths, lengths, variances, errors, terms, previous=None):
     # Weighted fit of the law with the given local terms. Terms kept before
     # start from their last values and a new term from a few values, because
     # the shape terms make the problem non-linear.
-    scaling = BASE_SCALINGS[base](w, l)
+    scaling = BASE_SCALINGS[base](widths, lengths)
     previous = previous or {}
-    start_c = previous.get("coefficient",
-                           float(np.sum(v / scaling / se ** 2) / np.sum(1 / se ** 2)))
-    new = [t for t in terms if t not in previous]
+    start_coefficient = previous.get(
+        "coefficient",
+        float(np.sum(variances / scaling / errors ** 2) / np.sum(1 / errors ** 2)))
+    new = [term for term in terms if term not in previous]
     starts = [0.01, 0.1, 1.0] if new else [None]
     best = None
     for start in starts:
         parameters = lmfit.Parameters()
-        parameters.add("coefficient", value=max(start_c, 1e-300), min=0.0)
+        parameters.add("coefficient", value=max(start_coefficient, 1e-300), min=0.0)
         for name in LAW_TERMS:
             if name in terms:
                 value = start if name in new else previous[name]
@@ -387,15 +383,16 @@ def _fit_terms(base, w, l, v, se, terms, previous=None):
             else:
                 parameters.add(name, value=0.0, vary=False)
 
-        def residual(p):
-            model = law_value(base, p["coefficient"].value, p["a"].value, p["b"].value,
-                              p["c"].value, w, l)
-            return (model - v) / se
+        def residual(values):
+            model = law_value(base, values["coefficient"].value, values["a"].value,
+                              values["b"].value, values["c"].value, widths, lengths)
+            return (model - variances) / errors
 
         result = lmfit.minimize(residual, parameters, method="leastsq")
-        ssr = float((residual(result.params) ** 2).sum())
-        if best is None or ssr < best[0]:
-            best = (ssr, {k: result.params[k].value for k in ("coefficient", *LAW_TERMS)})
+        residual_sum = float((residual(result.params) ** 2).sum())
+        if best is None or residual_sum < best[0]:
+            best = (residual_sum, {name: result.params[name].value
+                                   for name in ("coefficient", *LAW_TERMS)})
     return best
 
 
@@ -404,38 +401,46 @@ def fit_law(base, w_um, l_um, variances, errors, terms, alpha):
     # F-test supports it least is dropped while its probability is not
     # below alpha. The local terms act together, so adding them one at a
     # time can miss a law that needs all three.
-    w = np.asarray(w_um, dtype=float)
-    l = np.asarray(l_um, dtype=float)
-    v = np.asarray(variances, dtype=float)
-    se = np.asarray(errors, dtype=float)
-    if np.any(se <= 0) or not np.all(np.isfinite(se)) or not np.all(np.isfinite(v)):
+    widths = np.asarray(w_um, dtype=float)
+    lengths = np.asarray(l_um, dtype=float)
+    variances = np.asarray(variances, dtype=float)
+    errors = np.asarray(errors, dtype=float)
+    if (np.any(errors <= 0) or not np.all(np.isfinite(errors))
+            or not np.all(np.isfinite(variances))):
         raise FitError("a geometry law needs finite variances and positive standard errors")
     if base not in BASE_SCALINGS:
         raise FitError(f"unknown base scaling {base}")
     for term in terms:
         if term not in LAW_TERMS:
             raise FitError(f"unknown geometry term {term}")
+
     # variances of 1e-21 m² stall the fit, so it runs on a scale of order one
-    scale = float(max(np.max(np.abs(v)), np.max(se)))
-    v, se = v / scale, se / scale
-    kept = [t for t in LAW_TERMS if t in terms]
-    ssr, values = _fit_terms(base, w, l, v, se, kept)
+    scale = float(max(np.max(np.abs(variances)), np.max(errors)))
+    variances, errors = variances / scale, errors / scale
+
+    # backward elimination
+    kept = [term for term in LAW_TERMS if term in terms]
+    residual, values = _fit_terms(base, widths, lengths, variances, errors, kept)
     decisions = []
     while kept:
         trials = []
         for term in kept:
-            reduced = [t for t in kept if t != term]
-            previous = {"coefficient": values["coefficient"], **{k: values[k] for k in reduced}}
-            trial_ssr, trial_values = _fit_terms(base, w, l, v, se, reduced, previous)
-            statistic, probability = f_test(trial_ssr, ssr, len(v), len(kept) + 1)
-            trials.append((probability, term, statistic, trial_ssr, trial_values))
-        probability, term, statistic, trial_ssr, trial_values = max(
-            trials, key=lambda t: (t[0], -LAW_TERMS.index(t[1])))
+            reduced = [other for other in kept if other != term]
+            previous = {"coefficient": values["coefficient"],
+                        **{name: values[name] for name in reduced}}
+            trial_residual, trial_values = _fit_terms(base, widths, lengths, variances, errors,
+                                                     reduced, previous)
+            statistic, probability = f_test(trial_residual, residual, len(variances),
+                                            len(kept) + 1)
+            trials.append((probability, term, statistic, trial_residual, trial_values))
+        probability, term, statistic, trial_residual, trial_values = max(
+            trials, key=lambda trial: (trial[0], -LAW_TERMS.index(trial[1])))
         if probability < alpha:
-            decisions += [Decision(t[1], t[2], t[0], True) for t in trials]
+            decisions += [Decision(trial[1], trial[2], trial[0], True) for trial in trials]
             break
         decisions.append(Decision(term, statistic, probability, False))
         kept.remove(term)
-        ssr, values = trial_ssr, trial_values
+        residual, values = trial_residual, trial_values
     return Law(base=base, coefficient=values["coefficient"] * scale, a_um=values["a"],
-               b_um=values["b"], c_um2=values["c"], decisions=decisions, ssr=ssr, points=len(v))
+               b_um=values["b"], c_um2=values["c"], decisions=decisions, residual=residual,
+               points=len(variances))

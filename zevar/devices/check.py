@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-#  devicecheck.py          recovery and playback of the device models
+#  check.py                recovery and playback of the device models
 # ---------------------------------------------------------------------------
 
 from dataclasses import dataclass
@@ -7,8 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
-from zevar import jobs, ngspice
-from zevar.devices import bpv, stage as device, models
+from zevar import jobs
+from zevar.devices import RESPONSES, STAGE, bpv, decks, fit, models, report, short_name
+from zevar.devices.design import design, device_entries, held_out, stage_settings
+from zevar.kit.cards import device_text
 
 COMMAND = "zevar devices-check"
 
@@ -28,16 +30,6 @@ class Row:
     error: float        # signed relative error, the worst for playback
     where: str          # bias of the worst error, or blank
     passed: bool
-
-
-def worst(errors):
-    # Index of the error of greatest magnitude; the first wins a tie.
-    errors = [float(e) for e in errors]
-    if not errors:
-        raise CheckError("no error to judge")
-    if not all(np.isfinite(errors)):
-        raise CheckError("an error is not a number")
-    return max(range(len(errors)), key=lambda i: (abs(errors[i]), -i))
 
 
 def within(error, bound):
@@ -65,10 +57,10 @@ def kit_equivalent_variance(kit_sigmas, draw_handles, parameter, squared, weight
 
 
 def predicted_weights(sensitivity, model, w_um, l_um):
-    # Relative weights 1/E from the model's own prediction of every point.
-    handles = [p.handle for p in model.parameters]
-    squared = device.squared_columns(sensitivity, handles)
-    variances = np.array([2 * p.variance(w_um, l_um) for p in model.parameters])
+    # 1/E from the model
+    handles = [parameter.handle for parameter in model.parameters]
+    squared = fit.squared_columns(sensitivity, handles)
+    variances = np.array([2 * parameter.variance(w_um, l_um) for parameter in model.parameters])
     predicted = squared @ variances
     if np.any(predicted <= 0):
         raise CheckError(f"{model.device} predicts no variance at some bias")
@@ -78,43 +70,46 @@ def predicted_weights(sensitivity, model, w_um, l_um):
 def recovery_rows(config, kit, model, entry):
     bound = config["devices"]["check_bound"]
     name = entry["name"]
-    geometries = device.design(entry)
-    section = config["section_nominal"]
-    text = device.device_text(kit, section, name)
+    geometries = design(entry)
+    text = device_text(kit, config["section_nominal"], name)
     draws = text.draws()
-    draw_handles = {d.target: d.handle for d in draws}
-    points, _ = device.bias_sets(config, kit, name, geometries)
-    sens = jobs.run_jobs(device._sensitivity_jobs(config, kit, name, geometries, points),
-                         f"{device._short(name)} sensitivity")
+    draw_handles = {draw.target: draw.handle for draw in draws}
+    points, _ = fit.bias_sets(config, kit, name, geometries)
+    sensitivities = jobs.run_jobs(decks.sensitivity_jobs(config, kit, name, geometries, points),
+                                  f"{short_name(name)} sensitivity")
     rows = []
     covered = set()
-    for g, sensitivity in zip(geometries, sens):
-        kit_sigmas = {d.target: text.sigma(d, g.w_um, g.l_um) for d in draws}
-        weights = predicted_weights(sensitivity, model, g.w_um, g.l_um)
+    for geometry, sensitivity in zip(geometries, sensitivities):
+        kit_sigmas = {draw.target: text.sigma(draw, geometry.w_um, geometry.l_um)
+                      for draw in draws}
+        weights = predicted_weights(sensitivity, model, geometry.w_um, geometry.l_um)
         for parameter in model.parameters:
             names = [parameter.handle, *parameter.merged]
-            reached = [t for t, h in draw_handles.items() if h in names]
+            reached = [target for target, handle in draw_handles.items() if handle in names]
             if not reached:
                 continue
             covered.update(reached)
-            squared = device.squared_columns(sensitivity, names)
-            variance = kit_equivalent_variance(kit_sigmas, draw_handles, parameter, squared, weights)
+            squared = fit.squared_columns(sensitivity, names)
+            variance = kit_equivalent_variance(kit_sigmas, draw_handles, parameter, squared,
+                                               weights)
             reference = float(np.sqrt(variance))
-            value = parameter.sigma(g.w_um, g.l_um)
+            value = parameter.sigma(geometry.w_um, geometry.l_um)
             error = value / reference - 1
-            rows.append(Row("recovery", name, g.name, _label(parameter, reached), reference, value,
-                            error, "", within(error, bound)))
+            rows.append(Row("recovery", name, geometry.name, recovery_label(parameter, reached),
+                            reference, value, error, "", within(error, bound)))
+
+    # draws not carried are misses
     for target in draw_handles:
         if target not in covered:
-            # a kit draw that no carried parameter stands for is a miss
-            for g in geometries:
-                reference = text.sigma(next(d for d in draws if d.target == target), g.w_um, g.l_um)
-                rows.append(Row("recovery", name, g.name, f"{target} (not carried)", reference, 0.0,
-                                -1.0, "", False))
+            draw = next(draw for draw in draws if draw.target == target)
+            for geometry in geometries:
+                reference = text.sigma(draw, geometry.w_um, geometry.l_um)
+                rows.append(Row("recovery", name, geometry.name, f"{target} (not carried)",
+                                reference, 0.0, -1.0, "", False))
     return rows
 
 
-def _label(parameter, reached):
+def recovery_label(parameter, reached):
     return f"{parameter.name} ({' + '.join(reached)})"
 
 
@@ -122,81 +117,53 @@ def _label(parameter, reached):
 #  Playback
 # ===========================================================================
 
-def playback_job(folder, device_name, w_um, l_um, points, instances, seed, kit_text, kit_digest,
+def playback_job(folder, device, w_um, l_um, points, instances, seed, kit_text, kit_digest,
                  temp_c, parameters, model_bin):
-    # Nominal instances, each handle moved by its own ngspice draw of the
-    # fitted model's standard deviation; the rest as the kit Monte Carlo.
-    names = [f"x{k}" for k in range(1, instances + 1)]
-    lines = [device.instance_line(n, "d", device_name, w_um, l_um) for n in names]
-    saves = [f".save     {device.instance_path(n, device_name)}[id] "
-             f"{device.instance_path(n, device_name)}[gm]" for n in names]
-    saves.append(".save     v(d) v(g) v(b)")
+    # fitted sigma drawn per instance
+    names = decks.instance_names(instances)
     draws = []
-    for n in names:
-        for p in parameters:
-            ref = device.parameter_ref(n, device_name, p["where"], p["handle"], model_bin)
-            draws.append(device.set_parameter(n, device_name, p["where"], p["handle"], model_bin,
-                                              f"{ref} + {p['sigma']!r} * sgauss(0)"))
-    control = [f"setseed {seed}", *draws]
-    readback = [device.parameter_ref(n, device_name, p["where"], p["handle"], model_bin)
-                for p in parameters for n in names]
-    for index, point in enumerate(points):
-        control += device.bias_lines(point)
-        if index == 0:
-            control.append("print " + " ".join(readback))
-        control += ["print all", "destroy all"]
-    deck = device.render("device_playback.sp", device=device_name, w_um=w_um, l_um=l_um,
-                         instances=instances, seed=seed, temp_c=temp_c, kit_models=kit_text,
-                         lines="\n".join(lines), saves="\n".join(saves),
-                         control="\n".join(control))
-    ngspice.run(deck, folder, "playback")
-    values = device.read_values(folder, "playback")
-    device._check_biases(values, points)
-    currents = np.array([device.series(values, f"{device.instance_path(n, device_name)}[id]",
-                                       len(points)) for n in names])
-    gains = np.array([device.series(values, f"{device.instance_path(n, device_name)}[gm]",
-                                    len(points)) for n in names])
-    lnid, gmid = [], []
-    for index in range(len(points)):
-        a, b = device._responses(currents[:, index], gains[:, index])
-        lnid.append(a.tolist())
-        gmid.append(b.tolist())
-    drawn = {}
-    for p in parameters:
-        drawn[p["handle"]] = [device.series(values, device.parameter_ref(
-            n, device_name, p["where"], p["handle"], model_bin), 1)[0] for n in names]
-    return {"lnid": lnid, "gmid": gmid, "draws": drawn}
+    for name in names:
+        for parameter in parameters:
+            vector = decks.handle_vector(name, device, parameter["handle"], model_bin)
+            draws.append(decks.set_handle(name, device, parameter["handle"], model_bin,
+                                          f"{vector} + {parameter['sigma']!r} * sgauss(0)"))
+    readback = [(parameter["handle"], [decks.handle_vector(name, device, parameter["handle"],
+                                                           model_bin) for name in names])
+                for parameter in parameters]
+    return decks.instances_deck(folder, "device_playback.sp", "playback", device, w_um, l_um,
+                                points, instances, seed, kit_text, temp_c, readback,
+                                setup=[f"setseed {seed}", *draws])
 
 
 def playback_jobs(config, kit, model, geometries, points):
-    settings, decks, per_deck = device.stage_settings(config)
+    settings, deck_count, per_deck = stage_settings(config)
     name = model.device
     section = config["section_nominal"]
-    text = device.kit_models(kit, section, name)
-    digest = device.kit_digest(kit, section, name)
-    dtext = device.device_text(kit, section, name)
+    common = decks.kit_arguments(kit, section, name)
+    text = device_text(kit, section, name)
     result = []
-    for g in geometries:
-        model_bin = dtext.model_bin(g.w_um, g.l_um)
-        parameters = [{"handle": p.handle, "where": device.handle_by_name(p.handle).where,
-                       "sigma": p.sigma(g.w_um, g.l_um)} for p in model.parameters]
-        for deck in range(decks):
-            seed = jobs.seed_of(name, g.name, "model", deck)
-            result.append(jobs.Job(device.STAGE, f"playback/{name}/{g.name}/{deck}", playback_job,
-                                   dict(device_name=name, w_um=g.w_um, l_um=g.l_um,
-                                        points=points[g.name], instances=per_deck, seed=seed,
-                                        kit_text=text, kit_digest=digest,
+    for geometry in geometries:
+        parameters = [{"handle": parameter.handle,
+                       "sigma": parameter.sigma(geometry.w_um, geometry.l_um)}
+                      for parameter in model.parameters]
+        for deck in range(deck_count):
+            seed = jobs.seed_of(name, geometry.name, "model", deck)
+            result.append(jobs.Job(STAGE, f"playback/{name}/{geometry.name}/{deck}", playback_job,
+                                   dict(common, device=name, w_um=geometry.w_um,
+                                        l_um=geometry.l_um, points=points[geometry.name],
+                                        instances=per_deck, seed=seed,
                                         temp_c=settings["temp_c"], parameters=parameters,
-                                        model_bin=model_bin),
-                                   simulations=len(points[g.name])))
+                                        model_bin=text.model_bin(geometry.w_um, geometry.l_um)),
+                                   simulations=len(points[geometry.name])))
     return result
 
 
-def sigma_by_bias(decks):
-    # Standard deviation of each response over all instances, per bias.
+def sigma_by_bias(deck_results):
+    # each response over all instances
     result = {}
-    for response in device.RESPONSES:
-        stacked = np.concatenate([np.asarray(d[response], float) for d in decks], axis=1)
+    for response in RESPONSES:
+        stacked = np.concatenate([np.asarray(deck[response], float) for deck in deck_results],
+                                 axis=1)
         result[response] = np.std(stacked, axis=1, ddof=1)
     return result
 
@@ -204,25 +171,25 @@ def sigma_by_bias(decks):
 def playback_rows(config, kit, model, entry, geometries):
     bound = config["devices"]["check_bound"]
     name = entry["name"]
-    points, _ = device.bias_sets(config, kit, name, geometries)
-    short = device._short(name)
-    kit_results = jobs.run_jobs(device.montecarlo_jobs(config, kit, name, geometries, points),
-                                f"{short} playback kit")
+    points, _ = fit.bias_sets(config, kit, name, geometries)
+    label = short_name(name)
+    kit_results = jobs.run_jobs(decks.montecarlo_jobs(config, kit, name, geometries, points),
+                                f"{label} playback kit")
     model_results = jobs.run_jobs(playback_jobs(config, kit, model, geometries, points),
-                                  f"{short} playback model")
-    per = len(kit_results) // len(geometries)
+                                  f"{label} playback model")
+    per_geometry = len(kit_results) // len(geometries)
     rows = []
-    for index, g in enumerate(geometries):
-        kit_sigma = sigma_by_bias(kit_results[index * per:(index + 1) * per])
-        model_sigma = sigma_by_bias(model_results[index * per:(index + 1) * per])
-        for response in device.RESPONSES:
+    for index, geometry in enumerate(geometries):
+        span = slice(index * per_geometry, (index + 1) * per_geometry)
+        kit_sigma = sigma_by_bias(kit_results[span])
+        model_sigma = sigma_by_bias(model_results[span])
+        for response in RESPONSES:
             errors = model_sigma[response] / kit_sigma[response] - 1
-            i = worst(errors)
-            drain, gate, body = points[g.name][i]
-            bias = f"Vd {drain + 0.0:g} Vg {gate + 0.0:g} Vb {body + 0.0:g}"
-            rows.append(Row("playback", name, g.name, response, float(kit_sigma[response][i]),
-                            float(model_sigma[response][i]), float(errors[i]), bias,
-                            within(errors[i], bound)))
+            worst = bpv.worst_index(errors)
+            rows.append(Row("playback", name, geometry.name, response,
+                            float(kit_sigma[response][worst]), float(model_sigma[response][worst]),
+                            float(errors[worst]), report.bias_text(points[geometry.name][worst]),
+                            within(errors[worst], bound)))
     return rows
 
 
@@ -230,34 +197,38 @@ def playback_rows(config, kit, model, entry, geometries):
 #  Entry point
 # ===========================================================================
 
-def check(config, kit, models_dir, report_dir, full=False):
+def run(config, kit, models_dir, report_dir, full=False):
     rows = []
     extra = []
-    for entry in device.device_entries(config, full):
-        path = device.model_path(models_dir, entry["name"])
+    for entry in device_entries(config, full):
+        path = fit.model_path(models_dir, entry["name"])
         model = models.load(path)
         if model.device != entry["name"]:
             raise CheckError(f"{path} holds the model of {model.device}")
-        drawn = {d.handle for d in device.device_text(kit, config["section_nominal"],
-                                                      entry["name"]).draws()}
+
+        # parameters without a draw
+        drawn = {draw.handle for draw in device_text(kit, config["section_nominal"],
+                                                     entry["name"]).draws()}
         for parameter in model.parameters:
             if not ({parameter.handle, *parameter.merged} & drawn):
                 extra.append(f"{entry['name']} {parameter.name}")
+
+        # recovery and playback
         rows += recovery_rows(config, kit, model, entry)
-        geometries = device.held_out(entry, full)
+        geometries = held_out(entry, full)
         if geometries:
             rows += playback_rows(config, kit, model, entry, geometries)
     if not rows:
         raise CheckError("no device check ran")
     if report_dir is not None:
-        write_report(Path(report_dir) / "device_checks.md", config, rows, extra, device.commit())
+        write_report(Path(report_dir) / "device_checks.md", config, rows, extra, report.commit())
     return rows
 
 
 def miss_key(row):
-    # One pending key a device, check and item, whatever the geometry.
+    # key per device, check, item
     item = row.item.split(" (")[0]
-    return f"plan:device_check:{device._short(row.device)}/{row.check}/{item}"
+    return f"plan:device_check:{short_name(row.device)}/{row.check}/{item}"
 
 
 def unlisted_misses(rows, listed):
@@ -273,7 +244,7 @@ def unlisted_misses(rows, listed):
     result = []
     for key, error in sorted(worst_error.items()):
         figure = f"{error:+.1%}"
-        if not any(r.key == key and figure in r.reason for r in listed):
+        if not any(pending.key == key and figure in pending.reason for pending in listed):
             result.append(f"{key} {figure}")
     return result
 
@@ -282,11 +253,15 @@ def unlisted_misses(rows, listed):
 #  Report
 # ===========================================================================
 
+def result_text(row):
+    return "pass" if row.passed else "miss"
+
+
 def write_report(path, config, rows, extra, commit):
     bound = config["devices"]["check_bound"]
-    recovery = [r for r in rows if r.check == "recovery"]
-    playback = [r for r in rows if r.check == "playback"]
-    misses = [r for r in rows if not r.passed]
+    recovery = [row for row in rows if row.check == "recovery"]
+    playback = [row for row in rows if row.check == "playback"]
+    misses = [row for row in rows if not row.passed]
     lines = [
         f"<!-- Generated by `{COMMAND}`; do not edit. -->",
         "",
@@ -307,16 +282,14 @@ def write_report(path, config, rows, extra, commit):
         "same threshold-equivalent sum, each merged draw counted through the ratio of its squared "
         "sensitivity column to the leading one.",
         "",
-        "Table 1 lists the recovery rows.",
-        "",
-        "| Device | Geometry | Parameter (kit draws) | Kit sigma | Model sigma | Error | Result |",
-        "| --- | --- | --- | --- | --- | --- | --- |",
     ]
-    for r in recovery:
-        lines.append(f"| {device._short(r.device)} | {r.geometry} | {r.item} | {r.reference:.4g} | "
-                     f"{r.value:.4g} | {r.error:+.1%} | {'pass' if r.passed else 'miss'} |")
+    lines += report.table(
+        "Table 1 lists the recovery rows.",
+        ["Device", "Geometry", "Parameter (kit draws)", "Kit sigma", "Model sigma", "Error",
+         "Result"],
+        [[short_name(row.device), row.geometry, row.item, f"{row.reference:.4g}",
+          f"{row.value:.4g}", f"{row.error:+.1%}", result_text(row)] for row in recovery])
     lines += [
-        "",
         "## 3. Playback",
         "",
         "Playback runs the kit's Monte Carlo and the fitted model, drawn per instance in ngspice "
@@ -324,24 +297,27 @@ def write_report(path, config, rows, extra, commit):
         f"{config['devices']['instances']} instances each. Each row gives the bias with the "
         "greatest error of the response's standard deviation.",
         "",
-        "Table 2 lists the playback rows.",
-        "",
-        "| Device | Geometry | Response | Kit sigma | Model sigma | Worst error | At bias (V) | Result |",
-        "| --- | --- | --- | --- | --- | --- | --- | --- |",
     ]
-    for r in playback:
-        lines.append(f"| {device._short(r.device)} | {r.geometry} | {r.item} | {r.reference:.4g} | "
-                     f"{r.value:.4g} | {r.error:+.1%} | {r.where} | "
-                     f"{'pass' if r.passed else 'miss'} |")
-    lines += ["", "## 4. Misses", ""]
+    lines += report.table(
+        "Table 2 lists the playback rows.",
+        ["Device", "Geometry", "Response", "Kit sigma", "Model sigma", "Worst error",
+         "At bias (V)", "Result"],
+        [[short_name(row.device), row.geometry, row.item, f"{row.reference:.4g}",
+          f"{row.value:.4g}", f"{row.error:+.1%}", row.where, result_text(row)]
+         for row in playback])
+
+    # listed misses
+    lines += ["## 4. Misses", ""]
     if misses:
         lines.append(f"The following {len(misses)} rows miss their bound and stay listed.")
         lines.append("")
-        for r in misses:
-            lines.append(f"- {r.check} {device._short(r.device)} {r.geometry} {r.item}: "
-                         f"{r.error:+.1%}")
+        for row in misses:
+            lines.append(f"- {row.check} {short_name(row.device)} {row.geometry} {row.item}: "
+                         f"{row.error:+.1%}")
     else:
         lines.append("No row misses its bound.")
+
+    # parameters without a draw
     lines += ["", "## 5. Parameters the kit does not draw", ""]
     if extra:
         lines.append("The models carry the following parameters that no kit draw stands behind. "

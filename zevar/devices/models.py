@@ -20,6 +20,14 @@ class ModelError(RuntimeError):
     pass
 
 
+# ===========================================================================
+#  Models
+# ===========================================================================
+
+def law_shape(w_um, l_um, a_um, b_um, c_um2):
+    return ((1 + a_um / l_um) * (1 + b_um / w_um) * (1 + c_um2 / (w_um * l_um))) ** 2
+
+
 @dataclass(frozen=True)
 class Parameter:
     name: str          # Vfb, voff, ...
@@ -35,8 +43,7 @@ class Parameter:
     def variance(self, w_um, l_um):
         if w_um <= 0 or l_um <= 0:
             raise ModelError(f"geometry W {w_um} L {l_um} is not positive")
-        shape = ((1 + self.a_um / l_um) * (1 + self.b_um / w_um)
-                 * (1 + self.c_um2 / (w_um * l_um))) ** 2
+        shape = law_shape(w_um, l_um, self.a_um, self.b_um, self.c_um2)
         return self.coefficient * BASE_SCALINGS[self.base](w_um, l_um) * shape
 
     def sigma(self, w_um, l_um):
@@ -70,11 +77,11 @@ def load(path):
         raise ModelError(f"device model {path} cannot be read: {error}") from error
     try:
         parameters = tuple(
-            Parameter(name=p["name"], handle=p["handle"], unit=p["unit"], base=p["base"],
-                      coefficient=float(p["coefficient"]), a_um=float(p["a_um"]),
-                      b_um=float(p["b_um"]), c_um2=float(p["c_um2"]),
-                      merged=tuple(p.get("merged", ())))
-            for p in data["parameter"])
+            Parameter(name=entry["name"], handle=entry["handle"], unit=entry["unit"],
+                      base=entry["base"], coefficient=float(entry["coefficient"]),
+                      a_um=float(entry["a_um"]), b_um=float(entry["b_um"]),
+                      c_um2=float(entry["c_um2"]), merged=tuple(entry.get("merged", ())))
+            for entry in data["parameter"])
         model = DeviceModel(device=data["device"], temp_c=float(data["temp_c"]),
                             parameters=parameters)
     except (KeyError, TypeError, ValueError) as error:
@@ -92,7 +99,7 @@ def load(path):
 # ===========================================================================
 
 def number(value):
-    # Fixed significant digits, so that a rebuild writes the same bytes.
+    # fixed significant digits
     return f"{float(value):.{DIGITS}g}"
 
 
@@ -103,19 +110,19 @@ def dumps(model, generator):
         f'device = "{model.device}"',
         f"temp_c = {number(model.temp_c)}",
     ]
-    for p in model.parameters:
-        merged = ", ".join(f'"{m}"' for m in p.merged)
+    for parameter in model.parameters:
+        merged = ", ".join(f'"{member}"' for member in parameter.merged)
         lines += [
             "",
             "[[parameter]]",
-            f'name        = "{p.name}"',
-            f'handle      = "{p.handle}"',
-            f'unit        = "{p.unit}"',
-            f'base        = "{p.base}"',
-            f"coefficient = {number(p.coefficient)}",
-            f"a_um        = {number(p.a_um)}",
-            f"b_um        = {number(p.b_um)}",
-            f"c_um2       = {number(p.c_um2)}",
+            f'name        = "{parameter.name}"',
+            f'handle      = "{parameter.handle}"',
+            f'unit        = "{parameter.unit}"',
+            f'base        = "{parameter.base}"',
+            f"coefficient = {number(parameter.coefficient)}",
+            f"a_um        = {number(parameter.a_um)}",
+            f"b_um        = {number(parameter.b_um)}",
+            f"c_um2       = {number(parameter.c_um2)}",
             f"merged      = [{merged}]",
         ]
     return "\n".join(lines) + "\n"

@@ -1,21 +1,19 @@
 # ---------------------------------------------------------------------------
-#  kit.py                  paths and netlists of the sky130A kit
+#  __init__.py             kit paths, model sections, netlists, digests
 # ---------------------------------------------------------------------------
 
+import functools
 import hashlib
 import os
 import re
 from dataclasses import dataclass
 from pathlib import Path
 
-
-class KitError(RuntimeError):
-    pass
-
+from zevar.kit.text import INCLUDE, KitError, statements
 
 KNOWN_KITS = ("sky130A",)
 
-# Instance names of the kit devices inside their subcircuits.
+# device instance inside each subcircuit
 DEVICE_INSTANCE = {
     "sky130_fd_pr__nfet_01v8":         "msky130_fd_pr__nfet_01v8",
     "sky130_fd_pr__pfet_01v8":         "msky130_fd_pr__pfet_01v8",
@@ -56,8 +54,7 @@ class Kit:
             raise KitError(f"kit folder {root} is missing")
         self.name = name
         self.root = root
-        # Pattern of the extracted cell netlists, e.g. "netlists/{cell}.spice";
-        # without one the kit's plain netlist serves.
+        # extracted netlist pattern, or None
         self.netlists = netlists
         self.models_lib = root / "libs.tech/combined/sky130.lib.spice"
         self.cell_netlist = root / "libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -69,7 +66,7 @@ class Kit:
             if not path.is_file():
                 raise KitError(f"kit file {path} is missing")
 
-    # shipped Liberty of a corner, read for its header only
+    # shipped Liberty, header only
     def liberty(self, corner):
         path = self.liberty_dir / f"sky130_fd_sc_hd__{corner}.lib"
         if not path.is_file():
@@ -111,14 +108,94 @@ class Kit:
         return float(size.group(1)), float(size.group(2))
 
 
+# ===========================================================================
+#  Model sections
+# ===========================================================================
+
 def section_text(models_lib, section):
-    # Body of one .lib section of the kit's combined model library.
+    # body of one .lib section
     text = Path(models_lib).read_text()
     match = re.search(rf"^\.lib\s+{re.escape(section)}\s*$(.*?)^\.endl\s+{re.escape(section)}\s*$",
                       text, re.M | re.S | re.I)
     if not match:
         raise KitError(f"section {section} is not in {models_lib}")
     return match.group(1)
+
+
+def _file_kind(text, device):
+    # one of five file kinds
+    if re.search(rf"^\s*\.subckt\s+{re.escape(device)}\s", text, re.M | re.I):
+        return "device"
+    kinds = set()
+    for statement in statements(text):
+        word = statement.split()[0].lower()
+        if word == ".param":
+            kinds.add("parameters")
+        elif word == ".include":
+            kinds.add("includes")
+        elif word not in (".option", ".options"):
+            return "other"
+    if kinds == {"parameters", "includes"}:
+        return "mixed"
+    return kinds.pop() if kinds else "other"
+
+
+def _walk_includes(path, device, found, depth=0):
+    if depth > 6:
+        raise KitError(f"includes nest too deep at {path}")
+    if not path.is_file():
+        raise KitError(f"kit file {path} is missing")
+    text = path.read_text(errors="replace")
+    kind = _file_kind(text, device)
+    if kind in ("device", "parameters"):
+        found.append((kind, path))
+    elif kind in ("includes", "mixed"):
+        # The parameters of a mixed file belong to other device kinds and
+        # are left out with it. A parameter that the device still needed
+        # would stop ngspice as undefined, and a test holds the trimmed
+        # text to the whole section value for value.
+        for line in text.splitlines():
+            match = INCLUDE.match(line)
+            if match:
+                _walk_includes((path.parent / match.group(1)).resolve(), device, found, depth + 1)
+
+
+@functools.lru_cache(maxsize=None)
+def _section_files(models_lib, section, device):
+    # parameter lines and device files
+    models_lib = Path(models_lib)
+    body = section_text(models_lib, section)
+    parameters = [line.strip() for line in body.splitlines()
+                  if line.strip().lower().startswith(".param")]
+
+    # included files in section order
+    found = []
+    for line in body.splitlines():
+        match = INCLUDE.match(line)
+        if match:
+            _walk_includes((models_lib.parent / match.group(1)).resolve(), device, found)
+    devices = [path for kind, path in found if kind == "device"]
+    if len(devices) != 1:
+        raise KitError(f"section {section} defines {device} in {len(devices)} files")
+    return tuple(parameters), tuple(str(path) for kind, path in found)
+
+
+def kit_models(kit, section, device):
+    # The other device kinds are left out: they cost 6 to 8 s of loading a
+    # deck and change no value here.
+    parameters, files = _section_files(str(kit.models_lib), section, device)
+    lines = [f"* kit {kit.name}, section {section}, files that hold {device}"]
+    lines += list(parameters)
+    lines += [f'.include "{path}"' for path in files]
+    return "\n".join(lines)
+
+
+def kit_files(kit, section, device):
+    return [Path(path) for path in _section_files(str(kit.models_lib), section, device)[1]]
+
+
+def kit_digest(kit, section, device):
+    return digest_files(kit_files(kit, section, device) + [kit.models_lib])
 
 
 # ===========================================================================
@@ -139,15 +216,17 @@ def _length_um(text, what):
 
 
 def parse_transistors(subckt, cell=""):
+    # subcircuit lines
     lines = [line for line in subckt.splitlines() if line.strip()]
     if not lines or not lines[0].lower().startswith(".subckt"):
         raise KitError(f"netlist of {cell} has no .subckt line")
     if not lines[-1].lower().startswith(".ends"):
         raise KitError(f"netlist of {cell} has no .ends line")
+    # transistor lines
     result = []
     for line in lines[1:-1]:
         fields = line.split()
-        # Parasitic capacitors of an extracted netlist are simulated, not stepped.
+        # parasitic capacitors, simulated only
         if fields[0].upper().startswith("C") and len(fields) == 4:
             continue
         if fields[0].startswith("*"):
@@ -174,8 +253,8 @@ def parse_transistors(subckt, cell=""):
 # ===========================================================================
 
 def digest_files(paths):
-    sha = hashlib.sha256()
-    for path in sorted(str(p) for p in paths):
-        sha.update(Path(path).name.encode())
-        sha.update(Path(path).read_bytes())
-    return sha.hexdigest()
+    digest = hashlib.sha256()
+    for path in sorted(str(path) for path in paths):
+        digest.update(Path(path).name.encode())
+        digest.update(Path(path).read_bytes())
+    return digest.hexdigest()
