@@ -124,7 +124,7 @@ class DeviceText:
         if parameter.lower() not in values:
             raise KitError(f"{self.device} has no {parameter} in its bin {name} for "
                            f"W {w_um} L {l_um}")
-        return evaluate(values[parameter.lower()], self.scope(w_um, l_um), 0.0)
+        return evaluate(values[parameter.lower()], self.scope(w_um, l_um, switch=0.0), 0.0)
 
     # kit Monte Carlo draws
     def draws(self):
@@ -155,8 +155,9 @@ class DeviceText:
             raise KitError(f"{self.device} draws {target}, which no Zevar handle stands for")
         return DRAW_HANDLE[target]
 
-    def scope(self, w_um, l_um):
-        section = Scope(self.global_raw, fixed={"mc_mm_switch": 1.0})
+    def scope(self, w_um, l_um, switch=1.0):
+        # switch on for draws only
+        section = Scope(self.global_raw, fixed={"mc_mm_switch": switch})
         return Scope(self.local_raw, section,
                      fixed={"l": l_um, "w": w_um, "mult": 1.0, "nf": 1.0})
 
