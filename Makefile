@@ -6,7 +6,7 @@ PYTHON ?= .venv/bin/python
 ZEVAR  := $(PYTHON) -m zevar.cli
 
 .PHONY: setup test run netlists devices devices-check cells propagate liberty proof \
-        proof-compare ci-build publish pending library use clean
+        proof-compare verdicts-check ci-build publish pending library use clean
 
 # environment
 setup:
@@ -46,18 +46,16 @@ proof:
 proof-compare:
 	$(ZEVAR) proof-compare
 
+# committed verdicts against the files they were proved from
+verdicts-check:
+	$(ZEVAR) verdicts-check
+
 # the sample that CI rebuilds and signoff compares
 ci-build: run
 
 # full device build, every held-out geometry and pfet_01v8
 library:
-	$(ZEVAR) devices --full
-	$(ZEVAR) devices-check --full
-	$(ZEVAR) cells
-	$(ZEVAR) propagate
-	$(ZEVAR) liberty
-	$(ZEVAR) proof
-	$(ZEVAR) liberty
+	$(ZEVAR) run --full
 
 publish:
 	$(ZEVAR) publish

@@ -2,29 +2,36 @@
 #  test_cell_ngspice.py    cell stage figures against a second simulation
 # ---------------------------------------------------------------------------
 
+import copy
+import importlib.util
+import math
 import re
 from dataclasses import asdict
 from pathlib import Path
 
 import pytest
 
-from zevar import ngspice
-from zevar.cells import bench, stage as cell
 from zevar import config as configuration
+from zevar import jobs, ngspice
+from zevar.cells import bench, capacitance, clock_to_q, grid, record, sensitivity, stage
 from zevar.kit import Kit
+from zevar.kit.cards import device_text
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 MODELS = CASES / "cell_models"
 CELL, CORNER = "sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80"
 PINS = {"clock": "CLK", "data": "D", "output": "Q"}
-PART = configuration.load(ROOT / "config" / "library.toml")["cells"]
-GRID = {key: PART[key] for key in cell.GRID_KEYS}
+CONFIG = configuration.load(ROOT / "config" / "library.toml")
+PART = CONFIG["cells"]
+GRID = {key: PART[key] for key in grid.GRID_KEYS}
 VDD = 1.8
 
 
 class IdealKit:
     # A kit of ideal parts in place of a cell, with an empty model section.
+    name = "nokit"
+
     def __init__(self, subckt):
         self.models_lib = CASES / "cell_empty.lib"
         self.subckt = subckt
@@ -87,9 +94,9 @@ def pin_capacitors(kit, pin):
 def test_pin_capacitance_of_known_capacitors(tmp_path):
     ideal = IdealKit(".subckt ideal_flop CLK D VGND VNB VPB VPWR Q\n"
                      "cclk CLK VGND 2f\ncd D VGND 3f\nrq Q VGND 1k\n.ends\n")
-    text = cell.capacitance_deck(ideal, "ideal_flop", PINS, 25, VDD, "tt", CORNER,
-                                 PART["capacitance_slew_ns"], PART["capacitance_settle_ns"])
-    found = cell.read_capacitance(ngspice.run(text, tmp_path, "ideal"), PINS, VDD)
+    text = capacitance.deck(ideal, "ideal_flop", PINS, 25, VDD, "tt", CORNER,
+                            PART["capacitance_slew_ns"], PART["capacitance_settle_ns"])
+    found = capacitance.read(ngspice.run(text, tmp_path, "ideal"), PINS, VDD)
     for pin, farads in (("CLK", 0.002), ("D", 0.003)):
         assert found[pin]["rise"] == pytest.approx(farads, rel=0.005)
         assert found[pin]["fall"] == pytest.approx(farads, rel=0.005)
@@ -99,9 +106,9 @@ def test_pin_capacitance_of_known_capacitors(tmp_path):
 def test_an_output_that_never_switches_fails(tmp_path):
     ideal = IdealKit(".subckt stuck_flop CLK D VGND VNB VPB VPWR Q\n"
                      "rq Q VGND 1k\nrc CLK VGND 1meg\nrd D VGND 1meg\n.ends\n")
-    timing = bench.Timing(0.1, 1.0, 0.05)
+    timing = clock_to_q.Timing(0.1, 1.0, 0.05)
     with pytest.raises(ngspice.NgspiceError, match=r"meas tran drs0c0 .* failed"):
-        bench.simulate(tmp_path, ideal, "stuck_flop", PINS, 25, VDD, "tt", timing, [1.0], [[]])
+        clock_to_q.simulate(tmp_path, ideal, "stuck_flop", PINS, 25, VDD, "tt", timing, [1.0], [[]])
 
 
 @pytest.mark.ngspice
@@ -113,16 +120,17 @@ def test_an_output_that_never_switches_fails(tmp_path):
 ])
 def test_a_garbled_netlist_fails(tmp_path, body, message):
     ideal = IdealKit(".subckt garbled_flop CLK D VGND VNB VPB VPWR Q\n" + body + ".ends\n")
-    timing = bench.Timing(0.1, 1.0, 0.05)
+    timing = clock_to_q.Timing(0.1, 1.0, 0.05)
     with pytest.raises(ngspice.NgspiceError, match=message):
-        bench.simulate(tmp_path, ideal, "garbled_flop", PINS, 25, VDD, "tt", timing, [1.0], [[]])
+        clock_to_q.simulate(tmp_path, ideal, "garbled_flop", PINS, 25, VDD, "tt", timing, [1.0],
+                            [[]])
 
 
 # ===========================================================================
 #  The kit's cell
 # ===========================================================================
 
-SLEW, SETTLE = 0.05313, bench.settle_for(PART["max_output_slew_ns"])
+SLEW, SETTLE = 0.05313, clock_to_q.settle_for(PART["max_output_slew_ns"])
 # Centres from a run of the extracted netlist at these points, with no grid
 # and a largest step of 1 ps, as in the fine-step test below. The window check
 # of the gridded job fails the test if one is off by more than its margin.
@@ -142,34 +150,34 @@ def kit():
 @pytest.fixture(scope="module")
 def pull_down(kit):
     # X23 is the nFET of the clock inverter in the extracted netlist.
-    return next(p for p in cell.cell_pairs(kit, CELL, MODELS, "tt") if p.name == "X23 Vfb")
+    return next(p for p in sensitivity.cell_pairs(kit, CELL, MODELS, "tt") if p.name == "X23 Vfb")
 
 
 @pytest.fixture(scope="module")
 def gridded(kit, pull_down, tmp_path_factory):
-    return cell.gridded_job(tmp_path_factory.mktemp("gridded"), kit=kit.name,
-                            pdk_root=str(kit.root.parent), netlists=kit.netlists, inputs="",
-                            cell=CELL, pins=PINS, temp_c=25, vdd=VDD, section="tt",
-                            corner=CORNER, slew_ns=SLEW, settle_ns=SETTLE,
-                            step_ns=PART["fine_step_ns"], trtol=PART["trtol"], part=GRID,
-                            points=POINTS, pairs=[asdict(pull_down)],
-                            null_step_ps=PART["null_step_ps"])
+    return clock_to_q.gridded_job(tmp_path_factory.mktemp("gridded"), kit=kit.name,
+                                  pdk_root=str(kit.root.parent), netlists=kit.netlists, inputs="",
+                                  cell=CELL, pins=PINS, temp_c=25, vdd=VDD, section="tt",
+                                  corner=CORNER, slew_ns=SLEW, settle_ns=SETTLE,
+                                  step_ns=PART["fine_step_ns"], trtol=PART["trtol"], part=GRID,
+                                  points=POINTS, pairs=[asdict(pull_down)],
+                                  null_step_ps=PART["null_step_ps"])
 
 
 def netlist_deck(folder, kit, point, name):
-    timing = bench.Timing(SLEW, SETTLE, PART["fine_step_ns"])
-    grid = cell.time_grid(timing, cell.copy_edges(point["centers"]), GRID)
-    rows = bench.simulate(folder, kit, CELL, PINS, 25, VDD, "tt", timing, [point["load_ff"]],
-                          [[f"alter @vgrid[pwl] = {bench.grid_vector(grid)}"]],
-                          corner=CORNER, grid_ns=[1.0], trtol=PART["trtol"],
-                          keep_plots=False, name=name)
+    timing = clock_to_q.Timing(SLEW, SETTLE, PART["fine_step_ns"])
+    times = grid.time_grid(timing, grid.copy_edges(point["centers"]), GRID)
+    rows = clock_to_q.simulate(folder, kit, CELL, PINS, 25, VDD, "tt", timing, [point["load_ff"]],
+                               [[f"alter @vgrid[pwl] = {clock_to_q.grid_vector(times)}"]],
+                               corner=CORNER, grid_ns=[1.0], trtol=PART["trtol"],
+                               keep_plots=False, name=name)
     return rows[0][0]
 
 
 @pytest.mark.ngspice
 def test_a_load_set_by_alter_equals_the_load_in_the_netlist(kit, gridded, tmp_path):
     plain = netlist_deck(tmp_path, kit, POINTS[1], "plain")
-    for quantity in bench.QUANTITIES:
+    for quantity in clock_to_q.QUANTITIES:
         assert gridded[1]["nominal"][quantity] == pytest.approx(plain[quantity], abs=1e-5)
 
 
@@ -179,7 +187,7 @@ def test_sensitivity_by_alter_equals_delvto_stepped_in_the_netlist(kit, pull_dow
     point, device, sigma = POINTS[1], pull_down.device, pull_down.sigma
     up = netlist_deck(tmp_path, SteppedKit(kit, "X23", device, sigma), point, "up")
     down = netlist_deck(tmp_path, SteppedKit(kit, "X23", device, -sigma), point, "down")
-    for quantity in bench.QUANTITIES:
+    for quantity in clock_to_q.QUANTITIES:
         by_alter = (gridded[1]["plus"][0][quantity] - gridded[1]["minus"][0][quantity]) / 2
         by_netlist = (up[quantity] - down[quantity]) / 2
         assert by_alter == pytest.approx(by_netlist, abs=1e-5)
@@ -199,11 +207,12 @@ def test_every_restore_held(gridded):
 @pytest.mark.ngspice
 def test_altermod_of_voff_moves_its_own_transistor_only(kit, tmp_path):
     # X1 is a special_nfet_01v8 pass gate of the extracted netlist.
-    pair = next(p for p in cell.cell_pairs(kit, CELL, MODELS, "tt") if p.name == "X1 voff")
+    pair = next(p for p in sensitivity.cell_pairs(kit, CELL, MODELS, "tt") if p.name == "X1 voff")
     probe = "@m.xdut{}.x1.msky130_fd_pr__special_nfet_01v8[id]"
-    lines = [f"let nominal_0 = {pair.base!r}", "op", f"print {probe.format(0)} {probe.format(1)}"]
-    lines += cell.step_lines(pair, 0, 0, +1) + ["op", f"print {probe.format(0)} {probe.format(1)}"]
-    lines += cell.restore_lines(pair, 0, 0) + ["op", f"print {probe.format(0)} {probe.format(1)}"]
+    show = ["op", f"print {probe.format(0)} {probe.format(1)}"]
+    lines = [f"let nominal_0 = {pair.base!r}"] + show
+    lines += sensitivity.step_lines(pair, 0, 0, +1) + show
+    lines += sensitivity.restore_lines(pair, 0, 0) + show
     text = "\n".join([
         "* voff of one special_nfet_01v8 copy", ".option scale=1e-6",
         f".lib {kit.models_lib} tt", ".temp 25",
@@ -225,10 +234,10 @@ def fine(kit, tmp_path_factory):
     # The second simulation has no grid and a largest step of 1 ps. It settles
     # as long as the gridded job, because on the extracted netlist a data edge
     # 0.5 ns before the clock still moves Q rise by 0.35 ps.
-    timing = bench.Timing(SLEW, SETTLE, 0.001)
-    return bench.simulate(tmp_path_factory.mktemp("fine"), kit, CELL, PINS, 25, VDD, "tt",
-                          timing, [POINTS[1]["load_ff"]], [[]], corner=CORNER,
-                          trtol=PART["trtol"], keep_plots=False)[0][0]
+    timing = clock_to_q.Timing(SLEW, SETTLE, 0.001)
+    return clock_to_q.simulate(tmp_path_factory.mktemp("fine"), kit, CELL, PINS, 25, VDD, "tt",
+                               timing, [POINTS[1]["load_ff"]], [[]], corner=CORNER,
+                               trtol=PART["trtol"], keep_plots=False)[0][0]
 
 
 FALL_ON_GRID = ("the fixed grid puts Q fall of the extracted netlist at 0.318375 ns, 0.114 ps "
@@ -256,19 +265,78 @@ def test_pin_capacitance_is_near_the_gate_oxide_of_its_transistors(kit, tmp_path
     # By hand, the oxide capacitance of the gates on each pin from the kit's
     # toxe, without overlap and fringe, plus the extracted capacitors that
     # have the pin as one node. A doubled or halved figure fails.
-    text = cell.capacitance_deck(kit, CELL, PINS, 25, VDD, "tt", CORNER,
-                                 PART["capacitance_slew_ns"], PART["capacitance_settle_ns"])
-    found = cell.read_capacitance(ngspice.run(text, tmp_path, "pins"), PINS, VDD)
+    text = capacitance.deck(kit, CELL, PINS, 25, VDD, "tt", CORNER,
+                            PART["capacitance_slew_ns"], PART["capacitance_settle_ns"])
+    found = capacitance.read(ngspice.run(text, tmp_path, "pins"), PINS, VDD)
     permittivity = 3.9 * 8.854e-12
     for pin in ("CLK", "D"):
         by_hand = 0.0
         for transistor in kit.transistors(CELL):
             if transistor.gate == pin:
-                toxe = cell.kit_model_value(kit, "tt", transistor.device, "toxe",
-                                            transistor.w_um, transistor.l_um)
+                toxe = device_text(kit, "tt", transistor.device).card_value(
+                    "toxe", transistor.w_um, transistor.l_um)
                 by_hand += permittivity / toxe * transistor.w_um * transistor.l_um * 1e-12
         wiring = pin_capacitors(kit, pin)
         assert len(wiring) > 0
         by_hand += sum(wiring)
         for sense in ("rise", "fall"):
             assert 0.9 < found[pin][sense] * 1e-12 / by_hand < 1.3
+
+
+# ===========================================================================
+#  A bench registered from the test cases
+# ===========================================================================
+
+# An ideal buffer drives Q through 10 kOhm into 20 fF and the load.
+IDEAL_BUFFER = (".subckt ideal_buffer CLK D VGND VNB VPB VPWR Q\n"
+                "eq n1 VGND CLK VGND 1\nrq n1 Q 10k\ncq Q VGND 20f\nrd D VGND 1meg\n.ends\n")
+
+
+def load_case(name):
+    spec = importlib.util.spec_from_file_location(name, CASES / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def ramp_delay_ns(slew_ns, tau_ns):
+    # 50 % delay of a first-order lag driven by a full ramp, by hand
+    ramp = slew_ns / bench.SLEW_SHARE
+    crossing = tau_ns * math.log(2.0 * tau_ns / ramp * math.expm1(ramp / tau_ns))
+    assert crossing > ramp
+    return crossing - ramp / 2.0
+
+
+@pytest.fixture
+def ideal_stage(monkeypatch, tmp_path):
+    # the registry holds the case bench alone, and jobs run here and in turn
+    monkeypatch.setattr(bench, "REGISTRY", {})
+    monkeypatch.setattr(jobs, "BUILD", tmp_path / "build")
+    monkeypatch.setenv("ZEVAR_WORKERS", "1")
+    bench.register(load_case("ideal_delay").BENCH)
+    config = copy.deepcopy(CONFIG)
+    config["cell"] = [{"name": "ideal_buffer", "clock": "CLK", "data": "D", "output": "Q",
+                       "arcs": ["CLK_to_Q"]}]
+    # A slew near the lag's time constant moves the delay 3 % off the step
+    # response's, so a bench that drops the ramp fails.
+    config["cells"].update(slew_min_ns=0.1, load_min_ff=5.0)
+    return config
+
+
+@pytest.mark.ngspice
+def test_a_bench_from_the_cases_runs_through_the_cell_stage(ideal_stage, tmp_path):
+    folder = tmp_path / "cells"
+    stage.build(ideal_stage, IdealKit(IDEAL_BUFFER), MODELS, folder, "ideal_buffer", CORNER)
+    found = record.read(folder, CORNER, "ideal_buffer")
+    slew, load = 0.1, 5.0
+    assert (found.arc, found.slews_ns.tolist(), found.loads_ff.tolist()) == (
+        "CLK_to_Q", [slew], [load])
+    expected = ramp_delay_ns(slew, 10e3 * (20.0 + load) * 1e-15 * 1e9)
+    for quantity in ("cell_rise", "cell_fall"):
+        assert found.nominal[quantity][0, 0] == pytest.approx(expected, rel=1e-4)
+    assert found.pairs is None and found.pin_capacitance is None
+    # a second build from the job cache writes the same file
+    path = record.path(record.CellRecord, folder, CORNER, "ideal_buffer")
+    first = path.read_bytes()
+    stage.build(ideal_stage, IdealKit(IDEAL_BUFFER), MODELS, folder, "ideal_buffer", CORNER)
+    assert path.read_bytes() == first

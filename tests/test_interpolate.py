@@ -39,7 +39,7 @@ def test_a_log_axis_that_cannot_exist_fails(first, last, count):
 
 
 @pytest.mark.parametrize("axis, message", [
-    ([1.0],               "two or more values"),
+    ([1.0],               "2 or more values"),
     ([1.0, 1.0, 2.0],     "rise strictly"),
     ([2.0, 1.0],          "rise strictly"),
     ([1.0, float("nan")], "rise strictly"),
@@ -100,11 +100,49 @@ def test_bilinear_keeps_the_axes_apart():
     assert interpolate.bilinear(YS, XS, TABLE.T, 50.0, 1.5) == pytest.approx(value)
 
 
-@pytest.mark.parametrize("x, y", [(0.99, 20.0), (4.01, 20.0), (2.0, 9.0), (2.0, 151.0),
-                                  (float("nan"), 20.0)])
-def test_bilinear_never_extrapolates(x, y):
+@pytest.mark.parametrize("x, y", [(0.99, 20.0), (4.01, 20.0), (2.0, 9.0), (2.0, 151.0)])
+def test_bilinear_never_extrapolates_unless_asked(x, y):
     with pytest.raises(InterpolationError, match="lies outside the table"):
         interpolate.bilinear(XS, YS, TABLE, x, y)
+
+
+@pytest.mark.parametrize("x, y", [(float("nan"), 20.0), (2.0, float("inf"))])
+@pytest.mark.parametrize("extrapolate", [False, True])
+def test_bilinear_of_no_number_fails(x, y, extrapolate):
+    with pytest.raises(InterpolationError, match="is not a number"):
+        interpolate.bilinear(XS, YS, TABLE, x, y, extrapolate=extrapolate)
+
+
+@pytest.mark.parametrize("x, y", [(1.3, 22.0), (3.5, 130.0), (2.0, 70.0)])
+def test_extrapolating_bilinear_agrees_inside_the_table(x, y):
+    assert interpolate.bilinear(XS, YS, TABLE, x, y, extrapolate=True) == \
+        interpolate.bilinear(XS, YS, TABLE, x, y)
+
+
+@pytest.mark.parametrize("x, y, expected", [
+    # beyond the last point of both axes, along the last interval of each
+    (5.0, 190.0, by_hand(2, 4, 70, 150, 13, 19, 17, 31, 5.0, 190.0)),
+    # below the first point of both axes, along the first interval of each
+    (0.5, 5.0,   by_hand(1, 2, 10, 30, 1, 3, 2, 7, 0.5, 5.0)),
+    # beyond one axis only, in either order
+    (5.0, 22.0,  by_hand(2, 4, 10, 30, 3, 4, 7, 9, 5.0, 22.0)),
+    (1.3, 190.0, by_hand(1, 2, 70, 150, 5, 13, 11, 17, 1.3, 190.0)),
+])
+def test_bilinear_extrapolates_as_opensta_does(x, y, expected):
+    value = interpolate.bilinear(XS, YS, TABLE, x, y, extrapolate=True)
+    assert value == pytest.approx(expected, rel=1e-12)
+
+
+def test_a_one_value_axis_holds_the_table_constant_along_it():
+    # one slew, four loads; the slew is anywhere, the loads interpolate
+    row = TABLE[1:2, :]
+    value = interpolate.bilinear([2.0], YS, row, 9.0, 110.0, extrapolate=True)
+    assert value == pytest.approx(13.0 + (110.0 - 70.0) / (150.0 - 70.0) * (17.0 - 13.0))
+    column = TABLE[:, 2:3]
+    value = interpolate.bilinear(XS, [70.0], column, 3.0, 1.0, extrapolate=True)
+    assert value == pytest.approx(13.0 + (3.0 - 2.0) / (4.0 - 2.0) * (19.0 - 13.0))
+    with pytest.raises(InterpolationError, match="2 or more values"):
+        interpolate.bilinear([2.0], YS, row, 2.0, 110.0)
 
 
 def test_a_table_that_does_not_fit_its_axes_fails():

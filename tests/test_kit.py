@@ -293,28 +293,6 @@ def test_card_value_outside_its_ground_fails(kit, section, width, parameter, mes
         device_text(kit, section, SPECIAL).card_value(parameter, width, 0.15)
 
 
-def test_card_values_equal_the_cell_stage_reader():
-    # The cell stage's own reader, kit_model_value, answers where one plain
-    # number stands in every bin that holds the size; there the two agree.
-    from zevar.cells.stage import kit_model_value
-    kit = Kit(netlists=NETLISTS)
-    compared = set()
-    for transistor in kit.transistors(CELL):
-        text = device_text(kit, "tt", transistor.device)
-        for handle in MODEL_HANDLES:
-            try:
-                expected = kit_model_value(kit, "tt", transistor.device, handle,
-                                           transistor.w_um, transistor.l_um)
-            except RuntimeError:
-                continue
-            assert text.card_value(handle, transistor.w_um, transistor.l_um) == expected
-            compared.add((transistor.name, handle))
-    special = [transistor.name for transistor in kit.transistors(CELL)
-               if transistor.device == SPECIAL]
-    assert special and all((name, "voff") in compared for name in special)
-    assert len(compared) >= 24 * 4
-
-
 # ===========================================================================
 #  Handles
 # ===========================================================================

@@ -1,7 +1,8 @@
 # ---------------------------------------------------------------------------
-#  test_proof.py           proof points, criterion and comparison
+#  test_proof.py           proof points, criterion, verdicts and keys
 # ---------------------------------------------------------------------------
 
+import dataclasses
 import json
 import math
 import re
@@ -11,14 +12,21 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from zevar import cli, jobs, liberty, pending, statistics
 from zevar import config as configuration
-from zevar import liberty, pending, proof, statistics
+from zevar.cells import clock_to_q
 from zevar.kit import Kit
+from zevar.cells import record as cell_record
+from zevar.cells.clock_to_q import QUANTITIES as CELL_QUANTITIES
+from zevar.liberty import writer
+from zevar.proof import ProofError, compare, deck, montecarlo, points, verdicts
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 CONFIG = ROOT / "config" / "library.toml"
 CELL, CORNER, ARC = "sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80", "CLK_rise_Q"
+QUANTITIES = CELL_QUANTITIES
+KIT = Kit("sky130A")
 
 # Point A of the case grids: slew 0.035 ns, 30 % from 23.3 fF to 61.0 fF.
 LOAD_A = 34.61
@@ -92,7 +100,7 @@ def test_garbled_sample_fails(values, message):
     (12.15,  11.0, False),
 ])
 def test_criterion_just_past_each_limit(pov_ps, mc_ps, passed):
-    assert proof.passes(pov_ps * 1e-3, mc_ps * 1e-3, 0.10, 1.0) is passed
+    assert compare.passes(pov_ps * 1e-3, mc_ps * 1e-3, 0.10, 1.0) is passed
 
 
 # Each pair differs by exactly its bound in binary. The 1 ps floor is the
@@ -106,8 +114,8 @@ def test_criterion_just_past_each_limit(pov_ps, mc_ps, passed):
 ])
 def test_criterion_holds_an_error_of_exactly_the_bound(pov_ns, mc_ns, bound):
     assert abs(pov_ns - mc_ns) == bound
-    assert proof.bound_ns(mc_ns, 0.10, 1.0) == bound
-    assert proof.passes(pov_ns, mc_ns, 0.10, 1.0) is True
+    assert compare.bound_ns(mc_ns, 0.10, 1.0) == bound
+    assert compare.passes(pov_ns, mc_ns, 0.10, 1.0) is True
 
 
 # ===========================================================================
@@ -122,20 +130,20 @@ def test_criterion_holds_an_error_of_exactly_the_bound(pov_ns, mc_ns, bound):
 def test_point_off_grid_just_past_each_limit(value, message):
     axis = [0.0, 1.0, 2.0, 3.0]
     if message is None:
-        assert 0.0 < proof.off_grid(value, axis, "load", 0.1) < 1.0
+        assert 0.0 < points.off_grid(value, axis, "load", 0.1) < 1.0
     else:
-        with pytest.raises(proof.ProofError, match=message):
-            proof.off_grid(value, axis, "load", 0.1)
+        with pytest.raises(ProofError, match=message):
+            points.off_grid(value, axis, "load", 0.1)
 
 
 def case_grids():
-    tables = liberty.read_cell_tables(CASES / "liberty_cells", CORNER, CELL)
-    return proof.Grids(tables.slews_ns, tables.loads_ff, tables.sigma_slews_ns,
-                       tables.sigma_loads_ff)
+    found = cell_record.read(CASES / "liberty_cells", CORNER, CELL, propagated=True)
+    return points.Grids(found.slews_ns, found.loads_ff, found.sigma_slews_ns,
+                        found.sigma_loads_ff)
 
 
 def test_point_a_on_the_case_grid():
-    point = proof.delay_point(configuration.load(CONFIG), "A", case_grids())
+    point = points.delay_point(configuration.load(CONFIG), "A", case_grids())
     assert (point.slew_ns, point.load_ff) == (0.035, pytest.approx(LOAD_A))
 
 
@@ -149,8 +157,22 @@ def test_point_a_on_the_case_grid():
 def test_point_on_a_grid_fails(key, value, message):
     config = configuration.load(CONFIG)
     config["proof"]["delay_a"][key] = value
-    with pytest.raises(proof.ProofError, match=message):
-        proof.delay_point(config, "A", case_grids())
+    with pytest.raises(ProofError, match=message):
+        points.delay_point(config, "A", case_grids())
+
+
+def test_a_point_the_proof_does_not_know_fails():
+    with pytest.raises(ProofError, match="point C is not a point of the proof"):
+        points.delay_point(configuration.load(CONFIG), "C", case_grids())
+
+
+def test_nominal_grids_refine_the_simulated_grid():
+    grids = case_grids()
+    library = liberty.read(CASES / "liberty_small.lib")
+    small = points.nominal_grids(library, "small_cell", {"clock": "CLK", "output": "Q"})
+    assert np.allclose(small.fine_slews_ns, [0.1, 0.3, 0.5, 0.75, 1.0])
+    assert np.allclose(small.fine_loads_ff, [1.0, 5.5, 10.0, 55.0, 100.0])
+    assert np.allclose(grids.fine_loads_ff[1::2], (grids.loads_ff[:-1] + grids.loads_ff[1:]) / 2)
 
 
 # ===========================================================================
@@ -160,47 +182,57 @@ def test_point_on_a_grid_fails(key, value, message):
 def scratch_build(tmp_path, monkeypatch):
     # build/ in a scratch folder, with the case's cell tables
     build = tmp_path / "build"
-    monkeypatch.setattr(liberty, "BUILD", build)
-    monkeypatch.setattr(proof, "BUILD", build)
+    monkeypatch.setattr(jobs, "BUILD", build)
     shutil.copytree(CASES / "liberty_cells", build / "cells")
     return build
 
 
+def write_candidate(config, folder):
+    return writer.write_candidate(config, KIT, jobs.BUILD / "cells", CASES / "liberty_models",
+                                  folder, CELL, CORNER)
+
+
 @pytest.fixture
-def bench(tmp_path, monkeypatch):
+def case(tmp_path, monkeypatch):
     # A candidate Liberty built from the case tables.
-    build = scratch_build(tmp_path, monkeypatch)
+    scratch_build(tmp_path, monkeypatch)
     config = configuration.load(CONFIG)
-    folder = tmp_path / "liberty"
-    liberty.build(config, Kit("sky130A"), build / "cells", CASES / "liberty_models", folder,
-                  CELL, CORNER, candidate=True)
+    folder = tmp_path / "candidate"
+    write_candidate(config, folder)
     return config, folder, tmp_path
 
 
 def sigma_at_a(folder, quantity, load_ff=LOAD_A):
     library = liberty.read(folder / CORNER / f"{CELL}.lib")
-    return library.lookup_ns(CELL, "Q", "CLK", liberty.SIGMA_GROUP[quantity], 0.035, load_ff)
+    return library.lookup_ns(CELL, "Q", "CLK", liberty.sigma_group(quantity), 0.035, load_ff)
 
 
-def write_montecarlo(config, folder, ratios, shift_ns=0.0008, load_ff=LOAD_A):
+def case_point(name, load_ff):
+    slew = 0.035 if name == "A" else 1.25
+    return points.Point(name, slew, load_ff)
+
+
+def write_montecarlo(config, folder, ratios, shift_ns=0.0008, load_ff=LOAD_A, name="A"):
     # Samples whose sigma is exactly the Liberty sigma over ratio.
     rng = np.random.default_rng(7)
     part = config["proof"]
-    decks = [{"seed": deck, "values": {}} for deck in range(part["decks"])]
+    decks = [{"seed": number, "values": {}} for number in range(part["decks"])]
     nominal = {}
-    for number, quantity in enumerate(liberty.QUANTITIES):
+    for number, quantity in enumerate(QUANTITIES):
         z = rng.standard_normal(part["samples"])
         z = (z - z.mean()) / z.std(ddof=1)
         nominal[quantity] = 0.2 + 0.01 * number
         sigma = sigma_at_a(folder, quantity, load_ff)
         values = nominal[quantity] + shift_ns + z * sigma / ratios[quantity]
-        for deck in decks:
-            start = deck["seed"] * part["copies"]
-            deck["values"][quantity] = values[start:start + part["copies"]].tolist()
+        for entry in decks:
+            start = entry["seed"] * part["copies"]
+            entry["values"][quantity] = values[start:start + part["copies"]].tolist()
+    inputs = montecarlo.inputs_digest(config, CELL, CORNER, case_point(name, load_ff),
+                                      deck.input_files(config, KIT, CELL))
     record = {"cell": CELL, "corner": CORNER, "arc": ARC,
-              "points": {"A": {"slew_ns": 0.035, "load_ff": load_ff, "decks": decks,
-                               "nominal": nominal}}}
-    path = proof.montecarlo_path(CORNER, CELL)
+              "points": {name: {"slew_ns": 0.035, "load_ff": load_ff, "decks": decks,
+                                "nominal": nominal, "inputs": inputs}}}
+    path = montecarlo.montecarlo_path(CORNER, CELL)
     path.parent.mkdir(parents=True, exist_ok=True)
     path.write_text(json.dumps(record))
     return path
@@ -209,50 +241,61 @@ def write_montecarlo(config, folder, ratios, shift_ns=0.0008, load_ff=LOAD_A):
 CLEAN = {"cell_rise": 1.03, "cell_fall": 0.96, "rise_transition": 1.0, "fall_transition": 1.08}
 
 
-def compare(config, folder, tmp_path, pending_text=None):
+def folders(candidate, tmp_path):
+    return compare.Folders(candidate, tmp_path / "liberty", tmp_path / "committed",
+                           tmp_path / "reports", jobs.BUILD / "cells")
+
+
+def run_compare(config, candidate, tmp_path, pending_text=None):
     pending_path = tmp_path / "pending"
     if pending_text is not None:
         pending_path.write_text(pending_text)
-    return proof.compare(config, folder, CELL, CORNER, tmp_path / "reports", pending_path)
+    return compare.compare(config, KIT, folders(candidate, tmp_path), CELL, CORNER, pending_path)
 
 
-def test_clean_sigma_passes(bench):
-    config, folder, tmp_path = bench
-    write_montecarlo(config, folder, CLEAN)
-    assert compare(config, folder, tmp_path) == []
-    record = json.loads(liberty.proof_path(CORNER, CELL).read_text())
-    row = {r["quantity"]: r for r in record["rows"]}["cell_rise"]
-    assert row["error_share"] == pytest.approx(0.03, abs=1e-9)
-    assert row["mean_shift_ns"] == pytest.approx(0.0008, abs=1e-12)
-    assert row["interval_ns"][0] / row["sigma_mc_ns"] == pytest.approx(0.9107, abs=1e-4)
+def written(tmp_path):
+    return verdicts.read(verdicts.path(tmp_path / "liberty", CORNER, CELL), CELL, CORNER)
 
 
-def test_summed_sigmas_are_a_proof_miss(bench):
+def by_quantity(tmp_path):
+    return {v.quantity: v for v in written(tmp_path).verdicts}
+
+
+def test_clean_sigma_passes(case):
+    config, candidate, tmp_path = case
+    write_montecarlo(config, candidate, CLEAN)
+    assert run_compare(config, candidate, tmp_path) == []
+    verdict = by_quantity(tmp_path)["cell_rise"]
+    assert verdict.error_share == pytest.approx(0.03, abs=1e-9)
+    assert verdict.mean_shift_ns == pytest.approx(0.0008, abs=1e-12)
+    assert verdict.interval_ns[0] / verdict.sigma_mc_ns == pytest.approx(0.9107, abs=1e-4)
+
+
+def test_summed_sigmas_are_a_proof_miss(case):
     # Sigma 2.3 times too large, as when standard deviations are summed.
-    config, folder, tmp_path = bench
-    write_montecarlo(config, folder, CLEAN)
-    tables = liberty.BUILD / "cells" / CORNER / f"{CELL}.sigma.json"
-    data = json.loads(tables.read_text())
+    config, candidate, tmp_path = case
+    write_montecarlo(config, candidate, CLEAN)
+    path = jobs.BUILD / "cells" / CORNER / f"{CELL}.sigma.json"
+    data = json.loads(path.read_text())
     data["sigma"] = {q: (np.array(t) * 2.3).tolist() for q, t in data["sigma"].items()}
-    tables.write_text(json.dumps(data))
-    liberty.build(config, Kit("sky130A"), tables.parent.parent, CASES / "liberty_models",
-                  folder, CELL, CORNER, candidate=True)
-    misses = compare(config, folder, tmp_path, "")
+    path.write_text(json.dumps(data))
+    write_candidate(config, candidate)
+    misses = run_compare(config, candidate, tmp_path, "")
     assert len(misses) == 4
     assert all("beyond the bound" in miss for miss in misses)
     assert "cell_rise at point A" in misses[0] and "+136.9 %" in misses[0]
 
 
-def test_a_listed_miss_stands_only_with_its_error(bench):
-    config, folder, tmp_path = bench
+def test_a_listed_miss_stands_only_with_its_error(case):
+    config, candidate, tmp_path = case
     # cell_rise sigma is 5.66 ps at A, so 30 % is past the 1 ps floor.
-    write_montecarlo(config, folder, dict(CLEAN, cell_rise=1.3))
-    key = proof.pending_key(CORNER, CELL, ARC, "cell_rise", "A")
-    assert compare(config, folder, tmp_path, f"{key}  missed by +30.0 % at point A\n") == []
-    misses = compare(config, folder, tmp_path, f"{key}  missed by +29.9 % at point A\n")
+    write_montecarlo(config, candidate, dict(CLEAN, cell_rise=1.3))
+    key = verdicts.pending_key(CORNER, CELL, ARC, "cell_rise", "A")
+    assert run_compare(config, candidate, tmp_path, f"{key}  missed by +30.0 % at A\n") == []
+    misses = run_compare(config, candidate, tmp_path, f"{key}  missed by +29.9 % at A\n")
     assert len(misses) == 1 and "cell_rise" in misses[0]
-    other = proof.pending_key(CORNER, CELL, ARC, "cell_fall", "A")
-    assert len(compare(config, folder, tmp_path, f"{other}  missed by +30.0 %\n")) == 1
+    other = verdicts.pending_key(CORNER, CELL, ARC, "cell_fall", "A")
+    assert len(run_compare(config, candidate, tmp_path, f"{other}  missed by +30.0 %\n")) == 1
 
 
 def report_results(tmp_path):
@@ -262,101 +305,480 @@ def report_results(tmp_path):
     names = [cell.strip() for cell in header.strip("|").split("|")]
     rows = [[cell.strip() for cell in line.strip("|").split("|")]
             for line in lines if line.startswith(f"| {ARC} ")]
-    return {row[names.index("Quantity")]: row[names.index("Result")] for row in rows}
+    return {(row[names.index("Quantity")], row[names.index("Point")]):
+            row[names.index("Result")] for row in rows}
 
 
-def test_a_listed_miss_is_reported_as_a_miss(bench):
-    # listed miss in the written report
-    config, folder, tmp_path = bench
-    write_montecarlo(config, folder, dict(CLEAN, cell_rise=1.3))
-    key = proof.pending_key(CORNER, CELL, ARC, "cell_rise", "A")
-    assert compare(config, folder, tmp_path, f"{key}  missed by +30.0 % at point A\n") == []
+def test_a_listed_miss_is_reported_as_a_miss(case):
+    config, candidate, tmp_path = case
+    write_montecarlo(config, candidate, dict(CLEAN, cell_rise=1.3))
+    key = verdicts.pending_key(CORNER, CELL, ARC, "cell_rise", "A")
+    assert run_compare(config, candidate, tmp_path, f"{key}  missed by +30.0 % at A\n") == []
     results = report_results(tmp_path)
-    assert results["cell_rise"].startswith("miss")
-    assert results["cell_fall"].startswith("pass")
+    assert results[("cell_rise", "A")] == "miss, listed pending, left out of the Liberty"
+    assert results[("cell_fall", "A")] == "pass"
 
 
-def test_a_miss_with_no_pending_list_fails(bench):
-    config, folder, tmp_path = bench
-    write_montecarlo(config, folder, dict(CLEAN, cell_rise=0.8))
+def test_a_miss_with_no_pending_list_fails(case):
+    config, candidate, tmp_path = case
+    write_montecarlo(config, candidate, dict(CLEAN, cell_rise=0.8))
     with pytest.raises(pending.PendingError, match="missing"):
-        compare(config, folder, tmp_path)
+        run_compare(config, candidate, tmp_path)
 
 
-def test_a_missed_group_is_judged_again_from_the_candidate(bench):
+def test_a_missed_group_is_judged_again_from_the_candidate(case):
     # The library proper loses the group, the candidate keeps it for the proof.
-    config, folder, tmp_path = bench
-    write_montecarlo(config, folder, dict(CLEAN, cell_rise=1.25))
-    assert len(compare(config, folder, tmp_path, "")) == 1
-    final = tmp_path / "final"
-    liberty.build(config, Kit("sky130A"), liberty.BUILD / "cells", CASES / "liberty_models",
-                  final, CELL, CORNER)
-    library = liberty.read(final / CORNER / f"{CELL}.lib")
+    config, candidate, tmp_path = case
+    write_montecarlo(config, candidate, dict(CLEAN, cell_rise=1.25))
+    assert len(run_compare(config, candidate, tmp_path, "")) == 1
+    path = writer.write_library(config, KIT, jobs.BUILD / "cells", CASES / "liberty_models",
+                                tmp_path / "liberty", CELL, CORNER)
+    library = liberty.read(path)
     assert not library.has_table(CELL, "Q", "CLK", "ocv_sigma_cell_rise")
     assert library.has_table(CELL, "Q", "CLK", "ocv_sigma_cell_fall")
-    misses = compare(config, folder, tmp_path, "")
+    misses = run_compare(config, candidate, tmp_path, "")
     assert len(misses) == 1 and "+25.0 %" in misses[0]
 
 
-def test_a_candidate_without_a_group_fails(bench):
-    config, folder, tmp_path = bench
-    write_montecarlo(config, folder, CLEAN)
+def test_a_candidate_without_a_group_fails(case):
+    config, candidate, tmp_path = case
+    write_montecarlo(config, candidate, CLEAN)
     final = tmp_path / "final"
-    liberty.build(config, Kit("sky130A"), liberty.BUILD / "cells", CASES / "liberty_models",
-                  final, CELL, CORNER)
-    with pytest.raises(proof.ProofError, match="candidate Liberty of .* has no ocv_sigma_cell_rise"):
-        compare(config, final, tmp_path, "")
+    writer.write_library(config, KIT, jobs.BUILD / "cells", CASES / "liberty_models", final,
+                         CELL, CORNER)
+    with pytest.raises(ProofError, match="candidate Liberty of .* has no ocv_sigma_cell_rise"):
+        run_compare(config, final, tmp_path, "")
 
 
-def test_sigma_mc_by_a_second_route(bench):
-    config, folder, tmp_path = bench
-    path = write_montecarlo(config, folder, CLEAN)
-    compare(config, folder, tmp_path)
+def test_sigma_mc_by_a_second_route(case):
+    config, candidate, tmp_path = case
+    path = write_montecarlo(config, candidate, CLEAN)
+    run_compare(config, candidate, tmp_path)
     raw = json.loads(path.read_text())["points"]["A"]["decks"]
-    record = json.loads(liberty.proof_path(CORNER, CELL).read_text())
-    for row in record["rows"]:
-        values = [v for deck in raw for v in deck["values"][row["quantity"]]]
+    for verdict in written(tmp_path).verdicts:
+        values = [v for entry in raw for v in entry["values"][verdict.quantity]]
         mean = sum(values) / len(values)
         sigma = math.sqrt(sum((v - mean) ** 2 for v in values) / (len(values) - 1))
-        assert row["sigma_mc_ns"] == pytest.approx(sigma, rel=1e-12)
-        assert row["samples"] == 200
+        assert verdict.sigma_mc_ns == pytest.approx(sigma, rel=1e-12)
+        assert verdict.samples == 200
 
 
-def test_missing_montecarlo_fails(bench):
-    config, folder, tmp_path = bench
-    with pytest.raises(proof.ProofError, match="run zevar proof first"):
-        compare(config, folder, tmp_path)
+def test_missing_montecarlo_fails(case):
+    config, candidate, tmp_path = case
+    with pytest.raises(ProofError, match="run zevar proof first"):
+        run_compare(config, candidate, tmp_path)
 
 
-def test_montecarlo_of_another_point_fails(bench):
-    config, folder, tmp_path = bench
-    write_montecarlo(config, folder, CLEAN, load_ff=2.0)
-    with pytest.raises(proof.ProofError, match="grid now puts it"):
-        compare(config, folder, tmp_path)
+def test_montecarlo_of_another_point_fails(case):
+    config, candidate, tmp_path = case
+    write_montecarlo(config, candidate, CLEAN, load_ff=2.0)
+    with pytest.raises(ProofError, match="grid now puts it"):
+        run_compare(config, candidate, tmp_path)
 
 
-def test_garbled_montecarlo_fails(bench):
-    config, folder, tmp_path = bench
-    path = write_montecarlo(config, folder, CLEAN)
+@pytest.mark.parametrize("change, message", [
+    (lambda point: point.__setitem__("inputs", "0" * 64), "ran on other inputs"),
+    (lambda point: point["decks"][3]["values"]["cell_fall"].pop(),
+     "8 decks of \\[24, 25\\] copies"),
+    (lambda point: point.pop("inputs"), "lack or garble 'inputs'"),
+])
+def test_an_edited_montecarlo_record_fails(case, change, message):
+    config, candidate, tmp_path = case
+    path = write_montecarlo(config, candidate, CLEAN)
     record = json.loads(path.read_text())
-    record["points"]["A"]["decks"][3]["values"]["cell_fall"].pop()
+    change(record["points"]["A"])
     path.write_text(json.dumps(record))
-    with pytest.raises(proof.ProofError, match="copies"):
-        compare(config, folder, tmp_path)
-    path.write_text("{")
-    with pytest.raises(proof.ProofError, match="garble"):
-        compare(config, folder, tmp_path)
+    with pytest.raises(ProofError, match=message):
+        run_compare(config, candidate, tmp_path)
 
 
-def test_report_names_its_run(bench):
-    config, folder, tmp_path = bench
-    write_montecarlo(config, folder, CLEAN)
-    compare(config, folder, tmp_path)
+def test_an_unreadable_montecarlo_record_fails(case):
+    config, candidate, tmp_path = case
+    write_montecarlo(config, candidate, CLEAN).write_text("{")
+    with pytest.raises(ProofError, match="lack or garble"):
+        run_compare(config, candidate, tmp_path)
+
+
+def test_report_names_its_run(case):
+    config, candidate, tmp_path = case
+    write_montecarlo(config, candidate, CLEAN)
+    run_compare(config, candidate, tmp_path)
     text = (tmp_path / "reports" / f"proof_{CORNER}.md").read_text()
     assert "made by `zevar proof-compare` at commit" in text
     assert "0.911 to 1.109 times the estimate" in text
     rows = [line for line in text.splitlines() if line.startswith(f"| {ARC}")]
     assert len(rows) == 4 and all(row.rstrip(" |").endswith("pass") for row in rows)
+
+
+def test_record_is_written_before_the_pending_list_is_read(case):
+    config, candidate, tmp_path = case
+    write_montecarlo(config, candidate, dict(CLEAN, cell_rise=0.8))
+    with pytest.raises(pending.PendingError, match="missing"):
+        run_compare(config, candidate, tmp_path)
+    assert [v.quantity for v in written(tmp_path).verdicts if not v.passed] == ["cell_rise"]
+
+
+# ===========================================================================
+#  Verdicts file
+# ===========================================================================
+
+def test_verdicts_carry_their_key_and_table_digest(case):
+    config, candidate, tmp_path = case
+    write_montecarlo(config, candidate, CLEAN)
+    run_compare(config, candidate, tmp_path)
+    found = written(tmp_path)
+    point = case_point("A", LOAD_A)
+    key = compare.present_key(config, CELL, CORNER, point, deck.input_files(config, KIT, CELL))
+    assert [v.quantity for v in found.verdicts] == list(QUANTITIES)
+    assert {v.key for v in found.verdicts} == {key}
+    library = liberty.read(candidate / CORNER / f"{CELL}.lib")
+    table = library.table(CELL, "Q", "CLK", "ocv_sigma_cell_rise")
+    assert found.verdicts[0].sigma_digest == compare.sigma_digest(table.values)
+
+
+def test_a_second_comparison_writes_the_same_bytes(case):
+    config, candidate, tmp_path = case
+    write_montecarlo(config, candidate, CLEAN)
+    run_compare(config, candidate, tmp_path)
+    first = verdicts.path(tmp_path / "liberty", CORNER, CELL).read_bytes()
+    run_compare(config, candidate, tmp_path)
+    assert verdicts.path(tmp_path / "liberty", CORNER, CELL).read_bytes() == first
+
+
+def one_verdict(**change):
+    verdict = verdicts.Verdict(
+        quantity="cell_rise", point="A", slew_ns=0.035, load_ff=LOAD_A, samples=200,
+        sigma_pov_ns=0.0057, sigma_mc_ns=0.0056, interval_ns=(0.0051, 0.0062),
+        mean_mc_ns=0.3, nominal_ns=0.3, mean_shift_ns=0.0, skewness=0.1, error_ns=0.0001,
+        error_share=0.018, ratio=1.018, inside=True, bound_ns=0.001, passed=True,
+        sigma_digest="a" * 64, key="b" * 64)
+    return dataclasses.replace(verdict, **change)
+
+
+def garbled_file(tmp_path, change):
+    path = verdicts.write(tmp_path / "case.verdicts.json", CELL, CORNER, ARC, [one_verdict()])
+    record = json.loads(path.read_text())
+    change(record, record["verdicts"][0])
+    path.write_text(json.dumps(record))
+    return path
+
+
+def test_the_verdicts_file_reads_back_what_was_written(tmp_path):
+    path = verdicts.write(tmp_path / "case.verdicts.json", CELL, CORNER, ARC,
+                          [one_verdict(), one_verdict(point="B", passed=False)])
+    found = verdicts.read(path, CELL, CORNER)
+    assert found.verdicts == (one_verdict(), one_verdict(point="B", passed=False))
+    assert found.arc == ARC and len(found.digest) == 64
+
+
+def test_figures_are_written_to_ten_significant_digits(tmp_path):
+    verdict = one_verdict(load_ff=31.614109999999997, sigma_mc_ns=0.010798740028178317,
+                          interval_ns=(0.00983400637456698, 0.01197499193867309))
+    path = verdicts.write(tmp_path / "case.verdicts.json", CELL, CORNER, ARC, [verdict])
+    found = verdicts.read(path, CELL, CORNER).verdicts[0]
+    assert (found.load_ff, found.sigma_mc_ns) == (31.61411, 0.01079874003)
+    assert found.interval_ns == (0.009834006375, 0.01197499194)
+    assert found.samples == 200 and found.key == verdict.key
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda r, v: v.pop("key"),                      "verdict 0 lacks key"),
+    (lambda r, v: v.__setitem__("key", "b" * 63),    "garbles key is not a sha256 digest"),
+    (lambda r, v: v.__setitem__("passed", 1),        "garbles passed is not true or false"),
+    (lambda r, v: v.__setitem__("samples", 1),       "garbles samples is not a count"),
+    (lambda r, v: v.__setitem__("samples", True),    "garbles samples is not a count"),
+    (lambda r, v: v.__setitem__("sigma_mc_ns", "x"), "garbles sigma_mc_ns is not a finite"),
+    (lambda r, v: v.__setitem__("error_share", float("inf")), "garbles error_share"),
+    (lambda r, v: v.__setitem__("interval_ns", [1.0]), "garbles interval_ns"),
+    (lambda r, v: v.__setitem__("quantity", ""),     "garbles quantity is not a name"),
+    (lambda r, v: v.__setitem__("extra", 1),         r"unknown fields \['extra'\]"),
+    (lambda r, v: r["verdicts"].append(dict(v)),     "two verdicts of cell_rise at point A"),
+    (lambda r, v: r["verdicts"].append(3),           "verdict 1 is not a table"),
+    (lambda r, v: r.__setitem__("verdicts", {}),     "no list of verdicts"),
+    (lambda r, v: r.pop("arc"),                      "cannot be read"),
+    (lambda r, v: r.__setitem__("corner", "tt_125C_1v80"), "not of sky130"),
+])
+def test_a_garbled_verdicts_file_fails(tmp_path, change, message):
+    path = garbled_file(tmp_path, change)
+    with pytest.raises(verdicts.VerdictsError, match=message):
+        verdicts.read(path, CELL, CORNER)
+
+
+def test_a_verdicts_file_that_is_no_json_fails(tmp_path):
+    path = tmp_path / "case.verdicts.json"
+    path.write_bytes(b"\xff{")
+    with pytest.raises(verdicts.VerdictsError, match="cannot be read"):
+        verdicts.read(path, CELL, CORNER)
+    with pytest.raises(verdicts.VerdictsError, match="is missing"):
+        verdicts.read(tmp_path / "none.json", CELL, CORNER)
+
+
+# ===========================================================================
+#  Keys
+# ===========================================================================
+
+def key_of(config=None, files=None, point=None, rule=verdicts.RULE):
+    config = config or configuration.load(CONFIG)
+    files = files or deck.input_files(config, KIT, CELL)
+    inputs = montecarlo.inputs_digest(config, CELL, CORNER, point or case_point("A", LOAD_A),
+                                      files)
+    return verdicts.key(inputs, compare.criterion(config), rule)
+
+
+def changed_file(part):
+    def change(files):
+        name = sorted(files[part])[0]
+        files[part][name] = "0" * 64
+    return change
+
+
+def changed_config(*path, value):
+    def change(config):
+        entry = config
+        for name in path[:-1]:
+            entry = entry[name]
+        entry[path[-1]] = value
+    return change
+
+
+@pytest.mark.parametrize("what, change", [
+    ("netlist",     changed_file("netlist")),
+    ("bench",       changed_file("bench")),
+    ("kit file",    changed_file("kit")),
+    ("seeds",       changed_config("proof", "decks", value=10)),
+    ("copies",      changed_config("proof", "copies", value=20)),
+    ("criterion",   changed_config("proof", "bound_share", value=0.09)),
+    ("floor",       changed_config("proof", "bound_ps", value=1.1)),
+    ("time step",   changed_config("cells", "fine_step_ns", value=0.1)),
+    ("temperature", lambda config: config["corner"][1].__setitem__("temp_c", 27)),
+])
+def test_the_key_follows_each_monte_carlo_input(what, change):
+    config = configuration.load(CONFIG)
+    files = deck.input_files(config, KIT, CELL)
+    before = key_of(config, files)
+    if what in ("netlist", "bench", "kit file"):
+        change(files)
+    else:
+        change(config)
+        config["proof"]["samples"] = config["proof"]["decks"] * config["proof"]["copies"]
+    assert key_of(config, files) != before
+
+
+def test_the_key_follows_the_point_and_the_rule():
+    before = key_of()
+    assert key_of(point=case_point("A", LOAD_A * (1 + 1e-12))) != before
+    assert key_of(point=points.Point("B", 0.035, LOAD_A)) != before
+    assert key_of(rule="paired estimate") != before
+    assert key_of() == before
+
+
+def test_the_key_ignores_the_report_settings():
+    config = configuration.load(CONFIG)
+    before = key_of(config)
+    config["proof"]["confidence"] = 0.9
+    config["proof"]["grid_margin"] = 0.2
+    assert key_of(config) == before
+
+
+def test_input_files_name_no_location():
+    files = deck.input_files(configuration.load(CONFIG), KIT, CELL)
+    assert set(files) == {"netlist", "bench", "kit"}
+    names = [name for part in files.values() for name in part]
+    assert not any(name.startswith("/") or ":/" in name for name in names)
+    assert "spice/clock_to_q.sp" in files["bench"]
+    assert "zevar/proof/deck.py" in files["bench"]
+    assert "sky130A:libs.tech/combined/sky130.lib.spice" in files["kit"]
+    assert "sky130A:libs.tech/combined/continuous/models_fet.spice" in files["kit"]
+
+
+# ===========================================================================
+#  Kept verdicts
+# ===========================================================================
+
+def committed_b(config, candidate, tmp_path, monkeypatch, key=None, point="B"):
+    # A committed file with this run's point A and a point B from an earlier
+    # run. The proof knows point B from here on.
+    write_montecarlo(config, candidate, CLEAN)
+    run_compare(config, candidate, tmp_path)
+    monkeypatch.setitem(points.POINTS, "B", "delay_b")
+    found = list(written(tmp_path).verdicts)
+    grids = points.grids_of(liberty.read(candidate / CORNER / f"{CELL}.lib"), CELL,
+                            {"clock": "CLK", "output": "Q"})
+    b = points.delay_point(config, "B", grids)
+    key = key or compare.present_key(config, CELL, CORNER, b,
+                                     deck.input_files(config, KIT, CELL))
+    found += [dataclasses.replace(v, point=point, slew_ns=b.slew_ns, load_ff=b.load_ff,
+                                  key=key) for v in found]
+    verdicts.write(verdicts.path(tmp_path / "committed", CORNER, CELL), CELL, CORNER, ARC,
+                   found)
+    return found
+
+
+def test_a_verdict_not_simulated_is_kept_while_its_key_matches(case, monkeypatch):
+    config, candidate, tmp_path = case
+    committed = committed_b(config, candidate, tmp_path, monkeypatch)
+    run_compare(config, candidate, tmp_path)
+    assert written(tmp_path).verdicts == tuple(committed)
+    assert report_results(tmp_path)[("cell_rise", "B")] == \
+        "pass, kept from the committed verdicts"
+    assert report_results(tmp_path)[("cell_rise", "A")] == "pass"
+
+
+def test_a_verdict_not_simulated_is_dropped_when_its_key_differs(case, monkeypatch, capsys):
+    config, candidate, tmp_path = case
+    committed_b(config, candidate, tmp_path, monkeypatch, key="c" * 64)
+    with pytest.raises(ProofError, match="no verdict of point B is simulated or kept"):
+        run_compare(config, candidate, tmp_path)
+    assert "dropped the verdict of cell_rise at point B, whose inputs have changed" in \
+        capsys.readouterr().out
+
+
+def test_a_verdict_of_an_unknown_point_is_dropped(case, monkeypatch, capsys):
+    config, candidate, tmp_path = case
+    committed_b(config, candidate, tmp_path, monkeypatch, key="c" * 64, point="C")
+    monkeypatch.delitem(points.POINTS, "B")
+    run_compare(config, candidate, tmp_path)
+    assert {v.point for v in written(tmp_path).verdicts} == {"A"}
+    assert "cell_rise at point C, which the proof does not judge" in capsys.readouterr().out
+
+
+def test_a_committed_verdict_of_another_quantity_is_dropped(case, capsys):
+    config, candidate, tmp_path = case
+    write_montecarlo(config, candidate, CLEAN)
+    run_compare(config, candidate, tmp_path)
+    found = written(tmp_path).verdicts
+    verdicts.write(verdicts.path(tmp_path / "committed", CORNER, CELL), CELL, CORNER, ARC,
+                   [dataclasses.replace(found[0], quantity="setup_rising", point="B")])
+    run_compare(config, candidate, tmp_path)
+    assert written(tmp_path).verdicts == found
+    assert "setup_rising at point B, which the proof does not judge" in capsys.readouterr().out
+
+
+def test_a_simulated_point_replaces_its_committed_verdict(case):
+    config, candidate, tmp_path = case
+    write_montecarlo(config, candidate, CLEAN)
+    run_compare(config, candidate, tmp_path)
+    committed = verdicts.path(tmp_path / "committed", CORNER, CELL)
+    committed.parent.mkdir(parents=True)
+    shutil.copy(verdicts.path(tmp_path / "liberty", CORNER, CELL), committed)
+    write_montecarlo(config, candidate, dict(CLEAN, cell_rise=1.05))
+    run_compare(config, candidate, tmp_path)
+    assert by_quantity(tmp_path)["cell_rise"].error_share == pytest.approx(0.05, abs=1e-9)
+
+
+def test_a_garbled_committed_file_fails(case):
+    config, candidate, tmp_path = case
+    write_montecarlo(config, candidate, CLEAN)
+    path = verdicts.path(tmp_path / "committed", CORNER, CELL)
+    path.parent.mkdir(parents=True)
+    path.write_text("[")
+    with pytest.raises(verdicts.VerdictsError, match="cannot be read"):
+        run_compare(config, candidate, tmp_path)
+
+
+# ===========================================================================
+#  Committed keys
+# ===========================================================================
+
+def commit_views(config, candidate, tmp_path):
+    # the library proper and its verdicts as publish leaves them
+    write_montecarlo(config, candidate, CLEAN)
+    run_compare(config, candidate, tmp_path)
+    writer.write_library(config, KIT, jobs.BUILD / "cells", CASES / "liberty_models",
+                         tmp_path / "liberty", CELL, CORNER)
+    return tmp_path / "liberty"
+
+
+def test_current_verdicts_pass_the_check(case):
+    config, candidate, tmp_path = case
+    folder = commit_views(config, candidate, tmp_path)
+    assert compare.check_committed(config, KIT, folder) == ([], 4)
+
+
+@pytest.mark.parametrize("change, message", [
+    (changed_config("proof", "bound_share", value=0.09), "verdict of cell_rise at point A has key"),
+    (changed_config("proof", "delay_a", "slew_ns", value=0.036), "at point A has key"),
+    (changed_config("proof", "delay_a", "slew_ns", value=0.0232), "nearer a grid point"),
+])
+def test_a_changed_input_fails_the_check_naming_the_verdict(case, change, message):
+    config, candidate, tmp_path = case
+    folder = commit_views(config, candidate, tmp_path)
+    change(config)
+    failures, current = compare.check_committed(config, KIT, folder)
+    assert len(failures) == 4 and current == 0
+    assert re.search(message, failures[0])
+
+
+def test_one_stale_verdict_fails_alone(case):
+    config, candidate, tmp_path = case
+    folder = commit_views(config, candidate, tmp_path)
+    path = verdicts.path(folder, CORNER, CELL)
+    found = verdicts.read(path, CELL, CORNER).verdicts
+    stale = [dataclasses.replace(v, key="d" * 64) if v.quantity == "cell_fall" else v
+             for v in found]
+    verdicts.write(path, CELL, CORNER, ARC, stale)
+    failures, current = compare.check_committed(config, KIT, folder)
+    assert current == 3 and len(failures) == 1
+    assert "verdict of cell_fall at point A has key dddddddddddd" in failures[0]
+
+
+def test_a_verdict_the_proof_does_not_judge_fails_the_check(case):
+    config, candidate, tmp_path = case
+    folder = commit_views(config, candidate, tmp_path)
+    path = verdicts.path(folder, CORNER, CELL)
+    found = verdicts.read(path, CELL, CORNER).verdicts
+    verdicts.write(path, CELL, CORNER, ARC,
+                   [*found, dataclasses.replace(found[0], quantity="setup_rising")])
+    failures, current = compare.check_committed(config, KIT, folder)
+    assert current == 4
+    assert failures == [f"{path}: verdict of setup_rising at point A: the proof does not "
+                        f"judge setup_rising"]
+
+
+def test_a_missing_verdict_fails_the_check(case):
+    config, candidate, tmp_path = case
+    folder = commit_views(config, candidate, tmp_path)
+    path = verdicts.path(folder, CORNER, CELL)
+    found = verdicts.read(path, CELL, CORNER).verdicts
+    verdicts.write(path, CELL, CORNER, ARC, found[1:])
+    failures, current = compare.check_committed(config, KIT, folder)
+    assert current == 3
+    assert failures == [f"{path}: no verdict of cell_rise at point A"]
+
+
+@pytest.mark.parametrize("damage, message", [
+    (lambda path: path.unlink(),        "is missing"),
+    (lambda path: path.write_text("{"), "cannot be read"),
+])
+def test_a_missing_or_garbled_verdicts_file_fails_the_check(case, damage, message):
+    config, candidate, tmp_path = case
+    folder = commit_views(config, candidate, tmp_path)
+    damage(verdicts.path(folder, CORNER, CELL))
+    failures, current = compare.check_committed(config, KIT, folder)
+    assert current == 0 and len(failures) == 1
+    assert failures[0].startswith(f"{CELL} at {CORNER}: ") and message in failures[0]
+
+
+def test_a_check_with_nothing_to_check_fails(tmp_path):
+    failures, current = compare.check_committed(configuration.load(CONFIG), KIT, tmp_path)
+    assert (failures, current) == ([f"no committed Liberty under {tmp_path}"], 0)
+
+
+def test_the_command_fails_on_a_stale_key(case, monkeypatch, capsys):
+    # The case views stand in liberty/ of the scratch folder, built on the
+    # kit's plain netlist.
+    config, candidate, tmp_path = case
+    commit_views(config, candidate, tmp_path)
+    monkeypatch.chdir(tmp_path)
+    changed = tmp_path / "library.toml"
+    changed.write_text(CONFIG.read_text().replace('netlists         = "netlists/{cell}.spice"',
+                                                  ""))
+    assert cli.main(["--config", str(changed), "verdicts-check"]) == 0
+    assert "4 committed verdicts current, 0 failures" in capsys.readouterr().out
+    changed.write_text(changed.read_text().replace("bound_ps     = 1.0", "bound_ps     = 1.5"))
+    assert cli.main(["--config", str(changed), "verdicts-check"]) == 1
+    out = capsys.readouterr().out
+    assert "verdicts-check: " in out and "verdict of cell_rise at point A has key" in out
 
 
 # ===========================================================================
@@ -365,8 +787,8 @@ def test_report_names_its_run(bench):
 
 def window_case():
     config = configuration.load(CONFIG)
-    grid = proof.measure_settings(config)["grid"]
-    timing = proof.bench.Timing(0.035, 1.0, 0.2)
+    grid = deck.measure_settings(config)["grid"]
+    timing = clock_to_q.Timing(0.035, 1.0, 0.2)
     centers = {"cell_rise": 0.30, "cell_fall": 0.25,
                "rise_transition": 0.05, "fall_transition": 0.03}
     return timing, centers, grid
@@ -381,60 +803,62 @@ def test_copy_just_past_the_time_grid_fails(sense, delay, slew, sign):
     margin = grid["window_ramp_share"] * timing.ramp + grid["window_delay_share"] * centers[delay]
     room = grid["window_slews"] * centers[slew] + margin - centers[slew]
     inside = dict(centers, **{delay: centers[delay] + sign * room * 0.999})
-    proof.check_window(timing, centers, [centers, inside], grid, "case")
+    deck.check_window(timing, centers, [centers, inside], grid, "case")
     outside = dict(centers, **{delay: centers[delay] + sign * room * 1.001})
-    with pytest.raises(proof.ProofError, match=f"copy 1 moved Q {sense}"):
-        proof.check_window(timing, centers, [centers, outside], grid, "case")
-
-
-def test_record_is_written_before_the_pending_list_is_read(bench):
-    config, folder, tmp_path = bench
-    write_montecarlo(config, folder, dict(CLEAN, cell_rise=0.8))
-    with pytest.raises(pending.PendingError, match="missing"):
-        compare(config, folder, tmp_path)
-    rows = json.loads(liberty.proof_path(CORNER, CELL).read_text())["rows"]
-    assert [r["quantity"] for r in rows if not r["passed"]] == ["cell_rise"]
+    with pytest.raises(ProofError, match=f"copy 1 moved Q {sense}"):
+        deck.check_window(timing, centers, [centers, outside], grid, "case")
 
 
 # ===========================================================================
 #  Ratio against the interval
 # ===========================================================================
 
-def test_ratio_outside_the_interval_is_a_finding_on_either_side(bench):
+def test_ratio_outside_the_interval_is_a_finding_on_either_side(case):
     # Factors 0.9107 and 1.1086 for 200 samples: 0.905 passes the 10 % bound
     # but lies under the interval, 1.105 lies inside, 1.112 lies over it.
-    config, folder, tmp_path = bench
+    config, candidate, tmp_path = case
     ratios = dict(cell_rise=1.105, cell_fall=0.905, rise_transition=1.0, fall_transition=1.112)
-    write_montecarlo(config, folder, ratios)
-    compare(config, folder, tmp_path, "")
-    record = json.loads(liberty.proof_path(CORNER, CELL).read_text())
-    rows = {r["quantity"]: r for r in record["rows"]}
-    assert rows["cell_fall"]["ratio"] == pytest.approx(0.905, rel=1e-9)
-    assert rows["cell_fall"]["passed"] and not rows["cell_fall"]["inside"]
-    assert rows["cell_rise"]["inside"] and not rows["fall_transition"]["inside"]
+    write_montecarlo(config, candidate, ratios)
+    run_compare(config, candidate, tmp_path, "")
+    found = by_quantity(tmp_path)
+    assert found["cell_fall"].ratio == pytest.approx(0.905, rel=1e-9)
+    assert found["cell_fall"].passed and not found["cell_fall"].inside
+    assert found["cell_rise"].inside and not found["fall_transition"].inside
     text = (tmp_path / "reports" / f"proof_{CORNER}.md").read_text()
     assert "cell_fall at point A (ratio 0.905), fall_transition at point A (ratio 1.112)" in text
 
 
-def test_report_gives_the_share_with_no_kit_draw(bench):
-    config, folder, tmp_path = bench
-    write_montecarlo(config, folder, CLEAN)
-    compare(config, folder, tmp_path)
+def test_report_gives_the_share_with_no_kit_draw(case):
+    config, candidate, tmp_path = case
+    write_montecarlo(config, candidate, CLEAN)
+    run_compare(config, candidate, tmp_path)
     text = (tmp_path / "reports" / f"proof_{CORNER}.md").read_text()
     row = re.search(r"^\| sky130_fd_sc_hd__dfxtp_1 \| X12 Nsub .*$", text, re.M).group(0)
     assert [cell.strip() for cell in row.split("|")[3:7]] == ["1.25%", "2.50%", "0.00%",
                                                               "50.00%"]
 
 
-def test_a_sigma_record_without_the_share_fails(bench):
-    config, folder, tmp_path = bench
-    write_montecarlo(config, folder, CLEAN)
-    path = liberty.BUILD / "cells" / CORNER / f"{CELL}.sigma.json"
+def test_a_sigma_record_without_the_share_fails(case):
+    config, candidate, tmp_path = case
+    write_montecarlo(config, candidate, CLEAN)
+    path = jobs.BUILD / "cells" / CORNER / f"{CELL}.sigma.json"
     data = json.loads(path.read_text())
     del data["undrawn_share"]["fall_transition"]
     path.write_text(json.dumps(data))
-    with pytest.raises(proof.ProofError, match="gives no share of variance with no kit draw"):
-        compare(config, folder, tmp_path)
+    with pytest.raises(ProofError, match="gives no share of variance with no kit draw"):
+        run_compare(config, candidate, tmp_path)
+
+
+def test_a_garbled_run_record_fails_the_report(case):
+    config, candidate, tmp_path = case
+    write_montecarlo(config, candidate, CLEAN)
+    run_compare(config, candidate, tmp_path)
+    path = compare.report.run_path(CORNER, CELL)
+    record = json.loads(path.read_text())
+    del record["listed"]
+    path.write_text(json.dumps(record))
+    with pytest.raises(ProofError, match="lacks or garbles 'listed'"):
+        compare.report.write_report(config, CORNER, folders(tmp_path / "candidate", tmp_path))
 
 
 # ===========================================================================
@@ -458,23 +882,18 @@ def test_a_transposed_sigma_table_misses_at_point_a(tmp_path, monkeypatch):
     scratch_build(tmp_path, monkeypatch)
     config = configuration.load(CONFIG)
     committed = ROOT / "liberty" / CORNER / f"{CELL}.lib"
-    folder = tmp_path / "liberty"
-    (folder / CORNER).mkdir(parents=True)
-    shutil.copy(committed, folder / CORNER / f"{CELL}.lib")
+    candidate = tmp_path / "candidate"
+    (candidate / CORNER).mkdir(parents=True)
+    shutil.copy(committed, candidate / CORNER / f"{CELL}.lib")
     library = liberty.read(committed)
-    load_a = proof.delay_point(config, "A", proof.grids_of(
+    load_a = points.delay_point(config, "A", points.grids_of(
         library, CELL, {"clock": "CLK", "data": "D", "output": "Q"})).load_ff
     assert load_a == pytest.approx(31.614, abs=1e-3)
-    write_montecarlo(config, folder, CLEAN, load_ff=load_a)
-    assert compare(config, folder, tmp_path) == []
+    write_montecarlo(config, candidate, CLEAN, load_ff=load_a)
+    assert run_compare(config, candidate, tmp_path) == []
 
-    path = folder / CORNER / f"{CELL}.lib"
+    path = candidate / CORNER / f"{CELL}.lib"
     path.write_text(transpose_group(path.read_text(), "ocv_sigma_cell_rise"))
-    assert sigma_at_a_of(path, "cell_rise", load_a) == pytest.approx(0.02244, abs=1e-5)
-    misses = compare(config, folder, tmp_path, "")
+    assert sigma_at_a(candidate, "cell_rise", load_a) == pytest.approx(0.02244, abs=1e-5)
+    misses = run_compare(config, candidate, tmp_path, "")
     assert len(misses) == 1 and "cell_rise at point A" in misses[0]
-
-
-def sigma_at_a_of(path, quantity, load_ff):
-    return liberty.read(path).lookup_ns(CELL, "Q", "CLK", liberty.SIGMA_GROUP[quantity],
-                                        0.035, load_ff)

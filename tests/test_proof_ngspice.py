@@ -10,8 +10,10 @@ import numpy as np
 import pytest
 
 from zevar import config as configuration
-from zevar import interpolate, jobs, liberty, proof
+from zevar import interpolate, jobs
 from zevar.kit import Kit
+from zevar.liberty import writer
+from zevar.proof import compare, montecarlo, verdicts
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -42,29 +44,29 @@ def test_small_montecarlo_runs_keeps_and_reads_back(tmp_path, monkeypatch, capsy
     # Two decks of two copies on the case Liberty; the case sigma is not a
     # characterisation, so only the plumbing and the figures are judged.
     build = tmp_path / "build"
-    for module in (jobs, liberty, proof):
-        monkeypatch.setattr(module, "BUILD", build)
+    monkeypatch.setattr(jobs, "BUILD", build)
     monkeypatch.setenv("ZEVAR_WORKERS", "2")
     pending_path = tmp_path / "pending"
     pending_path.write_text("")
-    monkeypatch.setattr(proof, "PENDING", pending_path)
     shutil.copytree(CASES / "liberty_cells", build / "cells")
     move_nominal_to_point_a(build / "cells" / CORNER / f"{CELL}.json")
     config = configuration.load(ROOT / "config" / "library.toml")
     config["proof"].update(samples=4, decks=2, copies=2)
     config["proof"]["delay_a"].update(load_interval=1, load_fraction=0.30)
     kit = Kit("sky130A", netlists=str(ROOT / "netlists" / "{cell}.spice"))
-    folder = tmp_path / "liberty"
-    liberty.build(config, kit, build / "cells", CASES / "liberty_models", folder, CELL, CORNER,
-                  candidate=True)
+    folders = compare.Folders(tmp_path / "candidate", tmp_path / "liberty",
+                              tmp_path / "committed", tmp_path / "reports", build / "cells")
+    writer.write_candidate(config, kit, build / "cells", CASES / "liberty_models",
+                           folders.candidate, CELL, CORNER)
 
-    proof.run(config, kit, folder, CELL, CORNER, tmp_path / "reports")
-    record = json.loads(proof.montecarlo_path(CORNER, CELL).read_text())
+    montecarlo.simulate(config, kit, folders.candidate, CELL, CORNER)
+    compare.compare(config, kit, folders, CELL, CORNER, pending_path, command="zevar proof")
+    record = json.loads(montecarlo.montecarlo_path(CORNER, CELL).read_text())
     point = record["points"]["A"]
     assert point["slew_ns"] == pytest.approx(POINT_A["slew_ns"])
     assert point["load_ff"] == pytest.approx(POINT_A["load_ff"])
-    assert len({deck["seed"] for deck in point["decks"]}) == 2
-    rise = [v for deck in point["decks"] for v in deck["values"]["cell_rise"]]
+    assert len({entry["seed"] for entry in point["decks"]}) == 2
+    rise = [v for entry in point["decks"] for v in entry["values"]["cell_rise"]]
     assert len(set(rise)) == 4
     # clock-to-Q rise of dfxtp_1 lies between 0.1 and 0.5 ns at this point
     assert all(0.1 < v < 0.5 for v in rise)
@@ -73,11 +75,14 @@ def test_small_montecarlo_runs_keeps_and_reads_back(tmp_path, monkeypatch, capsy
     for quantity in ("cell_rise", "cell_fall"):
         assert point["nominal"][quantity] == pytest.approx(POINT_A["centers"][quantity],
                                                            abs=1e-4)
-    rows = json.loads(liberty.proof_path(CORNER, CELL).read_text())["rows"]
-    row = {r["quantity"]: r for r in rows}["cell_rise"]
-    assert row["sigma_mc_ns"] == pytest.approx(np.std(rise, ddof=1), rel=1e-12)
+    found = verdicts.read(verdicts.path(folders.liberty, CORNER, CELL), CELL, CORNER)
+    first = found.path.read_bytes()
+    verdict = {v.quantity: v for v in found.verdicts}["cell_rise"]
+    assert verdict.sigma_mc_ns == pytest.approx(np.std(rise, ddof=1), rel=1e-12)
 
-    # A second run reads every deck from the cache.
+    # A second run reads every deck from the cache and writes the same verdicts.
     capsys.readouterr()
-    proof.run(config, kit, folder, CELL, CORNER, tmp_path / "reports")
+    montecarlo.simulate(config, kit, folders.candidate, CELL, CORNER)
     assert "run     0" in capsys.readouterr().out
+    compare.compare(config, kit, folders, CELL, CORNER, pending_path, command="zevar proof")
+    assert found.path.read_bytes() == first

@@ -12,9 +12,11 @@ import numpy as np
 import pytest
 
 from zevar import interpolate
-from zevar.cells import propagate
-from zevar.devices.models import ModelError
+from zevar.cells import propagate, record
+from zevar.cells.clock_to_q import QUANTITIES
 from zevar.cells.propagate import PropagationError
+from zevar.cells.record import RecordError
+from zevar.devices.models import ModelError
 
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = ROOT / "tests" / "cases" / "cell_models"
@@ -122,9 +124,10 @@ def write_cell(folder, change=None):
     slews, loads = [0.01, 0.1, 1.5], [0.5, 10.0, 140.0]
     first = [[0.045, 0.046, 0.047], [0.10, 0.11, 0.12], [1.30, 1.31, 1.33]]
     second = [[0.002, 0.004, 0.009], [0.003, 0.005, 0.010], [0.004, 0.006, 0.012]]
-    data = {"cell": CELL, "corner": CORNER, "slews_ns": slews, "loads_ff": loads,
-            "pairs": copy.deepcopy(PAIRS),
-            "sensitivities": {q: [first, second] for q in propagate.QUANTITIES}}
+    data = {"generator": "zevar cells (zevar.cells.stage)", "cell": CELL, "corner": CORNER,
+            "kit": "sky130A", "section": "tt", "temp_c": 25, "vdd": 1.8,
+            "slews_ns": slews, "loads_ff": loads, "pairs": copy.deepcopy(PAIRS),
+            "sensitivities": {q: copy.deepcopy([first, second]) for q in QUANTITIES}}
     if change:
         change(data)
     path = Path(folder) / CORNER / f"{CELL}.json"
@@ -135,15 +138,15 @@ def write_cell(folder, change=None):
 
 def test_build_matches_a_hand_sum_at_a_grid_point(tmp_path):
     data = write_cell(tmp_path)
-    record = propagate.build(tmp_path, MODELS, CELL, CORNER, DRAWN)
+    found = propagate.build(tmp_path, MODELS, CELL, CORNER, DRAWN)
     # by hand at slew 0.1 ns, load 10 fF, with the device sigmas of the models
     vfb = 3.356e-3 * 0.992 * 0.965 * 0.999 / math.sqrt(0.42 * 0.15) \
         * (1 + 0.064 / 0.992 / 0.15) * (1 + 0.245 / 0.965 / 0.42) \
         * (1 + 0.056 / 0.999 / (0.42 * 0.15))
     voff = 0.007 / math.sqrt(0.36 * 0.15)
     hand = math.sqrt((0.11 * vfb) ** 2 + (0.005 * voff) ** 2)
-    assert record["sigma"]["cell_rise"][2][2] == pytest.approx(hand, rel=1e-6)
-    assert record["sigma_by_pair"] == pytest.approx([vfb, voff], rel=1e-6)
+    assert found.sigma["cell_rise"][2][2] == pytest.approx(hand, rel=1e-6)
+    assert found.sigma_by_pair == pytest.approx([vfb, voff], rel=1e-6)
     written = json.loads((tmp_path / CORNER / f"{CELL}.sigma.json").read_text())
     assert len(written["slews_ns"]) == 5 and written["loads_ff"][1] == pytest.approx(5.25)
     assert data["slews_ns"] == written["slews_ns"][0::2]
@@ -151,17 +154,25 @@ def test_build_matches_a_hand_sum_at_a_grid_point(tmp_path):
 
 def test_build_between_grid_points_interpolates_sensitivities_not_sigma(tmp_path):
     write_cell(tmp_path)
-    record = propagate.build(tmp_path, MODELS, CELL, CORNER, DRAWN)
-    vfb, voff = record["sigma_by_pair"]
+    found = propagate.build(tmp_path, MODELS, CELL, CORNER, DRAWN)
+    vfb, voff = found.sigma_by_pair
     # midpoint in both axes of the last cell
     first = (0.11 + 0.12 + 1.31 + 1.33) / 4
     second = (0.005 + 0.010 + 0.006 + 0.012) / 4
     hand = math.sqrt((first * vfb) ** 2 + (second * voff) ** 2)
-    assert record["sigma"]["fall_transition"][3][3] == pytest.approx(hand, rel=1e-9)
+    assert found.sigma["fall_transition"][3][3] == pytest.approx(hand, rel=1e-9)
+
+
+def test_the_sigma_record_reads_back_beside_its_cell_record(tmp_path):
+    write_cell(tmp_path)
+    found = propagate.build(tmp_path, MODELS, CELL, CORNER, DRAWN)
+    read = record.read(tmp_path, CORNER, CELL, propagated=True)
+    assert read.sigma_slews_ns.tolist() == found.slews_ns.tolist()
+    assert read.sigma["cell_fall"].tolist() == found.sigma["cell_fall"].tolist()
 
 
 def test_a_missing_cell_file_fails(tmp_path):
-    with pytest.raises(PropagationError, match="run the cell stage"):
+    with pytest.raises(RecordError, match="run the cell stage"):
         propagate.build(tmp_path, MODELS, CELL, CORNER, DRAWN)
 
 
@@ -169,19 +180,20 @@ def test_a_garbled_cell_file_fails(tmp_path):
     path = tmp_path / CORNER / f"{CELL}.json"
     path.parent.mkdir(parents=True)
     path.write_text('{"cell": "sky130_fd_sc_hd__dfxtp_1", "slews_ns": [0.01,')
-    with pytest.raises(PropagationError, match="cannot be read"):
+    with pytest.raises(RecordError, match="cannot be read"):
         propagate.build(tmp_path, MODELS, CELL, CORNER, DRAWN)
 
 
 @pytest.mark.parametrize("change, message", [
-    (lambda d: d.pop("pairs"), "lacks the key"),
+    (lambda d: [d.pop("pairs"), d.pop("sensitivities")], "lacks the key 'pairs'"),
+    (lambda d: d.pop("pairs"), "sensitivities have no pairs beside them"),
     (lambda d: d["sensitivities"]["cell_fall"].pop(), "shape"),
     (lambda d: d["sensitivities"]["cell_rise"][0][0].__setitem__(0, float("nan")), "finite"),
     (lambda d: d.__setitem__("corner", "tt_125C_1v80"), "holds"),
 ])
 def test_an_incomplete_cell_file_fails(tmp_path, change, message):
     write_cell(tmp_path, change)
-    with pytest.raises(PropagationError, match=message):
+    with pytest.raises(RecordError, match=message):
         propagate.build(tmp_path, MODELS, CELL, CORNER, DRAWN)
 
 
@@ -207,15 +219,15 @@ def test_share_with_no_kit_draw_by_hand(tmp_path):
     # at the largest slew and load: 0.012² voff² / (1.33² vfb² + 0.012² voff²).
     write_cell(tmp_path)
     drawn = dict(DRAWN, sky130_fd_pr__special_nfet_01v8=["delvto", "toxe"])
-    record = propagate.build(tmp_path, MODELS, CELL, CORNER, drawn)
-    vfb, voff = record["sigma_by_pair"]
+    found = propagate.build(tmp_path, MODELS, CELL, CORNER, drawn)
+    vfb, voff = found.sigma_by_pair
     shares = [(s2 * voff) ** 2 / ((s1 * vfb) ** 2 + (s2 * voff) ** 2)
               for s1, s2 in ((0.045, 0.002), (1.33, 0.012), (0.047, 0.009),
                              (0.0455, 0.0055), (0.10, 0.003))]
-    assert record["undrawn_pairs"] == ["X12 voff"]
-    assert record["undrawn_share"]["cell_rise"] == pytest.approx(max(shares), rel=1e-9)
-    assert propagate.build(tmp_path, MODELS, CELL, CORNER, DRAWN)["undrawn_share"] == {
-        q: 0.0 for q in propagate.QUANTITIES}
+    assert found.undrawn_pairs == ["X12 voff"]
+    assert found.undrawn_share["cell_rise"] == pytest.approx(max(shares), rel=1e-9)
+    assert propagate.build(tmp_path, MODELS, CELL, CORNER, DRAWN).undrawn_share == {
+        q: 0.0 for q in QUANTITIES}
 
 
 def test_a_device_with_no_list_of_draws_fails(tmp_path):

@@ -62,28 +62,42 @@ def propagate(args, config, kit):
 
 
 def liberty(args, config, kit):
-    from zevar import liberty as writer
+    from zevar.liberty import writer
+    where = (config, kit, Path(args.cells), Path(args.models))
 
     def both():
-        writer.build(config, kit, Path(args.cells), Path(args.models), Path(args.candidate),
-                     args.cell, args.corner, candidate=True)
-        return writer.build(config, kit, Path(args.cells), Path(args.models),
-                            Path(args.liberty), args.cell, args.corner)
+        writer.write_candidate(*where, Path(args.candidate), args.cell, args.corner)
+        return writer.write_library(*where, Path(args.liberty), args.cell, args.corner)
     return _timed("liberty", both)
 
 
 def proof(args, config, kit):
-    from zevar import proof as prover
-    misses = _timed("proof", lambda: prover.run(
-        config, kit, Path(args.candidate), args.cell, args.corner, Path(args.reports)))
-    return _misses(misses)
+    from zevar.proof import compare, montecarlo
+    folders = compare.Folders(Path(args.candidate), Path(args.liberty), Path("liberty"),
+                              Path(args.reports), Path(args.cells))
+
+    def both():
+        montecarlo.simulate(config, kit, folders.candidate, args.cell, args.corner)
+        return compare.compare(config, kit, folders, args.cell, args.corner, PENDING,
+                               command="zevar proof")
+    return _misses(_timed("proof", both))
 
 
 def proof_compare(args, config, kit):
-    from zevar import proof as prover
-    misses = _timed("proof-compare", lambda: prover.compare(
-        config, Path(args.candidate), args.cell, args.corner, Path(args.reports), PENDING))
-    return _misses(misses)
+    from zevar.proof import compare
+    folders = compare.Folders(Path(args.candidate), Path(args.liberty), Path("liberty"),
+                              Path(args.reports), Path(args.cells))
+    return _misses(_timed("proof-compare", lambda: compare.compare(
+        config, kit, folders, args.cell, args.corner, PENDING)))
+
+
+def verdicts_check(args, config, kit):
+    from zevar.proof import compare
+    failures, current = compare.check_committed(config, kit, Path("liberty"))
+    for failure in failures:
+        print(f"verdicts-check: {failure}")
+    print(f"verdicts-check: {current} committed verdicts current, {len(failures)} failures")
+    return 1 if failures else 0
 
 
 def _misses(misses):
@@ -95,15 +109,20 @@ def _misses(misses):
 
 
 def run_all(args, config, kit):
-    # The main job on its default: one cell at one corner, from the devices up.
+    # The main job on its default: one cell at one corner, from the devices
+    # up. The candidate is written before the proof and the library proper
+    # after it, each once.
+    from zevar.liberty import writer
+    where = (config, kit, Path(args.cells), Path(args.models))
     devices(args, config, kit)
     code = devices_check(args, config, kit)
     cells(args, config, kit)
     propagate(args, config, kit)
-    liberty(args, config, kit)
+    _timed("candidate", lambda: writer.write_candidate(
+        *where, Path(args.candidate), args.cell, args.corner))
     code |= proof(args, config, kit)
-    # written again with the verdicts of the proof
-    liberty(args, config, kit)
+    _timed("liberty", lambda: writer.write_library(
+        *where, Path(args.liberty), args.cell, args.corner))
     return code
 
 
@@ -128,15 +147,25 @@ def netlists(args, config, kit):
 
 
 def publish(args, config, kit):
-    # Copy the views just built over the committed ones.
+    # Copy the views just built over the committed ones, each Liberty with
+    # the verdicts file that its sigma groups rest on.
+    from zevar.proof import verdicts
+    libraries = sorted(Path(args.liberty).glob("*/*.lib"))
+    pairs = [(path, verdicts.path(args.liberty, path.parent.name, path.stem))
+             for path in libraries]
+    lacking = [str(found) for _, found in pairs if not found.is_file()]
+    if lacking:
+        print(f"publish: no verdicts file {', '.join(lacking)}: run zevar proof")
+        return 1
     for source in sorted(Path(args.models).glob("*.toml")):
         shutil.copyfile(source, Path("models") / source.name)
         print(f"published models/{source.name}")
-    for source in sorted(Path(args.liberty).glob("*/*.lib")):
-        target = Path("liberty") / source.parent.name / source.name
-        target.parent.mkdir(parents=True, exist_ok=True)
-        shutil.copyfile(source, target)
-        print(f"published {target}")
+    for library, found in pairs:
+        for source in (library, found):
+            target = Path("liberty") / source.parent.name / source.name
+            target.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copyfile(source, target)
+            print(f"published {target}")
     return 0
 
 
@@ -154,17 +183,18 @@ def pending(args, config, kit):
 
 
 COMMANDS = {
-    "devices":       (devices,       "device Monte Carlo, sensitivities and BPV fit"),
-    "devices-check": (devices_check, "recovery and playback of the device models"),
-    "cells":         (cells,         "nominal tables and sensitivities of a cell"),
-    "propagate":     (propagate,     "sigma tables from the sensitivities"),
-    "liberty":       (liberty,       "write the Liberty of a cell and corner"),
-    "proof":         (proof,         "Monte Carlo at the unseen points and comparison"),
-    "proof-compare": (proof_compare, "comparison alone, from the Monte Carlo in build"),
-    "run":           (run_all,       "every stage for one cell and corner"),
-    "netlists":      (netlists,      "extract the cell netlist from the kit's layout"),
-    "publish":       (publish,       "copy built models and Liberty over the committed ones"),
-    "pending":       (pending,       "print the pending list"),
+    "devices":        (devices,        "device Monte Carlo, sensitivities and BPV fit"),
+    "devices-check":  (devices_check,  "recovery and playback of the device models"),
+    "cells":          (cells,          "nominal tables and sensitivities of a cell"),
+    "propagate":      (propagate,      "sigma tables from the sensitivities"),
+    "liberty":        (liberty,        "write the Liberty of a cell and corner"),
+    "proof":          (proof,          "Monte Carlo at the unseen points and comparison"),
+    "proof-compare":  (proof_compare,  "comparison alone, from the Monte Carlo in build"),
+    "verdicts-check": (verdicts_check, "keys of the committed verdicts against their inputs"),
+    "run":            (run_all,        "every stage for one cell and corner"),
+    "netlists":       (netlists,       "extract the cell netlist from the kit's layout"),
+    "publish":        (publish,        "copy built models and Liberty over the committed ones"),
+    "pending":        (pending,        "print the pending list"),
 }
 
 

@@ -20,10 +20,10 @@ def log_axis(first, last, count):
     return axis
 
 
-def check_axis(axis, name="axis"):
+def check_axis(axis, name="axis", least=2):
     values = np.asarray(axis, dtype=float)
-    if values.ndim != 1 or values.size < 2:
-        raise InterpolationError(f"{name} needs two or more values")
+    if values.ndim != 1 or values.size < least:
+        raise InterpolationError(f"{name} needs {least} or more values")
     if not np.all(np.isfinite(values)) or np.any(np.diff(values) <= 0):
         raise InterpolationError(f"{name} must rise strictly: {list(values)}")
     return values
@@ -59,28 +59,36 @@ def refine_table(xs, ys, table):
 #  Lookup
 # ===========================================================================
 
-def _bracket(axis, value, name):
-    if not math.isfinite(value) or value < axis[0] or value > axis[-1]:
+def _bracket(axis, value, name, extrapolate):
+    if not math.isfinite(value):
+        raise InterpolationError(f"{name} {value} is not a number")
+    if not extrapolate and not axis[0] <= value <= axis[-1]:
         raise InterpolationError(f"{name} {value} lies outside the table "
                                  f"({axis[0]} to {axis[-1]})")
+    if axis.size == 1:
+        return 0, 0.0
     index = int(np.searchsorted(axis, value, side="right")) - 1
     index = min(max(index, 0), axis.size - 2)
     fraction = (value - axis[index]) / (axis[index + 1] - axis[index])
     return index, fraction
 
 
-def bilinear(xs, ys, table, x, y):
-    # Linear in each axis between the bracketing indices, as a Liberty
-    # reader does inside a table; no extrapolation.
-    xs, ys = check_axis(xs, "first axis"), check_axis(ys, "second axis")
+def bilinear(xs, ys, table, x, y, extrapolate=False):
+    # Linear in each axis between the bracketing indices. With extrapolate,
+    # a value beyond an axis uses its first or last interval and a one-value
+    # axis holds the table constant, as OpenSTA reads a Liberty table.
+    least = 1 if extrapolate else 2
+    xs = check_axis(xs, "first axis", least)
+    ys = check_axis(ys, "second axis", least)
     values = np.asarray(table, dtype=float)
     if values.shape != (xs.size, ys.size):
         raise InterpolationError(f"table of shape {values.shape} does not fit axes of "
                                  f"{xs.size} and {ys.size} values")
-    i, u = _bracket(xs, float(x), "first index")
-    j, v = _bracket(ys, float(y), "second index")
-    return float((1 - u) * (1 - v) * values[i, j] + u * (1 - v) * values[i + 1, j]
-                 + (1 - u) * v * values[i, j + 1] + u * v * values[i + 1, j + 1])
+    i, u = _bracket(xs, float(x), "first index", extrapolate)
+    j, v = _bracket(ys, float(y), "second index", extrapolate)
+    k, m = min(i + 1, xs.size - 1), min(j + 1, ys.size - 1)
+    return float((1 - u) * (1 - v) * values[i, j] + u * (1 - v) * values[k, j]
+                 + (1 - u) * v * values[i, m] + u * v * values[k, m])
 
 
 def point_in_interval(axis, interval, fraction):

@@ -2,35 +2,19 @@
 #  propagate.py            variance of an arc from pair sensitivities
 # ---------------------------------------------------------------------------
 
-import json
 from pathlib import Path
 
 import numpy as np
 
 from zevar import interpolate
+from zevar.cells import record
 from zevar.devices import models as device_models
 
 GENERATOR = "zevar propagate (zevar.cells.propagate)"
 
-QUANTITIES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
-
 
 class PropagationError(RuntimeError):
     pass
-
-
-# Keys of CELL.sigma.json, which the Liberty writer and the proof read.
-#
-#   generator        name of the stage that wrote the file
-#   cell, corner     what the tables are for
-#   slews_ns         13 refined input slews, the simulated ones at even indices
-#   loads_ff         13 refined loads, likewise
-#   sigma            quantity -> [slew][load] standard deviation in ns
-#   pairs            transistor and parameter of each term, in sensitivity order
-#   sigma_by_pair    device sigma of each pair from the device models
-#   undrawn_pairs    pairs whose parameter stands for no draw of the kit
-#   undrawn_share    quantity -> greatest share of the variance over the
-#                    refined grid that those pairs carry
 
 
 # ===========================================================================
@@ -80,32 +64,22 @@ def greatest_share(fine, sigmas, chosen):
 #  Files
 # ===========================================================================
 
-def _read_cell(path):
-    if not path.is_file():
-        raise PropagationError(f"no cell tables at {path}, run the cell stage first")
-    try:
-        return json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise PropagationError(f"{path} cannot be read: {error}") from error
-
-
 def _pair_parameters(pairs, models_dir):
     cache, parameters = {}, []
     for pair in pairs:
-        device = pair["device"]
-        if device not in cache:
-            cache[device] = device_models.load(Path(models_dir) / f"{device}.toml")
-        parameter = cache[device].parameter(pair["parameter"])
-        if parameter.handle != pair["handle"]:
-            raise PropagationError(f"{device} steps {pair['parameter']} with handle "
-                                   f"{parameter.handle}, the cell stage with {pair['handle']}")
+        if pair.device not in cache:
+            cache[pair.device] = device_models.load(Path(models_dir) / f"{pair.device}.toml")
+        parameter = cache[pair.device].parameter(pair.parameter)
+        if parameter.handle != pair.handle:
+            raise PropagationError(f"{pair.device} steps {pair.parameter} with handle "
+                                   f"{parameter.handle}, the cell stage with {pair.handle}")
         parameters.append(parameter)
     return parameters
 
 
 def pair_sigmas(pairs, models_dir):
     parameters = _pair_parameters(pairs, models_dir)
-    return [p.sigma(pair["w_um"], pair["l_um"]) for p, pair in zip(parameters, pairs)]
+    return [p.sigma(pair.w_um, pair.l_um) for p, pair in zip(parameters, pairs)]
 
 
 def undrawn(pairs, models_dir, drawn):
@@ -113,56 +87,40 @@ def undrawn(pairs, models_dir, drawn):
     # is a handle the kit's Monte Carlo draws for that device.
     result = []
     for parameter, pair in zip(_pair_parameters(pairs, models_dir), pairs):
-        if pair["device"] not in drawn:
-            raise PropagationError(f"no list of kit draws for {pair['device']}")
-        result.append(not ({parameter.handle, *parameter.merged} & set(drawn[pair["device"]])))
+        if pair.device not in drawn:
+            raise PropagationError(f"no list of kit draws for {pair.device}")
+        result.append(not ({parameter.handle, *parameter.merged} & set(drawn[pair.device])))
     return result
 
 
 def build(cells_dir, models_dir, cell, corner, drawn):
-    folder = Path(cells_dir) / corner
-    source = folder / f"{cell}.json"
-    data = _read_cell(source)
-    try:
-        if data["cell"] != cell or data["corner"] != corner:
-            raise PropagationError(f"{source} holds {data['cell']} at {data['corner']}")
-        slews, loads = data["slews_ns"], data["loads_ff"]
-        pairs = data["pairs"]
-        sensitivities = {quantity: np.asarray(data["sensitivities"][quantity], dtype=float)
-                         for quantity in QUANTITIES}
-    except KeyError as error:
-        raise PropagationError(f"{source} lacks the key {error}") from error
-    shape = (len(pairs), len(slews), len(loads))
-    for quantity, table in sensitivities.items():
-        if table.shape != shape:
-            raise PropagationError(f"{source}: {quantity} sensitivities have shape "
-                                   f"{table.shape}, expected {shape}")
-        if not np.all(np.isfinite(table)):
-            raise PropagationError(f"{source}: {quantity} sensitivities are not all finite")
+    cell_record = record.read(cells_dir, corner, cell)
+    cell_record.require("slews_ns", "loads_ff", "pairs", "sensitivities")
+    slews, loads = cell_record.slews_ns, cell_record.loads_ff
+    pairs, quantities = cell_record.pairs, list(cell_record.sensitivities)
     sigmas = pair_sigmas(pairs, models_dir)
-    fine = {quantity: refined_sensitivities(slews, loads, sensitivities[quantity])
-            for quantity in QUANTITIES}
+    fine = {quantity: refined_sensitivities(slews, loads, cell_record.sensitivities[quantity])
+            for quantity in quantities}
     without = undrawn(pairs, models_dir, drawn)
-    record = {
-        "generator":     GENERATOR,
-        "cell":          cell,
-        "corner":        corner,
-        "slews_ns":      [float(s) for s in interpolate.refine(slews)],
-        "loads_ff":      [float(c) for c in interpolate.refine(loads)],
-        "sigma":         {quantity: np.sqrt(arc_variance(fine[quantity], sigmas)).tolist()
-                          for quantity in QUANTITIES},
-        "pairs":         [f"{pair['transistor']} {pair['parameter']}" for pair in pairs],
-        "sigma_by_pair": sigmas,
-        "undrawn_pairs": [f"{pair['transistor']} {pair['parameter']}"
-                          for pair, flag in zip(pairs, without) if flag],
-        "undrawn_share": {quantity: greatest_share(fine[quantity], sigmas, without)
-                          for quantity in QUANTITIES},
-    }
-    target = folder / f"{cell}.sigma.json"
-    target.write_text(json.dumps(record, indent=1) + "\n")
-    print(f"wrote {target}: {len(pairs)} pairs on a {len(record['slews_ns'])}x"
-          f"{len(record['loads_ff'])} grid", flush=True)
-    shares = ", ".join(f"{q} {record['undrawn_share'][q]:.2%}" for q in QUANTITIES)
+    sigma_record = record.SigmaRecord(
+        generator=GENERATOR,
+        cell=cell,
+        corner=corner,
+        slews_ns=interpolate.refine(slews),
+        loads_ff=interpolate.refine(loads),
+        sigma={quantity: np.sqrt(arc_variance(fine[quantity], sigmas))
+               for quantity in quantities},
+        pairs=[pair.name for pair in pairs],
+        sigma_by_pair=sigmas,
+        undrawn_pairs=[pair.name for pair, flag in zip(pairs, without) if flag],
+        undrawn_share={quantity: greatest_share(fine[quantity], sigmas, without)
+                       for quantity in quantities},
+    )
+    target = record.write(sigma_record, cells_dir)
+    print(f"wrote {target}: {len(pairs)} pairs on a {sigma_record.slews_ns.size}x"
+          f"{sigma_record.loads_ff.size} grid", flush=True)
+    shares = ", ".join(f"{quantity} {share:.2%}"
+                       for quantity, share in sigma_record.undrawn_share.items())
     print(f"share of variance with no kit draw behind it, greatest over the grid: {shares}",
           flush=True)
-    return record
+    return sigma_record

@@ -1,0 +1,397 @@
+# ---------------------------------------------------------------------------
+#  record.py               cell and sigma records, read and written
+# ---------------------------------------------------------------------------
+
+import json
+import math
+from dataclasses import MISSING, asdict, dataclass, field, fields, replace
+from pathlib import Path
+
+import numpy as np
+
+
+class RecordError(RuntimeError):
+    pass
+
+
+# A record is read back with every table as a float array and written with
+# the same values as plain lists, so that a rewritten file is the same file.
+
+@dataclass(frozen=True)
+class Pair:
+    transistor: str
+    device:     str
+    parameter:  str
+    handle:     str
+    unit:       str
+    sigma:      float
+    w_um:       float
+    l_um:       float
+    base:       float = None     # kit value of a model-copy handle
+
+    @property
+    def name(self):
+        return f"{self.transistor} {self.parameter}"
+
+
+# ===========================================================================
+#  Checks
+# ===========================================================================
+
+def _number(value, name, least=None):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) \
+            or not math.isfinite(value):
+        raise RecordError(f"{name} is not a finite number: {value!r}")
+    if least is not None and not value > least:
+        raise RecordError(f"{name} is {value}, not above {least}")
+    return value
+
+
+def _text(value, name):
+    if not isinstance(value, str) or not value:
+        raise RecordError(f"{name} is not a name: {value!r}")
+    return value
+
+
+def _mapping(value, name):
+    if not isinstance(value, dict) or not value:
+        raise RecordError(f"{name} is not a table of named entries")
+    return value
+
+
+def _array(value, shape, name, positive):
+    try:
+        array = np.asarray(value, dtype=float)
+    except (TypeError, ValueError) as error:
+        raise RecordError(f"{name} is not a table of numbers") from error
+    if array.size == 0 and 0 in shape:
+        array = array.reshape(shape)
+    if array.shape != shape:
+        raise RecordError(f"{name} has shape {array.shape}, expected {shape}")
+    if not np.all(np.isfinite(array)):
+        raise RecordError(f"{name} holds a value that is not finite")
+    if positive and np.any(array <= 0):
+        raise RecordError(f"{name} holds a value that is not positive")
+    return array
+
+
+def _axis(value, name):
+    try:
+        size = len(value)
+    except TypeError as error:
+        raise RecordError(f"{name} is not a list of values") from error
+    if not size:
+        raise RecordError(f"{name} holds no value")
+    axis = _array(value, (size,), name, positive=True)
+    if np.any(np.diff(axis) <= 0):
+        raise RecordError(f"{name} does not rise")
+    return axis
+
+
+def _tables(value, shape, name, positive):
+    # quantity -> table of one shape
+    return {quantity: _array(table, shape, f"{name} {quantity}", positive)
+            for quantity, table in _mapping(value, name).items()}
+
+
+def _same_quantities(first, second, names):
+    if list(first) != list(second):
+        raise RecordError(f"{names[0]} holds {', '.join(first)} but {names[1]} holds "
+                          f"{', '.join(second)}")
+
+
+def _plain(value):
+    # arrays and pairs as the lists and objects of the file
+    if isinstance(value, np.ndarray):
+        return value.tolist()
+    if isinstance(value, Pair):
+        return asdict(value)
+    if isinstance(value, dict):
+        return {key: _plain(entry) for key, entry in value.items()}
+    if isinstance(value, list):
+        return [_plain(entry) for entry in value]
+    return value
+
+
+class _Record:
+    # Fields left None were filled by no bench and stay out of the file.
+    def require(self, *names):
+        for name in names:
+            if getattr(self, name) is None:
+                raise RecordError(f"the record of {self.cell} at {self.corner} lacks the key "
+                                  f"'{name}'")
+        return self
+
+    def plain(self):
+        return {name: _plain(getattr(self, name)) for name in keys(type(self))
+                if getattr(self, name) is not None}
+
+    def _set(self, name, value):
+        object.__setattr__(self, name, value)
+
+
+# ===========================================================================
+#  Cell record
+# ===========================================================================
+
+@dataclass(frozen=True, kw_only=True)
+class CellRecord(_Record):
+    # stage and conditions
+    generator:               str
+    cell:                    str
+    corner:                  str
+    arc:                     str = None
+    kit:                     str
+    section:                 str
+    temp_c:                  float
+    vdd:                     float
+    # grid of the delay tables
+    slews_ns:                np.ndarray = None
+    loads_ff:                np.ndarray = None
+    max_capacitance_ff:      float = None
+    # search with every load tried
+    max_capacitance_search:  dict = None
+    # pin -> rise and fall in pF
+    pin_capacitance:         dict = None
+    pin_capacitance_slew_ns: float = None
+    # quantity -> [slew][load] in ns
+    nominal:                 dict = None
+    # quantity -> change from the coarse pass in ps
+    nominal_coarse_ps:       dict = None
+    # kept pairs, quantity -> [pair][slew][load] in ns per unit
+    pairs:                   list = None
+    sensitivities:           dict = None
+    # corner terms in ns² and dropped share
+    screening:               dict = None
+    # worst null step of any batch
+    null_step_ps:            float = None
+    # sigma record, attached by read
+    propagation:             "SigmaRecord" = field(default=None, metadata={"written": False})
+
+    def __post_init__(self):
+        for name in ("generator", "cell", "corner", "kit", "section"):
+            _text(getattr(self, name), name)
+        if self.arc is not None:
+            _text(self.arc, "arc")
+        _number(self.temp_c, "temp_c")
+        _number(self.vdd, "vdd", least=0)
+        for name in ("slews_ns", "loads_ff"):
+            if getattr(self, name) is not None:
+                self._set(name, _axis(getattr(self, name), name))
+        self._check_tables()
+        self._check_capacitance()
+        for name in ("max_capacitance_search", "nominal_coarse_ps", "screening"):
+            if getattr(self, name) is not None:
+                _mapping(getattr(self, name), name)
+        if self.null_step_ps is not None:
+            _number(self.null_step_ps, "null_step_ps")
+
+    def _grid(self, name):
+        if self.slews_ns is None or self.loads_ff is None:
+            raise RecordError(f"{name} has no grid of slews_ns and loads_ff beside it")
+        return self.slews_ns.size, self.loads_ff.size
+
+    def _check_tables(self):
+        if self.nominal is not None:
+            self._set("nominal", _tables(self.nominal, self._grid("nominal"), "nominal",
+                                         positive=True))
+        if self.pairs is not None:
+            if not isinstance(self.pairs, list):
+                raise RecordError("pairs is not a list")
+            try:
+                pairs = [entry if isinstance(entry, Pair) else Pair(**entry)
+                         for entry in self.pairs]
+            except TypeError as error:
+                raise RecordError(f"pairs hold a garbled entry: {error}") from error
+            for pair in pairs:
+                _number(pair.sigma, f"sigma of {pair.name}", least=0)
+            self._set("pairs", pairs)
+        if self.sensitivities is not None:
+            if self.pairs is None:
+                raise RecordError("sensitivities have no pairs beside them")
+            shape = (len(self.pairs), *self._grid("sensitivities"))
+            self._set("sensitivities", _tables(self.sensitivities, shape, "sensitivities",
+                                               positive=False))
+            if self.nominal is not None:
+                _same_quantities(self.nominal, self.sensitivities, ("nominal", "sensitivities"))
+
+    def _check_capacitance(self):
+        if self.max_capacitance_ff is not None:
+            _number(self.max_capacitance_ff, "max_capacitance_ff", least=0)
+            # the largest load of the tables is max_capacitance itself
+            if self.loads_ff is not None \
+                    and self.max_capacitance_ff < self.loads_ff[-1] * (1 - 1e-9):
+                raise RecordError(f"max_capacitance {self.max_capacitance_ff} fF lies below "
+                                  f"the largest load of the tables")
+        if self.pin_capacitance is not None:
+            for pin, entry in _mapping(self.pin_capacitance, "pin_capacitance").items():
+                if not isinstance(entry, dict) or sorted(entry) != ["fall", "rise"]:
+                    raise RecordError(f"pin_capacitance of {pin} is not a rise and a fall")
+                for sense, value in entry.items():
+                    _number(value, f"pin_capacitance of {pin} {sense}", least=0)
+        if self.pin_capacitance_slew_ns is not None:
+            _number(self.pin_capacitance_slew_ns, "pin_capacitance_slew_ns", least=0)
+
+    # ---------------------------------------------------------------------
+    #  Views for the Liberty and the proof
+    # ---------------------------------------------------------------------
+
+    @property
+    def capacitance_pf(self):
+        # pin -> (rise, fall), pins in order
+        self.require("pin_capacitance")
+        return {pin: (float(entry["rise"]), float(entry["fall"]))
+                for pin, entry in sorted(self.pin_capacitance.items())}
+
+    def _propagated(self):
+        if self.propagation is None:
+            raise RecordError(f"the record of {self.cell} at {self.corner} was read without "
+                              f"its sigma tables")
+        return self.propagation
+
+    @property
+    def sigma_slews_ns(self):
+        return self._propagated().slews_ns
+
+    @property
+    def sigma_loads_ff(self):
+        return self._propagated().loads_ff
+
+    @property
+    def sigma(self):
+        return self._propagated().sigma
+
+    @property
+    def undrawn_share(self):
+        return self._propagated().undrawn_share
+
+    @property
+    def undrawn_pairs(self):
+        return self._propagated().undrawn_pairs
+
+
+# ===========================================================================
+#  Sigma record
+# ===========================================================================
+
+@dataclass(frozen=True, kw_only=True)
+class SigmaRecord(_Record):
+    generator:     str
+    cell:          str
+    corner:        str
+    # refined grid
+    slews_ns:      np.ndarray
+    loads_ff:      np.ndarray
+    # quantity -> [slew][load] in ns
+    sigma:         dict
+    # pair names and device sigmas
+    pairs:         list
+    sigma_by_pair: list
+    # pairs with no kit draw and their greatest share
+    undrawn_pairs: list
+    undrawn_share: dict
+
+    def __post_init__(self):
+        for name in ("generator", "cell", "corner"):
+            _text(getattr(self, name), name)
+        self._set("slews_ns", _axis(self.slews_ns, "slews_ns"))
+        self._set("loads_ff", _axis(self.loads_ff, "loads_ff"))
+        shape = (self.slews_ns.size, self.loads_ff.size)
+        self._set("sigma", _tables(self.sigma, shape, "sigma", positive=True))
+        for name in ("pairs", "sigma_by_pair", "undrawn_pairs"):
+            if not isinstance(getattr(self, name), list):
+                raise RecordError(f"{name} is not a list")
+        for name in self.pairs:
+            _text(name, "a pair")
+        if len(self.sigma_by_pair) != len(self.pairs):
+            raise RecordError(f"{len(self.sigma_by_pair)} sigmas for {len(self.pairs)} pairs")
+        for name, value in zip(self.pairs, self.sigma_by_pair):
+            _number(value, f"sigma of {name}", least=0)
+        stray = [name for name in self.undrawn_pairs if name not in self.pairs]
+        if stray:
+            raise RecordError(f"undrawn pairs {', '.join(map(str, stray))} are not pairs")
+        _same_quantities(self.sigma, _mapping(self.undrawn_share, "undrawn_share"),
+                         ("sigma", "undrawn_share"))
+        for quantity, share in self.undrawn_share.items():
+            _number(share, f"undrawn_share {quantity}")
+            if not 0.0 <= share <= 1.0:
+                raise RecordError(f"undrawn_share {quantity} is {share}, not a share")
+
+
+# ===========================================================================
+#  Files
+# ===========================================================================
+
+# file name, what it holds, stage that writes it
+KINDS = {
+    CellRecord:  ("{cell}.json",       "cell record",  "run the cell stage first"),
+    SigmaRecord: ("{cell}.sigma.json", "sigma record", "run the propagation first"),
+}
+
+
+def keys(kind):
+    # fields of the file, in order
+    return [item.name for item in fields(kind) if item.metadata.get("written", True)]
+
+
+def path(kind, cells_dir, corner, cell):
+    return Path(cells_dir) / corner / KINDS[kind][0].format(cell=cell)
+
+
+def _read(kind, cells_dir, corner, cell):
+    source = path(kind, cells_dir, corner, cell)
+    _, what, hint = KINDS[kind]
+    if not source.is_file():
+        raise RecordError(f"no {what} at {source}, {hint}")
+    try:
+        data = json.loads(source.read_text())
+    except json.JSONDecodeError as error:
+        raise RecordError(f"{what} {source} cannot be read: {error}") from error
+    if not isinstance(data, dict):
+        raise RecordError(f"{what} {source} is not a record")
+    unknown = sorted(set(data) - set(keys(kind)))
+    if unknown:
+        raise RecordError(f"{source} holds the unknown key '{unknown[0]}'")
+    missing = [item.name for item in fields(kind)
+               if item.default is MISSING and item.name not in data]
+    if missing:
+        raise RecordError(f"{source} lacks the key '{missing[0]}'")
+    try:
+        record = kind(**data)
+    except RecordError as error:
+        raise RecordError(f"{source}: {error}") from error
+    if (record.cell, record.corner) != (cell, corner):
+        raise RecordError(f"{source} holds {record.cell} at {record.corner}, not {cell} "
+                          f"at {corner}")
+    return record
+
+
+def _check_refined(record, sigma, source):
+    # refined grid against the simulated one
+    for name in ("slews_ns", "loads_ff"):
+        fine, coarse = getattr(sigma, name), getattr(record.require(name), name)
+        if fine.size != 2 * coarse.size - 1 or not np.allclose(fine[::2], coarse, rtol=1e-6,
+                                                                  atol=0.0):
+            raise RecordError(f"{source}: the refined {name} do not hold the simulated "
+                              f"{name} of the cell record")
+    if record.nominal is not None:
+        _same_quantities(record.nominal, sigma.sigma, ("nominal", "sigma"))
+
+
+def read(cells_dir, corner, cell, propagated=False):
+    # cell record, with its sigma record when propagated
+    record = _read(CellRecord, cells_dir, corner, cell)
+    if not propagated:
+        return record
+    sigma = _read(SigmaRecord, cells_dir, corner, cell)
+    _check_refined(record, sigma, path(SigmaRecord, cells_dir, corner, cell))
+    return replace(record, propagation=sigma)
+
+
+def write(record, cells_dir):
+    if type(record) not in KINDS:
+        raise RecordError(f"no file holds a {type(record).__name__}")
+    target = path(type(record), cells_dir, record.corner, record.cell)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    target.write_text(json.dumps(record.plain(), indent=1) + "\n")
+    return target

@@ -1,0 +1,182 @@
+# ---------------------------------------------------------------------------
+#  verdicts.py             verdicts file of one cell and corner
+# ---------------------------------------------------------------------------
+
+import hashlib
+import json
+import math
+import re
+from dataclasses import asdict, dataclass, fields
+from pathlib import Path
+
+from zevar import jobs
+
+GENERATOR = "zevar proof (zevar.proof)"
+SUFFIX    = ".verdicts.json"
+
+# Which Monte Carlo sigma decides a verdict: the raw sample sigma.
+RULE = "raw sample sigma"
+
+DIGEST = re.compile(r"^[0-9a-f]{64}$")
+
+# Figures are written to ten significant digits, so that the file, and the
+# Liberty that lists its digest, do not follow the last bits of a run.
+FIGURE_DIGITS = 10
+
+
+class VerdictsError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Verdict:
+    quantity:      str
+    point:         str
+    slew_ns:       float
+    load_ff:       float
+    samples:       int
+    sigma_pov_ns:  float
+    sigma_mc_ns:   float
+    interval_ns:   tuple       # low and high end of the sigma_MC interval
+    mean_mc_ns:    float
+    nominal_ns:    float
+    mean_shift_ns: float
+    skewness:      float
+    error_ns:      float
+    error_share:   float
+    ratio:         float
+    inside:        bool        # the ratio lies inside the interval factors
+    bound_ns:      float
+    passed:        bool
+    sigma_digest:  str         # the whole sigma table as the Liberty prints it
+    key:           str         # Monte Carlo inputs, criterion and rule
+
+
+@dataclass(frozen=True)
+class Verdicts:
+    path:     Path
+    digest:   str              # sha256 of the file as read
+    cell:     str
+    corner:   str
+    arc:      str
+    verdicts: tuple
+
+
+def path(folder, corner, cell):
+    return Path(folder) / corner / f"{cell}{SUFFIX}"
+
+
+def pending_key(corner, cell, arc, quantity, point):
+    return f"plan:proof:{corner}/{cell}/{arc}/{quantity}/{point}"
+
+
+def error_text(error_share):
+    # Adding zero turns a rounded -0.0 into +0.0.
+    return f"{round(error_share * 100, 1) + 0.0:+.1f} %"
+
+
+def key(montecarlo, criterion, rule=RULE):
+    # montecarlo is the digest of a point's Monte Carlo inputs
+    text = json.dumps({"montecarlo": montecarlo, "criterion": criterion, "rule": rule},
+                      sort_keys=True, separators=(",", ":"))
+    return hashlib.sha256(text.encode()).hexdigest()
+
+
+# ===========================================================================
+#  Writing
+# ===========================================================================
+
+def figure(value):
+    return float(f"{value:.{FIGURE_DIGITS}g}")
+
+
+def file_text(cell, corner, arc, verdicts):
+    entries = []
+    for verdict in verdicts:
+        entry = asdict(verdict)
+        for item in fields(Verdict):
+            if item.type is float:
+                entry[item.name] = figure(entry[item.name])
+        entry["interval_ns"] = [figure(v) for v in verdict.interval_ns]
+        entries.append(entry)
+    record = {"generator": GENERATOR, "cell": cell, "corner": corner, "arc": arc,
+              "verdicts": entries}
+    return json.dumps(record, indent=1, sort_keys=True) + "\n"
+
+
+def write(path, cell, corner, arc, verdicts):
+    return jobs.write_atomic(path, file_text(cell, corner, arc, verdicts))
+
+
+# ===========================================================================
+#  Reading
+# ===========================================================================
+
+def _field(value, kind, name):
+    if kind is bool:
+        if not isinstance(value, bool):
+            raise ValueError(f"{name} is not true or false")
+        return value
+    if kind is int:
+        if isinstance(value, bool) or not isinstance(value, int) or value < 2:
+            raise ValueError(f"{name} is not a count of samples")
+        return value
+    if kind is float:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value):
+            raise ValueError(f"{name} is not a finite number")
+        return float(value)
+    if kind is tuple:
+        if not isinstance(value, list) or len(value) != 2:
+            raise ValueError(f"{name} is not a pair of numbers")
+        return tuple(_field(v, float, name) for v in value)
+    if not isinstance(value, str) or not value:
+        raise ValueError(f"{name} is not a name")
+    if name in ("sigma_digest", "key") and not DIGEST.match(value):
+        raise ValueError(f"{name} is not a sha256 digest")
+    return value
+
+
+def _verdict(entry, number, where):
+    names = [item.name for item in fields(Verdict)]
+    if not isinstance(entry, dict):
+        raise VerdictsError(f"{where}: verdict {number} is not a table of fields")
+    extra = sorted(set(entry) - set(names))
+    if extra:
+        raise VerdictsError(f"{where}: verdict {number} holds unknown fields {extra}")
+    values = {}
+    for item in fields(Verdict):
+        if item.name not in entry:
+            raise VerdictsError(f"{where}: verdict {number} lacks {item.name}")
+        try:
+            values[item.name] = _field(entry[item.name], item.type, item.name)
+        except ValueError as error:
+            raise VerdictsError(f"{where}: verdict {number} garbles {error}") from error
+    return Verdict(**values)
+
+
+def read(path, cell, corner):
+    path = Path(path)
+    if not path.is_file():
+        raise VerdictsError(f"verdicts file {path} is missing")
+    data = path.read_bytes()
+    try:
+        record = json.loads(data)
+        named = (record["cell"], record["corner"], record["arc"])
+        entries = record["verdicts"]
+    except (json.JSONDecodeError, UnicodeDecodeError, KeyError, TypeError) as error:
+        raise VerdictsError(f"verdicts file {path} cannot be read: {error!r}") from error
+    if named[:2] != (cell, corner):
+        raise VerdictsError(f"{path} holds the verdicts of {named[0]} at {named[1]}, "
+                            f"not of {cell} at {corner}")
+    if not isinstance(entries, list) or not all(isinstance(n, str) for n in named):
+        raise VerdictsError(f"verdicts file {path} cannot be read: no list of verdicts")
+    verdicts = tuple(_verdict(entry, number, path) for number, entry in enumerate(entries))
+    seen = set()
+    for verdict in verdicts:
+        if (verdict.quantity, verdict.point) in seen:
+            raise VerdictsError(f"{path} holds two verdicts of {verdict.quantity} at point "
+                                f"{verdict.point}")
+        seen.add((verdict.quantity, verdict.point))
+    return Verdicts(path, hashlib.sha256(data).hexdigest(), named[0], named[1], named[2],
+                    verdicts)

@@ -27,18 +27,33 @@ stages that this release builds.
 | devices | `zevar devices`, `zevar devices-check` | build/models/DEVICE.toml, reports/device_fit.md, reports/device_checks.md |
 | cells | `zevar cells`, `zevar propagate` | build/cells/CORNER/CELL.json and CELL.sigma.json |
 | liberty | `zevar liberty` | build/candidate/CORNER/CELL.lib with every sigma group, build/liberty/CORNER/CELL.lib with the proved ones |
-| proof | `zevar proof`, `zevar proof-compare` | build/proof/CORNER/CELL.json, reports/proof_CORNER.md |
+| proof | `zevar proof`, `zevar proof-compare`, `zevar verdicts-check` | build/liberty/CORNER/CELL.verdicts.json, build/proof/CORNER/CELL.montecarlo.json, reports/proof_CORNER.md |
 | use | `make use` | build/use/CORNER/, the register design mapped by Yosys and timed by OpenSTA |
 
-The proof reads the candidate Liberty, and a sigma group enters the library
-proper only where the proof has passed its present values at every point.
+The proof reads the candidate Liberty and writes a verdicts file beside the
+library proper. A sigma group enters the library proper only where a verdict
+has passed its present values at every point. Each verdict is keyed by a
+digest of its Monte Carlo inputs (netlist, bench, kit files, seeds, point,
+criterion and rule), and `zevar verdicts-check` fails on a committed verdict
+whose key no longer matches the files on disk.
+
+The code is laid out by stage in the packages zevar.kit, zevar.devices,
+zevar.cells, zevar.liberty, zevar.proof and zevar.use. Each measurement of
+the cell stage is a bench in a registry, which names its deck template, its
+measurements and the Liberty groups it serves.
+
+A command that meets bad input, such as a configuration key of the wrong
+type, a garbled model or a missing ngspice, prints one line naming the file
+and the fault and exits with code 2. `zevar --debug` shows the traceback. A
+stop by SIGINT or SIGTERM ends every worker and ngspice run, and a rerun
+takes up the jobs that had not finished.
 
 Cells are simulated on the extraction of the kit's layout that signoff
 simulates too, not on the kit's plain netlist, which has no drain and source
 areas. Section 7 of the Zevar method gives the reason and the figures.
 
-`zevar publish` copies the built device models and Liberty files over the
-committed ones in models/ and liberty/. The committed files say that they are
+`zevar publish` copies the built device models, Liberty files and verdicts
+files over the committed ones in models/ and liberty/. The committed files say that they are
 generated and by what.
 
 ## 2. Scope of this release
