@@ -6,7 +6,7 @@ PYTHON ?= .venv/bin/python
 ZEVAR  := $(PYTHON) -m zevar.cli
 
 .PHONY: setup test run netlists devices devices-check cells propagate liberty proof \
-        proof-compare verdicts-check ci-build publish pending library use clean
+        proof-compare verdicts-check stale-check ci-build publish pending library use clean
 
 # environment
 setup:
@@ -49,6 +49,10 @@ proof-compare:
 # committed verdicts against the files they were proved from
 verdicts-check:
 	$(ZEVAR) verdicts-check
+
+# committed Liberty and models against the inputs they record
+stale-check:
+	$(ZEVAR) stale-check
 
 # the sample that CI rebuilds and signoff compares
 ci-build: run

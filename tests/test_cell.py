@@ -488,8 +488,11 @@ def test_the_stage_writes_what_its_benches_fill(registry, kit, tmp_path):
     made = stage.build(CONFIG, kit, MODELS, tmp_path, CELL, "tt_025C_1v80")
     written = json.loads((tmp_path / "tt_025C_1v80" / f"{CELL}.json").read_text())
     assert list(written) == ["generator", "cell", "corner", "arc", "kit", "section", "temp_c",
-                             "vdd", "slews_ns", "loads_ff", "pin_capacitance",
+                             "vdd", "inputs", "slews_ns", "loads_ff", "pin_capacitance",
                              "pin_capacitance_slew_ns", "nominal"]
+    assert sorted(written["inputs"]) == ["benches", "config", "kit", "models", "netlist"]
+    assert sorted(written["inputs"]["benches"]) == ["arc", "pins"]
+    assert list(written["inputs"]["kit"]) == ["sky130A:section tt"]
     assert written["nominal"] == GRID_FIELDS["nominal"] and made.pairs is None
     assert record.read(tmp_path, "tt_025C_1v80", CELL).capacitance_pf == {"CLK": (0.002, 0.0021)}
 
@@ -521,6 +524,7 @@ def cell_data():
     return {
         "generator": "zevar cells (zevar.cells.stage)", "cell": CELL, "corner": CORNER,
         "arc": "CLK_rise_Q", "kit": "sky130A", "section": "tt", "temp_c": 25, "vdd": 1.8,
+        "inputs": {"kit": {"sky130A:section tt": "a" * 64}},
         "slews_ns": [0.01, 1.5], "loads_ff": [0.5, 141.27], "max_capacitance_ff": 141.27,
         "max_capacitance_search": {"iterations": 3},
         "pin_capacitance": {"CLK": {"rise": 0.00203, "fall": 0.00202},
@@ -542,6 +546,7 @@ def sigma_data():
         "sigma": {q: [[0.004, 0.005, 0.006] for _ in range(3)] for q in QUANTITIES},
         "pairs": ["X18 Vfb"], "sigma_by_pair": [0.0554463], "undrawn_pairs": [],
         "undrawn_share": {q: 0.0 for q in QUANTITIES},
+        "inputs": {"cells": {f"{CELL}.json": "b" * 64}},
     }
 
 
@@ -676,3 +681,15 @@ def test_a_table_without_its_grid_fails():
 def test_only_records_are_written(tmp_path):
     with pytest.raises(record.RecordError, match="no file holds a dict"):
         record.write(cell_data(), tmp_path)
+
+
+@pytest.mark.parametrize("inputs, message", [
+    ({}, "inputs is not a table of named entries"),
+    ({"kit": {"sky130A:section tt": "a" * 63}}, "is not a sha256 digest"),
+    ({"kit": {"sky130A:section tt": "A" * 64}}, "is not a sha256 digest"),
+    ({"kit": []}, "inputs kit is not a table"),
+])
+def test_a_garbled_input_digest_fails(tmp_path, inputs, message):
+    write_record(tmp_path, cell_change=lambda data: data.__setitem__("inputs", inputs))
+    with pytest.raises(record.RecordError, match=message):
+        record.read(tmp_path, CORNER, CELL)

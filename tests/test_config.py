@@ -9,6 +9,8 @@ import pytest
 
 from zevar import cli, config, jobs
 
+import test_propagate
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "config" / "library.toml"
 
@@ -94,8 +96,7 @@ def test_a_truncated_netlist_line_gives_one_line(tmp_path, capsys):
                    for line in source.read_text().splitlines(keepends=True))
     (netlists / source.name).write_text(text)
     path = changed(tmp_path, '"netlists/{cell}.spice"', f'"{netlists}/{{cell}}.spice"')
-    code, lines = run(capsys, "--config", str(path), "liberty", "--liberty",
-                      str(tmp_path / "liberty"), "--candidate", str(tmp_path / "candidate"))
+    code, lines = run(capsys, "--config", str(path), "cells", "--cells", str(tmp_path / "cells"))
     assert code == 2 and len(lines) == 1
     assert "cannot read line of sky130_fd_sc_hd__dfxtp_1: X4 Q" in lines[0]
 
@@ -105,7 +106,9 @@ def test_a_garbled_model_gives_one_line(tmp_path, capsys):
     shutil.copytree(ROOT / "models", models)
     path = models / "sky130_fd_pr__nfet_01v8.toml"
     path.write_text(path.read_text()[:300])
-    code, lines = run(capsys, "propagate", "--models", str(models))
+    test_propagate.write_cell(tmp_path / "cells")
+    code, lines = run(capsys, "propagate", "--models", str(models), "--cells",
+                      str(tmp_path / "cells"))
     assert code == 2 and len(lines) == 1
     assert "sky130_fd_pr__nfet_01v8.toml lacks or garbles" in lines[0]
 

@@ -2,19 +2,25 @@
 #  test_kit.py             kit paths, text, cards, handles and ngspice runner
 # ---------------------------------------------------------------------------
 
+import json
 import math
 import shutil
+from pathlib import Path
 
 import pytest
 
+import zevar.kit
+from zevar import config as configuration
 from zevar import ngspice
-from zevar.kit import Kit, KitError, kit_models, parse_transistors, section_text
+from zevar.kit import (Kit, KitError, kit_models, parse_transistors, section_digest,
+                       section_files, section_text)
 from zevar.kit.cards import device_text
 from zevar.kit.handles import INSTANCE_HANDLES, MODEL_HANDLES, alter_line, device_path
 from zevar.kit.text import Scope, evaluate
 
 CELL = "sky130_fd_sc_hd__dfxtp_1"
 NETLISTS = "netlists/{cell}.spice"
+ROOT = Path(__file__).resolve().parent.parent
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET_HVT = "sky130_fd_pr__pfet_01v8_hvt"
 SPECIAL = "sky130_fd_pr__special_nfet_01v8"
@@ -339,3 +345,47 @@ def test_card_values_equal_ngspice_for_every_transistor_of_dfxtp_1(tmp_path):
     values = ngspice.run(deck, tmp_path, "cards")
     for probe, value in zip(probes, expected):
         assert ngspice.one(values, probe) == pytest.approx(value, rel=1e-9), probe
+
+
+# ===========================================================================
+#  Digests of every included file
+# ===========================================================================
+
+def copied_kit(tmp_path):
+    # The kit's combined models copied, the rest of the kit linked.
+    real = Kit("sky130A").root
+    root = tmp_path / "pdk" / "sky130A"
+    shutil.copytree(real / "libs.tech" / "combined", root / "libs.tech" / "combined")
+    (root / "libs.ref").symlink_to(real / "libs.ref")
+    return Kit("sky130A", pdk_root=str(tmp_path / "pdk"), netlists=NETLISTS)
+
+
+def test_a_changed_included_file_changes_every_digest(tmp_path):
+    # models_global.spice holds the mismatch slopes, three includes deep in
+    # neither section's own text
+    from zevar.cells import stage
+    from zevar.cells.clock_to_q import BENCH
+    from zevar.proof import deck
+    kit = copied_kit(tmp_path)
+    config = configuration.load(ROOT / "config" / "library.toml")
+    assert len(section_files(kit, "tt")) > 100
+
+    def digests():
+        zevar.kit._every_file.cache_clear()
+        return (section_digest(kit, "tt"), section_digest(kit, "tt_mm"),
+                stage.Stage(config, kit, ROOT / "models", CELL, "tt_025C_1v80").inputs(BENCH),
+                json.dumps(deck.input_files(config, kit, CELL), sort_keys=True))
+
+    before = digests()
+    target = kit.root / "libs.tech" / "combined" / "continuous" / "models_global.spice"
+    target.write_text(target.read_text() + "\n* one more comment line\n")
+    after = digests()
+    assert all(one != two for one, two in zip(before, after))
+
+
+def test_a_missing_included_file_fails(tmp_path):
+    kit = copied_kit(tmp_path)
+    (kit.root / "libs.tech" / "combined" / "continuous" / "models_global.spice").unlink()
+    zevar.kit._every_file.cache_clear()
+    with pytest.raises(KitError, match="models_global.spice, included by .* is missing"):
+        section_files(kit, "tt")

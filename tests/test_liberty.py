@@ -16,6 +16,8 @@ from zevar.kit import Kit
 from zevar.cells import record as cell_record
 from zevar.cells.clock_to_q import QUANTITIES
 from zevar.liberty import digest, header, reader, writer
+
+from conftest import copy_case_records
 from zevar.proof import verdicts
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -34,8 +36,8 @@ def case(tmp_path):
     # Cell tables and device models copied so that a test may change them.
     cells = tmp_path / "cells"
     models = tmp_path / "models"
-    shutil.copytree(CASES / "liberty_cells", cells)
     shutil.copytree(CASES / "liberty_models", models)
+    copy_case_records(cells, models)
     return tmp_path, cells, models
 
 
@@ -43,7 +45,7 @@ def build(kit, case, candidate=False):
     folder, cells, models = case
     write = writer.write_candidate if candidate else writer.write_library
     out = folder / ("candidate" if candidate else "liberty")
-    return write(configuration.load(CONFIG), kit, cells, models, out, CELL, CORNER)
+    return write(configuration.load(CONFIG), kit, cells, out, CELL, CORNER)
 
 
 def case_tables():
@@ -384,8 +386,7 @@ def test_a_pass_under_another_criterion_is_judged_again(kit, case):
     assert rise_sigma_written(kit, case)[0]
     config = configuration.load(CONFIG)
     config["proof"].update(bound_share=0.05, bound_ps=0.1)
-    path = writer.write_library(config, kit, case[1], case[2], case[0] / "liberty", CELL,
-                                CORNER)
+    path = writer.write_library(config, kit, case[1], case[0] / "liberty", CELL, CORNER)
     text = path.read_text()
     assert "ocv_sigma_cell_rise is left out: it missed the proof at point A" in text
     assert not liberty.read(path).has_table(CELL, "Q", "CLK", "ocv_sigma_cell_rise")
@@ -444,8 +445,8 @@ def test_publish_copies_each_liberty_with_its_verdicts(kit, case, monkeypatch, c
     monkeypatch.chdir(folder)
     shutil.copytree(models, folder / "built_models")
     (folder / "models").mkdir(exist_ok=True)
-    writer.write_library(configuration.load(CONFIG), kit, cells, models, folder / "built",
-                         CELL, CORNER)
+    writer.write_library(configuration.load(CONFIG), kit, cells, folder / "built", CELL,
+                         CORNER)
     command = ["--config", plain_config(folder), "publish", "--liberty", "built",
                "--models", "built_models"]
     # no verdicts beside the Liberty: nothing is published
@@ -473,7 +474,9 @@ def test_garbled_verdicts_file_fails(kit, case):
 # ===========================================================================
 
 def status(path, models, config=CONFIG):
-    return digest.digest_status(path, config_path=config, models_dir=models)
+    # the case's cell records stand beside its models
+    return digest.digest_status(path, config_path=config, models_dir=models,
+                                cells_dir=Path(models).parent / "cells")
 
 
 def test_digest_matches_the_files_it_was_built_from(kit, case):
@@ -487,7 +490,7 @@ def test_record_lists_the_header_liberty(kit, case):
     # header corner's Liberty with its own sha256
     name = "libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
     sha = hashlib.sha256((kit.root / name).read_bytes()).hexdigest()
-    _, _, inputs = digest.read_record(build(kit, case))
+    inputs = digest.read_record(build(kit, case)).inputs
     assert digest.Input("kit", f"sky130A:{name}", sha) in inputs
 
 
@@ -547,7 +550,7 @@ def test_source_digest_follows_git_blob_hashes(tmp_path):
 def test_record_lists_the_verdicts_file_and_follows_it(kit, case):
     found = verdicts_file(case[0], FALL_PASSED)
     path = build(kit, case)
-    _, _, inputs = digest.read_record(path)
+    inputs = digest.read_record(path).inputs
     sha = hashlib.sha256(found.read_bytes()).hexdigest()
     assert inputs[-1] == digest.Input("proof", found.name, sha)
     assert status(path, case[2]).matches
@@ -561,7 +564,7 @@ def test_record_reads_the_netlist_line(case, tmp_path):
     # an extracted netlist is an input of its own kind
     extracted = Kit("sky130A", netlists=str(ROOT / "netlists" / "{cell}.spice"))
     path = build(extracted, case)
-    _, _, inputs = digest.read_record(path)
+    inputs = digest.read_record(path).inputs
     assert [i.kind for i in inputs].count("netlist") == 1
     assert status(path, case[2]).matches
 

@@ -21,6 +21,8 @@ from zevar.cells.clock_to_q import QUANTITIES as CELL_QUANTITIES
 from zevar.liberty import writer
 from zevar.proof import ProofError, compare, deck, montecarlo, points, verdicts
 
+from conftest import copy_case_records
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 CONFIG = ROOT / "config" / "library.toml"
@@ -183,12 +185,12 @@ def scratch_build(tmp_path, monkeypatch):
     # build/ in a scratch folder, with the case's cell tables
     build = tmp_path / "build"
     monkeypatch.setattr(jobs, "BUILD", build)
-    shutil.copytree(CASES / "liberty_cells", build / "cells")
+    copy_case_records(build / "cells")
     return build
 
 
 def write_candidate(config, folder):
-    return writer.write_candidate(config, KIT, jobs.BUILD / "cells", CASES / "liberty_models",
+    return writer.write_candidate(config, KIT, jobs.BUILD / "cells",
                                   folder, CELL, CORNER)
 
 
@@ -331,7 +333,7 @@ def test_a_missed_group_is_judged_again_from_the_candidate(case):
     config, candidate, tmp_path = case
     write_montecarlo(config, candidate, dict(CLEAN, cell_rise=1.25))
     assert len(run_compare(config, candidate, tmp_path, "")) == 1
-    path = writer.write_library(config, KIT, jobs.BUILD / "cells", CASES / "liberty_models",
+    path = writer.write_library(config, KIT, jobs.BUILD / "cells",
                                 tmp_path / "liberty", CELL, CORNER)
     library = liberty.read(path)
     assert not library.has_table(CELL, "Q", "CLK", "ocv_sigma_cell_rise")
@@ -344,7 +346,7 @@ def test_a_candidate_without_a_group_fails(case):
     config, candidate, tmp_path = case
     write_montecarlo(config, candidate, CLEAN)
     final = tmp_path / "final"
-    writer.write_library(config, KIT, jobs.BUILD / "cells", CASES / "liberty_models", final,
+    writer.write_library(config, KIT, jobs.BUILD / "cells", final,
                          CELL, CORNER)
     with pytest.raises(ProofError, match="candidate Liberty of .* has no ocv_sigma_cell_rise"):
         run_compare(config, final, tmp_path, "")
@@ -684,7 +686,7 @@ def commit_views(config, candidate, tmp_path):
     # the library proper and its verdicts as publish leaves them
     write_montecarlo(config, candidate, CLEAN)
     run_compare(config, candidate, tmp_path)
-    writer.write_library(config, KIT, jobs.BUILD / "cells", CASES / "liberty_models",
+    writer.write_library(config, KIT, jobs.BUILD / "cells",
                          tmp_path / "liberty", CELL, CORNER)
     return tmp_path / "liberty"
 

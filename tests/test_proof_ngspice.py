@@ -15,6 +15,8 @@ from zevar.kit import Kit
 from zevar.liberty import writer
 from zevar.proof import compare, montecarlo, verdicts
 
+from conftest import copy_case_records
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 CELL, CORNER = "sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80"
@@ -48,7 +50,7 @@ def test_small_montecarlo_runs_keeps_and_reads_back(tmp_path, monkeypatch, capsy
     monkeypatch.setenv("ZEVAR_WORKERS", "2")
     pending_path = tmp_path / "pending"
     pending_path.write_text("")
-    shutil.copytree(CASES / "liberty_cells", build / "cells")
+    copy_case_records(build / "cells")
     move_nominal_to_point_a(build / "cells" / CORNER / f"{CELL}.json")
     config = configuration.load(ROOT / "config" / "library.toml")
     config["proof"].update(samples=4, decks=2, copies=2)
@@ -56,7 +58,7 @@ def test_small_montecarlo_runs_keeps_and_reads_back(tmp_path, monkeypatch, capsy
     kit = Kit("sky130A", netlists=str(ROOT / "netlists" / "{cell}.spice"))
     folders = compare.Folders(tmp_path / "candidate", tmp_path / "liberty",
                               tmp_path / "committed", tmp_path / "reports", build / "cells")
-    writer.write_candidate(config, kit, build / "cells", CASES / "liberty_models",
+    writer.write_candidate(config, kit, build / "cells",
                            folders.candidate, CELL, CORNER)
 
     montecarlo.simulate(config, kit, folders.candidate, CELL, CORNER)

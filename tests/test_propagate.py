@@ -126,6 +126,7 @@ def write_cell(folder, change=None):
     second = [[0.002, 0.004, 0.009], [0.003, 0.005, 0.010], [0.004, 0.006, 0.012]]
     data = {"generator": "zevar cells (zevar.cells.stage)", "cell": CELL, "corner": CORNER,
             "kit": "sky130A", "section": "tt", "temp_c": 25, "vdd": 1.8,
+            "inputs": {"kit": {"sky130A:section tt": "a" * 64}},
             "slews_ns": slews, "loads_ff": loads, "pairs": copy.deepcopy(PAIRS),
             "sensitivities": {q: copy.deepcopy([first, second]) for q in QUANTITIES}}
     if change:

@@ -63,7 +63,7 @@ def propagate(args, config, kit):
 
 def liberty(args, config, kit):
     from zevar.liberty import writer
-    where = (config, kit, Path(args.cells), Path(args.models))
+    where = (config, kit, Path(args.cells))
 
     def both():
         writer.write_candidate(*where, Path(args.candidate), args.cell, args.corner)
@@ -91,6 +91,42 @@ def proof_compare(args, config, kit):
         config, kit, folders, args.cell, args.corner, PENDING)))
 
 
+def stale_check(args, config, kit):
+    # Every committed Liberty against the inputs it records, and every
+    # committed device model against the kit and settings it was fitted on.
+    from zevar import pending as pending_list
+    from zevar.devices import fit, models
+    from zevar.liberty import digest
+    rows = pending_list.read(PENDING)
+    failures, notes = [], []
+    libraries = sorted(Path("liberty").glob("*/*.lib"))
+    if not libraries:
+        failures.append("no committed Liberty under liberty/")
+    for path in libraries:
+        status = digest.digest_status(path, config_path=args.config, models_dir="models",
+                                      kit=kit, cells_dir=args.cells)
+        failures += [f"{path}: {item} differs from what the file records"
+                     for item in status.changed]
+        notes += [f"{path}: {item} is not built here, so it is not compared"
+                  for item in status.unchecked]
+        key = f"plan:stale:{path.parent.name}/{path.stem}"
+        if not status.source_matches and not pending_list.lists(rows, key):
+            failures.append(f"{path} was built from another source tree and {key} is not "
+                            "pending")
+    for entry in config["device"]:
+        path = Path("models") / f"{entry['name']}.toml"
+        if not path.is_file():
+            if not entry.get("full_build_only", False):
+                failures.append(f"{path} is missing")
+            continue
+        if dict(models.load(path).inputs) != dict(fit.model_inputs(config, kit, entry)):
+            failures.append(f"{path} was fitted on other kit files or settings")
+    for line in notes + failures:
+        print(f"stale-check: {line}")
+    print(f"stale-check: {len(libraries)} Liberty files, {len(failures)} failures")
+    return 1 if failures else 0
+
+
 def verdicts_check(args, config, kit):
     from zevar.proof import compare
     failures, current = compare.check_committed(config, kit, Path("liberty"))
@@ -113,7 +149,7 @@ def run_all(args, config, kit):
     # up. The candidate is written before the proof and the library proper
     # after it, each once.
     from zevar.liberty import writer
-    where = (config, kit, Path(args.cells), Path(args.models))
+    where = (config, kit, Path(args.cells))
     devices(args, config, kit)
     code = devices_check(args, config, kit)
     cells(args, config, kit)
@@ -191,6 +227,7 @@ COMMANDS = {
     "proof":          (proof,          "Monte Carlo at the unseen points and comparison"),
     "proof-compare":  (proof_compare,  "comparison alone, from the Monte Carlo in build"),
     "verdicts-check": (verdicts_check, "keys of the committed verdicts against their inputs"),
+    "stale-check":    (stale_check,    "committed Liberty and models against their inputs"),
     "run":            (run_all,        "every stage for one cell and corner"),
     "netlists":       (netlists,       "extract the cell netlist from the kit's layout"),
     "publish":        (publish,        "copy built models and Liberty over the committed ones"),

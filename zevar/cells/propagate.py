@@ -2,6 +2,7 @@
 #  propagate.py            variance of an arc from pair sensitivities
 # ---------------------------------------------------------------------------
 
+import hashlib
 from pathlib import Path
 
 import numpy as np
@@ -93,6 +94,17 @@ def undrawn(pairs, models_dir, drawn):
     return result
 
 
+def propagation_inputs(cells_dir, models_dir, cell, corner, pairs):
+    # the cell record and the device models whose sigma the tables carry
+    source = record.path(record.CellRecord, cells_dir, corner, cell)
+    models = {}
+    for device in sorted({pair.device for pair in pairs}):
+        path = Path(models_dir) / f"{device}.toml"
+        models[path.name] = hashlib.sha256(path.read_bytes()).hexdigest()
+    return {"cells":  {source.name: hashlib.sha256(source.read_bytes()).hexdigest()},
+            "models": models}
+
+
 def build(cells_dir, models_dir, cell, corner, drawn):
     cell_record = record.read(cells_dir, corner, cell)
     cell_record.require("slews_ns", "loads_ff", "pairs", "sensitivities")
@@ -115,6 +127,7 @@ def build(cells_dir, models_dir, cell, corner, drawn):
         undrawn_pairs=[pair.name for pair, flag in zip(pairs, without) if flag],
         undrawn_share={quantity: greatest_share(fine[quantity], sigmas, without)
                        for quantity in quantities},
+        inputs=propagation_inputs(cells_dir, models_dir, cell, corner, pairs),
     )
     target = record.write(sigma_record, cells_dir)
     print(f"wrote {target}: {len(pairs)} pairs on a {sigma_record.slews_ns.size}x"

@@ -53,6 +53,17 @@ def _text(value, name):
     return value
 
 
+def _inputs(value):
+    # kind -> name -> sha256 of one input file or part
+    _mapping(value, "inputs")
+    for kind, entries in value.items():
+        _mapping(entries, f"inputs {kind}")
+        for name, digest in entries.items():
+            if not (isinstance(digest, str) and len(digest) == 64
+                    and all(c in "0123456789abcdef" for c in digest)):
+                raise RecordError(f"inputs {kind} {name} is not a sha256 digest: {digest!r}")
+
+
 def _mapping(value, name):
     if not isinstance(value, dict) or not value:
         raise RecordError(f"{name} is not a table of named entries")
@@ -145,6 +156,8 @@ class CellRecord(_Record):
     section:                 str
     temp_c:                  float
     vdd:                     float
+    # what the record was built from: name -> sha256, by kind
+    inputs:                  dict
     # grid of the delay tables
     slews_ns:                np.ndarray = None
     loads_ff:                np.ndarray = None
@@ -171,6 +184,7 @@ class CellRecord(_Record):
     def __post_init__(self):
         for name in ("generator", "cell", "corner", "kit", "section"):
             _text(getattr(self, name), name)
+        _inputs(self.inputs)
         if self.arc is not None:
             _text(self.arc, "arc")
         _number(self.temp_c, "temp_c")
@@ -290,10 +304,13 @@ class SigmaRecord(_Record):
     # pairs with no kit draw and their greatest share
     undrawn_pairs: list
     undrawn_share: dict
+    # the cell record and device models it was built from
+    inputs:        dict
 
     def __post_init__(self):
         for name in ("generator", "cell", "corner"):
             _text(getattr(self, name), name)
+        _inputs(self.inputs)
         self._set("slews_ns", _axis(self.slews_ns, "slews_ns"))
         self._set("loads_ff", _axis(self.loads_ff, "loads_ff"))
         shape = (self.slews_ns.size, self.loads_ff.size)

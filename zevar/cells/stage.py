@@ -3,14 +3,20 @@
 # ---------------------------------------------------------------------------
 
 import hashlib
+import json
 from pathlib import Path
 
 from zevar import config as configuration
 from zevar.cells import bench, record
 from zevar.cells.bench import CellError
 from zevar.jobs import Job
+from zevar.kit import section_digest
 
 GENERATOR = "zevar cells (zevar.cells.stage)"
+
+
+def _sha256(data):
+    return hashlib.sha256(data).hexdigest()
 
 
 # ===========================================================================
@@ -38,14 +44,43 @@ class Stage:
                     temp_c=self.temp_c, vdd=self.vdd, section=self.section, corner=self.corner)
 
     def inputs(self, served):
-        # Keys the cache of a bench's jobs to the netlist, the kit's model
-        # library and the code and template that write and read its decks.
+        # Keys the cache of a bench's jobs to the netlist, every file of the
+        # kit's model section and the code and template of its decks.
         if served.name not in self.digests:
             sha = hashlib.sha256(self.kit.cell_subckt(self.cell).encode())
-            for path in (self.kit.models_lib, served.template, *served.sources, Path(__file__)):
+            sha.update(section_digest(self.kit, self.section).encode())
+            for path in (served.template, *served.sources, Path(__file__)):
                 sha.update(Path(path).read_bytes())
             self.digests[served.name] = sha.hexdigest()
         return self.digests[served.name]
+
+    def record_inputs(self, served):
+        # what the record is built from, for the Liberty to name
+        devices = sorted({transistor.device for transistor in self.kit.transistors(self.cell)})
+        models = {}
+        for device in devices:
+            path = self.models_dir / f"{device}.toml"
+            if not path.is_file():
+                raise CellError(f"device model {path} is missing")
+            models[path.name] = _sha256(path.read_bytes())
+        netlist = Path(self.kit.netlist_path(self.cell))
+        benches = {}
+        for bench_entry in served:
+            sha = hashlib.sha256()
+            for path in (bench_entry.template, *bench_entry.sources):
+                sha.update(Path(path).read_bytes())
+            benches[bench_entry.name] = sha.hexdigest()
+        return {
+            "benches": benches,
+            "config":  {"cells": _sha256(json.dumps(
+                {"cells": self.part, "cell": self.entry, "temp_c": self.temp_c,
+                 "vdd": self.vdd, "section": self.section},
+                sort_keys=True, separators=(",", ":")).encode())},
+            "kit":     {f"{self.kit.name}:section {self.section}":
+                        section_digest(self.kit, self.section)},
+            "models":  models,
+            "netlist": {netlist.as_posix(): _sha256(netlist.read_bytes())},
+        }
 
     def job(self, served, label, function, arguments, simulations=1):
         return Job("cells", f"{self.name}/{label}", function,
@@ -57,7 +92,9 @@ def build(config, kit, models_dir, out_dir, cell, corner):
     fields = dict(generator=GENERATOR, cell=cell, corner=corner, kit=kit.name,
                   section=stage.section, temp_c=stage.temp_c, vdd=stage.vdd)
     known = record.keys(record.CellRecord)
-    for served, arc in bench.for_cell(stage.entry):
+    benches = bench.for_cell(stage.entry)
+    fields["inputs"] = stage.record_inputs([served for served, _ in benches])
+    for served, arc in benches:
         found = served.run(stage, arc)
         foreign = [name for name in found if name not in known]
         if foreign:

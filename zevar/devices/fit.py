@@ -2,6 +2,8 @@
 #  fit.py                  stage inputs, BPV fit per device, build
 # ---------------------------------------------------------------------------
 
+import hashlib
+import json
 import math
 from dataclasses import dataclass
 from pathlib import Path
@@ -11,7 +13,7 @@ import numpy as np
 from zevar import jobs
 from zevar.devices import GENERATOR, RESPONSES, DeviceError, bpv, decks, models, report, short_name
 from zevar.devices.design import bias_points, cell_geometries, design, device_entries
-from zevar.kit import POLARITY
+from zevar.kit import POLARITY, kit_digest
 from zevar.kit.cards import device_text
 from zevar.kit.handles import HANDLES, handle_by_name
 
@@ -272,7 +274,19 @@ def carry_rule(settings, inputs, fits, leaders, cells):
     return carried, greatest, left_out
 
 
-def device_model(device, settings, groups, laws, carried):
+def model_inputs(config, kit, entry):
+    # digests of the kit files of both sections and of the device's settings
+    device = entry["name"]
+    sections = (config["section_nominal"], config["section_mismatch"])
+    kit_text = " ".join(kit_digest(kit, section, device) for section in sections)
+    settings = {"devices": config["devices"], "device": entry, "kit": config["kit"],
+                "sections": sections, "vdd": config["vdd"]}
+    settings_text = json.dumps(settings, sort_keys=True, separators=(",", ":"))
+    return (("config", hashlib.sha256(settings_text.encode()).hexdigest()),
+            ("kit",    hashlib.sha256(kit_text.encode()).hexdigest()))
+
+
+def device_model(device, settings, groups, laws, carried, inputs=()):
     parameters = []
     for leader in carried:
         handle = handle_by_name(leader)
@@ -283,7 +297,7 @@ def device_model(device, settings, groups, laws, carried):
             coefficient=law.coefficient, a_um=law.a_um, b_um=law.b_um, c_um2=law.c_um2,
             merged=tuple(members)))
     return models.DeviceModel(device=device, temp_c=float(settings["temp_c"]),
-                              parameters=tuple(parameters))
+                              parameters=tuple(parameters), inputs=tuple(inputs))
 
 
 def fit_device(config, kit, entry, inputs):
@@ -320,7 +334,8 @@ def fit_device(config, kit, entry, inputs):
                      correlation=correlation, correlation_names=kept, groups=groups, fits=fits,
                      laws=laws, carried=carried, shares=greatest, left_out=left_out,
                      cell_geometries=cells, measured=measured,
-                     model=device_model(device, settings, groups, laws, carried),
+                     model=device_model(device, settings, groups, laws, carried,
+                                        model_inputs(config, kit, entry)),
                      screens=screens, separations=separations)
 
 

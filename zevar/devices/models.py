@@ -55,6 +55,7 @@ class DeviceModel:
     device: str
     temp_c: float
     parameters: tuple
+    inputs: tuple = ()  # (name, sha256) of what the fit was built from
 
     def parameter(self, name):
         for parameter in self.parameters:
@@ -82,9 +83,10 @@ def load(path):
                       a_um=float(entry["a_um"]), b_um=float(entry["b_um"]),
                       c_um2=float(entry["c_um2"]), merged=tuple(entry.get("merged", ())))
             for entry in data["parameter"])
+        inputs = tuple((str(name), str(value)) for name, value in data["inputs"].items())
         model = DeviceModel(device=data["device"], temp_c=float(data["temp_c"]),
-                            parameters=parameters)
-    except (KeyError, TypeError, ValueError) as error:
+                            parameters=parameters, inputs=inputs)
+    except (KeyError, TypeError, ValueError, AttributeError) as error:
         raise ModelError(f"device model {path} lacks or garbles {error}") from error
     for parameter in model.parameters:
         if parameter.base not in BASE_SCALINGS:
@@ -110,6 +112,10 @@ def dumps(model, generator):
         f'device = "{model.device}"',
         f"temp_c = {number(model.temp_c)}",
     ]
+    if model.inputs:
+        width = max(len(name) for name, _ in model.inputs)
+        lines += ["", "[inputs]"]
+        lines += [f'{name.ljust(width)} = "{value}"' for name, value in model.inputs]
     for parameter in model.parameters:
         merged = ", ".join(f'"{member}"' for member in parameter.merged)
         lines += [

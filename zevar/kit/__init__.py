@@ -198,6 +198,51 @@ def kit_digest(kit, section, device):
     return digest_files(kit_files(kit, section, device) + [kit.models_lib])
 
 
+# Another file's section, named inside an included file.
+LIB_REFERENCE = re.compile(r"^\s*\.lib\s+\"?([^\"\s]+)\"?\s+\S+\s*$", re.I)
+
+
+@functools.lru_cache(maxsize=None)
+def _every_file(models_lib, section):
+    # Paths are normalised, not resolved, so that they stay inside the kit
+    # even where a folder of it is a link.
+    models_lib = Path(os.path.normpath(Path(models_lib).absolute()))
+    found = [models_lib]
+
+    def walk(path, text, depth):
+        if depth > 8:
+            raise KitError(f"includes nest too deep at {path}")
+        for line in text.splitlines():
+            match = INCLUDE.match(line) or LIB_REFERENCE.match(line)
+            if not match:
+                continue
+            child = Path(os.path.normpath(path.parent / match.group(1)))
+            if child in found:
+                continue
+            if not child.is_file():
+                raise KitError(f"kit file {child}, included by {path}, is missing")
+            found.append(child)
+            walk(child, child.read_text(errors="replace"), depth + 1)
+
+    walk(models_lib, section_text(models_lib, section), 0)
+    return tuple(found)
+
+
+def section_files(kit, section):
+    # every file that a deck loading the whole section reads, at any depth
+    return [Path(path) for path in _every_file(str(kit.models_lib), section)]
+
+
+def section_digest(kit, section):
+    # file names relative to the kit, so that the digest holds on any machine
+    root = Path(os.path.normpath(Path(kit.root).absolute()))
+    digest = hashlib.sha256()
+    for path in sorted(section_files(kit, section)):
+        digest.update(f"{path.relative_to(root).as_posix()}\n".encode())
+        digest.update(path.read_bytes())
+    return digest.hexdigest()
+
+
 # ===========================================================================
 #  Netlist parsing
 # ===========================================================================

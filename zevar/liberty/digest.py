@@ -11,18 +11,21 @@ from pathlib import Path
 import numpy as np
 
 from zevar import config as configuration
-from zevar.kit import Kit
+from zevar.kit import Kit, section_digest
 from zevar.liberty.reader import LibertyError
 from zevar.liberty.text import fixed
 
 SOURCE_ROOT     = Path(__file__).resolve().parents[2]
 SOURCE_PATTERNS = ("zevar/**/*.py", "spice/*.sp", "config/library.toml")
 
-# Kinds of data input, as the record lines name them.
-KINDS = ("model", "config", "netlist", "kit", "proof")
+# Kinds of data input, as the record lines name them. The models, netlist
+# and kit section are those the cell stage's records say they were built
+# from, not the files on disk when the Liberty is written.
+KINDS = ("model", "config", "netlist", "kit", "cells", "sigma", "proof")
 
 RECORD_LINE = re.compile(rf"^/\*\s{{3}}({'|'.join(KINDS)})\s+([0-9a-f]{{64}})\s+(.+?)\s*\*/$")
 DATA_LINE   = re.compile(r"^/\* data digest\s+([0-9a-f]{64})\s*\*/$")
+BODY_LINE   = re.compile(r"^/\* body digest\s+([0-9a-f]{64})\s*\*/$")
 SOURCE_LINE = re.compile(r"^/\* source digest\s+([0-9a-f]{64})\s*\*/$")
 
 
@@ -34,10 +37,19 @@ class Input:
 
 
 @dataclass(frozen=True)
+class Record:
+    data: str              # data digest
+    body: str              # digest of the text from the library group on
+    source: str            # source digest
+    inputs: list           # Input of every record line
+
+
+@dataclass(frozen=True)
 class DigestStatus:
-    matches: bool          # the data digest equals the files on disk now
+    matches: bool          # the data digest and the body equal what is on disk now
     changed: tuple         # inputs whose digest differs, or that are missing
     source_matches: bool   # the source tree is the one the file was built from
+    unchecked: tuple = ()  # stage records that this tree has not built
 
     @property
     def stale(self):
@@ -75,29 +87,44 @@ def config_part(config, cell, corner):
 
 
 def _kit_files(config, kit):
-    netlist = (kit.cell_netlist,) if kit.netlists is None else ()
-    return (kit.models_lib, *netlist, kit.liberty(config["header_corner"]), kit.lef)
+    return (kit.liberty(config["header_corner"]), kit.lef)
 
 
-def data_inputs(config, kit, models_dir, cell, corner, verdicts=None):
-    # verdicts is the proof's verdicts file as read, for the library proper
-    inputs = []
-    for device in sorted({t.device for t in kit.transistors(cell)}):
-        path = Path(models_dir) / f"{device}.toml"
-        if not path.is_file():
-            raise LibertyError(f"device model {path} is missing")
-        inputs.append(Input("model", path.name, sha256(path.read_bytes())))
+def _recorded(entries, kind, what):
+    # one kind of a stage record's inputs, as Input lines
+    if kind not in entries or not entries[kind]:
+        raise LibertyError(f"the {what} names no {kind} input; rebuild it")
+    return [Input({"models": "model"}.get(kind, kind), name, digest)
+            for name, digest in sorted(entries[kind].items())]
+
+
+def data_inputs(config, kit, tables, cells_dir, cell, corner, verdicts=None):
+    # tables is the cell record with its sigma record; verdicts is the
+    # proof's verdicts file as read, for the library proper
+    sigma = tables.propagation
+    cells_path = Path(cells_dir) / corner / f"{cell}.json"
+    sigma_path = Path(cells_dir) / corner / f"{cell}.sigma.json"
+    cells_now = sha256(cells_path.read_bytes())
+    if sigma.inputs.get("cells", {}).get(cells_path.name) != cells_now:
+        raise LibertyError(f"{sigma_path} was propagated from another {cells_path.name}; "
+                           "run the propagation again")
+    inputs = _recorded(sigma.inputs, "models", "sigma record")
     inputs.append(Input("config", f"cell {cell} at {corner}",
                         sha256(config_part(config, cell, corner))))
-    if kit.netlists is not None:
-        path = kit.netlist_path(cell)
-        inputs.append(Input("netlist", Path(path).as_posix(), sha256(path.read_bytes())))
+    inputs += _recorded(tables.inputs, "netlist", "cell record")
+    inputs += _recorded(tables.inputs, "kit", "cell record")
     for path in _kit_files(config, kit):
         name = f"{kit.name}:{Path(path).relative_to(kit.root)}"
         inputs.append(Input("kit", name, sha256(Path(path).read_bytes())))
+    inputs.append(Input("cells", cells_path.name, cells_now))
+    inputs.append(Input("sigma", sigma_path.name, sha256(sigma_path.read_bytes())))
     if verdicts is not None:
         inputs.append(Input("proof", verdicts.path.name, verdicts.digest))
     return inputs
+
+
+def body_digest(body):
+    return sha256(body.encode())
 
 
 def data_digest(inputs):
@@ -129,11 +156,11 @@ def read_record(path):
     path = Path(path)
     if not path.is_file():
         raise LibertyError(f"Liberty {path} is missing")
-    head = []
-    for line in path.read_text().splitlines():
-        if line.startswith("library"):
-            break
-        head.append(line.strip())
+    text = path.read_text()
+    start = re.search(r"^library\b", text, re.M)
+    if not start:
+        raise LibertyError(f"{path} holds no library group")
+    head = [line.strip() for line in text[:start.start()].splitlines()]
     inputs = []
     for line in head:
         match = RECORD_LINE.match(line)
@@ -142,21 +169,40 @@ def read_record(path):
         elif line.startswith("/*   "):
             raise LibertyError(f"{path}: cannot read the record line '{line}'")
     data = [m.group(1) for m in map(DATA_LINE.match, head) if m]
+    body = [m.group(1) for m in map(BODY_LINE.match, head) if m]
     source = [m.group(1) for m in map(SOURCE_LINE.match, head) if m]
-    if len(data) != 1 or len(source) != 1 or not inputs:
+    if len(data) != 1 or len(body) != 1 or len(source) != 1 or not inputs:
         raise LibertyError(f"{path} carries no complete digest record")
     if data_digest(inputs) != data[0]:
         raise LibertyError(f"{path}: the data digest does not match the inputs it lists")
-    return data[0], source[0], inputs
+    return Record(data[0], body[0], source[0], inputs)
 
 
-def digest_status(path, config_path="config/library.toml", models_dir="models", kit=None):
-    recorded, source, inputs = read_record(path)
+def read_body(path):
+    text = Path(path).read_text()
+    start = re.search(r"^library\b", text, re.M)
+    if not start:
+        raise LibertyError(f"{path} holds no library group")
+    return text[start.start():]
+
+
+def digest_status(path, config_path="config/library.toml", models_dir="models", kit=None,
+                  cells_dir="build/cells"):
+    record = read_record(path)
     config = configuration.load(config_path)
-    changed = []
-    for item in inputs:
+    corner = Path(path).parent.name
+    changed, unchecked = [], []
+    if body_digest(read_body(path)) != record.body:
+        changed.append("body of the file, edited since it was written")
+    for item in record.inputs:
+        if item.kind in ("cells", "sigma"):
+            built = Path(cells_dir) / corner / item.name
+            if not built.is_file():
+                unchecked.append(f"{item.kind} {item.name}")
+                continue
         try:
-            now = _current_digest(item, config, models_dir, kit, Path(path).parent)
+            now = _current_digest(item, config, models_dir, kit, Path(path).parent,
+                                  Path(cells_dir) / corner)
         except (OSError, KeyError, ValueError, LibertyError, configuration.ConfigError,
                 RuntimeError) as error:
             changed.append(f"{item.kind} {item.name} ({error})")
@@ -164,7 +210,8 @@ def digest_status(path, config_path="config/library.toml", models_dir="models", 
         if now != item.digest:
             changed.append(f"{item.kind} {item.name}")
     return DigestStatus(matches=not changed, changed=tuple(changed),
-                        source_matches=source_digest() == source)
+                        source_matches=source_digest() == record.source,
+                        unchecked=tuple(unchecked))
 
 
 def _file_digest(path):
@@ -173,7 +220,7 @@ def _file_digest(path):
     return sha256(path.read_bytes())
 
 
-def _current_digest(item, config, models_dir, kit, folder):
+def _current_digest(item, config, models_dir, kit, folder, cells_folder):
     if item.kind == "model":
         return _file_digest(Path(models_dir) / item.name)
     if item.kind == "config":
@@ -186,7 +233,11 @@ def _current_digest(item, config, models_dir, kit, folder):
     if item.kind == "proof":
         # the verdicts file stands beside the Liberty
         return _file_digest(folder / item.name)
+    if item.kind in ("cells", "sigma"):
+        return _file_digest(cells_folder / item.name)
     kit_name, relative = item.name.split(":", 1)
     if kit is None or kit.name != kit_name:
         kit = Kit(kit_name)
+    if relative.startswith("section "):
+        return section_digest(kit, relative.split(" ", 1)[1])
     return _file_digest(kit.root / relative)

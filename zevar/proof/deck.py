@@ -3,10 +3,11 @@
 # ---------------------------------------------------------------------------
 
 import hashlib
+import os
 from pathlib import Path
 
 from zevar.cells import clock_to_q, grid
-from zevar.kit import Kit, kit_files
+from zevar.kit import Kit, section_files
 from zevar.proof import ProofError
 
 QUANTITIES = clock_to_q.QUANTITIES
@@ -71,14 +72,13 @@ def bench_files():
 
 def input_files(config, kit, cell):
     # sha256 of every file a deck reads, named without the clone's or the
-    # kit's location: the cell's netlist, the bench, and the kit files of
-    # both model sections that hold the cell's devices.
+    # kit's location: the cell's netlist, the bench, and every file that the
+    # two model sections include.
     netlist = Path(kit.netlist_path(cell))
-    root = Path(kit.root).resolve()
-    models = {Path(kit.models_lib).resolve()}
+    root = Path(os.path.normpath(Path(kit.root).absolute()))
+    models = set()
     for section in (config["section_mismatch"], config["section_nominal"]):
-        for device in sorted({t.device for t in kit.transistors(cell)}):
-            models.update(Path(p).resolve() for p in kit_files(kit, section, device))
+        models.update(section_files(kit, section))
     return {
         "netlist": {netlist.name: _sha256(netlist)},
         "bench":   {p.relative_to(SOURCE_ROOT).as_posix(): _sha256(p) for p in bench_files()},

@@ -12,6 +12,10 @@
 device = "sky130_fd_pr__pfet_01v8_hvt"
 temp_c = 25
 
+[inputs]
+config = "0000000000000000000000000000000000000000000000000000000000000000"
+kit    = "0000000000000000000000000000000000000000000000000000000000000000"
+
 [[parameter]]
 name        = "Vfb"
 handle      = "delvto"

@@ -3,6 +3,10 @@
 device = "sky130_fd_pr__special_nfet_01v8"
 temp_c = 25
 
+[inputs]
+config = "0000000000000000000000000000000000000000000000000000000000000000"
+kit    = "0000000000000000000000000000000000000000000000000000000000000000"
+
 [[parameter]]
 name        = "Vfb"
 handle      = "delvto"
