@@ -34,9 +34,17 @@ def copy_case_records(cells, models=CASES / "liberty_models"):
         models=model_digests,
         netlist={NETLIST: _sha256((ROOT / NETLIST).read_bytes())})
     record_path.write_text(json.dumps(record, indent=1) + "\n")
+    restamp_sigma(cells, model_digests)
+    return Path(cells)
+
+
+def restamp_sigma(cells, model_digests=None):
+    # the sigma record names the cell record as it now stands
+    folder = Path(cells) / CORNER
+    record_path = folder / f"{CELL}.json"
     sigma_path = folder / f"{CELL}.sigma.json"
     sigma = json.loads(sigma_path.read_text())
+    models = model_digests if model_digests is not None else sigma["inputs"]["models"]
     sigma["inputs"] = {"cells": {record_path.name: _sha256(record_path.read_bytes())},
-                       "models": model_digests}
+                       "models": models}
     sigma_path.write_text(json.dumps(sigma, indent=1) + "\n")
-    return Path(cells)

@@ -33,11 +33,18 @@ class IdealKit:
     name = "nokit"
 
     def __init__(self, subckt):
+        self.root = CASES
         self.models_lib = CASES / "cell_empty.lib"
         self.subckt = subckt
 
     def cell_subckt(self, name):
         return self.subckt
+
+    def netlist_path(self, name):
+        return self.models_lib
+
+    def transistors(self, name):
+        return []
 
     def cell_ports(self, name):
         return self.subckt.splitlines()[0].split()[2:]

@@ -105,12 +105,13 @@ def test_a_garbled_model_gives_one_line(tmp_path, capsys):
     models = tmp_path / "models"
     shutil.copytree(ROOT / "models", models)
     path = models / "sky130_fd_pr__nfet_01v8.toml"
-    path.write_text(path.read_text()[:300])
+    text = path.read_text()
+    path.write_text(text[:text.index("coefficient") + 5])
     test_propagate.write_cell(tmp_path / "cells")
     code, lines = run(capsys, "propagate", "--models", str(models), "--cells",
                       str(tmp_path / "cells"))
     assert code == 2 and len(lines) == 1
-    assert "sky130_fd_pr__nfet_01v8.toml lacks or garbles" in lines[0]
+    assert "sky130_fd_pr__nfet_01v8.toml cannot be read" in lines[0]
 
 
 def test_no_ngspice_gives_one_line(tmp_path, capsys, monkeypatch):

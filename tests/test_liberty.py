@@ -4,6 +4,7 @@
 
 import hashlib
 import json
+import re
 import shutil
 from pathlib import Path
 
@@ -575,3 +576,84 @@ def test_a_record_line_that_cannot_be_read_fails(kit, case):
     path.write_text(text.replace("/*   config", "/*   setting", 1))
     with pytest.raises(liberty.LibertyError, match="cannot read the record line"):
         digest.read_record(path)
+
+
+# ===========================================================================
+#  Stale check of the committed views
+# ===========================================================================
+
+def stale_project(tmp_path, kit):
+    # A project folder with the committed models, case records stamped with
+    # them, and a Liberty built from those records.
+    shutil.copytree(ROOT / "models", tmp_path / "models")
+    shutil.copytree(ROOT / "netlists", tmp_path / "netlists")
+    copy_case_records(tmp_path / "cells", tmp_path / "models")
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "pending").write_text("")
+    writer.write_library(configuration.load(CONFIG), kit, tmp_path / "cells",
+                         tmp_path / "liberty", CELL, CORNER)
+    return tmp_path / "liberty" / CORNER / f"{CELL}.lib"
+
+
+def stale_check(capsys, folder):
+    code = cli.main(["--config", str(CONFIG), "stale-check", "--cells", str(folder / "cells")])
+    return code, capsys.readouterr().out
+
+
+def test_a_current_project_passes_the_stale_check(kit, tmp_path, monkeypatch, capsys):
+    stale_project(tmp_path, kit)
+    monkeypatch.chdir(tmp_path)
+    code, out = stale_check(capsys, tmp_path)
+    assert code == 0 and "1 Liberty files, 0 failures" in out
+
+
+def test_a_hand_edited_table_value_is_stale(kit, tmp_path, monkeypatch, capsys):
+    path = stale_project(tmp_path, kit)
+    text = path.read_text()
+    start = text.index("values (", text.index("cell_rise ("))
+    edited = text[:start] + text[start:].replace("0.", "0.9", 1)
+    path.write_text(edited)
+    monkeypatch.chdir(tmp_path)
+    code, out = stale_check(capsys, tmp_path)
+    assert code == 1 and "body of the file, edited since it was written" in out
+
+
+@pytest.mark.parametrize("change, message", [
+    ("model", "model sky130_fd_pr__nfet_01v8.toml differs from what the file records"),
+    ("record", "cells sky130_fd_sc_hd__dfxtp_1.json differs from what the file records"),
+    ("source", "was built from another source tree and plan:stale:"),
+])
+def test_a_changed_input_is_stale(kit, tmp_path, monkeypatch, capsys, change, message):
+    path = stale_project(tmp_path, kit)
+    if change == "model":
+        model = tmp_path / "models" / "sky130_fd_pr__nfet_01v8.toml"
+        model.write_text(model.read_text() + "\n")
+    elif change == "record":
+        record = tmp_path / "cells" / CORNER / f"{CELL}.json"
+        record.write_text(record.read_text() + "\n")
+    else:
+        text = path.read_text()
+        recorded = re.search(r"/\* source digest (\w+) \*/", text).group(1)
+        path.write_text(text.replace(recorded, "0" * 64))
+    monkeypatch.chdir(tmp_path)
+    code, out = stale_check(capsys, tmp_path)
+    assert code == 1 and message in out
+
+
+def test_a_listed_stale_source_passes(kit, tmp_path, monkeypatch, capsys):
+    path = stale_project(tmp_path, kit)
+    text = path.read_text()
+    recorded = re.search(r"/\* source digest (\w+) \*/", text).group(1)
+    path.write_text(text.replace(recorded, "0" * 64))
+    (tmp_path / "signoff" / "pending").write_text(
+        f"plan:stale:{CORNER}/{CELL}  built from an older source tree\n")
+    monkeypatch.chdir(tmp_path)
+    assert stale_check(capsys, tmp_path)[0] == 0
+
+
+def test_a_record_that_is_not_built_here_is_named(kit, tmp_path, monkeypatch, capsys):
+    stale_project(tmp_path, kit)
+    monkeypatch.chdir(tmp_path)
+    code = cli.main(["--config", str(CONFIG), "stale-check", "--cells", "nowhere"])
+    out = capsys.readouterr().out
+    assert code == 0 and "sigma sky130_fd_sc_hd__dfxtp_1.sigma.json is not built here" in out

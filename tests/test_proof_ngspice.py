@@ -15,7 +15,7 @@ from zevar.kit import Kit
 from zevar.liberty import writer
 from zevar.proof import compare, montecarlo, verdicts
 
-from conftest import copy_case_records
+from conftest import copy_case_records, restamp_sigma
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -52,6 +52,7 @@ def test_small_montecarlo_runs_keeps_and_reads_back(tmp_path, monkeypatch, capsy
     pending_path.write_text("")
     copy_case_records(build / "cells")
     move_nominal_to_point_a(build / "cells" / CORNER / f"{CELL}.json")
+    restamp_sigma(build / "cells")
     config = configuration.load(ROOT / "config" / "library.toml")
     config["proof"].update(samples=4, decks=2, copies=2)
     config["proof"]["delay_a"].update(load_interval=1, load_fraction=0.30)

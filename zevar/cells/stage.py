@@ -70,7 +70,7 @@ class Stage:
             for path in (bench_entry.template, *bench_entry.sources):
                 sha.update(Path(path).read_bytes())
             benches[bench_entry.name] = sha.hexdigest()
-        return {
+        found = {
             "benches": benches,
             "config":  {"cells": _sha256(json.dumps(
                 {"cells": self.part, "cell": self.entry, "temp_c": self.temp_c,
@@ -81,6 +81,8 @@ class Stage:
             "models":  models,
             "netlist": {netlist.as_posix(): _sha256(netlist.read_bytes())},
         }
+        # a cell of ideal parts reads no device model
+        return {kind: entries for kind, entries in found.items() if entries}
 
     def job(self, served, label, function, arguments, simulations=1):
         return Job("cells", f"{self.name}/{label}", function,
