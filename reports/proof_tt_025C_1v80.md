@@ -14,7 +14,7 @@ Point A lies at slew 0.035 ns and 30 % of the way from load index 4 to load inde
 
 ## 3. Results
 
-Table 1 gives the results of sky130_fd_sc_hd__dfxtp_1, made by `zevar proof` at commit c0cf174.
+Table 1 gives the results of sky130_fd_sc_hd__dfxtp_1, made by `zevar proof` at commit fb62af8.
 
 | Arc        | Quantity        | Point | Slew (ns) | Load (fF) | sigma_POV (ps) | sigma_MC (ps) | Interval (ps)   | Mean shift (ps) | Skewness | Ratio | Error  | Result |
 | ---------- | --------------- | ----- | --------- | --------- | -------------- | ------------- | --------------- | --------------- | -------- | ----- | ------ | ------ |
