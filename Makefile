@@ -6,7 +6,8 @@ PYTHON ?= .venv/bin/python
 ZEVAR  := $(PYTHON) -m zevar.cli
 
 .PHONY: setup test run netlists devices devices-check cells propagate liberty proof \
-        proof-compare verdicts-check stale-check determinism ci-build publish pending library use clean
+        proof-compare verdicts-check stale-check determinism ci-build publish pending library use \
+        histograms sigma-cost clean
 
 # environment
 setup:
@@ -28,8 +29,13 @@ netlists:
 devices:
 	$(ZEVAR) devices
 
+# Full device check: every device of the full build, fitted into a folder of
+# its own so that CI's models and fit report stay as they are, then playback
+# at every held-out geometry into reports/device_checks_full.md.
+FULL := build/full
 devices-check:
-	$(ZEVAR) devices-check
+	$(ZEVAR) devices --full --models $(FULL)/models --reports $(FULL)/reports
+	$(ZEVAR) devices-check --full --models $(FULL)/models
 
 cells:
 	$(ZEVAR) cells
@@ -40,8 +46,9 @@ propagate:
 liberty:
 	$(ZEVAR) liberty
 
+# every proof point, point B included; CI runs point A alone
 proof:
-	$(ZEVAR) proof
+	$(ZEVAR) proof --full
 
 proof-compare:
 	$(ZEVAR) proof-compare
@@ -54,6 +61,14 @@ verdicts-check:
 stale-check:
 	$(ZEVAR) stale-check
 
+# error histograms from the committed verdicts and signoff's reference table
+histograms:
+	$(ZEVAR) histograms
+
+# one sigma entry by the propagation and by the 200-sample Monte Carlo
+sigma-cost:
+	$(ZEVAR) sigma-cost
+
 # the sample built again on one worker, byte for byte as on all cores
 ONE := build/one-worker
 determinism:
@@ -63,9 +78,8 @@ determinism:
 	ZEVAR_WORKERS=1 ZEVAR_BUILD=$(ONE) $(ZEVAR) propagate --models $(ONE)/models --cells $(ONE)/cells
 	ZEVAR_WORKERS=1 ZEVAR_BUILD=$(ONE) $(ZEVAR) liberty --cells $(ONE)/cells \
 	    --candidate $(ONE)/candidate --liberty $(ONE)/liberty
-	for f in build/models/*.toml; do cmp $$f $(ONE)/models/$$(basename $$f) || exit 1; done
-	for f in build/cells/*/*.json; do cmp $$f $(ONE)/cells/$${f#build/cells/} || exit 1; done
-	for f in build/candidate/*/*.lib; do cmp $$f $(ONE)/candidate/$${f#build/candidate/} || exit 1; done
+	for f in $(ONE)/models/*.toml $(ONE)/cells/*/*.json $(ONE)/candidate/*/*.lib; do \
+	    test -f "$$f" || exit 1; cmp "$$f" "build/$${f#$(ONE)/}" || exit 1; done
 	@echo "determinism: one worker wrote the same models, records and candidate Liberty"
 
 # the sample that CI rebuilds and signoff compares

@@ -193,12 +193,13 @@ gave four cases. Table 2 gives each with the project's answer.
      - Fixed seeds make a sampling miss permanent, so a correct method
        loses arcs and blocks every release.
      - high
-     - Still open. The suggested correction scales sigma_MC by the ratio of
-       the linear model's sigma from the exact variances to its sigma on
-       the same draws. It needs the paired prediction of release 2, and
-       whether it changes the specification's criterion is to be settled
-       with the specification's owner.
-     - Release 2, with its row in signoff/pending
+     - Settled in the plan and built. Every proof row carries the paired
+       estimate, sigma_MC times the linear model's sigma under the kit's
+       exact variances over its sigma on the copies' own draws, both from
+       the proof's own code. The verdict uses the paired estimate where ρ²
+       is at least 0.9 and the raw one below, and both stand in the row.
+     - tests/test_proof.py (the paired prediction of one copy by hand) and
+       the proof at points A and B in reports/proof_tt_025C_1v80.md
 
 4. Findings of the review of release 1's changes
 ================================================
@@ -481,10 +482,11 @@ by reading and rerunning release 1's code stand in Table 5.
      - Verdicts lived in build/, which CI starts empty, so a proof run only
        by ``make proof`` would leave no verdict in CI.
      - high
-     - Verdicts become committed files keyed by a digest of every Monte
-       Carlo input, and a stale key fails CI.
-     - The stale check of the repair of records, with its row in
-       signoff/pending
+     - Verdicts are committed beside the Liberty, each keyed by a digest of
+       its netlist, bench, kit files, seeds, point, criterion and rule, and
+       ``zevar verdicts-check`` in CI fails on a key that no longer matches.
+     - tests/test_proof.py (a stale or missing verdict fails the check) and
+       ``make verdicts-check`` in CI
    * - DR-19
      - Point B and every constraint proof in CI would take the run to 56 to
        82 minutes on two cores.
@@ -617,37 +619,53 @@ now has a test that fails on the changed copy and passes on the product.
      - The record reader could not read the netlist line that the writer
        writes, and skipped a line it could not parse in silence.
      - high
-     - Open for the repair of records: every written line is read and any
-       other fails.
-     - Its row in signoff/pending
+     - Fixed in the repair of records. The reader reads every kind of line
+       that the writer writes and fails on any other record line.
+     - tests/test_liberty.py (the committed Liberty's record reads, a
+       garbled copy fails)
    * - CF-13
      - The cell, proof and Liberty digests hashed sky130.lib.spice alone of
        about 118 files that the tt and tt_mm sections include.
      - high
-     - Open for the repair of records: every included file is hashed.
-     - Its row in signoff/pending
+     - Fixed in the repair of records. Every file that a section includes,
+       at any depth, is hashed, 119 files for tt and tt_mm.
+     - tests/test_kit.py (a changed models_global.spice changes the section
+       digest, the cell stage's job key and the proof's inputs, and a
+       missing included file fails)
    * - CF-14
      - The Liberty recorded the files on disk at write time, so a cut
        netlist or a garbled model was recorded as the input of old tables.
      - high
-     - Open for the repair of records: each stage record carries the
-       digests of its own inputs.
-     - Its row in signoff/pending
+     - Fixed in the repair of records. The device models record the
+       digests of their kit files and settings, the cell and sigma records
+       those of their inputs, and the Liberty records what the records
+       name, the records themselves, the verdicts file and a digest of its
+       own body. ``zevar stale-check`` in CI compares the committed views
+       with what they record.
+     - tests/test_liberty.py (a hand-edited table value, a changed model, a
+       changed cell record and another source tree are each stale), and
+       ``make stale-check`` in CI
    * - CF-15
      - A stopped run left its workers and ngspice runs going, and cached
        and fresh results serialised differently, so the cell record
        depended on how the run went.
      - high
-     - Open for the repair of records: every child is stopped, part files
-       have unique names, and every result takes one serialisation and an
-       atomic write.
-     - Its row in signoff/pending
+     - Fixed in the repair of records. A stop by SIGINT or SIGTERM ends the
+       pool's workers, each worker and each ngspice run dies with its
+       parent, part files have unique names and are renamed into place, and
+       fresh and kept results go through one serialisation.
+     - tests/test_jobs.py (a run stopped by either signal after counted
+       jobs leaves no process and resumes to the same bytes, one worker and
+       three write the same bytes), and ``make determinism`` in CI
    * - CF-16
      - Every bad input ended in a traceback of 12 to 61 lines.
      - medium
-     - Open for the repair of records: a schema check of the configuration
-       and one-line errors.
-     - Its row in signoff/pending
+     - Fixed in the repair of records. The configuration is checked against
+       a schema when it is read, and a command prints one line naming the
+       file and the fault and exits with code 2. ``zevar --debug`` keeps
+       the traceback, and ``zevar pending`` reads no kit.
+     - tests/test_config.py (missing and wrong-typed keys, a truncated
+       netlist line, a garbled model, no ngspice, the kit name nokit)
 
 7. Review of the changes of the first repair
 ============================================
@@ -681,12 +699,12 @@ of Table 6. It did not run the pipeline or sign-off.
      - Each proof row records a digest of the whole sigma table as the
        candidate prints it, and the writer requires it to match. Each row
        is judged again under the present criterion, and a miss stays a
-       miss. The proof settings are part of the configuration digest. The
-       committed verdicts file keyed by every Monte Carlo input is left for
-       the repair that lays the stages out as packages.
+       miss. The proof settings are part of the configuration digest, and
+       the verdicts are committed beside the Liberty, keyed by every Monte
+       Carlo input.
      - tests/test_liberty.py (an entry far from point A changed, a stricter
-       criterion, a row without its table digest), and the verdicts file
-       with its row in signoff/pending
+       criterion, a row without its table digest), and
+       ``make verdicts-check`` in CI
    * - RV2-2
      - Point A at load interval 1 lay near the diagonal, and a transposed
        table passed at -6.1 % for cell_rise.
@@ -729,3 +747,104 @@ of Table 6. It did not run the pipeline or sign-off.
        document states the new merge rule. The plan's own text is for its
        owner to change.
      - The per-stage counts and times that CI prints
+
+8. Review of the stage packages and the records
+===============================================
+
+The second and third repairs laid the code out by stage, made the cell
+stage's measurements a registry of benches, gave the proof a candidate
+Liberty and committed verdicts, and made every view record what it was built
+from. One fresh review of these changes, by reading and by runs on copies
+at commit c05e18f with at most two cores, gave the nine findings of Table 7.
+It did not run the pipeline whole or sign-off.
+
+.. list-table:: Table 7. Findings of the review of the stage packages and the records
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covering test or run
+   * - RV3-1
+     - The Liberty recorded the configuration on disk when it was written.
+       With screen_share set to 0.5 and the cell record of 0.995 left in
+       place, the library proper was written with four sigma groups and
+       the stale check passed it.
+     - high
+     - The writer stops when the cell record's configuration digest differs
+       from the present configuration's, and when the cell and sigma
+       records name different device models.
+     - tests/test_liberty.py (a cell record of another configuration, cell
+       and sigma records of other models)
+   * - RV3-2
+     - The one-worker rebuild in CI cost about 826 s on one core, and with
+       the constraint sensitivities it would take CI past its budget.
+     - medium
+     - The one-worker rebuild left CI and stays as ``make determinism``.
+       The runner's test builds fake jobs with one worker and with three in
+       one folder and compares every byte, and the one-worker rebuild of
+       the sample is run before a release with its figures in the closing
+       record.
+     - tests/test_jobs.py (one worker and three write the same bytes) and
+       ``make determinism``
+   * - RV3-3
+     - No command ran only some proof points, so point B would run in CI.
+     - medium
+     - ``zevar proof`` runs point A and keeps each committed verdict of
+       another point while its key matches, and ``make proof`` runs every
+       point.
+     - tests/test_proof.py
+   * - RV3-4
+     - A job's key held no code, so doubling every altermod step in the
+       handle registry left the cell stage's key unchanged and reused old
+       results.
+     - medium
+     - Each key holds a digest of the job's own module, the runner and the
+       kit reader.
+     - tests/test_jobs.py (an edited copy of the handle registry changes the
+       key)
+   * - RV3-5
+     - A verdict's key held no judging code and no ngspice version, so a
+       sample sigma with the wrong degrees of freedom kept every verdict
+       current.
+     - medium
+     - See the proof's key in the method document.
+     - tests/test_proof.py
+   * - RV3-6
+     - Device models and the cell and sigma records were written in place.
+     - low
+     - Every written file, models, records, reports, Liberty, verdicts and
+       what ``zevar publish`` copies, goes through a unique part file
+       renamed into place.
+     - tests/test_jobs.py (an atomic write leaves no part file)
+   * - RV3-7
+     - The test that one worker and three write the same bytes compared
+       nothing, because each case had its own folder.
+     - low
+     - One test builds with both counts and compares the files.
+     - tests/test_jobs.py
+   * - RV3-8
+     - Bad values passed the type check, so deck_instances of 0 ended in a
+       traceback, an emptied kept result stopped every rerun, and an
+       unknown built corner was accepted.
+     - low
+     - The configuration is also held to rules on counts, whole decks,
+       samples as decks times copies, and known corners, and an unreadable
+       kept result is named and run again.
+     - tests/test_config.py (each rule just past its limit) and
+       tests/test_jobs.py (an unreadable kept result runs again)
+   * - RV3-9
+     - ``make determinism`` failed on a tree that held models beyond the
+       sample.
+     - low
+     - The target compares every file that the one-worker build wrote and
+       fails on one missing from either tree.
+     - ``make determinism``
+
+The review found sound the committed views against their records, the
+independence of the outputs from the worker count on one and on two
+workers, the stop of every child by SIGTERM and SIGINT, the one-line errors,
+the 119 kit files that each model section includes, and the one table
+lookup.

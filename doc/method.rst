@@ -363,8 +363,8 @@ library holds a constraint or its sigma.
 5. Proof
 ========
 
-5.1 Monte Carlo at point A
---------------------------
+5.1 Monte Carlo at the unseen points
+------------------------------------
 
 The reference for every sigma is a Monte Carlo of the kit's mismatch on the
 netlist that the cell stage simulates. Each copy is measured with the bench
@@ -380,53 +380,193 @@ bound of the proof.
    Seed of a deck                      fixed, derived from the cell, arc, corner, point and deck
    Slew of point A                     0.035 ns
    Load of point A                     30 % of the way from load index 4 to load index 5
+   Slew of point B                     1.25 ns
+   Load of point B                     75 % of the way from load index 5 to load index 6
    Least distance from a grid line     a tenth of an interval, simulated and refined grid
-   Bound of a row                      larger of 10 % of sigma_MC and 1 ps
+   Bound of a row                      larger of 10 % of the Monte Carlo sigma and 1 ps
    Interval of sigma_MC                95 %, 0.911 to 1.109 times the estimate
+   Paired verdict used                 where rho² is at least 0.9
    ==================================  =========================================================
 
 Load indexes count from zero on the simulated grid. Point A lies at 31.6 fF
-on the grid of dfxtp_1, as the proof report *Proof of sigma at unseen
-points, tt_025C_1v80* gives it (``zevar proof`` at commit d69a0c7, and again
-at 7eb2c1b with the same figures). It lies far from the diagonal of the
-table in index space, at refined index 2.8 in slew and 8.6 in load, so a
-table with swapped axes gives another value there. The committed cell_rise
-sigma table, made by ``make run`` at commit 682c786, gives 10.5 ps at point A
-in that proof report, and the same table transposed gives 22.4 ps, which the
-proof misses (tests/test_proof.py). The proof stops unless the point lies
-off the simulated and the refined grid in both axes by at least a tenth of
-an interval.
+and point B, in the last load interval, at 119.7 fF on the grid of dfxtp_1.
+Point A lies far from the diagonal of the table in index space, at refined
+index 2.8 in slew and 8.6 in load, so a table with swapped axes gives
+another value there. The committed cell_rise sigma table, made by
+``make run`` at commit 682c786, gives 10.5 ps at point A in the proof report
+*Proof of sigma at unseen points, tt_025C_1v80* (``zevar proof`` at commit
+d69a0c7, and again at 7eb2c1b with the same figures), and the same table
+transposed gives 22.4 ps, which the proof misses (tests/test_proof.py). The
+proof stops unless a point lies off the simulated and the refined grid in
+both axes by at least a tenth of an interval.
+
+``zevar proof`` simulates point A alone, which is what CI runs.
+``make proof`` runs ``zevar proof --full``, which simulates both points. Each
+verdict is committed beside the Liberty and keyed by a digest of its Monte
+Carlo inputs (netlist, bench, kit files, seeds, point, criterion and rule).
+A run that does not simulate point B keeps its committed verdicts while
+their keys match, and ``zevar verdicts-check`` fails on a committed verdict
+whose key no longer matches. ``make proof`` on the working tree before
+commit X took 102 s for both points with ``ZEVAR_WORKERS=4``.
 
 5.2 Criterion
 -------------
 
 The Liberty sigma is interpolated at the point as OpenSTA does, bilinear in
-the index values. A point passes when the magnitude of sigma_POV - sigma_MC
-is at most the larger of 10 % of sigma_MC and 1 ps. The 95 % interval of
-sigma_MC from the chi-square distribution (0.911 to 1.109 times the estimate
-for 200 samples), the mean shift against a nominal run and the skewness are
-reported beside each row.
+the index values. A row passes when the magnitude of sigma_POV less the
+Monte Carlo sigma is at most the larger of 10 % of that sigma and 1 ps. The
+raw verdict takes the sample sigma sigma_MC of the 200 copies. The 95 %
+interval of sigma_MC from the chi-square distribution (0.911 to 1.109 times
+the estimate for 200 samples), the mean shift against a nominal run and
+the skewness are reported beside each row.
 
 Every row also gives the ratio sigma_POV / sigma_MC. A ratio outside the
 interval factors is listed as a finding about the method in the proof
 report, whatever the verdict, because the 1 ps floor can pass a small sigma
-that sampling cannot explain. At point A every transition sigma of dfxtp_1
-lies above 5 ps in the proof report made at commits d69a0c7 and 7eb2c1b, so
-the floor decides no row there.
+that sampling cannot explain. Every row of dfxtp_1 at both points lies
+within 10 % of its Monte Carlo sigma under either verdict, so the floor
+decides no row there.
 
-5.3 Candidate Liberty and verdict
+5.3 Paired prediction
+---------------------
+
+Sampling alone makes a correct method miss a 10 % bound at about 5 % of the
+rows where sigma exceeds 10 ps, because the standard error of a sigma from
+200 samples is 5.0 %. Each deck therefore also prints the kit's draw of
+every transistor of every copy before its transient, and the nominal deck
+prints the same parameters without a draw. The instance draws are read as
+``@m.xdutN.xK.msky130_fd_pr__DEVICE[delvto]``. The draws of
+special_nfet_01v8 (toxe, vth0 and voff) live in the instance's own copy of
+its model bin, which at the cells' size (W 0.36 µm, L 0.15 µm) is read as
+``@xdutN.xK:sky130_fd_pr__special_nfet_01v8__model.1[toxe]``. ngspice makes
+a copy only of the bin in use, so a wrong bin stops the run. The width and length of every transistor are read back the same way
+and must equal the netlist's.
+
+The linear prediction of a copy is t_nom + Σ (∂t/∂p) Δp over the pairs that
+the screening kept, where Δp is the copy's draw less the nominal deck's
+value and the sensitivities come from the cell record, bilinear on its
+simulated grid at the point. A pair that stands for the vth0 draw of
+special_nfet_01v8 is the one stepped through delvto. sigma_lin,draws is the
+sample sigma of the prediction over the 200 copies, and sigma_lin,kit its
+sigma under the kit's own per-instance variances, evaluated from the kit's
+mismatch formula at the read-back sizes. The paired estimate is
+
+   sigma_paired = sigma_MC × sigma_lin,kit / sigma_lin,draws.
+
+Its relative error is about sqrt((1 - rho²)/199), where rho is the
+correlation of the measured copies with their prediction, against
+sqrt(1/398) for sigma_MC. The verdict used is the paired one where rho² is
+at least 0.9 (relative error at most 2.2 %) and the raw one elsewhere, where
+the low rho² is listed as a finding about the sensitivities. A row where
+the two verdicts differ says so.
+
+The paired figures share no code with the propagation, so a fault there
+moves sigma_POV alone. A test holds the prediction of one copy to a hand
+calculation from its read-back draws, and another sets one deck's read-back
+draws by ``alter`` and ``altermod`` in the nominal section and measures the
+same delays and transitions as the Monte Carlo deck within 1 fs.
+
+Table 13 gives the proof of dfxtp_1 at tt_025C_1v80, made by ``make proof``
+on the working tree before commit X. Every row uses the paired verdict, and
+the two verdicts agree on every row.
+
+.. table:: Table 13. Proof of dfxtp_1 at tt_025C_1v80, sigma in ps
+
+   ===============  =====  =========  ========  ================  =========  ===============  =============  =====  ======  ============
+   Quantity         Point  sigma_POV  sigma_MC  Interval          Raw error  sigma_lin,draws  sigma_lin,kit  rho²   Paired  Paired error
+   ===============  =====  =========  ========  ================  =========  ===============  =============  =====  ======  ============
+   cell_rise        A      10.451     10.799    9.834 to 11.975   -3.2 %     10.804           10.613         0.997  10.609  -1.5 %
+   cell_fall        A      8.736      9.228     8.404 to 10.234   -5.3 %     9.178            8.943          0.996  8.992   -2.9 %
+   rise_transition  A      7.652      7.461     6.795 to 8.274    +2.6 %     7.499            7.712          0.999  7.674   -0.3 %
+   fall_transition  A      5.764      6.160     5.609 to 6.831    -6.4 %     6.112            5.932          0.996  5.978   -3.6 %
+   cell_rise        B      66.512     67.329    61.314 to 74.663  -1.2 %     67.097           68.915         0.999  69.154  -3.8 %
+   cell_fall        B      64.696     68.185    62.093 to 75.612  -5.1 %     67.774           67.258         0.999  67.666  -4.4 %
+   rise_transition  B      28.123     30.569    27.838 to 33.899  -8.0 %     30.701           28.343         0.998  28.221  -0.3 %
+   fall_transition  B      21.697     22.124    20.147 to 24.534  -1.9 %     21.882           22.329         0.996  22.576  -3.9 %
+   ===============  =====  =========  ========  ================  =========  ===============  =============  =====  ======  ============
+
+5.4 Error budget
+----------------
+
+sigma_POV over the paired estimate splits exactly into three measured
+factors. The propagation factor is sigma_POV over sigma_fit, the root sum
+of squares that the proof takes at the point itself with the fitted device
+sigmas, and it holds the error of reading the refined sigma table between
+its points. The device fit factor is sigma_fit over sigma_lin,kit, the
+fitted variances against the kit's own. The linearisation factor is sigma_MC
+over sigma_lin,draws, the copies against their linear prediction on the
+same draws, and it also holds the variance of the pairs that the screening
+dropped. sigma_POV over sigma_paired is the product of the first two
+divided by the third. Sampling is the standard error of the paired estimate,
+and screening the greatest share of variance that the screening dropped at
+a grid corner. Table 14 gives the budget of each row, from the same run as
+Table 13.
+
+.. table:: Table 14. Error budget of dfxtp_1 at tt_025C_1v80
+
+   ===============  =====  ===========  ==========  =============  ================  ==============
+   Quantity         Point  Propagation  Device fit  Linearisation  Sampling, paired  Screened share
+   ===============  =====  ===========  ==========  =============  ================  ==============
+   cell_rise        A      +0.6 %       -2.2 %      -0.0 %         0.4 %             0.09 %
+   cell_fall        A      +0.5 %       -2.8 %      +0.6 %         0.5 %             0.11 %
+   rise_transition  A      +0.0 %       -0.8 %      -0.5 %         0.3 %             0.23 %
+   fall_transition  A      +0.0 %       -2.8 %      +0.8 %         0.5 %             0.28 %
+   cell_rise        B      +0.3 %       -3.7 %      +0.3 %         0.2 %             0.09 %
+   cell_fall        B      +0.2 %       -4.0 %      +0.6 %         0.2 %             0.11 %
+   rise_transition  B      +0.0 %       -0.8 %      -0.4 %         0.3 %             0.23 %
+   fall_transition  B      +0.0 %       -2.8 %      +1.1 %         0.4 %             0.28 %
+   ===============  =====  ===========  ==========  =============  ================  ==============
+
+The device fit is the largest term. The fitted variances give a sigma 0.8
+to 4.0 % under the kit's at both points, so sigma_POV runs low by that much
+before any other error. Linearisation stays within -0.5 to +1.1 %, and the
+screening drops at most 0.28 % of the variance, which moves a sigma by at
+most 0.14 %. Reading the refined table costs at most 0.6 %. Sampling, 5.0 %
+for sigma_MC, falls to 0.2 to 0.5 % for the paired estimate, since rho² lies
+between 0.996 and 0.999.
+
+5.5 The sum-of-sigmas fault
+---------------------------
+
+The planted fault sums standard deviations in the propagation. Table 15
+gives the proof with it, made by ``make propagate liberty`` and
+``make proof-compare`` on a copy of the same working tree with
+tests/faults/sum_of_sigmas.patch applied and the Monte Carlo of both points
+in its build folder. sigma_MC and every paired figure are those of Table 13.
+
+.. table:: Table 15. Proof of dfxtp_1 with the sum-of-sigmas fault
+
+   ===============  =====  ==============  =========  ============  =======
+   Quantity         Point  sigma_POV (ps)  Raw error  Paired error  Verdict
+   ===============  =====  ==============  =========  ============  =======
+   cell_rise        A      22.060          +104.3 %   +107.9 %      miss
+   cell_fall        A      20.391          +121.0 %   +126.8 %      miss
+   rise_transition  A      7.779           +4.3 %     +1.4 %        pass
+   fall_transition  A      5.982           -2.9 %     +0.1 %        pass
+   cell_rise        B      97.139          +44.3 %    +40.5 %       miss
+   cell_fall        B      90.245          +32.4 %    +33.4 %       miss
+   rise_transition  B      28.243          -7.6 %     +0.1 %        pass
+   fall_transition  B      21.806          -1.4 %     -3.4 %        pass
+   ===============  =====  ==============  =========  ============  =======
+
+Both delays miss at both points under the raw and the paired verdict. The
+fault moves the transitions by 1.7 % or less at the points, because one pair
+carries nearly all of their variance there, so the sum of standard
+deviations hardly differs from the root sum of squares.
+
+5.6 Candidate Liberty and verdict
 ---------------------------------
 
 The proof reads the candidate Liberty, which the writer makes with every
 sigma group. The library proper is written from the same records, and a
-sigma group enters it only where the proof record holds a passing row for
-its present values at every point, a miss being tested first. Its groups
-are the candidate's, byte for byte.
+sigma group enters it only where the verdicts hold a passing row for its
+present values at both points, a miss being tested first. Its groups are
+the candidate's, byte for byte.
 
 A miss leaves that quantity's sigma out of the Liberty. ``zevar proof`` and
 ``zevar proof-compare`` fail on a miss unless signoff/pending lists the
-quantity under its key with the measured error, and a device-check miss is
-held to the same rule by ``zevar devices-check``.
+quantity under its key with the error of the verdict used, and a
+device-check miss is held to the same rule by ``zevar devices-check``.
 
 6. Sign-off and the pending list
 ================================
@@ -455,10 +595,10 @@ the kit's own tables. No run is recorded beside these per-table figures.
 
 The reference check of ``signoff run`` takes the median error of a cell's
 delay and transition tables against the kit's own, and allows 25 % for a
-plain netlist and 10 % for an extracted one. Table 13 gives the figure of
+plain netlist and 10 % for an extracted one. Table 16 gives the figure of
 dfxtp_1 on each netlist and the run that made it.
 
-.. list-table:: Table 13. Median error against the kit's tables
+.. list-table:: Table 16. Median error against the kit's tables
    :header-rows: 1
    :widths: 14 12 10 64
 

@@ -7,12 +7,15 @@ import json
 import shutil
 from pathlib import Path
 
+from zevar import config as configuration
+from zevar.cells.stage import config_digest
 from zevar.kit import Kit, section_digest
 
 ROOT  = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 CELL, CORNER = "sky130_fd_sc_hd__dfxtp_1", "tt_025C_1v80"
 NETLIST = "netlists/sky130_fd_sc_hd__dfxtp_1.spice"
+CONFIG  = ROOT / "config" / "library.toml"
 
 
 def _sha256(data):
@@ -30,6 +33,7 @@ def copy_case_records(cells, models=CASES / "liberty_models"):
     record_path = folder / f"{CELL}.json"
     record = json.loads(record_path.read_text())
     record["inputs"].update(
+        config={"cells": config_digest(configuration.load(CONFIG), CELL, CORNER)},
         kit={"sky130A:section tt": section_digest(Kit("sky130A"), "tt")},
         models=model_digests,
         netlist={NETLIST: _sha256((ROOT / NETLIST).read_bytes())})

@@ -134,3 +134,19 @@ def test_pending_needs_no_kit(tmp_path, capsys):
     path = changed(tmp_path, 'kit              = "sky130A"', 'kit              = "nokit"')
     assert run(capsys, "--config", str(path), "pending")[0] == 0
     assert run(capsys, "--config", str(path), "propagate")[0] == 2
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("deck_instances  = 250", "deck_instances  = 0", r"devices\.deck_instances is 0, at least 1"),
+    ("deck_instances  = 250", "deck_instances  = 300",
+     r"devices\.instances 1000 does not fill decks of 300"),
+    ("slews           = 7", "slews           = 1", r"cells\.slews is 1, at least 2"),
+    ("copies       = 25", "copies       = 24", r"proof\.samples 200 is not proof\.decks 8 times"),
+    ('built_corners = ["tt_025C_1v80"]', 'built_corners = ["tt_999C_1v80"]',
+     r"corner tt_999C_1v80 is built or read but has no \[\[corner\]\] entry"),
+    ("l_levels        = [0.15, 0.29, 4.0]\n", "l_levels        = [0.15, 4.0]\n",
+     r"l_levels holds 2 levels, not 3"),
+])
+def test_a_value_past_its_rule_fails(tmp_path, old, new, message):
+    with pytest.raises(config.ConfigError, match=message):
+        config.load(changed(tmp_path, old, new))

@@ -4,6 +4,7 @@
 
 import json
 import os
+import shutil
 import signal
 import subprocess
 import sys
@@ -35,14 +36,33 @@ def test_seed_follows_names_only():
     assert jobs.seed_of("a", "bc") != jobs.seed_of("ab", "c")
 
 
-def test_key_changes_with_arguments():
+def test_key_changes_with_arguments(monkeypatch):
+    # the code digest fixed, so that the key is a literal
+    monkeypatch.setattr(jobs, "code_digest", lambda module: "code")
     one = jobs.Job("t", "x", square, {"value": 2})
     two = jobs.Job("t", "x", square, {"value": 3})
     assert one.key() != two.key()
     assert one.key() == jobs.Job("t", "x", square, {"value": 2}).key()
-    # first 24 hex digits of the sha256 of the sorted JSON
-    # {"arguments": {"value": 2}, "function": "test_jobs.square", "name": "x", "stage": "t"}
-    assert one.key() == "7bdf3638dd0d99d809d3f35e"
+    # first 24 hex digits of the sha256 of the sorted JSON {"arguments":
+    # {"value": 2}, "code": "code", "function": "test_jobs.square", "name": "x",
+    # "stage": "t"}
+    assert one.key() == "3f4ba4adc68cdbfb832eb786"
+
+
+def test_key_changes_with_the_code_of_the_job(tmp_path, monkeypatch):
+    # an edited copy of the kit's handle registry is code that every job runs
+    job = jobs.Job("t", "x", square, {"value": 2})
+    before = job.key()
+    package = tmp_path / "zevar"
+    shutil.copytree(ROOT / "zevar", package)
+    handles = package / "kit" / "handles.py"
+    handles.write_text(handles.read_text() + "\n# one more line\n")
+    monkeypatch.setattr(jobs, "__file__", str(package / "jobs.py"))
+    jobs.code_digest.cache_clear()
+    try:
+        assert job.key() != before
+    finally:
+        jobs.code_digest.cache_clear()
 
 
 def test_finished_jobs_are_read_back_not_rerun(tmp_path, monkeypatch, capsys):
@@ -74,18 +94,16 @@ def test_fresh_and_kept_results_read_the_same(tmp_path, monkeypatch):
     assert list(fresh[0]) == ["a", "b", "square", "value"] == list(kept[0])
 
 
-@pytest.mark.parametrize("count", ["1", "3"])
-def test_one_worker_and_several_write_the_same_bytes(tmp_path, monkeypatch, count):
-    monkeypatch.setattr(jobs, "BUILD", tmp_path / count)
-    monkeypatch.setenv("ZEVAR_WORKERS", count)
-    results = jobs.run_jobs(stop_jobs.batch(tmp_path / "marks"), "determinism")
-    written = {p.name: p.read_bytes() for p in (tmp_path / count / "cache" / "stop").iterdir()}
-    assert [r["square"] for r in results] == [0, 1, 4, 9] * 2
-    assert len(written) == 8
-    reference = tmp_path / "reference.json"
-    if reference.exists():
-        assert json.loads(reference.read_text()) == {k: v.decode() for k, v in written.items()}
-    reference.write_text(json.dumps({k: v.decode() for k, v in written.items()}))
+def test_one_worker_and_several_write_the_same_bytes(tmp_path, monkeypatch):
+    written = {}
+    for count in ("1", "3"):
+        monkeypatch.setattr(jobs, "BUILD", tmp_path / count)
+        monkeypatch.setenv("ZEVAR_WORKERS", count)
+        results = jobs.run_jobs(stop_jobs.batch(tmp_path / "marks"), "determinism")
+        assert [r["square"] for r in results] == [0, 1, 4, 9] * 2
+        folder = tmp_path / count / "cache" / "stop"
+        written[count] = {p.name: p.read_bytes() for p in folder.iterdir()}
+    assert len(written["1"]) == 8 and written["1"] == written["3"]
 
 
 @pytest.mark.parametrize("value, message", [("two", "not a whole number"), ("0", "at least 1")])
@@ -161,3 +179,15 @@ def test_a_stopped_run_leaves_no_process_and_resumes_to_the_same_bytes(tmp_path,
     assert whole.returncode == 0 and "run     8" in output
     files = {p.name: p.read_bytes() for p in cache.iterdir()}
     assert files == {p.name: p.read_bytes() for p in (clean / "cache" / "stop").iterdir()}
+
+
+def test_an_unreadable_kept_result_runs_again(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(jobs, "BUILD", tmp_path)
+    monkeypatch.setenv("ZEVAR_WORKERS", "1")
+    batch = stop_jobs.batch(tmp_path / "marks")[:2]
+    jobs.run_jobs(batch, "first")
+    batch[0].cache_path().write_text("")
+    results = jobs.run_jobs(batch, "again")
+    out = capsys.readouterr().out
+    assert "quick0 cannot be read; it runs again" in out and "run     1" in out
+    assert results[0]["square"] == 0

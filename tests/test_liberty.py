@@ -288,7 +288,10 @@ def verdict(quantity, point, pov_ns, passed, error_share, table_digest=None):
         sigma_pov_ns=pov_ns, sigma_mc_ns=mc_ns, interval_ns=(0.911 * mc_ns, 1.109 * mc_ns),
         mean_mc_ns=0.3, nominal_ns=0.3, mean_shift_ns=0.0, skewness=0.0,
         error_ns=pov_ns - mc_ns, error_share=error_share, ratio=pov_ns / mc_ns, inside=True,
-        bound_ns=max(0.1 * mc_ns, 0.001), passed=passed,
+        bound_ns=max(0.1 * mc_ns, 0.001), raw_passed=passed, sigma_fit_ns=pov_ns,
+        sigma_lin_draws_ns=mc_ns, sigma_lin_kit_ns=mc_ns, rho_squared=0.5, paired_ns=mc_ns,
+        paired_error_share=error_share, paired_bound_ns=max(0.1 * mc_ns, 0.001),
+        paired_passed=passed, used="raw", sigma_used_ns=mc_ns, passed=passed,
         sigma_digest=table_digest or case_digest(quantity), key="0" * 64)
 
 
@@ -518,7 +521,7 @@ def test_a_changed_cell_configuration_breaks_the_digest(kit, case, tmp_path):
                                                   "null_step_ps    = 0.02"))
     assert not status(path, case[2], changed).matches
     proof = tmp_path / "proof.toml"
-    proof.write_text(CONFIG.read_text().replace("samples      = 200", "samples      = 201"))
+    proof.write_text(CONFIG.read_text().replace("grid_margin  = 0.10", "grid_margin  = 0.11"))
     assert not status(path, case[2], proof).matches
     unrelated = tmp_path / "other.toml"
     unrelated.write_text(CONFIG.read_text().replace("resampled_fits  = 200",
@@ -657,3 +660,34 @@ def test_a_record_that_is_not_built_here_is_named(kit, tmp_path, monkeypatch, ca
     code = cli.main(["--config", str(CONFIG), "stale-check", "--cells", "nowhere"])
     out = capsys.readouterr().out
     assert code == 0 and "sigma sky130_fd_sc_hd__dfxtp_1.sigma.json is not built here" in out
+
+
+def test_the_committed_liberty_record_reads_and_a_garbled_copy_fails(tmp_path):
+    committed = ROOT / "liberty" / CORNER / f"{CELL}.lib"
+    record = digest.read_record(committed)
+    kinds = [item.kind for item in record.inputs]
+    assert set(kinds) == set(digest.KINDS) and kinds.count("netlist") == 1
+    copy = tmp_path / committed.name
+    copy.write_text(committed.read_text().replace("/*   netlist ", "/*   netlist:", 1))
+    with pytest.raises(liberty.LibertyError, match="cannot read the record line"):
+        digest.read_record(copy)
+
+
+# ===========================================================================
+#  Records against each other
+# ===========================================================================
+
+def test_a_cell_record_of_another_configuration_fails(kit, case):
+    config = configuration.load(CONFIG)
+    config["cells"]["screen_share"] = 0.5
+    with pytest.raises(liberty.LibertyError, match="built under another configuration"):
+        writer.write_library(config, kit, case[1], case[0] / "liberty", CELL, CORNER)
+
+
+def test_cell_and_sigma_records_of_other_models_fail(kit, case):
+    path = case[1] / CORNER / f"{CELL}.sigma.json"
+    data = json.loads(path.read_text())
+    data["inputs"]["models"]["sky130_fd_pr__nfet_01v8.toml"] = "c" * 64
+    path.write_text(json.dumps(data))
+    with pytest.raises(liberty.LibertyError, match="name other device models"):
+        build(kit, case)

@@ -3,19 +3,23 @@
 # ---------------------------------------------------------------------------
 
 import json
-import shutil
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from zevar import config as configuration
-from zevar import interpolate, jobs
-from zevar.kit import Kit
+from zevar import interpolate, jobs, liberty, ngspice
+from zevar.cells import clock_to_q, grid
+from zevar.kit import Kit, cards
 from zevar.liberty import writer
-from zevar.proof import compare, montecarlo, verdicts
+from zevar.proof import compare, deck, montecarlo, paired, points, verdicts
 
 from conftest import copy_case_records, restamp_sigma
+
+sys.path.insert(0, str(Path(__file__).resolve().parent / "cases"))
+import proof_pairs  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
@@ -45,13 +49,17 @@ def move_nominal_to_point_a(path):
 def test_small_montecarlo_runs_keeps_and_reads_back(tmp_path, monkeypatch, capsys):
     # Two decks of two copies on the case Liberty; the case sigma is not a
     # characterisation, so only the plumbing and the figures are judged.
+    # Point B of the case grid lies where the case's hand-made nominal
+    # tables are far from the netlist, so this test proves point A alone.
     build = tmp_path / "build"
     monkeypatch.setattr(jobs, "BUILD", build)
     monkeypatch.setenv("ZEVAR_WORKERS", "2")
+    monkeypatch.delitem(points.POINTS, "B")
     pending_path = tmp_path / "pending"
     pending_path.write_text("")
     copy_case_records(build / "cells")
     move_nominal_to_point_a(build / "cells" / CORNER / f"{CELL}.json")
+    proof_pairs.add_pairs(build / "cells", clock_to_q.QUANTITIES)
     restamp_sigma(build / "cells")
     config = configuration.load(ROOT / "config" / "library.toml")
     config["proof"].update(samples=4, decks=2, copies=2)
@@ -89,3 +97,79 @@ def test_small_montecarlo_runs_keeps_and_reads_back(tmp_path, monkeypatch, capsy
     assert "run     0" in capsys.readouterr().out
     compare.compare(config, kit, folders, CELL, CORNER, pending_path, command="zevar proof")
     assert found.path.read_bytes() == first
+
+    # draws read back
+    check_draws(kit, point)
+    check_prediction_by_hand(kit, config, build, point)
+    check_draws_by_a_second_simulation(tmp_path, kit, config, folders, point)
+
+
+def check_draws(kit, point):
+    # Every transistor at its netlist size; without a draw the model copy
+    # holds the kit card's value; each draw moves its parameter by a
+    # plausible number of the kit's sigmas, and no two copies alike.
+    sizes = {t.name: (t.w_um, t.l_um) for t in kit.transistors(CELL)}
+    assert {name: tuple(size) for name, size in point["geometry"].items()} == \
+        pytest.approx(sizes, abs=1e-9)
+    special = cards.device_text(kit, "tt", "sky130_fd_pr__special_nfet_01v8")
+    for target in ("toxe", "vth0", "voff"):
+        assert point["nominal_draws"]["X1"][target] == \
+            pytest.approx(special.card_value(target, 0.36, 0.15), rel=1e-9)
+    for transistor, targets in point["nominal_draws"].items():
+        device = next(t.device for t in kit.transistors(CELL) if t.name == transistor)
+        text = cards.device_text(kit, "tt_mm", device)
+        for draw in text.draws():
+            values = [v for entry in point["decks"] for v in entry["draws"][transistor][draw.target]]
+            z = (np.array(values) - targets[draw.target]) / text.sigma(draw, *sizes[transistor])
+            assert len(set(values)) == 4 and np.all(np.abs(z) < 6.0)
+
+
+def check_prediction_by_hand(kit, config, build, point):
+    # t_nom + sum of s dp for copy 0 of deck 0, with each sensitivity from
+    # the case's own formula at the point
+    found = montecarlo.read(montecarlo.montecarlo_path(CORNER, CELL), CELL, CORNER,
+                            "CLK_rise_Q", config["proof"])["A"]
+    record = paired.read_record(build / "cells", CORNER, CELL)
+    terms = paired.terms(kit, "tt_mm", record, found)
+    draws = {"X18 Vfb": ("X18", "vth0"), "X18 tox": ("X18", "toxe"),
+             "X23 Vfb": ("X23", "delvto"), "X4 Vfb": ("X4", "delvto")}
+    for number, quantity in enumerate(clock_to_q.QUANTITIES):
+        hand = point["nominal"][quantity]
+        for pair, (transistor, target) in draws.items():
+            s = proof_pairs.sensitivity(pair, number, point["slew_ns"], point["load_ff"])
+            hand += s * (point["decks"][0]["draws"][transistor][target][0]
+                         - point["nominal_draws"][transistor][target])
+        predicted = paired.prediction(quantity, found.point, record, terms, found).predicted
+        assert predicted[0] == pytest.approx(hand, rel=1e-12)
+
+
+def check_draws_by_a_second_simulation(tmp_path, kit, config, folders, point):
+    # The nominal section with deck 0's read-back draws set by alter and
+    # altermod must measure what the Monte Carlo deck measured.
+    vectors = deck.draw_vectors(kit, "tt_mm", CELL, 2)
+    lines = []
+    for transistor, entry in vectors.items():
+        for target, per_copy in entry["draws"].items():
+            for copy, vector in enumerate(per_copy):
+                value = point["decks"][0]["draws"][transistor][target][copy]
+                if ":" in vector:
+                    model = vector[1:vector.index("[")]
+                    lines.append(f"altermod {model} {target} = {value!r}")
+                else:
+                    lines.append(f"alter {vector} = {value!r}")
+    measure = deck.measure_settings(config)
+    library = liberty.read(folders.candidate / CORNER / f"{CELL}.lib")
+    centers = {q: library.lookup_ns(CELL, "Q", "CLK", q, point["slew_ns"], point["load_ff"])
+               for q in clock_to_q.QUANTITIES}
+    timing = clock_to_q.Timing(point["slew_ns"], measure["settle_ns"], measure["step_ns"])
+    times = grid.time_grid(timing, grid.copy_edges(centers), measure["grid"])
+    text = clock_to_q.deck(kit, CELL, {"clock": "CLK", "data": "D", "output": "Q"}, 25, 1.8,
+                           "tt", timing, [point["load_ff"]] * 2, [lines], grid_ns=times,
+                           trtol=measure["trtol"], keep_plots=False)
+    rows = clock_to_q.read(ngspice.run(text, tmp_path / "second", "second"), 1, 2, 1.8)[0]
+    for copy, row in enumerate(rows):
+        for quantity, value in row.items():
+            measured = point["decks"][0]["values"][quantity][copy]
+            assert value == pytest.approx(measured, abs=1e-6)
+            # and far from the nominal run, so that a draw set wrongly shows
+            assert abs(measured - point["nominal"][quantity]) > 1e-4

@@ -186,6 +186,49 @@ def check(value, spec, where, path):
 
 
 # ===========================================================================
+#  Values
+# ===========================================================================
+
+def check_values(data, path):
+    # Rules between keys and on counts, which a type alone cannot hold.
+    def fail(text):
+        raise ConfigError(f"{path}: {text}")
+
+    counts = [("devices.instances", data["devices"]["instances"], 1),
+              ("devices.deck_instances", data["devices"]["deck_instances"], 1),
+              ("devices.resampled_fits", data["devices"]["resampled_fits"], 2),
+              ("cells.slews", data["cells"]["slews"], 2),
+              ("cells.loads", data["cells"]["loads"], 2),
+              ("cells.search_probes", data["cells"]["search_probes"], 1),
+              ("cells.search_iterations", data["cells"]["search_iterations"], 1),
+              ("cells.window_points", data["cells"]["window_points"], 1),
+              ("cells.points_per_job", data["cells"]["points_per_job"], 1),
+              ("proof.decks", data["proof"]["decks"], 1),
+              ("proof.copies", data["proof"]["copies"], 1),
+              ("proof.samples", data["proof"]["samples"], 2)]
+    for name, value, least in counts:
+        if value < least:
+            fail(f"{name} is {value}, at least {least} is needed")
+    devices, proof = data["devices"], data["proof"]
+    if devices["instances"] % devices["deck_instances"]:
+        fail(f"devices.instances {devices['instances']} does not fill decks of "
+             f"{devices['deck_instances']}")
+    if proof["decks"] * proof["copies"] != proof["samples"]:
+        fail(f"proof.samples {proof['samples']} is not proof.decks {proof['decks']} times "
+             f"proof.copies {proof['copies']}")
+    corners = [entry["name"] for entry in data["corner"]]
+    if len(set(corners)) != len(corners):
+        fail("a corner is named twice")
+    for name in [*data["built_corners"], data["header_corner"]]:
+        if name not in corners:
+            fail(f"corner {name} is built or read but has no [[corner]] entry")
+    for entry in data["device"]:
+        for key in ("l_levels", "w_levels"):
+            if len(entry[key]) != 3:
+                fail(f"device {entry['name']} {key} holds {len(entry[key])} levels, not 3")
+
+
+# ===========================================================================
 #  Reading
 # ===========================================================================
 
@@ -198,6 +241,7 @@ def load(path=DEFAULT):
     except tomllib.TOMLDecodeError as error:
         raise ConfigError(f"configuration {path} cannot be read: {error}") from error
     check(data, SCHEMA, "", path)
+    check_values(data, path)
     return data
 
 

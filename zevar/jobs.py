@@ -3,6 +3,7 @@
 # ---------------------------------------------------------------------------
 
 import ctypes
+import functools
 import hashlib
 import json
 import os
@@ -37,12 +38,27 @@ class Job:
     def key(self):
         text = json.dumps({"stage": self.stage, "name": self.name,
                            "function": f"{self.function.__module__}.{self.function.__name__}",
+                           "code": code_digest(self.function.__code__.co_filename),
                            "arguments": self.arguments},
                           sort_keys=True, default=str)
         return hashlib.sha256(text.encode()).hexdigest()[:24]
 
     def cache_path(self):
         return BUILD / "cache" / self.stage / f"{self.key()}.json"
+
+
+@functools.lru_cache(maxsize=None)
+def code_digest(source):
+    # The job's own module, the runner and the kit reader, so that a kept
+    # result is not reused after the code that made it has changed.
+    package = Path(__file__).resolve().parent
+    files = [Path(source).resolve(), package / "ngspice.py",
+             package / "jobs.py", *sorted((package / "kit").glob("*.py"))]
+    digest = hashlib.sha256()
+    for path in files:
+        digest.update(path.name.encode())
+        digest.update(path.read_bytes())
+    return digest.hexdigest()
 
 
 def seed_of(*names):
@@ -148,9 +164,13 @@ def run_jobs(jobs, label, limit=None):
     for index, job in enumerate(jobs):
         path = job.cache_path()
         if path.is_file():
-            results[index] = json.loads(path.read_text())
-        else:
-            pending.append(index)
+            try:
+                results[index] = json.loads(path.read_text())
+                continue
+            except json.JSONDecodeError:
+                print(f"kept result {path} of {job.name} cannot be read; it runs again",
+                      flush=True)
+        pending.append(index)
     if limit is not None:
         pending = pending[:limit]
     count = workers()

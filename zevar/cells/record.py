@@ -9,6 +9,8 @@ from pathlib import Path
 
 import numpy as np
 
+from zevar import jobs
+
 
 class RecordError(RuntimeError):
     pass
@@ -410,5 +412,5 @@ def write(record, cells_dir):
         raise RecordError(f"no file holds a {type(record).__name__}")
     target = path(type(record), cells_dir, record.corner, record.cell)
     target.parent.mkdir(parents=True, exist_ok=True)
-    target.write_text(json.dumps(record.plain(), indent=1) + "\n")
+    jobs.write_atomic(target, json.dumps(record.plain(), indent=1) + "\n")
     return target

@@ -23,9 +23,18 @@ def _sha256(data):
 #  Stage
 # ===========================================================================
 
+def config_digest(config, cell, corner):
+    # the part of the configuration that the cell record follows
+    part = {"cells": config["cells"], "cell": configuration.cell(config, cell),
+            "temp_c": configuration.corner(config, corner)["temp_c"], "vdd": config["vdd"],
+            "section": config["section_nominal"]}
+    return _sha256(json.dumps(part, sort_keys=True, separators=(",", ":")).encode())
+
+
 class Stage:
     # cell, corner and conditions that every bench of the cell shares
     def __init__(self, config, kit, models_dir, cell, corner):
+        self.config = config
         self.part = config["cells"]
         self.entry = configuration.cell(config, cell)
         self.kit, self.models_dir = kit, Path(models_dir)
@@ -72,10 +81,7 @@ class Stage:
             benches[bench_entry.name] = sha.hexdigest()
         found = {
             "benches": benches,
-            "config":  {"cells": _sha256(json.dumps(
-                {"cells": self.part, "cell": self.entry, "temp_c": self.temp_c,
-                 "vdd": self.vdd, "section": self.section},
-                sort_keys=True, separators=(",", ":")).encode())},
+            "config":  {"cells": config_digest(self.config, self.cell, self.corner)},
             "kit":     {f"{self.kit.name}:section {self.section}":
                         section_digest(self.kit, self.section)},
             "models":  models,

@@ -2,17 +2,23 @@
 #  check.py                recovery and playback of the device models
 # ---------------------------------------------------------------------------
 
+import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 from zevar import jobs
-from zevar.devices import RESPONSES, STAGE, bpv, decks, fit, models, report, short_name
-from zevar.devices.design import design, device_entries, held_out, stage_settings
+from zevar.devices import ROOT, RESPONSES, STAGE, bpv, decks, fit, models, report, short_name
+from zevar.devices.design import (Geometry, design, device_entries, geometry_pairs, held_out,
+                                  stage_settings)
 from zevar.kit.cards import device_text
 
-COMMAND = "zevar devices-check"
+COMMAND      = "zevar devices-check"
+FULL_COMMAND = "zevar devices-check --full"
+REPORT       = "device_checks.md"
+FULL_REPORT  = "device_checks_full.md"
+SOURCE_PATHS = ("zevar", "spice", "config", "Makefile")
 
 
 class CheckError(RuntimeError):
@@ -194,13 +200,43 @@ def playback_rows(config, kit, model, entry, geometries):
 
 
 # ===========================================================================
+#  Playback plan
+# ===========================================================================
+
+def omitted_corners(entry):
+    # full 3x3 factorial less the fitted design
+    fitted = set(design(entry))
+    return [Geometry(w, l) for l in entry["l_levels"] for w in entry["w_levels"]
+            if Geometry(w, l) not in fitted]
+
+
+def playback_plan(config, full):
+    # CI plays back its own short list. The full run plays back every
+    # held-out geometry, and a design corner or cell geometry that is neither
+    # fitted nor held out stops it, so that no unseen point goes unchecked.
+    plan = []
+    for entry in device_entries(config, full):
+        geometries = held_out(entry, full)
+        if full:
+            fitted = set(design(entry))
+            cells = geometry_pairs(entry.get("cell_geometries", []),
+                                   f"{entry['name']} cell_geometries")
+            for geometry in omitted_corners(entry) + cells:
+                if geometry not in fitted and geometry not in geometries:
+                    raise CheckError(f"{entry['name']} {geometry.name} is neither fitted nor "
+                                     "held out")
+        plan.append((entry, geometries))
+    return plan
+
+
+# ===========================================================================
 #  Entry point
 # ===========================================================================
 
 def run(config, kit, models_dir, report_dir, full=False):
     rows = []
     extra = []
-    for entry in device_entries(config, full):
+    for entry, geometries in playback_plan(config, full):
         path = fit.model_path(models_dir, entry["name"])
         model = models.load(path)
         if model.device != entry["name"]:
@@ -215,14 +251,27 @@ def run(config, kit, models_dir, report_dir, full=False):
 
         # recovery and playback
         rows += recovery_rows(config, kit, model, entry)
-        geometries = held_out(entry, full)
         if geometries:
             rows += playback_rows(config, kit, model, entry, geometries)
     if not rows:
         raise CheckError("no device check ran")
     if report_dir is not None:
-        write_report(Path(report_dir) / "device_checks.md", config, rows, extra, report.commit())
+        name = FULL_REPORT if full else REPORT
+        write_report(Path(report_dir) / name, config, rows, extra, source_commit(), full)
     return rows
+
+
+def source_commit(root=ROOT):
+    # HEAD, marked when the code or settings differ from it
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root,
+                              capture_output=True, text=True, check=True).stdout.strip()
+        changes = subprocess.run(["git", "status", "--porcelain", "--", *SOURCE_PATHS],
+                                 cwd=root, capture_output=True, text=True,
+                                 check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise CheckError(f"cannot read the commit of {root}: {error}") from error
+    return f"{head} with uncommitted changes" if changes else head
 
 
 def miss_key(row):
@@ -257,23 +306,38 @@ def result_text(row):
     return "pass" if row.passed else "miss"
 
 
-def write_report(path, config, rows, extra, commit):
+def run_text(commit, bound, full):
+    # opening paragraph, CI or full build
+    if not full:
+        return (f"This report was made by `{COMMAND}` at commit {commit}. It holds the device "
+                "models to the kit twice, by recovery against the kit's own mismatch formula at "
+                "every fitted geometry and by playback against the kit's Monte Carlo at held-out "
+                f"geometries that the fit never saw. A row passes when its sigma lies within "
+                f"{bound:.0%} of the kit's, and a row that misses stays listed.")
+    return (f"This report was made by `make devices-check` at commit {commit}. The target fits "
+            "every device of the full build with `zevar devices --full` into build/full and then "
+            f"runs `{FULL_COMMAND}` on those models. Recovery compares each model with the kit's "
+            "own mismatch formula at every fitted geometry. Playback compares it with the kit's "
+            "Monte Carlo at every held-out geometry that config/library.toml lists. These are the "
+            "two corners that each incomplete 3x3 design omits, the cell geometries kept out of "
+            "the fit, and any point held out inside a full 3x3 grid. "
+            f"A row passes when its sigma lies within {bound:.0%} of the kit's, and a row that "
+            "misses stays listed. CI checks three of these geometries in reports/device_checks.md.")
+
+
+def write_report(path, config, rows, extra, commit, full=False):
     bound = config["devices"]["check_bound"]
     recovery = [row for row in rows if row.check == "recovery"]
     playback = [row for row in rows if row.check == "playback"]
     misses = [row for row in rows if not row.passed]
     lines = [
-        f"<!-- Generated by `{COMMAND}`; do not edit. -->",
+        f"<!-- Generated by `{FULL_COMMAND if full else COMMAND}`; do not edit. -->",
         "",
-        "# Device checks",
+        "# Device checks of the full build" if full else "# Device checks",
         "",
         "## 1. Run",
         "",
-        f"This report was made by `{COMMAND}` at commit {commit}. It holds the device models to "
-        "the kit twice, by recovery against the kit's own mismatch formula at every fitted "
-        "geometry and by playback against the kit's Monte Carlo at held-out geometries that the "
-        f"fit never saw. A row passes when its sigma lies within {bound:.0%} of the kit's, and a "
-        "row that misses stays listed.",
+        run_text(commit, bound, full),
         "",
         "## 2. Recovery",
         "",
@@ -313,7 +377,7 @@ def write_report(path, config, rows, extra, commit):
         lines.append("")
         for row in misses:
             lines.append(f"- {row.check} {short_name(row.device)} {row.geometry} {row.item}: "
-                         f"{row.error:+.1%}")
+                         f"{row.error:+.1%}, pending key {miss_key(row)}")
     else:
         lines.append("No row misses its bound.")
 
@@ -327,4 +391,4 @@ def write_report(path, config, rows, extra, commit):
     else:
         lines.append("Every carried parameter stands for a kit draw.")
     Path(path).parent.mkdir(parents=True, exist_ok=True)
-    Path(path).write_text("\n".join(lines) + "\n")
+    jobs.write_atomic(path, "\n".join(lines) + "\n")

@@ -441,7 +441,7 @@ def build(config, kit, out_dir, report_dir, full=False):
     paths = []
     for fit in fitted:
         path = model_path(out_dir, fit.device)
-        path.write_text(models.dumps(fit.model, GENERATOR))
+        jobs.write_atomic(path, models.dumps(fit.model, GENERATOR))
         paths.append(path)
     if report_dir is not None:
         report.write_fit_report(Path(report_dir) / "device_fit.md", config, fitted,

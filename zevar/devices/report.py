@@ -144,7 +144,7 @@ def write_fit_report(path, config, fitted, commit_id, host):
     for number, fit in enumerate(fitted, start=3):
         lines += device_section(number, fit, settings, tables)
     Path(path).parent.mkdir(parents=True, exist_ok=True)
-    Path(path).write_text("\n".join(lines) + "\n")
+    jobs.write_atomic(path, "\n".join(lines) + "\n")
 
 
 def device_section(number, fit, settings, tables):

@@ -11,6 +11,7 @@ import numpy as np
 from zevar import config as configuration
 from zevar import interpolate, jobs, statistics
 from zevar.cells import record as cell_record
+from zevar.cells import stage as cell_stage
 from zevar.cells.clock_to_q import QUANTITIES
 from zevar.liberty.digest import (body_digest, data_digest, data_inputs, sigma_digest,
                                   source_digest)
@@ -67,21 +68,24 @@ def decide(tables, verdicts, criterion):
             result[q] = Decision(False, f"{group} is left out: no proof is recorded yet")
             continue
         written = np.round(tables.sigma[q], DIGITS)
-        digest = sigma_digest(written)
+        # digest of the entries as the candidate prints them
+        digest = sigma_digest(tables.sigma[q])
         changed, missed, proved = [], [], []
         for verdict in mine:
-            # judged again, so that a verdict of another criterion decides nothing
+            # Judged again against the estimate the verdict used, so that a
+            # verdict of another criterion decides nothing.
             passed = verdict.passed and statistics.passes(
-                verdict.sigma_pov_ns, verdict.sigma_mc_ns, share_bound, floor_ps)
+                verdict.sigma_pov_ns, verdict.sigma_used_ns, share_bound, floor_ps)
             now = interpolate.bilinear(tables.sigma_slews_ns, tables.sigma_loads_ff, written,
                                        verdict.slew_ns, verdict.load_ff, extrapolate=True)
             where = (f"point {verdict.point} (slew {verdict.slew_ns:.4g} ns, "
                      f"load {verdict.load_ff:.4g} fF)")
-            error = f"error {proof_verdicts.error_text(verdict.error_share)}"
+            error = (f"{verdict.used} error "
+                     f"{proof_verdicts.error_text(verdict.used_error_share)}")
             if not passed:
                 missed.append(f"{where} with {error} (sigma_POV "
-                              f"{verdict.sigma_pov_ns * 1e3:.3f} ps, sigma_MC "
-                              f"{verdict.sigma_mc_ns * 1e3:.3f} ps)")
+                              f"{verdict.sigma_pov_ns * 1e3:.3f} ps, estimate "
+                              f"{verdict.sigma_used_ns * 1e3:.3f} ps)")
             elif abs(now - verdict.sigma_pov_ns) > PROOF_SAME_NS or \
                     verdict.sigma_digest != digest:
                 changed.append(where)
@@ -275,6 +279,15 @@ def sources(config, kit, cells_dir, cell, corner):
     width, height = kit.cell_size_um(cell)
     tables = cell_record.read(cells_dir, corner, cell, propagated=True).require(
         "max_capacitance_ff", "pin_capacitance", "nominal")
+    # The records, not the files on disk, say what the tables were built
+    # from, so they must agree with each other and with the configuration.
+    if tables.inputs.get("config", {}).get("cells") != cell_stage.config_digest(
+            config, cell, corner):
+        raise LibertyError(f"the cell record of {cell} at {corner} was built under another "
+                           "configuration; run the cell stage again")
+    if tables.inputs.get("models") != tables.propagation.inputs.get("models"):
+        raise LibertyError(f"the cell and sigma records of {cell} at {corner} name other "
+                           "device models; run the cell stage and the propagation again")
     return Sources(pins, tables, header, operating_point(config, corner), width * height)
 
 

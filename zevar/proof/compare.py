@@ -13,9 +13,9 @@ import numpy as np
 from zevar import jobs, liberty, statistics
 from zevar import pending as pending_list
 from zevar.liberty.digest import sigma_digest
-from zevar.proof import ProofError, deck, montecarlo, report, verdicts
+from zevar.proof import ProofError, deck, montecarlo, paired, report, verdicts
 from zevar.proof.points import POINTS, QUANTITIES, arc_of, delay_point, grids_of, nominal_grids
-from zevar.proof.verdicts import GENERATOR, error_text, pending_key
+from zevar.proof.verdicts import GENERATOR, error_text, figure, pending_key
 
 bound_ns = statistics.bound_ns
 passes   = statistics.passes
@@ -52,32 +52,52 @@ def sigma_pov(library, cell, pins, quantity, point):
     return library.lookup_ns(*where, point.slew_ns, point.load_ff), digest
 
 
-def judge(quantity, point, samples, nominal_ns, pov_ns, part, digest, key):
+def judge(quantity, point, samples, nominal_ns, pov_ns, part, digest, key, predicted):
+    # predicted is the paired prediction of the quantity at the point
     sigma = statistics.sample_sigma(samples)
     low, high = statistics.sigma_interval_factors(len(samples), part["confidence"])
     error = pov_ns - sigma
     mean = statistics.mean(samples)
+    share, floor = part["bound_share"], part["bound_ps"]
+    estimate = predicted.paired_ns
+    raw_passed = passes(pov_ns, sigma, share, floor)
+    paired_passed = passes(pov_ns, estimate, share, floor)
+    # decided on the figure as written, so that the file reads back the same
+    rho_squared = figure(predicted.rho_squared)
+    used = verdicts.PAIRED if rho_squared >= verdicts.PAIRED_LEAST_RHO_SQUARED \
+        else verdicts.RAW
     return verdicts.Verdict(
-        quantity      = quantity,
-        point         = point.name,
-        slew_ns       = point.slew_ns,
-        load_ff       = point.load_ff,
-        samples       = len(samples),
-        sigma_pov_ns  = pov_ns,
-        sigma_mc_ns   = sigma,
-        interval_ns   = (low * sigma, high * sigma),
-        mean_mc_ns    = mean,
-        nominal_ns    = nominal_ns,
-        mean_shift_ns = mean - nominal_ns,
-        skewness      = statistics.skewness(samples),
-        error_ns      = error,
-        error_share   = error / sigma,
-        ratio         = pov_ns / sigma,
-        inside        = low <= pov_ns / sigma <= high,
-        bound_ns      = bound_ns(sigma, part["bound_share"], part["bound_ps"]),
-        passed        = passes(pov_ns, sigma, part["bound_share"], part["bound_ps"]),
-        sigma_digest  = digest,
-        key           = key,
+        quantity           = quantity,
+        point              = point.name,
+        slew_ns            = point.slew_ns,
+        load_ff            = point.load_ff,
+        samples            = len(samples),
+        sigma_pov_ns       = pov_ns,
+        sigma_mc_ns        = sigma,
+        interval_ns        = (low * sigma, high * sigma),
+        mean_mc_ns         = mean,
+        nominal_ns         = nominal_ns,
+        mean_shift_ns      = mean - nominal_ns,
+        skewness           = statistics.skewness(samples),
+        error_ns           = error,
+        error_share        = error / sigma,
+        ratio              = pov_ns / sigma,
+        inside             = low <= pov_ns / sigma <= high,
+        bound_ns           = bound_ns(sigma, share, floor),
+        raw_passed         = raw_passed,
+        sigma_fit_ns       = predicted.sigma_fit_ns,
+        sigma_lin_draws_ns = predicted.sigma_lin_draws_ns,
+        sigma_lin_kit_ns   = predicted.sigma_lin_kit_ns,
+        rho_squared        = rho_squared,
+        paired_ns          = estimate,
+        paired_error_share = (pov_ns - estimate) / estimate,
+        paired_bound_ns    = bound_ns(estimate, share, floor),
+        paired_passed      = paired_passed,
+        used               = used,
+        sigma_used_ns      = estimate if used == verdicts.PAIRED else sigma,
+        passed             = paired_passed if used == verdicts.PAIRED else raw_passed,
+        sigma_digest       = digest,
+        key                = key,
     )
 
 
@@ -90,7 +110,7 @@ def keep(config, committed, cell, corner, grids, files, judged_points):
     # A committed verdict of a point that this run did not simulate stays
     # while its key is still the key of its inputs.
     path = verdicts.path(committed, corner, cell)
-    if not path.is_file():
+    if not path.is_file() or set(POINTS) <= set(judged_points):
         return []
     kept = []
     for verdict in verdicts.read(path, cell, corner).verdicts:
@@ -122,6 +142,7 @@ def compare(config, kit, folders, cell, corner, pending_path, command="zevar pro
     library = liberty.read(montecarlo.liberty_path(folders.candidate, corner, cell))
     grids = grids_of(library, cell, pins)
     files = deck.input_files(config, kit, cell)
+    record = paired.read_record(folders.cells, corner, cell) if recorded else None
     judged = []
     for name, simulated in sorted(recorded.items()):
         # point from today's grid, against the one simulated
@@ -138,10 +159,13 @@ def compare(config, kit, folders, cell, corner, pending_path, command="zevar pro
             raise ProofError(f"the Monte Carlo of point {name} ran on other inputs than the "
                              f"files and settings of today: run zevar proof")
         key = verdicts.key(inputs, criterion(config))
+        terms = paired.terms(kit, config["section_mismatch"], record, simulated)
         for quantity in QUANTITIES:
             pov, digest = sigma_pov(library, cell, pins, quantity, point)
+            predicted = paired.prediction(quantity, point, record, terms, simulated)
             judged.append(judge(quantity, point, simulated.samples[quantity],
-                                simulated.nominal[quantity], pov, part, digest, key))
+                                simulated.nominal[quantity], pov, part, digest, key,
+                                predicted))
     kept = keep(config, folders.committed, cell, corner, grids, files, set(recorded))
     every = sorted(judged + kept, key=order)
     for name in POINTS:
@@ -169,8 +193,8 @@ def compare(config, kit, folders, cell, corner, pending_path, command="zevar pro
     for miss in misses:
         key = pending_key(corner, cell, arc, miss.quantity, miss.point)
         if key in listed:
-            print(f"proof miss listed in {pending_path}: {key} {error_text(miss.error_share)}",
-                  flush=True)
+            print(f"proof miss listed in {pending_path}: {key} "
+                  f"{error_text(miss.used_error_share)}", flush=True)
         else:
             unlisted.append(_describe(miss, cell, arc, corner, key))
     return unlisted
@@ -184,17 +208,25 @@ def _listed(misses, corner, cell, arc, pending_path):
     listed = set()
     for miss in misses:
         key = pending_key(corner, cell, arc, miss.quantity, miss.point)
-        if any(row.key == key and error_text(miss.error_share) in row.reason for row in rows):
+        if any(row.key == key and error_text(miss.used_error_share) in row.reason
+               for row in rows):
             listed.add(key)
     return listed
 
 
 def _describe(verdict, cell, arc, corner, key):
+    if verdict.used == verdicts.PAIRED:
+        estimate = f"the paired estimate {verdict.paired_ns * 1e3:.3f} ps"
+        bound = verdict.paired_bound_ns
+    else:
+        estimate = f"sigma_MC {verdict.sigma_mc_ns * 1e3:.3f} ps"
+        bound = verdict.bound_ns
     return (f"{cell} {arc} {verdict.quantity} at point {verdict.point} ({corner}): "
-            f"sigma_POV {verdict.sigma_pov_ns * 1e3:.3f} ps against sigma_MC "
-            f"{verdict.sigma_mc_ns * 1e3:.3f} ps, error {error_text(verdict.error_share)} "
-            f"beyond the bound of {verdict.bound_ns * 1e3:.3f} ps, and the pending list does "
-            f"not name {key} with that error")
+            f"sigma_POV {verdict.sigma_pov_ns * 1e3:.3f} ps against {estimate} "
+            f"(rho squared {verdict.rho_squared:.3f}), error "
+            f"{error_text(verdict.used_error_share)} beyond the bound of {bound * 1e3:.3f} ps "
+            f"(raw error {error_text(verdict.error_share)}), and the pending list does not "
+            f"name {key} with that error")
 
 
 def commit():

@@ -8,6 +8,8 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
+import numpy as np
+
 from zevar import config as configuration
 from zevar import jobs, liberty
 from zevar.jobs import Job, run_jobs, seed_of
@@ -18,10 +20,13 @@ from zevar.proof.verdicts import GENERATOR
 
 @dataclass(frozen=True)
 class Simulated:
-    point:   Point
-    samples: dict      # quantity -> values of every copy, in ns
-    nominal: dict      # quantity -> one nominal run at the point, in ns
-    inputs:  str       # digest of the inputs it ran on
+    point:         Point
+    samples:       dict    # quantity -> values of every copy, in ns
+    nominal:       dict    # quantity -> one nominal run at the point, in ns
+    inputs:        str     # digest of the inputs it ran on
+    draws:         dict    # transistor -> kit parameter -> value of every copy
+    nominal_draws: dict    # transistor -> kit parameter -> value without a draw
+    geometry:      dict    # transistor -> (w, l) in um, read back
 
 
 def montecarlo_path(corner, cell):
@@ -72,44 +77,72 @@ def inputs_digest(config, cell, corner, point, files):
 #  Running
 # ===========================================================================
 
-def simulate(config, kit, candidate_dir, cell, corner, names=None):
-    # names are the points to simulate, every point of the proof by default
-    pins, arc = arc_of(config, cell)
+def deck_arguments(config, kit, cell, corner, files):
+    # what every deck of a cell and corner shares
+    pins, _ = arc_of(config, cell)
+    files_digest = hashlib.sha256(json.dumps(files, sort_keys=True).encode()).hexdigest()
+    return dict(kit=kit.name, pdk_root=str(kit.root.parent), netlists=kit.netlists,
+                cell=cell, corner=corner, pins=pins,
+                temp_c=configuration.corner(config, corner)["temp_c"], vdd=config["vdd"],
+                draws_section=config["section_mismatch"],
+                measure=deck.measure_settings(config), inputs=files_digest)
+
+
+def point_jobs(config, common, name, slew_ns, load_ff, centers, nominal=True):
+    # The decks of one point, each with its own seed, then its nominal deck.
+    cell, corner = common["cell"], common["corner"]
+    _, arc = arc_of(config, cell)
     part = proof_part(config)
+    where = dict(slew_ns=slew_ns, load_ff=load_ff, centers=centers)
+    point_seeds = seeds(cell, arc, corner, name, part["decks"])
+    work = [Job("proof", f"{cell}/{corner}/{arc}/{name}/deck{number}", deck.simulate_deck,
+                dict(common, **where, section=config["section_mismatch"],
+                     copies=part["copies"], seed=seed))
+            for number, seed in enumerate(point_seeds)]
+    if nominal:
+        work.append(Job("proof", f"{cell}/{corner}/{arc}/{name}/nominal", deck.simulate_deck,
+                        dict(common, **where, section=config["section_nominal"],
+                             copies=1, seed=None)))
+    return work, point_seeds
+
+
+def simulate(config, kit, candidate_dir, cell, corner, names=None):
+    # names are the points to simulate, every point of the proof by default.
+    # Both decks read back the draws the mismatch section would make, so
+    # that the nominal deck gives each parameter's value without a draw.
+    pins, arc = arc_of(config, cell)
     library = liberty.read(liberty_path(candidate_dir, corner, cell))
     grids = grids_of(library, cell, pins)
     files = deck.input_files(config, kit, cell)
-    files_digest = hashlib.sha256(json.dumps(files, sort_keys=True).encode()).hexdigest()
-    common = dict(kit=kit.name, pdk_root=str(kit.root.parent), netlists=kit.netlists,
-                  cell=cell, corner=corner, pins=pins,
-                  temp_c=configuration.corner(config, corner)["temp_c"], vdd=config["vdd"],
-                  measure=deck.measure_settings(config), inputs=files_digest)
+    common = deck_arguments(config, kit, cell, corner, files)
     work, plan = [], []
     for name in names or tuple(POINTS):
         point = delay_point(config, name, grids)
         # time grid centred on the nominal crossings
         centers = {q: library.lookup_ns(cell, pins["output"], pins["clock"], q,
                                         point.slew_ns, point.load_ff) for q in QUANTITIES}
-        where = dict(slew_ns=point.slew_ns, load_ff=point.load_ff, centers=centers)
-        point_seeds = seeds(cell, arc, corner, name, part["decks"])
-        for number, seed in enumerate(point_seeds):
-            work.append(Job("proof", f"{cell}/{corner}/{arc}/{name}/deck{number}",
-                            deck.simulate_deck,
-                            dict(common, **where, section=config["section_mismatch"],
-                                 copies=part["copies"], seed=seed)))
-        work.append(Job("proof", f"{cell}/{corner}/{arc}/{name}/nominal", deck.simulate_deck,
-                        dict(common, **where, section=config["section_nominal"],
-                             copies=1, seed=None)))
+        point_work, point_seeds = point_jobs(config, common, name, point.slew_ns,
+                                             point.load_ff, centers)
+        work += point_work
         plan.append((point, point_seeds))
     results = iter(run_jobs(work, "proof montecarlo"))
     points = {}
     for point, point_seeds in plan:
-        decks = [{"seed": seed, "values": next(results)} for seed in point_seeds]
+        runs = [next(results) for _ in point_seeds]
         nominal = next(results)
+        for run in runs:
+            if run["geometry"] != nominal["geometry"]:
+                raise ProofError(f"the decks of point {point.name} read back other transistor "
+                                 f"sizes than its nominal deck")
         points[point.name] = {
             "slew_ns": point.slew_ns, "load_ff": point.load_ff,
-            "section": config["section_mismatch"], "decks": decks,
-            "nominal": {q: nominal[q][0] for q in QUANTITIES},
+            "section": config["section_mismatch"],
+            "decks": [{"seed": seed, "values": run["values"], "draws": run["draws"]}
+                      for seed, run in zip(point_seeds, runs)],
+            "nominal": {q: nominal["values"][q][0] for q in QUANTITIES},
+            "nominal_draws": {name: {target: values[0] for target, values in entry.items()}
+                              for name, entry in nominal["draws"].items()},
+            "geometry": nominal["geometry"],
             "inputs": inputs_digest(config, cell, corner, point, files),
         }
     record = {"generator": GENERATOR, "cell": cell, "corner": corner, "arc": arc,
@@ -143,7 +176,9 @@ def read(path, cell, corner, arc, part):
                                  f"{part['decks']} of {part['copies']}")
             nominal = {q: float(entry["nominal"][q]) for q in QUANTITIES}
             point = Point(name, float(entry["slew_ns"]), float(entry["load_ff"]))
-            points[name] = Simulated(point, samples, nominal, str(entry["inputs"]))
+            draws, nominal_draws, geometry = _draws(entry, path, name, part)
+            points[name] = Simulated(point, samples, nominal, str(entry["inputs"]), draws,
+                                     nominal_draws, geometry)
     except (KeyError, TypeError, ValueError, AttributeError, json.JSONDecodeError) as error:
         raise ProofError(f"Monte Carlo results {path} lack or garble {error}") from error
     for name, simulated in points.items():
@@ -152,3 +187,45 @@ def read(path, cell, corner, arc, part):
         if not all(math.isfinite(v) and v > 0 for v in every):
             raise ProofError(f"{path}: point {name} holds a value that is not positive")
     return points
+
+
+def _draws(entry, path, name, part):
+    # The same transistors and kit parameters in every deck and in the
+    # nominal deck, a value for every copy, and a size for every transistor.
+    nominal = {transistor: {target: float(value) for target, value in targets.items()}
+               for transistor, targets in entry["nominal_draws"].items()}
+    geometry = {transistor: tuple(float(v) for v in size)
+                for transistor, size in entry["geometry"].items()}
+    if not nominal or set(geometry) != set(nominal):
+        raise ProofError(f"{path}: point {name} reads back the draws of "
+                         f"{sorted(nominal)} and the sizes of {sorted(geometry)}")
+    for number, deck_entry in enumerate(entry["decks"]):
+        if set(deck_entry["draws"]) != set(nominal):
+            raise ProofError(f"{path}: point {name} deck {number} reads back other "
+                             f"transistors than the nominal deck")
+        for transistor, targets in nominal.items():
+            if set(deck_entry["draws"][transistor]) != set(targets):
+                raise ProofError(f"{path}: point {name} deck {number} reads back "
+                                 f"{sorted(deck_entry['draws'][transistor])} of {transistor}, "
+                                 f"the nominal deck {sorted(targets)}")
+    draws = {}
+    for transistor, targets in nominal.items():
+        if len(geometry[transistor]) != 2 or not all(math.isfinite(v) and v > 0
+                                                     for v in geometry[transistor]):
+            raise ProofError(f"{path}: point {name} gives {transistor} no width and length")
+        draws[transistor] = {}
+        for target in targets:
+            values = []
+            for number, deck_entry in enumerate(entry["decks"]):
+                found = deck_entry["draws"][transistor][target]
+                if len(found) != part["copies"]:
+                    raise ProofError(f"{path}: point {name} deck {number} reads back "
+                                     f"{len(found)} values of {transistor} {target} for "
+                                     f"{part['copies']} copies")
+                values += [float(v) for v in found]
+            draws[transistor][target] = np.array(values)
+    every = [v for targets in draws.values() for values in targets.values() for v in values]
+    every += [v for targets in nominal.values() for v in targets.values()]
+    if not all(math.isfinite(v) for v in every):
+        raise ProofError(f"{path}: point {name} reads back a draw that is not a number")
+    return draws, nominal, geometry

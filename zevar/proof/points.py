@@ -14,7 +14,12 @@ from zevar.proof import ProofError
 QUANTITIES = clock_to_q.QUANTITIES
 
 # Points that the proof knows, and their part of [proof].
-POINTS = {"A": "delay_a"}
+POINTS = {"A": "delay_a", "B": "delay_b"}
+
+# Points that `zevar proof` simulates unless asked for all of them. The
+# others cost too much for every CI run, so their committed verdicts stand
+# while their keys match.
+QUICK = ("A",)
 
 
 @dataclass(frozen=True)

@@ -14,8 +14,16 @@ from zevar import jobs
 GENERATOR = "zevar proof (zevar.proof)"
 SUFFIX    = ".verdicts.json"
 
-# Which Monte Carlo sigma decides a verdict: the raw sample sigma.
-RULE = "raw sample sigma"
+# Which Monte Carlo sigma decides a verdict. The paired estimate decides
+# where the linear prediction follows the copies closely enough that its
+# error stays under about 2.2 %, the raw sample sigma elsewhere.
+PAIRED_LEAST_RHO_SQUARED = 0.9
+RULE = (f"paired estimate where rho squared is at least {PAIRED_LEAST_RHO_SQUARED:g}, "
+        "else raw sample sigma")
+
+# verdict used
+PAIRED = "paired"
+RAW    = "raw"
 
 DIGEST = re.compile(r"^[0-9a-f]{64}$")
 
@@ -30,26 +38,49 @@ class VerdictsError(RuntimeError):
 
 @dataclass(frozen=True)
 class Verdict:
-    quantity:      str
-    point:         str
-    slew_ns:       float
-    load_ff:       float
-    samples:       int
-    sigma_pov_ns:  float
-    sigma_mc_ns:   float
-    interval_ns:   tuple       # low and high end of the sigma_MC interval
-    mean_mc_ns:    float
-    nominal_ns:    float
-    mean_shift_ns: float
-    skewness:      float
-    error_ns:      float
-    error_share:   float
-    ratio:         float
-    inside:        bool        # the ratio lies inside the interval factors
-    bound_ns:      float
-    passed:        bool
-    sigma_digest:  str         # the whole sigma table as the Liberty prints it
-    key:           str         # Monte Carlo inputs, criterion and rule
+    quantity:           str
+    point:              str
+    slew_ns:            float
+    load_ff:            float
+    samples:            int
+    sigma_pov_ns:       float
+    # raw sample sigma and its verdict
+    sigma_mc_ns:        float
+    interval_ns:        tuple  # low and high end of the sigma_MC interval
+    mean_mc_ns:         float
+    nominal_ns:         float
+    mean_shift_ns:      float
+    skewness:           float
+    error_ns:           float
+    error_share:        float
+    ratio:              float
+    inside:             bool   # the ratio lies inside the interval factors
+    bound_ns:           float
+    raw_passed:         bool
+    # linear prediction on the copies' kit draws and the paired verdict
+    sigma_fit_ns:       float  # at the point, with the fitted device sigmas
+    sigma_lin_draws_ns: float  # over the copies' own draws
+    sigma_lin_kit_ns:   float  # with the kit's per-instance variances
+    rho_squared:        float  # between measured and predicted copies
+    paired_ns:          float  # sigma_MC x sigma_lin,kit / sigma_lin,draws
+    paired_error_share: float
+    paired_bound_ns:    float
+    paired_passed:      bool
+    # verdict used
+    used:               str    # "paired" or "raw"
+    sigma_used_ns:      float  # the estimate that the verdict used
+    passed:             bool
+    sigma_digest:       str    # the whole sigma table as the Liberty prints it
+    key:                str    # Monte Carlo inputs, criterion and rule
+
+    @property
+    def used_error_share(self):
+        return self.paired_error_share if self.used == PAIRED else self.error_share
+
+    @property
+    def differs(self):
+        # the raw and the paired verdict disagree
+        return self.raw_passed != self.paired_passed
 
 
 @dataclass(frozen=True)
@@ -134,6 +165,8 @@ def _field(value, kind, name):
         raise ValueError(f"{name} is not a name")
     if name in ("sigma_digest", "key") and not DIGEST.match(value):
         raise ValueError(f"{name} is not a sha256 digest")
+    if name == "used" and value not in (PAIRED, RAW):
+        raise ValueError(f"used is {value!r}, not {PAIRED!r} or {RAW!r}")
     return value
 
 
@@ -152,7 +185,22 @@ def _verdict(entry, number, where):
             values[item.name] = _field(entry[item.name], item.type, item.name)
         except ValueError as error:
             raise VerdictsError(f"{where}: verdict {number} garbles {error}") from error
-    return Verdict(**values)
+    verdict = Verdict(**values)
+    _check_used(verdict, number, where)
+    return verdict
+
+
+def _check_used(verdict, number, where):
+    # The verdict used, its estimate and its outcome must agree with the
+    # rule, so that an edited file cannot pass a raw miss as paired.
+    rule = PAIRED if verdict.rho_squared >= PAIRED_LEAST_RHO_SQUARED else RAW
+    estimate = verdict.paired_ns if rule == PAIRED else verdict.sigma_mc_ns
+    outcome = verdict.paired_passed if rule == PAIRED else verdict.raw_passed
+    if (verdict.used, verdict.sigma_used_ns, verdict.passed) != (rule, estimate, outcome):
+        raise VerdictsError(f"{where}: verdict {number} uses the {verdict.used} verdict "
+                            f"(estimate {verdict.sigma_used_ns!r} ns, passed {verdict.passed}) "
+                            f"where rho squared {verdict.rho_squared!r} asks the {rule} one "
+                            f"(estimate {estimate!r} ns, passed {outcome})")
 
 
 def read(path, cell, corner):

@@ -24,7 +24,7 @@ stages that this release builds.
 | Stage | Command | Output |
 | --- | --- | --- |
 | netlists | `zevar netlists` | netlists/CELL.spice, the C-only extraction of the kit's layout |
-| devices | `zevar devices`, `zevar devices-check` | build/models/DEVICE.toml, reports/device_fit.md, reports/device_checks.md |
+| devices | `zevar devices`, `zevar devices-check`, `make devices-check` | build/models/DEVICE.toml, reports/device_fit.md, reports/device_checks.md at the three CI geometries, reports/device_checks_full.md at every held-out geometry with pfet_01v8 |
 | cells | `zevar cells`, `zevar propagate` | build/cells/CORNER/CELL.json and CELL.sigma.json |
 | liberty | `zevar liberty` | build/candidate/CORNER/CELL.lib with every sigma group, build/liberty/CORNER/CELL.lib with the proved ones |
 | proof | `zevar proof`, `zevar proof-compare`, `zevar verdicts-check` | build/liberty/CORNER/CELL.verdicts.json, build/proof/CORNER/CELL.montecarlo.json, reports/proof_CORNER.md |
