@@ -406,8 +406,8 @@ verdict is committed beside the Liberty and keyed by a digest of its Monte
 Carlo inputs (netlist, bench, kit files, seeds, point, criterion and rule).
 A run that does not simulate point B keeps its committed verdicts while
 their keys match, and ``zevar verdicts-check`` fails on a committed verdict
-whose key no longer matches. ``make proof`` on the working tree before
-commit X took 102 s for both points with ``ZEVAR_WORKERS=4``.
+whose key no longer matches. In ``make proof`` at commit 81f2b65 the nine
+decks of point B took 60.8 s on six workers.
 
 5.2 Criterion
 -------------
@@ -467,7 +467,7 @@ draws by ``alter`` and ``altermod`` in the nominal section and measures the
 same delays and transitions as the Monte Carlo deck within 1 fs.
 
 Table 13 gives the proof of dfxtp_1 at tt_025C_1v80, made by ``make proof``
-on the working tree before commit X. Every row uses the paired verdict, and
+at commit 81f2b65. Every row uses the paired verdict, and
 the two verdicts agree on every row.
 
 .. table:: Table 13. Proof of dfxtp_1 at tt_025C_1v80, sigma in ps

@@ -4,7 +4,7 @@
 
 ## 1. Run
 
-This report was made by `make devices-check` at commit c05e18f with uncommitted changes. The target fits every device of the full build with `zevar devices --full` into build/full and then runs `zevar devices-check --full` on those models. Recovery compares each model with the kit's own mismatch formula at every fitted geometry. Playback compares it with the kit's Monte Carlo at every held-out geometry that config/library.toml lists. These are the two corners that each incomplete 3x3 design omits, the cell geometries kept out of the fit, and any point held out inside a full 3x3 grid. A row passes when its sigma lies within 10% of the kit's, and a row that misses stays listed. CI checks three of these geometries in reports/device_checks.md.
+This report was made by `make devices-check` at commit 81f2b65. The target fits every device of the full build with `zevar devices --full` into build/full and then runs `zevar devices-check --full` on those models. Recovery compares each model with the kit's own mismatch formula at every fitted geometry. Playback compares it with the kit's Monte Carlo at every held-out geometry that config/library.toml lists. These are the two corners that each incomplete 3x3 design omits, the cell geometries kept out of the fit, and any point held out inside a full 3x3 grid. A row passes when its sigma lies within 10% of the kit's, and a row that misses stays listed. CI checks three of these geometries in reports/device_checks.md.
 
 ## 2. Recovery
 

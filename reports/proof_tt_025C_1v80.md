@@ -4,30 +4,73 @@
 
 ## 1. Method
 
-The sigma that the Liberty gives for each arc quantity is compared with the sigma of a 200-sample Monte Carlo of the kit's mismatch (section tt_mm) on the netlist that the cell stage simulates, the C-only extraction of the kit's layout. The samples run as 8 decks of 25 cell copies, and each deck has a fixed seed derived from the cell, arc, corner, point and deck names. The Liberty sigma is interpolated at the point as OpenSTA does, bilinear in the index values of its table. Each copy is measured with the bench, time step, tolerance and fixed time grid of the cell stage's nominal tables. A point passes when |sigma_POV - sigma_MC| is at most the larger of 10 % of sigma_MC and 1 ps.
+The sigma that the Liberty gives for each arc quantity is compared with the sigma of a 200-sample Monte Carlo of the kit's mismatch (section tt_mm) on the netlist that the cell stage simulates, the C-only extraction of the kit's layout. The samples run as 8 decks of 25 cell copies, and each deck has a fixed seed derived from the cell, arc, corner, point and deck names. The Liberty sigma is interpolated at the point as OpenSTA does, bilinear in the index values of its table. Each copy is measured with the bench, time step, tolerance and fixed time grid of the cell stage's nominal tables. A point passes when |sigma_POV - sigma| is at most the larger of 10 % of sigma and 1 ps, where sigma is the Monte Carlo estimate that the verdict uses.
 
 The interval beside each Monte Carlo sigma is its 95 % interval from the chi-square distribution, 0.911 to 1.109 times the estimate for 200 samples. The mean shift is the Monte Carlo mean less one nominal run at the point (section tt), and the skewness is the adjusted sample skewness. Sampling alone can make a correct method miss the bound, so each miss is read beside its interval. The ratio is sigma_POV over sigma_MC. A ratio outside the interval factors is a finding even where the 1 ps floor passes the point.
 
+Every deck also reads back from ngspice the kit's draw of every transistor of every copy, with the width and length of each transistor, and the nominal deck reads back the same parameters without a draw. The linear prediction of a copy is the nominal value plus the sum over the kept pairs of the sensitivity at the point times the copy's draw. The sensitivities come from the cell record, bilinear on its simulated grid. sigma_lin,draws is the sample sigma of the prediction over the copies, and sigma_lin,kit its sigma under the variances of the kit's own mismatch formula at the read-back sizes. The paired estimate sigma_MC x sigma_lin,kit / sigma_lin,draws takes the sampling error of the draws out of sigma_MC. Its relative error is about sqrt((1 - rho²)/(n - 1)), where rho is the correlation of the measured copies with their prediction, against sqrt(1/(2n - 2)) for sigma_MC. The verdict used is the paired one where rho² is at least 0.9 and the raw one elsewhere. None of this shares code with the propagation, so a fault there moves sigma_POV alone.
+
 ## 2. Points
 
-Point A lies at slew 0.035 ns and 30 % of the way from load index 4 to load index 5 of the cell's simulated grid, counted from zero. The proof stops unless the point lies off the simulated grid and off the refined sigma grid in both axes by at least 0.1 of an interval.
+Table 1 gives the points. Load indexes count from zero on the cell's simulated grid. The proof stops unless a point lies off the simulated grid and off the refined sigma grid in both axes by at least 0.1 of an interval.
+
+| Point | Slew (ns) | Load                                   | Simulated              |
+| ----- | --------- | -------------------------------------- | ---------------------- |
+| A     | 0.035     | 30 % of the way from load index 4 to 5 | in CI and `make proof` |
+| B     | 1.25      | 75 % of the way from load index 5 to 6 | in `make proof` only   |
 
 ## 3. Results
 
-Table 1 gives the results of sky130_fd_sc_hd__dfxtp_1, made by `zevar proof` at commit fb62af8.
+Table 2 gives sigma_POV against the raw and the paired Monte Carlo estimate for sky130_fd_sc_hd__dfxtp_1, made by `zevar proof` at commit 81f2b65.
 
-| Arc        | Quantity        | Point | Slew (ns) | Load (fF) | sigma_POV (ps) | sigma_MC (ps) | Interval (ps)   | Mean shift (ps) | Skewness | Ratio | Error  | Result |
-| ---------- | --------------- | ----- | --------- | --------- | -------------- | ------------- | --------------- | --------------- | -------- | ----- | ------ | ------ |
-| CLK_rise_Q | cell_rise       | A     | 0.0350    | 31.614    | 10.451         | 10.799        | 9.834 to 11.975 | +0.800          | -0.051   | 0.968 | -3.2 % | pass   |
-| CLK_rise_Q | cell_fall       | A     | 0.0350    | 31.614    | 8.736          | 9.228         | 8.404 to 10.234 | +1.099          | +0.048   | 0.947 | -5.3 % | pass   |
-| CLK_rise_Q | rise_transition | A     | 0.0350    | 31.614    | 7.652          | 7.461         | 6.795 to 8.274  | -0.316          | +0.230   | 1.026 | +2.6 % | pass   |
-| CLK_rise_Q | fall_transition | A     | 0.0350    | 31.614    | 5.764          | 6.160         | 5.609 to 6.831  | +0.792          | +0.169   | 0.936 | -6.4 % | pass   |
+| Arc        | Quantity        | Point | sigma_POV (ps) | sigma_MC (ps) | Interval (ps)    | Raw error | Raw  | sigma_lin,draws (ps) | sigma_lin,kit (ps) | rho²  | Paired (ps) | Paired error | Paired | Used   | Result                                 |
+| ---------- | --------------- | ----- | -------------- | ------------- | ---------------- | --------- | ---- | -------------------- | ------------------ | ----- | ----------- | ------------ | ------ | ------ | -------------------------------------- |
+| CLK_rise_Q | cell_rise       | A     | 10.451         | 10.799        | 9.834 to 11.975  | -3.2 %    | pass | 10.804               | 10.613             | 0.997 | 10.609      | -1.5 %       | pass   | paired | pass                                   |
+| CLK_rise_Q | cell_fall       | A     | 8.736          | 9.228         | 8.404 to 10.234  | -5.3 %    | pass | 9.178                | 8.943              | 0.996 | 8.992       | -2.9 %       | pass   | paired | pass                                   |
+| CLK_rise_Q | rise_transition | A     | 7.652          | 7.461         | 6.795 to 8.274   | +2.6 %    | pass | 7.499                | 7.712              | 0.999 | 7.674       | -0.3 %       | pass   | paired | pass                                   |
+| CLK_rise_Q | fall_transition | A     | 5.764          | 6.160         | 5.609 to 6.831   | -6.4 %    | pass | 6.112                | 5.932              | 0.996 | 5.978       | -3.6 %       | pass   | paired | pass                                   |
+| CLK_rise_Q | cell_rise       | B     | 66.512         | 67.329        | 61.314 to 74.663 | -1.2 %    | pass | 67.097               | 68.915             | 0.999 | 69.154      | -3.8 %       | pass   | paired | pass, kept from the committed verdicts |
+| CLK_rise_Q | cell_fall       | B     | 64.696         | 68.185        | 62.093 to 75.612 | -5.1 %    | pass | 67.774               | 67.258             | 0.999 | 67.666      | -4.4 %       | pass   | paired | pass, kept from the committed verdicts |
+| CLK_rise_Q | rise_transition | B     | 28.123         | 30.569        | 27.838 to 33.899 | -8.0 %    | pass | 30.701               | 28.343             | 0.998 | 28.221      | -0.3 %       | pass   | paired | pass, kept from the committed verdicts |
+| CLK_rise_Q | fall_transition | B     | 21.697         | 22.124        | 20.147 to 24.534 | -1.9 %    | pass | 21.882               | 22.329             | 0.996 | 22.576      | -3.9 %       | pass   | paired | pass, kept from the committed verdicts |
+
+Table 3 gives the place of each point and the moments of the Monte Carlo.
+
+| Quantity        | Point | Slew (ns) | Load (fF) | Mean shift (ps) | Skewness | Ratio |
+| --------------- | ----- | --------- | --------- | --------------- | -------- | ----- |
+| cell_rise       | A     | 0.0350    | 31.614    | +0.800          | -0.051   | 0.968 |
+| cell_fall       | A     | 0.0350    | 31.614    | +1.099          | +0.048   | 0.947 |
+| rise_transition | A     | 0.0350    | 31.614    | -0.316          | +0.230   | 1.026 |
+| fall_transition | A     | 0.0350    | 31.614    | +0.792          | +0.169   | 0.936 |
+| cell_rise       | B     | 1.2500    | 119.736   | +0.671          | +0.260   | 0.988 |
+| cell_fall       | B     | 1.2500    | 119.736   | +3.402          | +0.220   | 0.949 |
+| rise_transition | B     | 1.2500    | 119.736   | -2.503          | -0.102   | 0.920 |
+| fall_transition | B     | 1.2500    | 119.736   | +0.768          | +0.286   | 0.981 |
+
+The raw and the paired verdict agree on every row.
 
 Every sigma_POV lies inside the interval of its Monte Carlo sigma.
 
-## 4. Variance with no kit draw behind it
+## 4. Error budget
 
-Some carried parameters stand for no draw of the kit's Monte Carlo, which therefore cannot prove their part of sigma. Table 2 gives the greatest share of each quantity's variance over the refined sigma grid that such parameters carry, from the propagation.
+sigma_POV differs from the paired estimate by three factors, each measured on every row, and sigma_POV over the paired estimate is the propagation factor times the device fit factor over the linearisation factor. Propagation is sigma_POV over sigma_fit, the root sum of squares that the proof takes at the point itself with the fitted device sigmas, and it holds the error of reading the refined sigma table between its points as well as any fault of the propagation. Device fit is sigma_fit over sigma_lin,kit, the fitted variances against the kit's own. Linearisation is sigma_MC over sigma_lin,draws, the copies against their linear prediction on the same draws, and it holds the variance of the pairs that the screening dropped. Sampling is the relative standard error of the paired estimate, sqrt((1 - rho²)/(n - 1)), beside sqrt(1/(2n - 2)) for sigma_MC. Screening gives the greatest share of variance that the screening dropped at a grid corner, which bounds the part of the linearisation factor that it can cause.
+
+Table 4 gives the budget of sky130_fd_sc_hd__dfxtp_1.
+
+| Quantity        | Point | sigma_fit (ps) | Propagation | Device fit | Linearisation | Sampling, paired | Sampling, raw | Screened share | Paired error |
+| --------------- | ----- | -------------- | ----------- | ---------- | ------------- | ---------------- | ------------- | -------------- | ------------ |
+| cell_rise       | A     | 10.383         | +0.6 %      | -2.2 %     | -0.0 %        | 0.4 %            | 5.0 %         | 0.09%          | -1.5 %       |
+| cell_fall       | A     | 8.694          | +0.5 %      | -2.8 %     | +0.6 %        | 0.5 %            | 5.0 %         | 0.11%          | -2.9 %       |
+| rise_transition | A     | 7.652          | +0.0 %      | -0.8 %     | -0.5 %        | 0.3 %            | 5.0 %         | 0.23%          | -0.3 %       |
+| fall_transition | A     | 5.764          | +0.0 %      | -2.8 %     | +0.8 %        | 0.5 %            | 5.0 %         | 0.28%          | -3.6 %       |
+| cell_rise       | B     | 66.339         | +0.3 %      | -3.7 %     | +0.3 %        | 0.2 %            | 5.0 %         | 0.09%          | -3.8 %       |
+| cell_fall       | B     | 64.579         | +0.2 %      | -4.0 %     | +0.6 %        | 0.2 %            | 5.0 %         | 0.11%          | -4.4 %       |
+| rise_transition | B     | 28.123         | +0.0 %      | -0.8 %     | -0.4 %        | 0.3 %            | 5.0 %         | 0.23%          | -0.3 %       |
+| fall_transition | B     | 21.697         | +0.0 %      | -2.8 %     | +1.1 %        | 0.4 %            | 5.0 %         | 0.28%          | -3.9 %       |
+
+## 5. Variance with no kit draw behind it
+
+Some carried parameters stand for no draw of the kit's Monte Carlo, which therefore cannot prove their part of sigma. Table 5 gives the greatest share of each quantity's variance over the refined sigma grid that such parameters carry, from the propagation.
 
 | Cell                     | Pairs with no kit draw | cell_rise | cell_fall | rise_transition | fall_transition |
 | ------------------------ | ---------------------- | --------- | --------- | --------------- | --------------- |
