@@ -333,6 +333,70 @@ Table 10 gives the bounds of the cell stage.
 
 A batch whose null step breaks its bound fails its job.
 
+3.3 Setup and hold
+------------------
+
+A constraint is the offset of the data edge from the clock edge at which a
+criterion g crosses zero. Table 11 gives the two criteria that
+config/library.toml names for each constraint. Flop setup and hold use the
+push-out criterion on Q. Each simulated offset is classed captured, with its
+delay, violated, with a wrong final value or no edge, or undecided, with Q
+between the rails at the end. An undecided offset doubles the window in
+which Q is read, three times at most, and the job then fails naming the
+copy.
+
+.. table:: Table 11. Constraint criteria
+
+   ============  ===========================================================
+   Criterion     g at a data offset
+   ============  ===========================================================
+   push-out      delay of the expected Q edge from its clock edge, less
+                 1.10 times its delay with relaxed timing
+   disturbance   peak excursion of Q from its rail, less 10 % of VDD, with
+                 the final value checked
+   ============  ===========================================================
+
+The nominal tables are 3x3 in clock slew and data slew (0.01, 0.5 and
+1.5 ns). At each point a bracketed secant search, counted in transients,
+finds the offset where g is zero, with both data edges in one transient and
+setup and hold sharing their relaxed run. The sensitivity of a constraint s
+to a parameter p follows by implicit differentiation,
+∂s/∂p = -(∂g/∂p)/(∂g/∂s), at the nominal constraint. The step of p is
+halved until two successive steps agree within 2 %, or until the change of
+the constraint over the step is below the criterion's noise, and the
+derivative is then scaled to the full sigma. The bound that the accepted
+steps can put on sigma is recorded with each table. One grid point is
+checked against a full search with the step applied. The sigma tables are
+5x5 on the arithmetic midpoints, written as ocv_sigma_rise_constraint and
+ocv_sigma_fall_constraint in the setup_rising and hold_rising groups of
+pin D. The library proper writes them only with a passing proof, and the
+constraint proof is not built yet, so only the candidate holds them.
+
+3.4 Pulse width, leakage and internal power
+-------------------------------------------
+
+The CLK minimum pulse width, high and low, is the narrowest pulse between
+the 50 % crossings of its two ramps at which the flop still captures: Q,
+launched by the rising clock, reaches 50 % within 1.10 times its delay under
+a relaxed pulse and ends within 10 % of VDD of its new rail, for both a
+rising and a falling Q. A bracketed search with eight probes an iteration,
+five iterations at most, stops at a bracket of 1 ps. The widths are written
+as a min_pulse_width timing group of pin CLK.
+
+The leakage of a state is the power drawn from VPWR at the DC operating
+point of each of the eight CLK, D and Q states, with the internal nodes set
+from a transient that stores the state. The operating point runs at a gmin
+of 1e-15 S, because the default of 1e-12 S adds about three times the
+leakage itself. cell_leakage_power is the mean of the eight states.
+
+The internal energy of an event is the energy drawn from VPWR over its own
+window, less the standing power at the end of the window times the window,
+and less the load's C·V² on a rising Q, where the supply charges the load.
+CLK rise and fall are the mean of the two held states, D rise and fall are
+taken with CLK low and with CLK high, and Q's energy is the energy of the
+clock rise that switches Q less the held clock rise, so that a tool adding
+the clock pin's energy counts the edge once.
+
 4. Liberty
 ==========
 
@@ -340,10 +404,10 @@ Each cell and corner is one whole library at liberty/CORNER/CELL.lib. Its
 first lines say that it is generated and by what, and record the digest of
 its data inputs (the device models, the cell's part of the configuration,
 the extracted netlist and the kit files read) and of the source tree it was
-built from. Table 11 gives the sigma group written beside each nominal
+built from. Table 12 gives the sigma group written beside each nominal
 table. Each sigma group carries ``sigma_type : early_and_late``.
 
-.. table:: Table 11. Sigma groups
+.. table:: Table 12. Sigma groups
 
    =================  ===========================
    Nominal table      Sigma group
@@ -357,8 +421,8 @@ table. Each sigma group carries ``sigma_type : early_and_late``.
 OpenSTA 3.1 looks up constraint sigma under the misspelled group names
 ocv_sigma_rise_constraiint and ocv_sigma_fall_constraiint, so it reads a
 correctly named constraint sigma without a warning and does not apply it.
-Zevar keeps Liberty's own names. Setup and hold are not built yet, so no
-library holds a constraint or its sigma.
+Zevar keeps Liberty's own names, ocv_sigma_rise_constraint and
+ocv_sigma_fall_constraint, in the candidate Liberty.
 
 5. Proof
 ========
@@ -368,10 +432,10 @@ library holds a constraint or its sigma.
 
 The reference for every sigma is a Monte Carlo of the kit's mismatch on the
 netlist that the cell stage simulates. Each copy is measured with the bench
-and time grid of the nominal tables. Table 12 gives the settings and the
+and time grid of the nominal tables. Table 13 gives the settings and the
 bound of the proof.
 
-.. table:: Table 12. Settings and bound of the proof
+.. table:: Table 13. Settings and bound of the proof
 
    ==================================  =========================================================
    Setting                             Value
@@ -466,11 +530,11 @@ calculation from its read-back draws, and another sets one deck's read-back
 draws by ``alter`` and ``altermod`` in the nominal section and measures the
 same delays and transitions as the Monte Carlo deck within 1 fs.
 
-Table 13 gives the proof of dfxtp_1 at tt_025C_1v80, made by ``make proof``
+Table 14 gives the proof of dfxtp_1 at tt_025C_1v80, made by ``make proof``
 at commit 81f2b65. Every row uses the paired verdict, and
 the two verdicts agree on every row.
 
-.. table:: Table 13. Proof of dfxtp_1 at tt_025C_1v80, sigma in ps
+.. table:: Table 14. Proof of dfxtp_1 at tt_025C_1v80, sigma in ps
 
    ===============  =====  =========  ========  ================  =========  ===============  =============  =====  ======  ============
    Quantity         Point  sigma_POV  sigma_MC  Interval          Raw error  sigma_lin,draws  sigma_lin,kit  rho²   Paired  Paired error
@@ -499,10 +563,10 @@ same draws, and it also holds the variance of the pairs that the screening
 dropped. sigma_POV over sigma_paired is the product of the first two
 divided by the third. Sampling is the standard error of the paired estimate,
 and screening the greatest share of variance that the screening dropped at
-a grid corner. Table 14 gives the budget of each row, from the same run as
-Table 13.
+a grid corner. Table 15 gives the budget of each row, from the same run as
+Table 14.
 
-.. table:: Table 14. Error budget of dfxtp_1 at tt_025C_1v80
+.. table:: Table 15. Error budget of dfxtp_1 at tt_025C_1v80
 
    ===============  =====  ===========  ==========  =============  ================  ==============
    Quantity         Point  Propagation  Device fit  Linearisation  Sampling, paired  Screened share
@@ -528,13 +592,13 @@ between 0.996 and 0.999.
 5.5 The sum-of-sigmas fault
 ---------------------------
 
-The planted fault sums standard deviations in the propagation. Table 15
+The planted fault sums standard deviations in the propagation. Table 16
 gives the proof with it, made by ``make propagate liberty`` and
 ``make proof-compare`` on a copy of the same working tree with
 tests/faults/sum_of_sigmas.patch applied and the Monte Carlo of both points
-in its build folder. sigma_MC and every paired figure are those of Table 13.
+in its build folder. sigma_MC and every paired figure are those of Table 14.
 
-.. table:: Table 15. Proof of dfxtp_1 with the sum-of-sigmas fault
+.. table:: Table 16. Proof of dfxtp_1 with the sum-of-sigmas fault
 
    ===============  =====  ==============  =========  ============  =======
    Quantity         Point  sigma_POV (ps)  Raw error  Paired error  Verdict
@@ -595,10 +659,10 @@ the kit's own tables. No run is recorded beside these per-table figures.
 
 The reference check of ``signoff run`` takes the median error of a cell's
 delay and transition tables against the kit's own, and allows 25 % for a
-plain netlist and 10 % for an extracted one. Table 16 gives the figure of
+plain netlist and 10 % for an extracted one. Table 17 gives the figure of
 dfxtp_1 on each netlist and the run that made it.
 
-.. list-table:: Table 16. Median error against the kit's tables
+.. list-table:: Table 17. Median error against the kit's tables
    :header-rows: 1
    :widths: 14 12 10 64
 

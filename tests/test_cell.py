@@ -420,6 +420,9 @@ def test_a_gridded_deck_saves_only_what_it_measures_and_drops_each_plot():
 
 CONFIG = configuration.load(ROOT / "config" / "library.toml")
 ENTRY = configuration.cell(CONFIG, CELL)
+# dfxtp_1 with its clock arc alone, for a registry of test benches
+CLOCK_ENTRY = dict(ENTRY, arcs=["CLK_rise_Q"])
+CLOCK_CONFIG = dict(CONFIG, cell=[CLOCK_ENTRY])
 
 
 def quiet_bench(name, fills, arc=None):
@@ -436,27 +439,29 @@ def registry(monkeypatch):
 
 def test_the_package_serves_the_arc_of_dfxtp_1_and_its_pins():
     chosen = [(served.name, arc) for served, arc in bench.for_cell(ENTRY)]
-    assert chosen == [("clock_to_q", "CLK_rise_Q"), ("pin_capacitance", None)]
+    assert chosen == [("clock_to_q", "CLK_rise_Q"), ("constraint", "D_setup_hold_CLK_rise"),
+                      ("pin_capacitance", None), ("min_pulse_width", None),
+                      ("leakage_power", None), ("internal_power", None)]
     assert bench.lookup("clock_to_q").measures == QUANTITIES
 
 
 def test_each_arc_takes_its_bench_and_every_cell_the_cell_benches(registry):
     arc = bench.register(quiet_bench("arc", {}, arc="{clock}_rise_{output}"))
     pins = bench.register(quiet_bench("pins", {}))
-    assert bench.for_cell(ENTRY) == [(arc, "CLK_rise_Q"), (pins, None)]
+    assert bench.for_cell(CLOCK_ENTRY) == [(arc, "CLK_rise_Q"), (pins, None)]
 
 
 def test_an_arc_that_no_bench_serves_fails(registry):
     bench.register(quiet_bench("reset", {}, arc="{reset}_fall_{output}"))
     with pytest.raises(BenchError, match="no bench serves arc CLK_rise_Q of sky130_fd_sc_hd"):
-        bench.for_cell(ENTRY)
+        bench.for_cell(CLOCK_ENTRY)
 
 
 def test_an_arc_that_two_benches_serve_fails(registry):
     bench.register(quiet_bench("first", {}, arc="{clock}_rise_{output}"))
     bench.register(quiet_bench("second", {}, arc="CLK_rise_{output}"))
     with pytest.raises(BenchError, match="served by first and second"):
-        bench.for_cell(ENTRY)
+        bench.for_cell(CLOCK_ENTRY)
 
 
 def test_a_bench_registered_twice_fails(registry):
@@ -485,7 +490,7 @@ PIN_FIELDS = {"pin_capacitance": {"CLK": {"rise": 0.002, "fall": 0.0021}},
 def test_the_stage_writes_what_its_benches_fill(registry, kit, tmp_path):
     bench.register(quiet_bench("pins", PIN_FIELDS))
     bench.register(quiet_bench("arc", GRID_FIELDS, arc="{clock}_rise_{output}"))
-    made = stage.build(CONFIG, kit, MODELS, tmp_path, CELL, "tt_025C_1v80")
+    made = stage.build(CLOCK_CONFIG, kit, MODELS, tmp_path, CELL, "tt_025C_1v80")
     written = json.loads((tmp_path / "tt_025C_1v80" / f"{CELL}.json").read_text())
     assert list(written) == ["generator", "cell", "corner", "arc", "kit", "section", "temp_c",
                              "vdd", "inputs", "slews_ns", "loads_ff", "pin_capacitance",
@@ -506,7 +511,7 @@ def test_a_field_filled_twice_or_unknown_fails(registry, kit, tmp_path, fills, m
     bench.register(quiet_bench("pins", PIN_FIELDS))
     bench.register(quiet_bench("arc", dict(GRID_FIELDS, **fills), arc="{clock}_rise_{output}"))
     with pytest.raises(CellError, match=message):
-        stage.build(CONFIG, kit, MODELS, tmp_path, CELL, "tt_025C_1v80")
+        stage.build(CLOCK_CONFIG, kit, MODELS, tmp_path, CELL, "tt_025C_1v80")
 
 
 # ===========================================================================

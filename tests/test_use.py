@@ -211,10 +211,29 @@ def test_unknown_warning_fails(timed, zevar_paths):
         timing.screen(line + "\n" + text, corners(zevar_paths), pending.read(PENDING))
 
 
-def test_missing_group_needs_its_pending_row(timed, zevar_paths):
-    _, text = timed
+def without_group(tmp_path, zevar_paths, timing_type):
+    # A copy of Zevar's Liberty with the timing group of one type cut out.
+    text = zevar_paths[-1].read_text()
+    mark = text.index(f"timing_type : {timing_type};")
+    start = text.rindex("timing ()", 0, mark)
+    depth, end = 0, start
+    for end in range(text.index("{", start), len(text)):
+        depth += {"{": 1, "}": -1}.get(text[end], 0)
+        if depth == 0:
+            break
+    path = tmp_path / zevar_paths[-1].name
+    path.write_text(text[:start] + text[end + 1:])
+    return [path]
+
+
+def test_missing_group_needs_its_pending_row(tmp_path, mapped, zevar_paths, kit_liberty):
+    # OpenSTA warns that Zevar's cell lacks the kit's pulse width group
+    paths = without_group(tmp_path, zevar_paths, "min_pulse_width")
+    empty = tmp_path / "pending"
+    empty.write_text("")
     with pytest.raises(UseError, match="min_pulse_width is not pending"):
-        timing.screen(text, corners(zevar_paths), [])
+        timing.time_design(mapped.netlist, TOP, [kit_liberty, *paths], tmp_path / "sta",
+                           paths, empty)
 
 
 def test_liberty_that_sta_cannot_read_fails(tmp_path, mapped, kit_liberty):

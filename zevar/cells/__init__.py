@@ -3,4 +3,5 @@
 # ---------------------------------------------------------------------------
 
 # Each bench registers itself when its module is loaded.
-from zevar.cells import capacitance, clock_to_q  # noqa: F401
+from zevar.cells import (capacitance, clock_to_q, constraint, leakage,  # noqa: F401
+                         power, pulse_width)

@@ -105,6 +105,33 @@ def propagation_inputs(cells_dir, models_dir, cell, corner, pairs):
             "models": models}
 
 
+def constraint_fields(cell_record, models_dir, drawn):
+    # Setup and hold sigma on the refined constraint grid, by the same
+    # propagation from ds/dp of the constraint's own kept pairs.
+    if cell_record.constraint_sensitivities is None:
+        return {}
+    cell_record.require("constraint_related_ns", "constraint_constrained_ns",
+                        "constraint_pairs")
+    related, constrained = (cell_record.constraint_related_ns,
+                            cell_record.constraint_constrained_ns)
+    pairs = cell_record.constraint_pairs
+    sigmas = pair_sigmas(pairs, models_dir)
+    fine = {quantity: refined_sensitivities(related, constrained, table)
+            for quantity, table in cell_record.constraint_sensitivities.items()}
+    without = undrawn(pairs, models_dir, drawn)
+    return {
+        "constraint_related_ns":     interpolate.refine(related),
+        "constraint_constrained_ns": interpolate.refine(constrained),
+        "constraint_sigma":          {quantity: np.sqrt(arc_variance(table, sigmas))
+                                      for quantity, table in fine.items()},
+        "constraint_pairs":          [pair.name for pair in pairs],
+        "constraint_sigma_by_pair":  sigmas,
+        "constraint_undrawn_pairs":  [pair.name for pair, flag in zip(pairs, without) if flag],
+        "constraint_undrawn_share":  {quantity: greatest_share(table, sigmas, without)
+                                      for quantity, table in fine.items()},
+    }
+
+
 def build(cells_dir, models_dir, cell, corner, drawn):
     cell_record = record.read(cells_dir, corner, cell)
     cell_record.require("slews_ns", "loads_ff", "pairs", "sensitivities")
@@ -127,7 +154,9 @@ def build(cells_dir, models_dir, cell, corner, drawn):
         undrawn_pairs=[pair.name for pair, flag in zip(pairs, without) if flag],
         undrawn_share={quantity: greatest_share(fine[quantity], sigmas, without)
                        for quantity in quantities},
-        inputs=propagation_inputs(cells_dir, models_dir, cell, corner, pairs),
+        inputs=propagation_inputs(cells_dir, models_dir, cell, corner,
+                                  pairs + list(cell_record.constraint_pairs or [])),
+        **constraint_fields(cell_record, models_dir, drawn),
     )
     target = record.write(sigma_record, cells_dir)
     print(f"wrote {target}: {len(pairs)} pairs on a {sigma_record.slews_ns.size}x"
@@ -136,4 +165,8 @@ def build(cells_dir, models_dir, cell, corner, drawn):
                        for quantity, share in sigma_record.undrawn_share.items())
     print(f"share of variance with no kit draw behind it, greatest over the grid: {shares}",
           flush=True)
+    if sigma_record.constraint_sigma is not None:
+        print(f"constraint sigma: {len(sigma_record.constraint_pairs)} pairs on a "
+              f"{sigma_record.constraint_related_ns.size}x"
+              f"{sigma_record.constraint_constrained_ns.size} grid", flush=True)
     return sigma_record

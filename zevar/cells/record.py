@@ -101,10 +101,31 @@ def _axis(value, name):
     return axis
 
 
+def _pairs(value, name):
+    if not isinstance(value, list):
+        raise RecordError(f"{name} is not a list")
+    try:
+        pairs = [entry if isinstance(entry, Pair) else Pair(**entry) for entry in value]
+    except TypeError as error:
+        raise RecordError(f"{name} hold a garbled entry: {error}") from error
+    for pair in pairs:
+        _number(pair.sigma, f"sigma of {pair.name}", least=0)
+    return pairs
+
+
 def _tables(value, shape, name, positive):
     # quantity -> table of one shape
     return {quantity: _array(table, shape, f"{name} {quantity}", positive)
             for quantity, table in _mapping(value, name).items()}
+
+
+def _senses(value, senses, shape, name, positive):
+    # one table of a shape for each sense, and no other key
+    entries = _mapping(value, name)
+    if sorted(entries) != sorted(senses):
+        raise RecordError(f"{name} holds {', '.join(entries)}, not {' and '.join(senses)}")
+    return {sense: _array(entries[sense], shape, f"{name} {sense}", positive)
+            for sense in senses}
 
 
 def _same_quantities(first, second, names):
@@ -180,6 +201,42 @@ class CellRecord(_Record):
     screening:               dict = None
     # worst null step of any batch
     null_step_ps:            float = None
+    # setup and hold grid: related (CLK) by constrained (D) slews, and Q load
+    constraint_related_ns:      np.ndarray = None
+    constraint_constrained_ns:  np.ndarray = None
+    constraint_load_ff:         float = None
+    # criterion of each kind, setup and hold
+    constraint_modes:           dict = None
+    # quantity -> [related][constrained] in ns, D edge in the name
+    constraints:                dict = None
+    # relaxed clock-to-Q of each Q edge, [related][constrained] in ns
+    constraint_relaxed:         dict = None
+    # transients of the searches and their brackets
+    constraint_search:          dict = None
+    # kept pairs, quantity -> [pair][related][constrained] in ns per unit
+    constraint_pairs:           list = None
+    constraint_sensitivities:   dict = None
+    # dg/ds and the settled steps of the implicit differentiation
+    constraint_differentiation: dict = None
+    # corner terms in ns² and dropped share
+    constraint_screening:       dict = None
+    # clock, data and output levels of each stable state with its leakage in nW
+    leakage_states:          list = None
+    # clock slews, and sense (high, low) -> least pulse width per slew in ns
+    pulse_width_slews_ns:    np.ndarray = None
+    min_pulse_width_ns:      dict = None
+    # bracket and relaxed delays of each search
+    pulse_width_search:      dict = None
+    # grid of the internal energies, input slews and output loads
+    energy_slews_ns:         np.ndarray = None
+    energy_loads_ff:         np.ndarray = None
+    # clock and data, sense -> [slew] in fJ; data by clock level
+    clock_energy_fj:         dict = None
+    data_energy_fj:          dict = None
+    # output from the clock, sense -> [slew][load] in fJ
+    output_energy_fj:        dict = None
+    # supply energy of each event, name -> [slew][load] in fJ
+    energy_events_fj:        dict = None
     # sigma record, attached by read
     propagation:             "SigmaRecord" = field(default=None, metadata={"written": False})
 
@@ -196,6 +253,8 @@ class CellRecord(_Record):
                 self._set(name, _axis(getattr(self, name), name))
         self._check_tables()
         self._check_capacitance()
+        self._check_constraints()
+        self._check_power()
         for name in ("max_capacitance_search", "nominal_coarse_ps", "screening"):
             if getattr(self, name) is not None:
                 _mapping(getattr(self, name), name)
@@ -231,6 +290,47 @@ class CellRecord(_Record):
             if self.nominal is not None:
                 _same_quantities(self.nominal, self.sensitivities, ("nominal", "sensitivities"))
 
+    def _constraint_grid(self, name):
+        if self.constraint_related_ns is None or self.constraint_constrained_ns is None:
+            raise RecordError(f"{name} has no grid of constraint_related_ns and "
+                              f"constraint_constrained_ns beside it")
+        return self.constraint_related_ns.size, self.constraint_constrained_ns.size
+
+    def _check_constraints(self):
+        for name in ("constraint_related_ns", "constraint_constrained_ns"):
+            if getattr(self, name) is not None:
+                self._set(name, _axis(getattr(self, name), name))
+        if self.constraint_load_ff is not None:
+            _number(self.constraint_load_ff, "constraint_load_ff", least=0)
+        if self.constraint_modes is not None:
+            for kind, mode in _mapping(self.constraint_modes, "constraint_modes").items():
+                _text(mode, f"constraint mode of {kind}")
+        # hold and setup may be negative, relaxed delays may not
+        if self.constraints is not None:
+            self._set("constraints", _tables(self.constraints,
+                                             self._constraint_grid("constraints"),
+                                             "constraints", positive=False))
+        if self.constraint_relaxed is not None:
+            self._set("constraint_relaxed", _tables(self.constraint_relaxed,
+                                                    self._constraint_grid("constraint_relaxed"),
+                                                    "constraint_relaxed", positive=True))
+        if self.constraint_pairs is not None:
+            self._set("constraint_pairs", _pairs(self.constraint_pairs, "constraint_pairs"))
+        if self.constraint_sensitivities is not None:
+            if self.constraint_pairs is None:
+                raise RecordError("constraint_sensitivities have no constraint_pairs beside them")
+            shape = (len(self.constraint_pairs),
+                     *self._constraint_grid("constraint_sensitivities"))
+            self._set("constraint_sensitivities",
+                      _tables(self.constraint_sensitivities, shape, "constraint_sensitivities",
+                              positive=False))
+            if self.constraints is not None:
+                _same_quantities(self.constraints, self.constraint_sensitivities,
+                                 ("constraints", "constraint_sensitivities"))
+        for name in ("constraint_search", "constraint_differentiation", "constraint_screening"):
+            if getattr(self, name) is not None:
+                _mapping(getattr(self, name), name)
+
     def _check_capacitance(self):
         if self.max_capacitance_ff is not None:
             _number(self.max_capacitance_ff, "max_capacitance_ff", least=0)
@@ -247,6 +347,67 @@ class CellRecord(_Record):
                     _number(value, f"pin_capacitance of {pin} {sense}", least=0)
         if self.pin_capacitance_slew_ns is not None:
             _number(self.pin_capacitance_slew_ns, "pin_capacitance_slew_ns", least=0)
+
+    def _check_power(self):
+        if self.leakage_states is not None:
+            self._check_leakage()
+        for name in ("pulse_width_slews_ns", "energy_slews_ns", "energy_loads_ff"):
+            if getattr(self, name) is not None:
+                self._set(name, _axis(getattr(self, name), name))
+        if self.min_pulse_width_ns is not None:
+            shape = (self._axis_size("pulse_width_slews_ns", "min_pulse_width_ns"),)
+            self._set("min_pulse_width_ns", _senses(self.min_pulse_width_ns, ("high", "low"),
+                                                    shape, "min_pulse_width_ns", True))
+        slews = loads = None
+        for name in ("clock_energy_fj", "data_energy_fj", "output_energy_fj",
+                     "energy_events_fj"):
+            if getattr(self, name) is not None:
+                slews = self._axis_size("energy_slews_ns", name)
+        for name in ("output_energy_fj", "energy_events_fj"):
+            if getattr(self, name) is not None:
+                loads = self._axis_size("energy_loads_ff", name)
+        # Energies may be negative: an input edge that couples into the
+        # supply gives charge back to it.
+        if self.clock_energy_fj is not None:
+            self._set("clock_energy_fj", _senses(self.clock_energy_fj, ("rise", "fall"),
+                                                 (slews,), "clock_energy_fj", False))
+        if self.data_energy_fj is not None:
+            levels = _mapping(self.data_energy_fj, "data_energy_fj")
+            if sorted(levels) != ["clock_high", "clock_low"]:
+                raise RecordError("data_energy_fj is not a clock_low and a clock_high entry")
+            self._set("data_energy_fj", {
+                level: _senses(entry, ("rise", "fall"), (slews,), f"data_energy_fj {level}",
+                               False) for level, entry in levels.items()})
+        if self.output_energy_fj is not None:
+            self._set("output_energy_fj", _senses(self.output_energy_fj, ("rise", "fall"),
+                                                  (slews, loads), "output_energy_fj", False))
+        if self.energy_events_fj is not None:
+            self._set("energy_events_fj", _tables(self.energy_events_fj, (slews, loads),
+                                                  "energy_events_fj", positive=False))
+        if self.pulse_width_search is not None:
+            _mapping(self.pulse_width_search, "pulse_width_search")
+
+    def _axis_size(self, axis, name):
+        if getattr(self, axis) is None:
+            raise RecordError(f"{name} has no {axis} beside it")
+        return getattr(self, axis).size
+
+    def _check_leakage(self):
+        if not isinstance(self.leakage_states, list) or not self.leakage_states:
+            raise RecordError("leakage_states is not a list of states")
+        seen = set()
+        for entry in self.leakage_states:
+            if not isinstance(entry, dict) or sorted(entry) != ["clock", "data", "output",
+                                                                "power_nw"]:
+                raise RecordError(f"leakage state {entry!r} is not a clock, data and output "
+                                  f"level with its power_nw")
+            state = tuple(entry[role] for role in ("clock", "data", "output"))
+            if any(level not in (0, 1) or isinstance(level, bool) for level in state):
+                raise RecordError(f"leakage state {entry!r} holds a level other than 0 or 1")
+            if state in seen:
+                raise RecordError(f"leakage state {state} is listed twice")
+            seen.add(state)
+            _number(entry["power_nw"], f"leakage of state {state}", least=0)
 
     # ---------------------------------------------------------------------
     #  Views for the Liberty and the proof
@@ -285,6 +446,19 @@ class CellRecord(_Record):
     def undrawn_pairs(self):
         return self._propagated().undrawn_pairs
 
+    @property
+    def constraint_sigma(self):
+        # quantity -> [related][constrained] on the refined constraint grid
+        return self._propagated().constraint_sigma
+
+    @property
+    def constraint_sigma_related_ns(self):
+        return self._propagated().constraint_related_ns
+
+    @property
+    def constraint_sigma_constrained_ns(self):
+        return self._propagated().constraint_constrained_ns
+
 
 # ===========================================================================
 #  Sigma record
@@ -308,11 +482,21 @@ class SigmaRecord(_Record):
     undrawn_share: dict
     # the cell record and device models it was built from
     inputs:        dict
+    # constraint sigma on its refined grid, related by constrained slews
+    constraint_related_ns:     np.ndarray = None
+    constraint_constrained_ns: np.ndarray = None
+    # quantity -> [related][constrained] in ns
+    constraint_sigma:          dict = None
+    constraint_pairs:          list = None
+    constraint_sigma_by_pair:  list = None
+    constraint_undrawn_pairs:  list = None
+    constraint_undrawn_share:  dict = None
 
     def __post_init__(self):
         for name in ("generator", "cell", "corner"):
             _text(getattr(self, name), name)
         _inputs(self.inputs)
+        self._check_constraints()
         self._set("slews_ns", _axis(self.slews_ns, "slews_ns"))
         self._set("loads_ff", _axis(self.loads_ff, "loads_ff"))
         shape = (self.slews_ns.size, self.loads_ff.size)
@@ -335,6 +519,44 @@ class SigmaRecord(_Record):
             _number(share, f"undrawn_share {quantity}")
             if not 0.0 <= share <= 1.0:
                 raise RecordError(f"undrawn_share {quantity} is {share}, not a share")
+
+    def _check_constraints(self):
+        names = ("constraint_related_ns", "constraint_constrained_ns", "constraint_sigma",
+                 "constraint_pairs", "constraint_sigma_by_pair", "constraint_undrawn_pairs",
+                 "constraint_undrawn_share")
+        present = [name for name in names if getattr(self, name) is not None]
+        if not present:
+            return
+        if len(present) != len(names):
+            raise RecordError(f"the constraint sigma lacks "
+                              f"{', '.join(name for name in names if name not in present)}")
+        related = _axis(self.constraint_related_ns, "constraint_related_ns")
+        constrained = _axis(self.constraint_constrained_ns, "constraint_constrained_ns")
+        self._set("constraint_related_ns", related)
+        self._set("constraint_constrained_ns", constrained)
+        self._set("constraint_sigma", _tables(self.constraint_sigma,
+                                              (related.size, constrained.size),
+                                              "constraint_sigma", positive=True))
+        for name in ("constraint_pairs", "constraint_sigma_by_pair", "constraint_undrawn_pairs"):
+            if not isinstance(getattr(self, name), list):
+                raise RecordError(f"{name} is not a list")
+        if len(self.constraint_sigma_by_pair) != len(self.constraint_pairs):
+            raise RecordError(f"{len(self.constraint_sigma_by_pair)} sigmas for "
+                              f"{len(self.constraint_pairs)} constraint pairs")
+        for name, value in zip(self.constraint_pairs, self.constraint_sigma_by_pair):
+            _number(value, f"sigma of {_text(name, 'a constraint pair')}", least=0)
+        stray = [name for name in self.constraint_undrawn_pairs
+                 if name not in self.constraint_pairs]
+        if stray:
+            raise RecordError(f"undrawn constraint pairs {', '.join(map(str, stray))} are not "
+                              f"constraint pairs")
+        _same_quantities(self.constraint_sigma,
+                         _mapping(self.constraint_undrawn_share, "constraint_undrawn_share"),
+                         ("constraint_sigma", "constraint_undrawn_share"))
+        for quantity, share in self.constraint_undrawn_share.items():
+            _number(share, f"constraint_undrawn_share {quantity}")
+            if not 0.0 <= share <= 1.0:
+                raise RecordError(f"constraint_undrawn_share {quantity} is {share}, not a share")
 
 
 # ===========================================================================
@@ -395,6 +617,19 @@ def _check_refined(record, sigma, source):
                               f"{name} of the cell record")
     if record.nominal is not None:
         _same_quantities(record.nominal, sigma.sigma, ("nominal", "sigma"))
+    # constraint sigma against the constraint grid, both present or neither
+    if (record.constraints is None) != (sigma.constraint_sigma is None):
+        raise RecordError(f"{source}: the cell record and the sigma record do not both hold "
+                          f"constraints")
+    if record.constraints is not None:
+        for name in ("constraint_related_ns", "constraint_constrained_ns"):
+            fine, coarse = getattr(sigma, name), getattr(record.require(name), name)
+            if fine.size != 2 * coarse.size - 1 or not np.allclose(fine[::2], coarse,
+                                                                      rtol=1e-6, atol=0.0):
+                raise RecordError(f"{source}: the refined {name} do not hold the simulated "
+                                  f"{name} of the cell record")
+        _same_quantities(record.constraints, sigma.constraint_sigma,
+                         ("constraints", "constraint_sigma"))
 
 
 def read(cells_dir, corner, cell, propagated=False):

@@ -127,6 +127,229 @@ def operating_point(config, corner):
     return PROCESS_FACTOR[process], float(entry["temp_c"]), float(config["vdd"])
 
 
+# ---------------------------------------------------------------------------
+#  Setup and hold
+# ---------------------------------------------------------------------------
+
+# D-pin timing groups, each with the record's quantity of a D rise and fall
+CONSTRAINT_GROUPS = (
+    # timing_type     rise_constraint  fall_constraint
+    ("setup_rising",  "setup_rise",    "setup_fall"),
+    ("hold_rising",   "hold_rise",     "hold_fall"),
+)
+
+RELATED_VARIABLE     = "related_pin_transition"
+CONSTRAINED_VARIABLE = "constrained_pin_transition"
+
+
+def constraint_sigma_groups():
+    # name of each constraint sigma group, as the notes and decisions key it
+    return [f"{sigma_group(sense + '_constraint')} of {timing_type}"
+            for timing_type, _, _ in CONSTRAINT_GROUPS for sense in ("rise", "fall")]
+
+
+def constraint_template_names(tables):
+    related, constrained = tables.constraint_related_ns, tables.constraint_constrained_ns
+    fine_related = tables.constraint_sigma_related_ns
+    fine_constrained = tables.constraint_sigma_constrained_ns
+    return (f"constraint_{related.size}x{constrained.size}",
+            f"sigma_constraint_{fine_related.size}x{fine_constrained.size}")
+
+
+def constraint_templates(text, tables, time):
+    # index_1 is the clock's slew and index_2 the data's, as in the kit's own
+    # vio_3_3_1 template
+    nominal, sigma = constraint_template_names(tables)
+    for name, index_1, index_2 in (
+            (nominal, tables.constraint_related_ns, tables.constraint_constrained_ns),
+            (sigma, tables.constraint_sigma_related_ns, tables.constraint_sigma_constrained_ns)):
+        text.open(f'lu_table_template ("{name}")')
+        text.attributes([("variable_1", RELATED_VARIABLE), ("variable_2", CONSTRAINED_VARIABLE)])
+        text.index(index_1 * time, index_2 * time)
+        text.close()
+
+
+def constraint_groups(text, tables, pins, time, written):
+    nominal, sigma = constraint_template_names(tables)
+    related, constrained = tables.constraint_related_ns * time, \
+        tables.constraint_constrained_ns * time
+    fine_related = tables.constraint_sigma_related_ns * time
+    fine_constrained = tables.constraint_sigma_constrained_ns * time
+    for timing_type, rise, fall in CONSTRAINT_GROUPS:
+        text.open("timing ()")
+        text.attributes([("related_pin", f'"{pins["clock"]}"'), ("timing_type", timing_type)])
+        senses = (("rise", rise), ("fall", fall))
+        for sense, quantity in senses:
+            text.table(f"{sense}_constraint", nominal, related, constrained,
+                       tables.constraints[quantity] * time)
+        for sense, quantity in senses:
+            group = sigma_group(f"{sense}_constraint")
+            if written[f"{group} of {timing_type}"]:
+                text.table(group, sigma, fine_related, fine_constrained,
+                           tables.constraint_sigma[quantity] * time,
+                           extra=[("sigma_type", "early_and_late")])
+        text.close()
+
+
+def decide_constraints(tables, verdicts):
+    # Constraint sigma goes into the library proper only with a passing
+    # verdict, as a delay's does; the verdicts file holds none yet, and a
+    # verdict of a constraint is refused rather than read as a delay's.
+    if tables.constraints is None:
+        return {}
+    names = {quantity for _, rise, fall in CONSTRAINT_GROUPS for quantity in (rise, fall)}
+    if verdicts is not None:
+        found = sorted({v.quantity for v in verdicts.verdicts if v.quantity in names})
+        if found:
+            raise LibertyError(f"the verdicts hold {', '.join(found)}, and the writer does not "
+                               f"read a verdict of a constraint yet")
+    return {group: Decision(False, f"{group} is left out: no proof is recorded yet")
+            for group in constraint_sigma_groups()}
+
+
+# ---------------------------------------------------------------------------
+#  Leakage, internal power and pulse width
+# ---------------------------------------------------------------------------
+
+# Library units of each unit name, per nW and per V.
+LEAKAGE_UNITS = {"1uW": 1e-3, "100nW": 1e-2, "10nW": 0.1, "1nW": 1.0, "100pW": 10.0,
+                 "10pW": 100.0, "1pW": 1000.0}
+VOLTAGE_UNITS = {"1V": 1.0, "1mV": 1000.0}
+
+PULSE_TEMPLATE        = "pulse_3"
+INPUT_POWER_TEMPLATE  = "energy_3"
+OUTPUT_POWER_TEMPLATE = "energy_3x3"
+
+
+@dataclass(frozen=True)
+class Scales:
+    time:     float      # library time units per ns
+    load:     float      # library capacitance units per fF
+    energy:   float      # library energy units per fJ
+    leakage:  float      # library leakage power units per nW
+
+
+def scales(header):
+    # Liberty's energy unit is its capacitance unit times its voltage unit squared.
+    for name, known in (("leakage_power_unit", LEAKAGE_UNITS), ("voltage_unit", VOLTAGE_UNITS)):
+        if header.strings[name] not in known:
+            raise LibertyError(f"{name} {header.strings[name]} is not one Zevar writes")
+    volts = VOLTAGE_UNITS[header.strings["voltage_unit"]]
+    capacitance = header.capacitance_per_pf
+    return Scales(header.time_per_ns, capacitance * 1e-3, capacitance * 1e-3 * volts ** 2,
+                  LEAKAGE_UNITS[header.strings["leakage_power_unit"]])
+
+
+def power_notes(tables):
+    # groups that the record holds no figures for, named in the file
+    missing = [("leakage_power", tables.leakage_states),
+               ("min_pulse_width", tables.min_pulse_width_ns),
+               ("internal_power", tables.clock_energy_fj)]
+    return [f"{group} is left out: the cell record holds no figures for it"
+            for group, figures in missing if figures is None]
+
+
+def vector(text, group, template, index_1, values):
+    # a table over one variable
+    text.open(f'{group} ("{template}")')
+    text.line(f'index_1 ("{", ".join(fixed(v) for v in index_1)}");')
+    text.line(f'values ("{", ".join(fixed(v) for v in values)}");')
+    text.close()
+
+
+def power_templates(text, tables, unit):
+    if tables.min_pulse_width_ns is not None:
+        text.open(f'lu_table_template ("{PULSE_TEMPLATE}")')
+        text.line("variable_1 : related_pin_transition;")
+        slews = tables.pulse_width_slews_ns * unit.time
+        text.line(f'index_1 ("{", ".join(fixed(v) for v in slews)}");')
+        text.close()
+    if tables.clock_energy_fj is not None:
+        slews = tables.energy_slews_ns * unit.time
+        loads = tables.energy_loads_ff * unit.load
+        text.open(f'power_lut_template ("{INPUT_POWER_TEMPLATE}")')
+        text.line("variable_1 : input_transition_time;")
+        text.line(f'index_1 ("{", ".join(fixed(v) for v in slews)}");')
+        text.close()
+        text.open(f'power_lut_template ("{OUTPUT_POWER_TEMPLATE}")')
+        text.attributes([("variable_1", "input_transition_time"),
+                         ("variable_2", LOAD_VARIABLE)])
+        text.index(slews, loads)
+        text.close()
+
+
+def when(pins, state):
+    # Liberty condition of a state of clock, data and output levels
+    return "&".join(("" if state[role] else "!") + pins[role]
+                    for role in ("clock", "data", "output"))
+
+
+def leakage_groups(text, tables, pins, unit):
+    # each state, and their mean as the cell's leakage
+    if tables.leakage_states is None:
+        return
+    powers = [entry["power_nw"] * unit.leakage for entry in tables.leakage_states]
+    text.line(f"cell_leakage_power : {fixed(sum(powers) / len(powers))};")
+    for entry, power in zip(tables.leakage_states, powers):
+        text.open("leakage_power ()")
+        text.attributes([("when", f'"{when(pins, entry)}"'), ("value", fixed(power))])
+        text.close()
+
+
+def input_power_groups(text, tables, pins, pin, unit):
+    # The clock's energy with Q held, and the data's with the clock low and
+    # high, each edge of the pin itself.
+    if tables.clock_energy_fj is None:
+        return
+    slews = tables.energy_slews_ns * unit.time
+    if pin == pins["clock"]:
+        entries = [(None, tables.clock_energy_fj)]
+    else:
+        entries = [(f'"!{pins["clock"]}"', tables.data_energy_fj["clock_low"]),
+                   (f'"{pins["clock"]}"', tables.data_energy_fj["clock_high"])]
+    for condition, energies in entries:
+        text.open("internal_power ()")
+        if condition:
+            text.line(f"when : {condition};")
+        for sense in ("rise", "fall"):
+            vector(text, f"{sense}_power", INPUT_POWER_TEMPLATE, slews,
+                   energies[sense] * unit.energy)
+        text.close()
+
+
+def pulse_width_group(text, tables, pins, unit):
+    # rise_constraint holds the high pulse, fall_constraint the low one
+    if tables.min_pulse_width_ns is None:
+        return
+    slews = tables.pulse_width_slews_ns * unit.time
+    text.open("timing ()")
+    text.attributes([("related_pin", f'"{pins["clock"]}"'), ("timing_type", "min_pulse_width")])
+    for group, sense in (("rise_constraint", "high"), ("fall_constraint", "low")):
+        vector(text, group, PULSE_TEMPLATE, slews, tables.min_pulse_width_ns[sense] * unit.time)
+    text.close()
+
+
+def output_power_group(text, tables, pins, unit):
+    # Q's energy from the clock beyond the clock's own, on input slew by load
+    if tables.output_energy_fj is None:
+        return
+    if tables.energy_loads_ff[-1] > tables.max_capacitance_ff * (1 + 1e-9):
+        raise LibertyError(f"the internal power loads reach {tables.energy_loads_ff[-1]:.4g} "
+                           f"fF, past max_capacitance {tables.max_capacitance_ff:.4g} fF")
+    slews = tables.energy_slews_ns * unit.time
+    loads = tables.energy_loads_ff * unit.load
+    text.open("internal_power ()")
+    text.line(f'related_pin : "{pins["clock"]}";')
+    for sense in ("rise", "fall"):
+        text.table(f"{sense}_power", OUTPUT_POWER_TEMPLATE, slews, loads,
+                   tables.output_energy_fj[sense] * unit.energy)
+    text.close()
+
+
+# ---------------------------------------------------------------------------
+#  Library
+# ---------------------------------------------------------------------------
+
 def render(cell, corner, pins, tables, header, conditions, area_um2, inputs, source,
            notes, written):
     process, temperature, voltage = conditions
@@ -174,10 +397,15 @@ def render(cell, corner, pins, tables, header, conditions, area_um2, inputs, sou
         text.attributes([("variable_1", SLEW_VARIABLE), ("variable_2", LOAD_VARIABLE)])
         text.index(index_1, index_2)
         text.close()
+    if tables.constraints is not None:
+        constraint_templates(text, tables, time)
+    unit = scales(header)
+    power_templates(text, tables, unit)
     text.line()
 
     text.open(f'cell ("{cell}")')
     text.line(f"area : {area_um2:.6f};")
+    leakage_groups(text, tables, pins, unit)
     text.open('ff ("IQ", "IQ_N")')
     text.attributes([("clocked_on", f'"{pins["clock"]}"'), ("next_state", f'"{pins["data"]}"')])
     text.close()
@@ -209,6 +437,11 @@ def render(cell, corner, pins, tables, header, conditions, area_um2, inputs, sou
             ("related_ground_pin", '"VGND"'),
         ]
         text.attributes(pairs)
+        if not clock and tables.constraints is not None:
+            constraint_groups(text, tables, pins, time, written)
+        input_power_groups(text, tables, pins, pin, unit)
+        if clock:
+            pulse_width_group(text, tables, pins, unit)
         text.close()
 
     # output and its clock arc
@@ -233,6 +466,7 @@ def render(cell, corner, pins, tables, header, conditions, area_um2, inputs, sou
             text.table(sigma_group(quantity), sigma_template, fine_slews, fine_loads,
                        tables.sigma[quantity] * time, extra=[("sigma_type", "early_and_late")])
     text.close()
+    output_power_group(text, tables, pins, unit)
     text.close()
 
     text.close()
@@ -292,10 +526,11 @@ def sources(config, kit, cells_dir, cell, corner):
 
 
 def _write(out_dir, cell, corner, found, inputs, notes, written):
+    notes = notes + power_notes(found.tables)
     text = render(cell, corner, found.pins, found.tables, found.header, found.conditions,
                   found.area_um2, inputs, source_digest(), notes, written)
     path = jobs.write_atomic(Path(out_dir) / corner / f"{cell}.lib", text)
-    print(f"wrote {path}: {sum(written.values())} of {len(QUANTITIES)} sigma tables", flush=True)
+    print(f"wrote {path}: {sum(written.values())} of {len(written)} sigma tables", flush=True)
     return path
 
 
@@ -303,9 +538,14 @@ def write_candidate(config, kit, cells_dir, out_dir, cell, corner):
     # Every sigma group, for the proof to read.
     found = sources(config, kit, cells_dir, cell, corner)
     inputs = data_inputs(config, kit, found.tables, cells_dir, cell, corner)
-    notes = [f"Candidate for the proof: {sigma_group(q)} is written whatever its verdict"
-             for q in QUANTITIES]
-    return _write(out_dir, cell, corner, found, inputs, notes, {q: True for q in QUANTITIES})
+    groups = [sigma_group(q) for q in QUANTITIES]
+    if found.tables.constraints is not None:
+        groups += constraint_sigma_groups()
+    notes = [f"Candidate for the proof: {group} is written whatever its verdict"
+             for group in groups]
+    written = {q: True for q in QUANTITIES}
+    written.update({group: True for group in groups[len(QUANTITIES):]})
+    return _write(out_dir, cell, corner, found, inputs, notes, written)
 
 
 def write_library(config, kit, cells_dir, out_dir, cell, corner):
@@ -317,5 +557,7 @@ def write_library(config, kit, cells_dir, out_dir, cell, corner):
     inputs = data_inputs(config, kit, found.tables, cells_dir, cell, corner, verdicts)
     criterion = (config["proof"]["bound_share"], config["proof"]["bound_ps"])
     decisions = decide(found.tables, verdicts, criterion)
-    return _write(out_dir, cell, corner, found, inputs, [decisions[q].note for q in QUANTITIES],
-                  {q: decisions[q].write for q in QUANTITIES})
+    decisions.update(decide_constraints(found.tables, verdicts))
+    return _write(out_dir, cell, corner, found, inputs,
+                  [decision.note for decision in decisions.values()],
+                  {key: decision.write for key, decision in decisions.items()})

@@ -59,9 +59,20 @@ generated and by what.
 ## 2. Scope of this release
 
 This release characterises sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80 (typical
-process, 1.80 V, 25 °C), clock rise to Q rise and fall, with nominal delay and
-transition tables, their sigma and the capacitance of CLK and D. The devices
-are nfet_01v8, pfet_01v8_hvt and special_nfet_01v8 at 25 °C. Every cell, arc,
+process, 1.80 V, 25 °C): clock rise to Q rise and fall, with nominal delay and
+transition tables and their sigma proved at two unseen points, D setup and
+hold to CLK rise with their sigma in the candidate Liberty, the CLK minimum
+pulse width high and low, leakage in each of eight states, the internal
+energy of each pin, and the capacitance of CLK and D. The devices are
+nfet_01v8, pfet_01v8_hvt and special_nfet_01v8 at 25 °C, with pfet_01v8 in
+the full build.
+
+OpenSTA 3.1 looks up constraint sigma under the misspelled group names
+ocv_sigma_rise_constraiint and ocv_sigma_fall_constraiint, so it reads this
+Liberty's constraint sigma without a warning and does not apply it. The
+Liberty keeps Liberty's own names, ocv_sigma_rise_constraint and
+ocv_sigma_fall_constraint. Until the constraint proof passes them, the
+constraint sigma stands in the candidate Liberty only. Every cell, arc,
 corner and study of the plan that is not built yet stands in signoff/pending
 with its reason, and `make pending` prints that list.
 
