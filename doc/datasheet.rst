@@ -115,16 +115,39 @@ the grid corners, and the dropped share of the variance is at most 0.28 %
 (fall_transition). The clock inverter's pull-down X23 carries most of the
 delay variance at slow clock edges.
 
+3.3 Setup, hold, pulse width, leakage and energy
+------------------------------------------------
+
+Table 5 gives the constraints, the minimum pulse widths and the leakage at
+the fastest edges, read from the Liberty that ``make run`` and
+``zevar publish`` wrote at commit 1786147. The setup and hold tables are 3x3
+in clock and data slew (0.01, 0.5 and 1.5 ns). Their sigma stands in the
+candidate Liberty only, because the constraint proof is not built yet.
+
+.. table:: Table 5. Constraints, pulse widths and leakage with 0.01 ns edges
+
+   =====================================  ============
+   Figure                                 Value
+   =====================================  ============
+   setup, D rise                          73.2 ps
+   setup, D fall                          114.1 ps
+   hold, D rise                           -31.5 ps
+   hold, D fall                           -33.5 ps
+   CLK minimum pulse width, high          161.6 ps
+   CLK minimum pulse width, low           235.5 ps
+   cell_leakage_power, mean of 8 states   15.27 pW
+   =====================================  ============
+
 4. Proof
 ========
 
-Table 5 gives the proof at point A, slew 0.035 ns and load 31.61 fF, from
+Table 6 gives the proof at point A, slew 0.035 ns and load 31.61 fF, from
 reports/proof_tt_025C_1v80.md (``make run`` at commit d69a0c7, the first
 with point A at 30 % of load interval 4 to 5). sigma_MC is the standard
 deviation of a 200-sample Monte Carlo of the kit's mismatch, and the
 interval is its 95 % interval.
 
-.. table:: Table 5. Proof at point A
+.. table:: Table 6. Proof at point A
 
    ================  =========  =========  ================  =======  ======
    Quantity          sigma_POV  sigma_MC   Interval          Error    Result

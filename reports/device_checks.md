@@ -4,7 +4,7 @@
 
 ## 1. Run
 
-This report was made by `zevar devices-check` at commit 81f2b65. It holds the device models to the kit twice, by recovery against the kit's own mismatch formula at every fitted geometry and by playback against the kit's Monte Carlo at held-out geometries that the fit never saw. A row passes when its sigma lies within 10% of the kit's, and a row that misses stays listed.
+This report was made by `zevar devices-check` at commit 1786147. It holds the device models to the kit twice, by recovery against the kit's own mismatch formula at every fitted geometry and by playback against the kit's Monte Carlo at held-out geometries that the fit never saw. A row passes when its sigma lies within 10% of the kit's, and a row that misses stays listed.
 
 ## 2. Recovery
 

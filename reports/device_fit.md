@@ -4,7 +4,7 @@
 
 ## 1. Run
 
-This report was made by `zevar devices` at commit 81f2b65. The kit is sky130A at 25 °C, with the mismatch Monte Carlo of section tt_mm and the sensitivities of section tt. Every geometry has 1000 instances in 4 decks of 250, each deck with its own fixed seed. The run used 6 workers on 8 cores of AMD EPYC, with ngspice-45.
+This report was made by `zevar devices` at commit 1786147. The kit is sky130A at 25 °C, with the mismatch Monte Carlo of section tt_mm and the sensitivities of section tt. Every geometry has 1000 instances in 4 decks of 250, each deck with its own fixed seed. The run used 6 workers on 8 cores of AMD EPYC, with ngspice-45.
 
 ## 2. Method
 
