@@ -810,8 +810,12 @@ It did not run the pipeline whole or sign-off.
        sample sigma with the wrong degrees of freedom kept every verdict
        current.
      - medium
-     - See the proof's key in the method document.
-     - tests/test_proof.py
+     - Each verdict's key holds a digest of the code that reads, estimates
+       and judges the Monte Carlo (the statistics, the ngspice runner, and
+       the proof's comparison, verdicts and paired prediction) and the
+       version that ngspice prints.
+     - tests/test_proof.py (a changed sample sigma and another ngspice
+       version each change the key)
    * - RV3-6
      - Device models and the cell and sigma records were written in place.
      - low
