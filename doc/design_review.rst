@@ -852,3 +852,97 @@ independence of the outputs from the worker count on one and on two
 workers, the stop of every child by SIGTERM and SIGINT, the one-line errors,
 the 119 kit files that each model section includes, and the one table
 lookup.
+
+9. Review of the setup and hold proof
+=====================================
+
+The constraint proof of release 3 added a Monte Carlo deck of 25 copies
+with a data source each, a search per copy in shared transients, a verdict
+type and file for constraints, a timing_type selector in the Liberty reader
+and a second pass of the constraint sensitivities. One fresh review of the
+working tree before its first commit, by reading and by unit tests without
+ngspice, gave the seven findings of Table 8. It ran no Monte Carlo and no
+sign-off. The table also holds the bound of the constraint steps that the
+earlier pending row named, which the second pass closed.
+
+.. list-table:: Table 8. Findings of the review of the setup and hold proof
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covering test or run
+   * - RV4-1
+     - With no committed constraint verdict, the constraint proof raised
+       after the delay comparison, so ``make proof-compare`` ended without
+       printing the delay misses and the sum-of-sigmas fault went unseen.
+     - high
+     - The delay misses are printed before a failure of the constraint
+       proof ends the command, and the writer requires a verdict at every
+       point of the proof before it writes a group.
+     - tests/test_setup_hold.py (the misses before a constraint failure)
+       and tests/test_liberty.py (a pass at one point alone writes nothing)
+   * - RV4-2
+     - A cell without a flop setup and hold arc, or a Liberty without the
+       data pin, stopped the proof.
+     - medium
+     - The proof returns no verdicts for such a cell, and a Liberty without
+       the pin holds no constraint tables.
+     - tests/test_setup_hold.py (a cell without the arc, a Liberty without
+       pin D)
+   * - RV4-3
+     - The second pass of a constraint sensitivity left its pair stepped
+       when a run failed, so the next pairs ran off nominal.
+     - medium
+     - The pair is restored in a ``finally`` clause before the failure is
+       caught.
+     - the null step of every sensitivity job, which fails a batch whose
+       restores do not hold (``make run``)
+   * - RV4-4
+     - A committed verdict kept for a point that the run did not simulate
+       was never compared with the candidate's present sigma table, so a
+       changed table stood as proved in the proof's output.
+     - medium
+     - A kept verdict, of a delay or a constraint, whose table digest or
+       value at its point differs from the candidate's is reported as
+       unproved and fails the command.
+     - tests/test_setup_hold.py (a kept verdict whose table changed)
+   * - RV4-5
+     - The second pass ran on nearly every minor pair, because a small
+       derivative settles on the noise allowance, and cost 71 % more
+       constraint transients.
+     - low
+     - Only a term of at least follow_ps (1 ps) that settled at a reduced
+       step and beyond 2 % is stepped again, which costs 15 % more
+       transients (4,194 against 3,648).
+     - ``zevar cells`` at the commit of the proof
+   * - RV4-6
+     - The verdict key held every setting of the constraint bench, so a
+       setting that steers the sensitivities alone voided both constraint
+       points.
+     - low
+     - The key holds only the settings that a deck reads.
+     - tests/test_setup_hold.py and ``zevar verdicts-check``
+   * - RV4-7
+     - ``zevar publish`` did not require the constraint verdicts file of a
+       library with constraint tables and left a stale one beside a library
+       without them.
+     - low
+     - The file is required where the library holds constraint tables and
+       removed where it does not.
+     - tests/test_liberty.py (publish removes a stale constraint verdicts
+       file)
+   * - RV4-8
+     - The accepted steps bounded the error of hold_rise sigma at 8.5 %. At
+       CLK 0.5 ns and D 1.5 ns the term of X22 Vfb came from a step of
+       1/512 of a sigma, accepted on the noise allowance, and the second
+       pass moved it from 86.2 ps to 73.0 ps, 15 % and so more than the
+       bound stated.
+     - high
+     - The second pass of section 3.3 of the method steps such a term from
+       the full sigma with following offsets. The bound is now at most
+       2.9 % for every constraint (hold_rise 1.5 %).
+     - ``zevar cells`` at the commit of the proof, and the setup and hold
+       proof at both points

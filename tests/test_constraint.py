@@ -866,3 +866,50 @@ def test_implicit_differentiation_equals_a_search_with_the_step_applied(
         assert abs(by_implicit) > 1e-3, name
         assert by_implicit == pytest.approx(by_search, rel=0.03), name
     assert implicit["null_ps"] <= CONFIG["cells"]["null_step_ps"]
+
+
+# ===========================================================================
+#  Offsets that follow the estimate
+# ===========================================================================
+
+def cliff_criterion(truth, slope, cliff):
+    # g(s) = slope (s - truth) with slope < 0, violated where the offset lies
+    # more than cliff inside the constraint
+    def g(offset, true_offset):
+        if true_offset - offset > cliff:
+            return None
+        return slope * (offset - true_offset)
+    return g
+
+
+@pytest.mark.parametrize("name, linear, curve", [("hold_rise", 0.086, 0.0005),
+                                                 ("hold_fall", -0.025, -0.0002)])
+def test_followed_offsets_keep_a_full_step_that_spoils_the_nominal_one(name, linear, curve):
+    # A constraint that moves 86 ps under one sigma, on a criterion that is
+    # violated 5 ps inside it: the nominal offset spoils the full step, and
+    # offsets that follow an estimate 3 % off keep it and give the slope.
+    slope_s, cliff = -0.5, 0.005
+    g = cliff_criterion(0.0, slope_s, cliff)
+
+    def moved(sign, step):
+        return sign * linear * step + curve * step ** 2
+
+    def plain(step):
+        found = [g(0.0, moved(sign, step)) for sign in (+1, -1)]
+        return None if None in found else -(found[0] - found[1]) / (2 * step) / slope_s
+
+    assert plain(1.0) is None
+    estimate = {name: linear * 1.03}
+    found = constraint.followed_difference(
+        lambda sign, moves: {name: g(moves[name], moved(sign, 1.0))}, 1.0, estimate,
+        {name: slope_s})
+    assert found[name] == pytest.approx(linear, rel=1e-12)
+
+
+def test_a_followed_end_that_spoils_gives_none():
+    slope_s, cliff = -0.5, 0.005
+    g = cliff_criterion(0.0, slope_s, cliff)
+    found = constraint.followed_difference(
+        lambda sign, moves: {"hold_rise": g(moves["hold_rise"], sign * 0.086)}, 1.0,
+        {"hold_rise": 0.02}, {"hold_rise": slope_s})
+    assert found["hold_rise"] is None

@@ -6,6 +6,7 @@ import hashlib
 import json
 import re
 import shutil
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -303,6 +304,12 @@ def verdicts_file(folder, *found):
 FALL_PASSED = verdict("cell_fall", "A", 0.005, True, 0.0)
 
 
+def at_both(found):
+    # the verdict at point A and the same verdict at point B, whose place
+    # the writer reads from the verdict itself
+    return found, replace(found, point="B")
+
+
 def rise_sigma_written(kit, case):
     path = build(kit, case)
     return liberty.read(path).has_table(CELL, "Q", "CLK", "ocv_sigma_cell_rise"), path.read_text()
@@ -361,7 +368,7 @@ def test_no_verdicts_file_writes_no_sigma(kit, case):
 
 
 def test_the_library_keeps_the_candidate_groups_byte_for_byte(kit, case):
-    verdicts_file(case[0], verdict("cell_rise", "A", SIGMA_AT_A, True, 0.021),
+    verdicts_file(case[0], *at_both(verdict("cell_rise", "A", SIGMA_AT_A, True, 0.021)),
                   verdict("fall_transition", "A", 0.005, False, 0.5))
     candidate = build(kit, case, candidate=True).read_text()
     final = build(kit, case).read_text()
@@ -386,7 +393,7 @@ def test_a_change_away_from_the_point_leaves_the_group_out(kit, case):
 
 def test_a_pass_under_another_criterion_is_judged_again(kit, case):
     # error +8 % (0.42 ps) passed 10 % and 1 ps, and fails 5 % and 0.1 ps
-    verdicts_file(case[0], verdict("cell_rise", "A", SIGMA_AT_A, True, 0.08))
+    verdicts_file(case[0], *at_both(verdict("cell_rise", "A", SIGMA_AT_A, True, 0.08)))
     assert rise_sigma_written(kit, case)[0]
     config = configuration.load(CONFIG)
     config["proof"].update(bound_share=0.05, bound_ps=0.1)
@@ -397,10 +404,17 @@ def test_a_pass_under_another_criterion_is_judged_again(kit, case):
 
 
 def test_a_passed_arc_keeps_its_sigma(kit, case):
-    verdicts_file(case[0], verdict("cell_rise", "A", SIGMA_AT_A, True, 0.021))
+    verdicts_file(case[0], *at_both(verdict("cell_rise", "A", SIGMA_AT_A, True, 0.021)))
     written, text = rise_sigma_written(kit, case)
     assert "ocv_sigma_cell_rise passed the proof at point A" in text
     assert written
+
+
+def test_a_pass_at_one_point_alone_writes_nothing(kit, case):
+    verdicts_file(case[0], verdict("cell_rise", "A", SIGMA_AT_A, True, 0.021))
+    written, text = rise_sigma_written(kit, case)
+    assert "ocv_sigma_cell_rise is left out: no proof is recorded at point B" in text
+    assert not written
 
 
 def test_verdicts_of_another_cell_fail(kit, case):
@@ -433,7 +447,7 @@ def plain_config(folder):
 def test_the_command_writes_the_candidate_and_the_library(case, monkeypatch):
     folder, cells, models = case
     monkeypatch.chdir(folder)
-    verdicts_file(folder, verdict("cell_rise", "A", SIGMA_AT_A, True, 0.021))
+    verdicts_file(folder, *at_both(verdict("cell_rise", "A", SIGMA_AT_A, True, 0.021)))
     assert cli.main(["--config", plain_config(folder), "liberty", "--cells", str(cells),
                      "--models", str(models), "--liberty", "liberty",
                      "--candidate", "candidate"]) == 0
@@ -459,11 +473,16 @@ def test_publish_copies_each_liberty_with_its_verdicts(kit, case, monkeypatch, c
     assert not (folder / "liberty").exists()
     verdicts.write(verdicts.path(folder / "built", CORNER, CELL), CELL, CORNER, "CLK_rise_Q",
                    [FALL_PASSED])
+    # a constraint verdicts file left from a library that held constraint tables
+    stale = verdicts.constraint_path(folder / "liberty", CORNER, CELL)
+    stale.parent.mkdir(parents=True)
+    stale.write_text("{}")
     assert cli.main(command) == 0
     for name in (f"{CELL}.lib", f"{CELL}.verdicts.json"):
         assert (folder / "liberty" / CORNER / name).read_bytes() == \
             (folder / "built" / CORNER / name).read_bytes()
     assert (folder / "models" / "sky130_fd_pr__nfet_01v8.toml").is_file()
+    assert not stale.exists()
 
 
 def test_garbled_verdicts_file_fails(kit, case):

@@ -22,7 +22,8 @@ from zevar.cells import record as cell_record
 from zevar.cells.clock_to_q import QUANTITIES as CELL_QUANTITIES
 from zevar.liberty import writer
 from zevar.kit import cards as kit_cards
-from zevar.proof import ProofError, compare, deck, montecarlo, paired, points, verdicts
+from zevar.proof import (ProofError, compare, deck, montecarlo, paired, points,
+                         setup_hold_verdicts, verdicts)
 
 from conftest import copy_case_records, restamp_sigma
 
@@ -926,11 +927,13 @@ def test_the_prediction_of_one_copy_by_hand(case, name, copy):
     path = write_montecarlo(config, candidate, CLEAN)
     simulated, raw = read_back(path, name)
     record = paired.read_record(jobs.BUILD / "cells", CORNER, CELL)
-    terms = paired.terms(KIT, "tt_mm", record, simulated)
+    terms = paired.terms(KIT, "tt_mm", paired.delay_model(record), simulated)
     draws = {t: {target: [v for entry in raw["decks"] for v in entry["draws"][t][target]]
                  for target in raw["nominal_draws"][t]} for t in raw["nominal_draws"]}
     for quantity in QUANTITIES:
-        found = paired.prediction(quantity, simulated.point, record, terms, simulated)
+        found = paired.prediction(quantity, simulated.point.name,
+                                  (simulated.point.slew_ns, simulated.point.load_ff),
+                                  paired.delay_model(record), terms, simulated)
         hand = hand_prediction(quantity, name, raw["nominal"][quantity], draws,
                                raw["nominal_draws"], copy)
         assert found.predicted[copy] == pytest.approx(hand, rel=1e-12)
@@ -1201,17 +1204,20 @@ def test_a_missing_or_wrong_read_back_fails(change, error, message):
 #  Command
 # ===========================================================================
 
-@pytest.mark.parametrize("extra, names, command", [
-    ([],         ("A",),      "zevar proof"),
-    (["--full"], ("A", "B"),  "zevar proof --full"),
+@pytest.mark.parametrize("extra, names, command, constraints", [
+    ([],         ("A",),      "zevar proof",        False),
+    (["--full"], ("A", "B"),  "zevar proof --full", True),
 ])
-def test_the_command_simulates_point_a_alone_unless_full(monkeypatch, extra, names, command):
+def test_the_command_simulates_point_a_alone_unless_full(monkeypatch, extra, names, command,
+                                                         constraints):
     calls = []
     monkeypatch.setattr(montecarlo, "simulate",
                         lambda config, kit, candidate, cell, corner, chosen: calls.append(chosen))
     monkeypatch.setattr(compare, "compare", lambda *args, command: calls.append(command) or [])
+    monkeypatch.setattr(setup_hold_verdicts, "prove",
+                        lambda *args, simulate_all: calls.append(simulate_all) or [])
     assert cli.main(["proof", *extra]) == 0
-    assert calls == [names, command]
+    assert calls == [names, command, constraints]
 
 
 # ===========================================================================

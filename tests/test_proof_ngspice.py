@@ -130,7 +130,7 @@ def check_prediction_by_hand(kit, config, build, point):
     found = montecarlo.read(montecarlo.montecarlo_path(CORNER, CELL), CELL, CORNER,
                             "CLK_rise_Q", config["proof"])["A"]
     record = paired.read_record(build / "cells", CORNER, CELL)
-    terms = paired.terms(kit, "tt_mm", record, found)
+    terms = paired.terms(kit, "tt_mm", paired.delay_model(record), found)
     draws = {"X18 Vfb": ("X18", "vth0"), "X18 tox": ("X18", "toxe"),
              "X23 Vfb": ("X23", "delvto"), "X4 Vfb": ("X4", "delvto")}
     for number, quantity in enumerate(clock_to_q.QUANTITIES):
@@ -139,7 +139,9 @@ def check_prediction_by_hand(kit, config, build, point):
             s = proof_pairs.sensitivity(pair, number, point["slew_ns"], point["load_ff"])
             hand += s * (point["decks"][0]["draws"][transistor][target][0]
                          - point["nominal_draws"][transistor][target])
-        predicted = paired.prediction(quantity, found.point, record, terms, found).predicted
+        predicted = paired.prediction(quantity, found.point.name,
+                                      (found.point.slew_ns, found.point.load_ff),
+                                      paired.delay_model(record), terms, found).predicted
         assert predicted[0] == pytest.approx(hand, rel=1e-12)
 
 

@@ -74,7 +74,8 @@ def liberty(args, config, kit):
 def proof(args, config, kit):
     # Point A alone, or with --full every point; a point not simulated
     # keeps its committed verdict while its key matches.
-    from zevar.proof import compare, montecarlo, points
+    # Setup and hold run with --full alone.
+    from zevar.proof import compare, montecarlo, points, setup_hold_verdicts
     folders = compare.Folders(Path(args.candidate), Path(args.liberty), Path("liberty"),
                               Path(args.reports), Path(args.cells))
     names = tuple(points.POINTS) if args.full else points.QUICK
@@ -82,17 +83,24 @@ def proof(args, config, kit):
 
     def both():
         montecarlo.simulate(config, kit, folders.candidate, args.cell, args.corner, names)
-        return compare.compare(config, kit, folders, args.cell, args.corner, PENDING,
-                               command=command)
+        misses = compare.compare(config, kit, folders, args.cell, args.corner, PENDING,
+                                 command=command)
+        return misses + _constraints(misses, lambda: setup_hold_verdicts.prove(
+            config, kit, folders, args.cell, args.corner, PENDING, command,
+            simulate_all=args.full))
     return _misses(_timed("proof", both))
 
 
 def proof_compare(args, config, kit):
-    from zevar.proof import compare
+    from zevar.proof import compare, setup_hold_verdicts
     folders = compare.Folders(Path(args.candidate), Path(args.liberty), Path("liberty"),
                               Path(args.reports), Path(args.cells))
-    return _misses(_timed("proof-compare", lambda: compare.compare(
-        config, kit, folders, args.cell, args.corner, PENDING)))
+
+    def both():
+        misses = compare.compare(config, kit, folders, args.cell, args.corner, PENDING)
+        return misses + _constraints(misses, lambda: setup_hold_verdicts.prove(
+            config, kit, folders, args.cell, args.corner, PENDING, "zevar proof-compare"))
+    return _misses(_timed("proof-compare", both))
 
 
 def stale_check(args, config, kit):
@@ -132,8 +140,10 @@ def stale_check(args, config, kit):
 
 
 def verdicts_check(args, config, kit):
-    from zevar.proof import compare
+    from zevar.proof import compare, setup_hold_verdicts
     failures, current = compare.check_committed(config, kit, Path("liberty"))
+    more, more_current = setup_hold_verdicts.check_committed(config, kit, Path("liberty"))
+    failures, current = failures + more, current + more_current
     for failure in failures:
         print(f"verdicts-check: {failure}")
     print(f"verdicts-check: {current} committed verdicts current, {len(failures)} failures")
@@ -159,6 +169,17 @@ def sigma_cost(args, config, kit):
         args.corner, command, compare.commit(), report.machine()))
     print(f"wrote {written}")
     return 0
+
+
+def _constraints(misses, prove):
+    # The delay misses are printed before a failure of the constraint proof
+    # ends the command, so that neither hides the other.
+    from zevar.proof import ProofError
+    try:
+        return prove()
+    except ProofError:
+        _misses(misses)
+        raise
 
 
 def _misses(misses):
@@ -210,23 +231,40 @@ def netlists(args, config, kit):
 def publish(args, config, kit):
     # Copy the views just built over the committed ones, each Liberty with
     # the verdicts file that its sigma groups rest on.
-    from zevar.proof import verdicts
+    from zevar import liberty
+    from zevar.proof import setup_hold, verdicts
     libraries = sorted(Path(args.liberty).glob("*/*.lib"))
-    pairs = [(path, verdicts.path(args.liberty, path.parent.name, path.stem))
-             for path in libraries]
-    lacking = [str(found) for _, found in pairs if not found.is_file()]
+    sets, stale = [], []
+    for path in libraries:
+        corner, cell = path.parent.name, path.stem
+        files = [path, verdicts.path(args.liberty, corner, cell)]
+        constraint_file = verdicts.constraint_path(args.liberty, corner, cell)
+        entry = configuration.cell(config, cell)
+        pins = {"clock": entry["clock"], "data": entry["data"], "output": entry["output"]}
+        # a library without constraint tables has no constraint verdicts file
+        if setup_hold.has_arc(config, cell) and \
+                setup_hold.holds_constraints(liberty.read(path), cell, pins):
+            files.append(constraint_file)
+        else:
+            stale.append(Path("liberty") / corner / constraint_file.name)
+        sets.append(files)
+    lacking = [str(found) for files in sets for found in files[1:] if not found.is_file()]
     if lacking:
         print(f"publish: no verdicts file {', '.join(lacking)}: run zevar proof")
         return 1
     for source in sorted(Path(args.models).glob("*.toml")):
         jobs.write_atomic(Path("models") / source.name, source.read_text())
         print(f"published models/{source.name}")
-    for library, found in pairs:
-        for source in (library, found):
+    for files in sets:
+        for source in files:
             target = Path("liberty") / source.parent.name / source.name
             target.parent.mkdir(parents=True, exist_ok=True)
             jobs.write_atomic(target, source.read_text())
             print(f"published {target}")
+    for path in stale:
+        if path.is_file():
+            path.unlink()
+            print(f"removed {path}, whose library holds no constraint tables")
     return 0
 
 

@@ -112,6 +112,7 @@ SCHEMA = {
             "offset_step_ps":       NUMBER,
             "settle_share":         NUMBER,
             "noise_ps":             NUMBER,
+            "follow_ps":            NUMBER,
             "reductions":           INTEGER,
             "pairs_per_job":        INTEGER,
             "push_out":             {"degrade": NUMBER},
@@ -142,6 +143,21 @@ SCHEMA = {
             "slew_ns":       NUMBER,
             "load_interval": INTEGER,
             "load_fraction": NUMBER,
+        },
+        "constraint_a": {
+            "related_ns":     NUMBER,
+            "constrained_ns": NUMBER,
+        },
+        "constraint_b": {
+            "related_ns":     NUMBER,
+            "constrained_ns": NUMBER,
+        },
+        "constraint": {
+            "bracket_ps":        NUMBER,
+            "bracket_ps_per_ns": NUMBER,
+            "iterations":   INTEGER,
+            "tolerance_ps": NUMBER,
+            "expansions":   INTEGER,
         },
     },
 }
@@ -227,10 +243,19 @@ def check_values(data, path):
               ("cells.points_per_job", data["cells"]["points_per_job"], 1),
               ("proof.decks", data["proof"]["decks"], 1),
               ("proof.copies", data["proof"]["copies"], 1),
-              ("proof.samples", data["proof"]["samples"], 2)]
+              ("proof.samples", data["proof"]["samples"], 2),
+              ("proof.constraint.iterations", data["proof"]["constraint"]["iterations"], 1),
+              ("proof.constraint.expansions", data["proof"]["constraint"]["expansions"], 0)]
     for name, value, least in counts:
         if value < least:
             fail(f"{name} is {value}, at least {least} is needed")
+    if not data["proof"]["constraint"]["bracket_ps_per_ns"] >= 0:
+        fail(f"proof.constraint.bracket_ps_per_ns is "
+             f"{data['proof']['constraint']['bracket_ps_per_ns']}, it must not be negative")
+    for name in ("bracket_ps", "tolerance_ps"):
+        if not data["proof"]["constraint"][name] > 0:
+            fail(f"proof.constraint.{name} is {data['proof']['constraint'][name]}, it must "
+                 f"be above 0")
     devices, proof = data["devices"], data["proof"]
     if devices["instances"] % devices["deck_instances"]:
         fail(f"devices.instances {devices['instances']} does not fill decks of "

@@ -624,6 +624,21 @@ def settle_bound(terms):
     return math.sqrt(sum(change ** 2 for _, change in terms)) / total
 
 
+def followed_difference(evaluate, step, estimate, slope_s):
+    # evaluate(sign, moves) -> {name: g or None} with the pair at its nominal
+    # value plus sign times step and each offset moved by moves[name]. Each
+    # end's constraint is the moved offset plus one Newton step on g, and
+    # ds/dp their central difference.
+    ends = {}
+    for sign in (+1, -1):
+        moves = {name: sign * estimate[name] * step for name in estimate}
+        g = evaluate(sign, moves)
+        ends[sign] = {name: None if g[name] is None
+                      else moves[name] - g[name] / slope_s[name] for name in estimate}
+    return {name: None if ends[+1][name] is None or ends[-1][name] is None
+            else (ends[+1][name] - ends[-1][name]) / (2 * step) for name in estimate}
+
+
 def offset_sensitivity(slope_g_p, slope_g_s):
     # ds/dp = -(dg/dp) / (dg/ds) at the constraint, where g(s, p) = 0
     if not slope_g_s < 0:
@@ -704,6 +719,7 @@ def sensitivity_job(folder, kit, pdk_root, netlists, inputs, cell, pins, temp_c,
                         settings["relaxed_ns"])
     # spread of a constraint between two runs, in ns
     share, noise = settings["settle_share"], settings["noise_ps"] * 1e-3
+    follow = settings["follow_ps"] * 1e-3
     reductions = settings["reductions"]
     where = f"CLK {related_ns:.4g} ns and D {constrained_ns:.4g} ns"
     with _open(folder, kit, pdk_root, netlists, cell, pins, temp_c, vdd, section, corner,
@@ -718,14 +734,16 @@ def sensitivity_job(folder, kit, pdk_root, netlists, inputs, cell, pins, temp_c,
         run.centers = centers_of(nominal, modes)
 
         def criterion(shift=0.0, relaxed=True):
-            # g of every constraint at the nominal offsets moved by shift,
-            # None where the test did not capture
+            # g of every constraint at the nominal offsets moved by shift, one
+            # move for all or a move by name, None where the test did not capture
             if relaxed:
                 run.relaxed_delays()
+            moves = shift if isinstance(shift, dict) else {name: shift for name in QUANTITIES}
             found = {}
             for kind in KINDS:
                 names = [constraint.name for constraint in of_kind(kind)]
-                outcomes = run.evaluate(kind, {name: offsets[name] + shift for name in names})
+                outcomes = run.evaluate(kind, {name: offsets[name] + moves[name]
+                                               for name in names})
                 found.update({name: outcome.g if outcome.state == CAPTURED else None
                               for name, outcome in outcomes.items()})
             return found
@@ -772,6 +790,39 @@ def sensitivity_job(folder, kit, pdk_root, netlists, inputs, cell, pins, temp_c,
                                   lambda name, value, step: noise / step, reductions)
             except ConstraintError as error:
                 raise ConstraintError(f"{pair.name} at {where}: {error}") from None
+
+            # A derivative that settled only within the criterion's noise at a
+            # reduced step came from a step that a steep criterion forced,
+            # where the constraint moves far under the full step. Those
+            # constraints are stepped again with their offsets following the
+            # estimate, so that the full step keeps its capture. A term under
+            # follow_ps is left as it is, because its change is a small share
+            # of any sigma and the second pass costs at least twelve transients.
+            loose = {name: value for name, (value, ratio, change) in slope_p.items()
+                     if ratio < 1 and change > share * abs(value)
+                     and abs(value) * pair.sigma >= follow}
+            if loose:
+                def by_following(step, index=index, pair=pair, estimate=loose):
+                    def evaluate(sign, moves):
+                        session.send([f"let step_value = nominal_{index} "
+                                      f"{'+' if sign > 0 else '-'} {float(step)!r}"]
+                                     + set_lines(pair, 0, "step_value"))
+                        return criterion({name: moves.get(name, 0.0) for name in QUANTITIES})
+                    # restored even when a run fails, so that the next pair
+                    # starts from the nominal values
+                    try:
+                        return followed_difference(evaluate, step, estimate, slope_s)
+                    finally:
+                        session.send(restore_lines(pair, index, 0))
+
+                try:
+                    followed = settled(by_following, pair.sigma, share,
+                                       lambda name, value, step: noise / step, reductions)
+                except ConstraintError:
+                    followed = {}
+                for name, found in followed.items():
+                    if found[2] < slope_p[name][2]:
+                        slope_p[name] = found
             for name in QUANTITIES:
                 terms[name].append(slope_p[name][0])
                 steps[name].append(slope_p[name][1])

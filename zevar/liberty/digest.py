@@ -98,9 +98,9 @@ def _recorded(entries, kind, what):
             for name, digest in sorted(entries[kind].items())]
 
 
-def data_inputs(config, kit, tables, cells_dir, cell, corner, verdicts=None):
-    # tables is the cell record with its sigma record; verdicts is the
-    # proof's verdicts file as read, for the library proper
+def data_inputs(config, kit, tables, cells_dir, cell, corner, verdicts=()):
+    # tables is the cell record with its sigma record; verdicts are the
+    # proof's verdicts files as read, for the library proper
     sigma = tables.propagation
     cells_path = Path(cells_dir) / corner / f"{cell}.json"
     sigma_path = Path(cells_dir) / corner / f"{cell}.sigma.json"
@@ -118,8 +118,8 @@ def data_inputs(config, kit, tables, cells_dir, cell, corner, verdicts=None):
         inputs.append(Input("kit", name, sha256(Path(path).read_bytes())))
     inputs.append(Input("cells", cells_path.name, cells_now))
     inputs.append(Input("sigma", sigma_path.name, sha256(sigma_path.read_bytes())))
-    if verdicts is not None:
-        inputs.append(Input("proof", verdicts.path.name, verdicts.digest))
+    for found in verdicts:
+        inputs.append(Input("proof", found.path.name, found.digest))
     return inputs
 
 

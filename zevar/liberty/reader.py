@@ -11,8 +11,10 @@ import numpy as np
 
 from zevar import interpolate
 
-SLEW_VARIABLE = "input_net_transition"
-LOAD_VARIABLE = "total_output_net_capacitance"
+SLEW_VARIABLE        = "input_net_transition"
+LOAD_VARIABLE        = "total_output_net_capacitance"
+RELATED_VARIABLE     = "related_pin_transition"
+CONSTRAINED_VARIABLE = "constrained_pin_transition"
 
 TIME_UNITS        = {"1ns": 1.0, "100ps": 10.0, "10ps": 100.0, "1ps": 1000.0}
 CAPACITANCE_UNITS = {"pf": 1.0, "ff": 1000.0}
@@ -153,10 +155,18 @@ class Table:
 
     def at(self, slew, load):
         # slew and load in the library's units
-        pair = {SLEW_VARIABLE: slew, LOAD_VARIABLE: load}
+        return self.value_at({SLEW_VARIABLE: slew, LOAD_VARIABLE: load}, "slew and load")
+
+    def at_constraint(self, related, constrained):
+        # the clock's and the data's slew in the library's units
+        return self.value_at({RELATED_VARIABLE: related, CONSTRAINED_VARIABLE: constrained},
+                             "constraint")
+
+    def value_at(self, pair, kind):
+        # bilinear in the index values, whichever index holds each variable
         if {self.variable_1, self.variable_2} != set(pair):
             raise LibertyError(f"table over {self.variable_1} and {self.variable_2} "
-                               f"is not a slew and load table")
+                               f"is not a {kind} table")
         try:
             return interpolate.bilinear(self.index_1, self.index_2, self.values,
                                         pair[self.variable_1], pair[self.variable_2],
@@ -165,14 +175,17 @@ class Table:
             raise LibertyError(f"table over {self.variable_1} and {self.variable_2}: "
                                f"{error}") from error
 
-    def slews_and_loads(self):
-        # index values of each variable, whichever index holds it
-        if {self.variable_1, self.variable_2} != {SLEW_VARIABLE, LOAD_VARIABLE}:
+    def axes(self, first, second):
+        # index values of two variables, whichever index holds each
+        if {self.variable_1, self.variable_2} != {first, second}:
             raise LibertyError(f"a table over {self.variable_1} and {self.variable_2} has "
-                               f"no slew and load grid")
-        if self.variable_1 == SLEW_VARIABLE:
+                               f"no grid of {first} and {second}")
+        if self.variable_1 == first:
             return self.index_1, self.index_2
         return self.index_2, self.index_1
+
+    def slews_and_loads(self):
+        return self.axes(SLEW_VARIABLE, LOAD_VARIABLE)
 
 
 @dataclass(frozen=True)
@@ -200,13 +213,15 @@ class Library:
             raise LibertyError(f"library {self.name} has capacitance unit {unit!r}")
         return CAPACITANCE_UNITS[unit.lower()] / float(value)
 
-    def has_table(self, cell, pin, related_pin, group):
-        return bool(self._timing(cell, pin, related_pin).children(group))
+    def has_table(self, cell, pin, related_pin, group, timing_type=None):
+        return bool(self._timing(cell, pin, related_pin, timing_type).children(group))
 
-    def table(self, cell, pin, related_pin, group):
-        timing = self._timing(cell, pin, related_pin)
+    def table(self, cell, pin, related_pin, group, timing_type=None):
+        timing = self._timing(cell, pin, related_pin, timing_type)
         found = timing.child(group)
         where = f"{group} of {cell} {pin} from {related_pin}"
+        if timing_type:
+            where += f" ({timing_type})"
         if len(found.args) != 1:
             raise LibertyError(f"{where} names no template")
         templates = self.root.children("lu_table_template", found.args[0])
@@ -245,12 +260,35 @@ class Library:
         value = table.at(slew_ns * self.time_per_ns, load_ff * 1e-3 * self.capacitance_per_pf)
         return value / self.time_per_ns
 
-    def _timing(self, cell, pin, related_pin):
+    def timing_types(self, cell, pin, related_pin):
+        # timing_type of every timing group of a pin from the related pin
+        pin_group = self.root.child("cell", cell).child("pin", pin)
+        return [g.attributes.get("timing_type") for g in pin_group.children("timing")
+                if g.attributes.get("related_pin") == related_pin]
+
+    def constraint_grid_ns(self, cell, pin, related_pin, timing_type, group):
+        # the clock's and the data's slew index values of a constraint table, in ns
+        table = self.table(cell, pin, related_pin, group, timing_type)
+        related, constrained = table.axes(RELATED_VARIABLE, CONSTRAINED_VARIABLE)
+        return related / self.time_per_ns, constrained / self.time_per_ns
+
+    def constraint_ns(self, cell, pin, related_pin, timing_type, group, related_ns,
+                      constrained_ns):
+        table = self.table(cell, pin, related_pin, group, timing_type)
+        value = table.at_constraint(related_ns * self.time_per_ns,
+                                    constrained_ns * self.time_per_ns)
+        return value / self.time_per_ns
+
+    def _timing(self, cell, pin, related_pin, timing_type=None):
+        # One timing group from the related pin, or with a timing_type the
+        # one group of that type, so that setup and hold of a pin stay apart.
         pin_group = self.root.child("cell", cell).child("pin", pin)
         found = [g for g in pin_group.children("timing")
-                 if g.attributes.get("related_pin") == related_pin]
+                 if g.attributes.get("related_pin") == related_pin
+                 and (timing_type is None or g.attributes.get("timing_type") == timing_type)]
         if len(found) != 1:
-            raise LibertyError(f"{cell} pin {pin} has {len(found)} timing groups from "
+            kind = f" of type {timing_type}" if timing_type else ""
+            raise LibertyError(f"{cell} pin {pin} has {len(found)} timing groups{kind} from "
                                f"{related_pin}, expected one")
         return found[0]
 

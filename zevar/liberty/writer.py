@@ -16,7 +16,8 @@ from zevar.cells.clock_to_q import QUANTITIES
 from zevar.liberty.digest import (body_digest, data_digest, data_inputs, sigma_digest,
                                   source_digest)
 from zevar.liberty.header import HEADER_NUMBERS, HEADER_STRINGS, Header, header_text, parse_header
-from zevar.liberty.reader import LOAD_VARIABLE, SLEW_VARIABLE, LibertyError, sigma_group
+from zevar.liberty.reader import (CONSTRAINED_VARIABLE, LOAD_VARIABLE, RELATED_VARIABLE,
+                                  SLEW_VARIABLE, LibertyError, sigma_group)
 from zevar.liberty.text import DIGITS, Text, fixed, short
 from zevar.proof import verdicts as proof_verdicts
 
@@ -51,55 +52,65 @@ class Decision:
     note: str          # comment line for the file
 
 
-def decide(tables, verdicts, criterion):
+def decide(tables, verdicts, criterion, points=()):
     # A sigma group is written only where the verdicts hold a passing one for
     # the very values about to be written, at every point the proof judged.
     # A miss is tested first, so that a later change never brings back a
     # group that missed before a new proof has passed it.
+    axes = (tables.sigma_slews_ns, tables.sigma_loads_ff)
+
+    def place(verdict):
+        return (verdict.slew_ns, verdict.load_ff,
+                f"point {verdict.point} (slew {verdict.slew_ns:.4g} ns, "
+                f"load {verdict.load_ff:.4g} fF)")
+
+    return {q: group_decision(sigma_group(q), q, verdicts, tables.sigma[q], axes, place,
+                              criterion, points)
+            for q in QUANTITIES}
+
+
+def group_decision(group, quantity, verdicts, values, axes, place, criterion, points=()):
+    # values is the sigma table in ns on axes; place(verdict) gives the
+    # verdict's point on those axes and its name; points are the proof's
+    # points, each of which must hold a verdict
     if verdicts is None:
-        return {q: Decision(False, f"{sigma_group(q)} is left out: no proof is recorded yet")
-                for q in QUANTITIES}
+        return Decision(False, f"{group} is left out: no proof is recorded yet")
+    mine = [v for v in verdicts.verdicts if v.quantity == quantity]
+    if not mine:
+        return Decision(False, f"{group} is left out: no proof is recorded yet")
     share_bound, floor_ps = criterion
-    result = {}
-    for q in QUANTITIES:
-        group = sigma_group(q)
-        mine = [v for v in verdicts.verdicts if v.quantity == q]
-        if not mine:
-            result[q] = Decision(False, f"{group} is left out: no proof is recorded yet")
-            continue
-        written = np.round(tables.sigma[q], DIGITS)
-        # digest of the entries as the candidate prints them
-        digest = sigma_digest(tables.sigma[q])
-        changed, missed, proved = [], [], []
-        for verdict in mine:
-            # Judged again against the estimate the verdict used, so that a
-            # verdict of another criterion decides nothing.
-            passed = verdict.passed and statistics.passes(
-                verdict.sigma_pov_ns, verdict.sigma_used_ns, share_bound, floor_ps)
-            now = interpolate.bilinear(tables.sigma_slews_ns, tables.sigma_loads_ff, written,
-                                       verdict.slew_ns, verdict.load_ff, extrapolate=True)
-            where = (f"point {verdict.point} (slew {verdict.slew_ns:.4g} ns, "
-                     f"load {verdict.load_ff:.4g} fF)")
-            error = (f"{verdict.used} error "
-                     f"{proof_verdicts.error_text(verdict.used_error_share)}")
-            if not passed:
-                missed.append(f"{where} with {error} (sigma_POV "
-                              f"{verdict.sigma_pov_ns * 1e3:.3f} ps, estimate "
-                              f"{verdict.sigma_used_ns * 1e3:.3f} ps)")
-            elif abs(now - verdict.sigma_pov_ns) > PROOF_SAME_NS or \
-                    verdict.sigma_digest != digest:
-                changed.append(where)
-            else:
-                proved.append(f"{where} with {error}")
-        if missed:
-            result[q] = Decision(False, f"{group} is left out: it missed the proof at "
-                                        f"{'; '.join(missed)}")
-        elif changed:
-            result[q] = Decision(False, f"{group} is left out: it changed since its proof at "
-                                        f"{', '.join(changed)} and is not proved again yet")
+    written = np.round(values, DIGITS)
+    # digest of the entries as the candidate prints them
+    digest = sigma_digest(values)
+    changed, missed, proved = [], [], []
+    for verdict in mine:
+        # Judged again against the estimate the verdict used, so that a
+        # verdict of another criterion decides nothing.
+        passed = verdict.passed and statistics.passes(
+            verdict.sigma_pov_ns, verdict.sigma_used_ns, share_bound, floor_ps)
+        first, second, where = place(verdict)
+        now = interpolate.bilinear(*axes, written, first, second, extrapolate=True)
+        error = (f"{verdict.used} error "
+                 f"{proof_verdicts.error_text(verdict.used_error_share)}")
+        if not passed:
+            missed.append(f"{where} with {error} (sigma_POV "
+                          f"{verdict.sigma_pov_ns * 1e3:.3f} ps, estimate "
+                          f"{verdict.sigma_used_ns * 1e3:.3f} ps)")
+        elif abs(now - verdict.sigma_pov_ns) > PROOF_SAME_NS or verdict.sigma_digest != digest:
+            changed.append(where)
         else:
-            result[q] = Decision(True, f"{group} passed the proof at {'; '.join(proved)}")
-    return result
+            proved.append(f"{where} with {error}")
+    if missed:
+        return Decision(False, f"{group} is left out: it missed the proof at "
+                               f"{'; '.join(missed)}")
+    if changed:
+        return Decision(False, f"{group} is left out: it changed since its proof at "
+                               f"{', '.join(changed)} and is not proved again yet")
+    unproved = [name for name in points if not any(v.point == name for v in mine)]
+    if unproved:
+        return Decision(False, f"{group} is left out: no proof is recorded at point "
+                               f"{', '.join(unproved)}")
+    return Decision(True, f"{group} passed the proof at {'; '.join(proved)}")
 
 
 # ===========================================================================
@@ -137,9 +148,6 @@ CONSTRAINT_GROUPS = (
     ("setup_rising",  "setup_rise",    "setup_fall"),
     ("hold_rising",   "hold_rise",     "hold_fall"),
 )
-
-RELATED_VARIABLE     = "related_pin_transition"
-CONSTRAINED_VARIABLE = "constrained_pin_transition"
 
 
 def constraint_sigma_groups():
@@ -191,20 +199,26 @@ def constraint_groups(text, tables, pins, time, written):
         text.close()
 
 
-def decide_constraints(tables, verdicts):
-    # Constraint sigma goes into the library proper only with a passing
-    # verdict, as a delay's does; the verdicts file holds none yet, and a
-    # verdict of a constraint is refused rather than read as a delay's.
+def decide_constraints(tables, verdicts, criterion, points=()):
+    # Constraint sigma goes into the library proper by the rule of a delay's,
+    # from the constraint verdicts file.
     if tables.constraints is None:
         return {}
-    names = {quantity for _, rise, fall in CONSTRAINT_GROUPS for quantity in (rise, fall)}
-    if verdicts is not None:
-        found = sorted({v.quantity for v in verdicts.verdicts if v.quantity in names})
-        if found:
-            raise LibertyError(f"the verdicts hold {', '.join(found)}, and the writer does not "
-                               f"read a verdict of a constraint yet")
-    return {group: Decision(False, f"{group} is left out: no proof is recorded yet")
-            for group in constraint_sigma_groups()}
+    axes = (tables.constraint_sigma_related_ns, tables.constraint_sigma_constrained_ns)
+
+    def place(verdict):
+        return (verdict.related_ns, verdict.constrained_ns,
+                f"point {verdict.point} (CLK {verdict.related_ns:.4g} ns, "
+                f"D {verdict.constrained_ns:.4g} ns)")
+
+    found = {}
+    for timing_type, rise, fall in CONSTRAINT_GROUPS:
+        for sense, quantity in (("rise", rise), ("fall", fall)):
+            group = f"{sigma_group(sense + '_constraint')} of {timing_type}"
+            found[group] = group_decision(group, quantity, verdicts,
+                                          tables.constraint_sigma[quantity], axes, place,
+                                          criterion, points)
+    return found
 
 
 # ---------------------------------------------------------------------------
@@ -552,12 +566,18 @@ def write_library(config, kit, cells_dir, out_dir, cell, corner):
     # The library proper, from the same records as the candidate, with only
     # the groups that passed. The proof writes its verdicts into out_dir.
     found = sources(config, kit, cells_dir, cell, corner)
-    path = proof_verdicts.path(out_dir, corner, cell)
-    verdicts = proof_verdicts.read(path, cell, corner) if path.is_file() else None
-    inputs = data_inputs(config, kit, found.tables, cells_dir, cell, corner, verdicts)
+    files = [proof_verdicts.path(out_dir, corner, cell),
+             proof_verdicts.constraint_path(out_dir, corner, cell)]
+    verdicts, constraint_verdicts = (proof_verdicts.read(path, cell, corner)
+                                     if path.is_file() else None for path in files)
+    inputs = data_inputs(config, kit, found.tables, cells_dir, cell, corner,
+                         [v for v in (verdicts, constraint_verdicts) if v is not None])
+    # imported here, because the proof's modules read Liberty through this package
+    from zevar.proof import points, setup_hold
     criterion = (config["proof"]["bound_share"], config["proof"]["bound_ps"])
-    decisions = decide(found.tables, verdicts, criterion)
-    decisions.update(decide_constraints(found.tables, verdicts))
+    decisions = decide(found.tables, verdicts, criterion, tuple(points.POINTS))
+    decisions.update(decide_constraints(found.tables, constraint_verdicts, criterion,
+                                        tuple(setup_hold.POINTS)))
     return _write(out_dir, cell, corner, found, inputs,
                   [decision.note for decision in decisions.values()],
                   {key: decision.write for key, decision in decisions.items()})

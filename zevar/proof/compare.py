@@ -14,11 +14,16 @@ from zevar import jobs, liberty, statistics
 from zevar import pending as pending_list
 from zevar.liberty.digest import sigma_digest
 from zevar.proof import ProofError, deck, montecarlo, paired, report, verdicts
-from zevar.proof.points import POINTS, QUANTITIES, arc_of, delay_point, grids_of, nominal_grids
+from zevar.proof.points import (POINTS, QUANTITIES, Point, arc_of, delay_point, grids_of,
+                                nominal_grids)
 from zevar.proof.verdicts import GENERATOR, error_text, figure, pending_key
 
 bound_ns = statistics.bound_ns
 passes   = statistics.passes
+
+# Largest change of a kept verdict's sigma at its point, in ns, that still
+# counts as the sigma it judged.
+SAME_NS = 1e-6
 
 
 @dataclass(frozen=True)
@@ -54,23 +59,28 @@ def sigma_pov(library, cell, pins, quantity, point):
 
 def judge(quantity, point, samples, nominal_ns, pov_ns, part, digest, key, predicted):
     # predicted is the paired prediction of the quantity at the point
+    return verdicts.Verdict(**estimate(quantity, point.name, samples, nominal_ns, pov_ns, part,
+                                       digest, key, predicted),
+                            slew_ns=point.slew_ns, load_ff=point.load_ff)
+
+
+def estimate(quantity, name, samples, nominal_ns, pov_ns, part, digest, key, predicted):
+    # the figures of a verdict that do not depend on the kind of point
     sigma = statistics.sample_sigma(samples)
     low, high = statistics.sigma_interval_factors(len(samples), part["confidence"])
     error = pov_ns - sigma
     mean = statistics.mean(samples)
     share, floor = part["bound_share"], part["bound_ps"]
-    estimate = predicted.paired_ns
+    paired_ns = predicted.paired_ns
     raw_passed = passes(pov_ns, sigma, share, floor)
-    paired_passed = passes(pov_ns, estimate, share, floor)
+    paired_passed = passes(pov_ns, paired_ns, share, floor)
     # decided on the figure as written, so that the file reads back the same
     rho_squared = figure(predicted.rho_squared)
     used = verdicts.PAIRED if rho_squared >= verdicts.PAIRED_LEAST_RHO_SQUARED \
         else verdicts.RAW
-    return verdicts.Verdict(
+    return dict(
         quantity           = quantity,
-        point              = point.name,
-        slew_ns            = point.slew_ns,
-        load_ff            = point.load_ff,
+        point              = name,
         samples            = len(samples),
         sigma_pov_ns       = pov_ns,
         sigma_mc_ns        = sigma,
@@ -89,12 +99,12 @@ def judge(quantity, point, samples, nominal_ns, pov_ns, part, digest, key, predi
         sigma_lin_draws_ns = predicted.sigma_lin_draws_ns,
         sigma_lin_kit_ns   = predicted.sigma_lin_kit_ns,
         rho_squared        = rho_squared,
-        paired_ns          = estimate,
-        paired_error_share = (pov_ns - estimate) / estimate,
-        paired_bound_ns    = bound_ns(estimate, share, floor),
+        paired_ns          = paired_ns,
+        paired_error_share = (pov_ns - paired_ns) / paired_ns,
+        paired_bound_ns    = bound_ns(paired_ns, share, floor),
         paired_passed      = paired_passed,
         used               = used,
-        sigma_used_ns      = estimate if used == verdicts.PAIRED else sigma,
+        sigma_used_ns      = paired_ns if used == verdicts.PAIRED else sigma,
         passed             = paired_passed if used == verdicts.PAIRED else raw_passed,
         sigma_digest       = digest,
         key                = key,
@@ -130,6 +140,23 @@ def keep(config, committed, cell, corner, grids, files, judged_points):
     return kept
 
 
+def changed_since(kept, current):
+    # Kept verdicts whose sigma the candidate no longer writes: current(verdict)
+    # gives the candidate's sigma at the verdict's point and its table digest.
+    changed = []
+    for verdict in kept:
+        pov, digest = current(verdict)
+        if digest != verdict.sigma_digest or abs(pov - verdict.sigma_pov_ns) > SAME_NS:
+            changed.append(verdict)
+    return changed
+
+
+def unproved_text(verdict, cell, arc, corner):
+    return (f"{cell} {arc} {verdict.quantity} at point {verdict.point} ({corner}): the "
+            f"candidate's sigma table changed since its committed verdict, so it stands "
+            f"unproved: run zevar proof --full")
+
+
 # ===========================================================================
 #  Comparison
 # ===========================================================================
@@ -142,7 +169,8 @@ def compare(config, kit, folders, cell, corner, pending_path, command="zevar pro
     library = liberty.read(montecarlo.liberty_path(folders.candidate, corner, cell))
     grids = grids_of(library, cell, pins)
     files = deck.input_files(config, kit, cell)
-    record = paired.read_record(folders.cells, corner, cell) if recorded else None
+    model = paired.delay_model(paired.read_record(folders.cells, corner, cell)) \
+        if recorded else None
     judged = []
     for name, simulated in sorted(recorded.items()):
         # point from today's grid, against the one simulated
@@ -159,14 +187,17 @@ def compare(config, kit, folders, cell, corner, pending_path, command="zevar pro
             raise ProofError(f"the Monte Carlo of point {name} ran on other inputs than the "
                              f"files and settings of today: run zevar proof")
         key = verdicts.key(inputs, criterion(config))
-        terms = paired.terms(kit, config["section_mismatch"], record, simulated)
+        terms = paired.terms(kit, config["section_mismatch"], model, simulated)
         for quantity in QUANTITIES:
             pov, digest = sigma_pov(library, cell, pins, quantity, point)
-            predicted = paired.prediction(quantity, point, record, terms, simulated)
+            predicted = paired.prediction(quantity, point.name, (point.slew_ns, point.load_ff),
+                                          model, terms, simulated)
             judged.append(judge(quantity, point, simulated.samples[quantity],
                                 simulated.nominal[quantity], pov, part, digest, key,
                                 predicted))
     kept = keep(config, folders.committed, cell, corner, grids, files, set(recorded))
+    changed = changed_since(kept, lambda v: sigma_pov(library, cell, pins, v.quantity,
+                                                      Point(v.point, v.slew_ns, v.load_ff)))
     every = sorted(judged + kept, key=order)
     for name in POINTS:
         if not any(verdict.point == name for verdict in every):
@@ -178,7 +209,7 @@ def compare(config, kit, folders, cell, corner, pending_path, command="zevar pro
     # list cannot be read, so that a miss leaves its group out all the same.
     misses = [v for v in every if not v.passed]
     try:
-        listed, failure = _listed(misses, corner, cell, arc, pending_path), None
+        listed, failure = listed_misses(misses, corner, cell, arc, pending_path), None
     except pending_list.PendingError as error:
         listed, failure = set(), error
     record = {"generator": GENERATOR, "cell": cell, "corner": corner, "arc": arc,
@@ -196,11 +227,11 @@ def compare(config, kit, folders, cell, corner, pending_path, command="zevar pro
             print(f"proof miss listed in {pending_path}: {key} "
                   f"{error_text(miss.used_error_share)}", flush=True)
         else:
-            unlisted.append(_describe(miss, cell, arc, corner, key))
-    return unlisted
+            unlisted.append(describe_miss(miss, cell, arc, corner, key))
+    return unlisted + [unproved_text(v, cell, arc, corner) for v in changed]
 
 
-def _listed(misses, corner, cell, arc, pending_path):
+def listed_misses(misses, corner, cell, arc, pending_path):
     # A miss stands only where the list names it with its measured error.
     if not misses:
         return set()
@@ -214,7 +245,7 @@ def _listed(misses, corner, cell, arc, pending_path):
     return listed
 
 
-def _describe(verdict, cell, arc, corner, key):
+def describe_miss(verdict, cell, arc, corner, key):
     if verdict.used == verdicts.PAIRED:
         estimate = f"the paired estimate {verdict.paired_ns * 1e3:.3f} ps"
         bound = verdict.paired_bound_ns

@@ -148,7 +148,7 @@ def read_draws(values, vectors):
 #  Files read
 # ===========================================================================
 
-def _sha256(path):
+def file_sha256(path):
     return hashlib.sha256(Path(path).read_bytes()).hexdigest()
 
 
@@ -168,10 +168,11 @@ def input_files(config, kit, cell):
     for section in (config["section_mismatch"], config["section_nominal"]):
         models.update(section_files(kit, section))
     return {
-        "netlist": {netlist.name: _sha256(netlist)},
-        "bench":   {p.relative_to(SOURCE_ROOT).as_posix(): _sha256(p) for p in bench_files()},
-        "judging": {f"{p.parent.name}/{p.name}": _sha256(p) for p in judging_files()},
-        "kit":     {f"{kit.name}:{p.relative_to(root).as_posix()}": _sha256(p)
+        "netlist": {netlist.name: file_sha256(netlist)},
+        "bench":   {p.relative_to(SOURCE_ROOT).as_posix(): file_sha256(p)
+                    for p in bench_files()},
+        "judging": {f"{p.parent.name}/{p.name}": file_sha256(p) for p in judging_files()},
+        "kit":     {f"{kit.name}:{p.relative_to(root).as_posix()}": file_sha256(p)
                     for p in sorted(models)},
         "ngspice": ngspice_version(),
     }

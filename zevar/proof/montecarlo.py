@@ -176,7 +176,7 @@ def read(path, cell, corner, arc, part):
                                  f"{part['decks']} of {part['copies']}")
             nominal = {q: float(entry["nominal"][q]) for q in QUANTITIES}
             point = Point(name, float(entry["slew_ns"]), float(entry["load_ff"]))
-            draws, nominal_draws, geometry = _draws(entry, path, name, part)
+            draws, nominal_draws, geometry = check_draws(entry, path, name, part)
             points[name] = Simulated(point, samples, nominal, str(entry["inputs"]), draws,
                                      nominal_draws, geometry)
     except (KeyError, TypeError, ValueError, AttributeError, json.JSONDecodeError) as error:
@@ -189,7 +189,7 @@ def read(path, cell, corner, arc, part):
     return points
 
 
-def _draws(entry, path, name, part):
+def check_draws(entry, path, name, part):
     # The same transistors and kit parameters in every deck and in the
     # nominal deck, a value for every copy, and a size for every transistor.
     nominal = {transistor: {target: float(value) for target, value in targets.items()}

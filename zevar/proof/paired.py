@@ -28,6 +28,17 @@ class Term:
 
 
 @dataclass(frozen=True)
+class Model:
+    # the kept pairs of one arc and their sensitivity tables
+    cell:          str
+    pairs:         list
+    sensitivities: dict          # quantity -> [pair][index 1][index 2] in ns
+    axis_1:        np.ndarray    # input slew, or the clock's slew of a constraint
+    axis_2:        np.ndarray    # output load, or the data's slew
+    screening:     dict
+
+
+@dataclass(frozen=True)
 class Prediction:
     predicted:          np.ndarray   # t_nom + sum of s dp, one value a copy, in ns
     sigma_fit_ns:       float
@@ -55,16 +66,33 @@ def kit_draw(kit, section, device, handle):
     return found[0] if found else None
 
 
-def terms(kit, section, record, simulated):
-    # One term a kept pair. Every kit draw read back must stand for a kept
-    # pair or for one that the screening dropped, whose share it bounds.
+def delay_model(record):
     try:
         record.require("pairs", "sensitivities", "screening", "slews_ns", "loads_ff")
     except cell_record.RecordError as error:
         raise ProofError(f"the paired prediction needs more of the cell record: "
                          f"{error}") from error
+    return Model(record.cell, record.pairs, record.sensitivities, record.slews_ns,
+                 record.loads_ff, record.screening)
+
+
+def constraint_model(record):
+    try:
+        record.require("constraint_pairs", "constraint_sensitivities", "constraint_screening",
+                       "constraint_related_ns", "constraint_constrained_ns")
+    except cell_record.RecordError as error:
+        raise ProofError(f"the paired prediction of a constraint needs more of the cell "
+                         f"record: {error}") from error
+    return Model(record.cell, record.constraint_pairs, record.constraint_sensitivities,
+                 record.constraint_related_ns, record.constraint_constrained_ns,
+                 record.constraint_screening)
+
+
+def terms(kit, section, model, simulated):
+    # One term a kept pair. Every kit draw read back must stand for a kept
+    # pair or for one that the screening dropped, whose share it bounds.
     found = []
-    for index, pair in enumerate(record.pairs):
+    for index, pair in enumerate(model.pairs):
         draw = kit_draw(kit, section, pair.device, pair.handle)
         if draw is None:
             found.append(Term(pair.name, pair.transistor, None, pair.sigma, 0.0, index))
@@ -78,9 +106,9 @@ def terms(kit, section, record, simulated):
         found.append(Term(pair.name, pair.transistor, draw.target, pair.sigma, sigma, index))
     kept = {term.pair for term in found}
     try:
-        screened = {str(entry["name"]) for entry in record.screening["pairs"]}
+        screened = {str(entry["name"]) for entry in model.screening["pairs"]}
     except (KeyError, TypeError) as error:
-        raise ProofError(f"the screening of {record.cell} lists no pairs ({error})") from error
+        raise ProofError(f"the screening of {model.cell} lists no pairs ({error})") from error
     for transistor, targets in simulated.draws.items():
         for target in targets:
             name = pair_name(transistor, target)
@@ -90,15 +118,15 @@ def terms(kit, section, record, simulated):
     return found
 
 
-def screened_share(record, quantity):
+def screened_share(model, quantity):
     # share of variance the screening dropped, at its worst grid corner
     try:
-        share = float(record.screening["dropped_share"][quantity])
+        share = float(model.screening["dropped_share"][quantity])
     except (KeyError, TypeError, ValueError) as error:
-        raise ProofError(f"the screening of {record.cell} gives no dropped share of "
+        raise ProofError(f"the screening of {model.cell} gives no dropped share of "
                          f"{quantity} ({error})") from error
     if not 0.0 <= share <= 1.0:
-        raise ProofError(f"the screening of {record.cell} drops a share of {share} of "
+        raise ProofError(f"the screening of {model.cell} drops a share of {share} of "
                          f"{quantity}")
     return share
 
@@ -107,11 +135,10 @@ def screened_share(record, quantity):
 #  Prediction
 # ===========================================================================
 
-def sensitivities_at(record, quantity, point):
+def sensitivities_at(model, quantity, at):
     # each kept pair's sensitivity at the point, bilinear on the simulated grid
-    tables = record.sensitivities[quantity]
-    return np.array([interpolate.bilinear(record.slews_ns, record.loads_ff, table,
-                                          point.slew_ns, point.load_ff)
+    tables = model.sensitivities[quantity]
+    return np.array([interpolate.bilinear(model.axis_1, model.axis_2, table, *at)
                      for table in tables])
 
 
@@ -135,14 +162,15 @@ def root_sum_square(values):
     return math.sqrt(float(np.sum(np.square(values))))
 
 
-def prediction(quantity, point, record, found, simulated):
-    sensitivities = sensitivities_at(record, quantity, point)
+def prediction(quantity, name, at, model, found, simulated):
+    # at holds the point's two index values, name its name
+    sensitivities = sensitivities_at(model, quantity, at)
     predicted = predict(simulated.nominal[quantity], sensitivities, found, simulated)
     samples = np.asarray(simulated.samples[quantity], dtype=float)
     sigma_mc = statistics.sample_sigma(samples)
     sigma_draws = statistics.sample_sigma(predicted)
     if not sigma_draws > 0:
-        raise ProofError(f"the linear prediction of {quantity} at point {point.name} does not "
+        raise ProofError(f"the linear prediction of {quantity} at point {name} does not "
                          f"move over the copies")
     centred = (samples - samples.mean(), predicted - predicted.mean())
     rho = float(np.sum(centred[0] * centred[1])

@@ -56,8 +56,8 @@ def _share(value):
 
 def screened_shares(cells_dir, corner, cell):
     # share of variance that the screening dropped, by quantity
-    found = paired.read_record(cells_dir, corner, cell)
-    return {q: paired.screened_share(found, q) for q in QUANTITIES}
+    model = paired.delay_model(paired.read_record(cells_dir, corner, cell))
+    return {q: paired.screened_share(model, q) for q in QUANTITIES}
 
 
 def undrawn_share(cells_dir, corner, cell):

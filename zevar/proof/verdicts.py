@@ -11,8 +11,9 @@ from pathlib import Path
 
 from zevar import jobs
 
-GENERATOR = "zevar proof (zevar.proof)"
-SUFFIX    = ".verdicts.json"
+GENERATOR         = "zevar proof (zevar.proof)"
+SUFFIX            = ".verdicts.json"
+CONSTRAINT_SUFFIX = ".constraint_verdicts.json"
 
 # Which Monte Carlo sigma decides a verdict. The paired estimate decides
 # where the linear prediction follows the copies closely enough that its
@@ -37,11 +38,9 @@ class VerdictsError(RuntimeError):
 
 
 @dataclass(frozen=True)
-class Verdict:
+class Estimate:
     quantity:           str
     point:              str
-    slew_ns:            float
-    load_ff:            float
     samples:            int
     sigma_pov_ns:       float
     # raw sample sigma and its verdict
@@ -84,6 +83,20 @@ class Verdict:
 
 
 @dataclass(frozen=True)
+class Verdict(Estimate):
+    # a delay or slew at an input slew and output load
+    slew_ns:            float
+    load_ff:            float
+
+
+@dataclass(frozen=True)
+class ConstraintVerdict(Estimate):
+    # a setup or hold at the clock's and the data's slew
+    related_ns:         float
+    constrained_ns:     float
+
+
+@dataclass(frozen=True)
 class Verdicts:
     path:     Path
     digest:   str              # sha256 of the file as read
@@ -95,6 +108,20 @@ class Verdicts:
 
 def path(folder, corner, cell):
     return Path(folder) / corner / f"{cell}{SUFFIX}"
+
+
+def constraint_path(folder, corner, cell):
+    return Path(folder) / corner / f"{cell}{CONSTRAINT_SUFFIX}"
+
+
+def kind_of(file_path):
+    # the verdict type that a file holds, from its name
+    name = Path(file_path).name
+    if name.endswith(CONSTRAINT_SUFFIX):
+        return ConstraintVerdict
+    if name.endswith(SUFFIX):
+        return Verdict
+    raise VerdictsError(f"{file_path} is not named as a verdicts file")
 
 
 def pending_key(corner, cell, arc, quantity, point):
@@ -125,7 +152,7 @@ def file_text(cell, corner, arc, verdicts):
     entries = []
     for verdict in verdicts:
         entry = asdict(verdict)
-        for item in fields(Verdict):
+        for item in fields(verdict):
             if item.type is float:
                 entry[item.name] = figure(entry[item.name])
         entry["interval_ns"] = [figure(v) for v in verdict.interval_ns]
@@ -170,22 +197,22 @@ def _field(value, kind, name):
     return value
 
 
-def _verdict(entry, number, where):
-    names = [item.name for item in fields(Verdict)]
+def _verdict(entry, number, where, kind):
+    names = [item.name for item in fields(kind)]
     if not isinstance(entry, dict):
         raise VerdictsError(f"{where}: verdict {number} is not a table of fields")
     extra = sorted(set(entry) - set(names))
     if extra:
         raise VerdictsError(f"{where}: verdict {number} holds unknown fields {extra}")
     values = {}
-    for item in fields(Verdict):
+    for item in fields(kind):
         if item.name not in entry:
             raise VerdictsError(f"{where}: verdict {number} lacks {item.name}")
         try:
             values[item.name] = _field(entry[item.name], item.type, item.name)
         except ValueError as error:
             raise VerdictsError(f"{where}: verdict {number} garbles {error}") from error
-    verdict = Verdict(**values)
+    verdict = kind(**values)
     _check_used(verdict, number, where)
     return verdict
 
@@ -204,9 +231,11 @@ def _check_used(verdict, number, where):
 
 
 def read(path, cell, corner):
+    # The file's name says whether it holds delay or constraint verdicts.
     path = Path(path)
     if not path.is_file():
         raise VerdictsError(f"verdicts file {path} is missing")
+    kind = kind_of(path)
     data = path.read_bytes()
     try:
         record = json.loads(data)
@@ -219,7 +248,8 @@ def read(path, cell, corner):
                             f"not of {cell} at {corner}")
     if not isinstance(entries, list) or not all(isinstance(n, str) for n in named):
         raise VerdictsError(f"verdicts file {path} cannot be read: no list of verdicts")
-    verdicts = tuple(_verdict(entry, number, path) for number, entry in enumerate(entries))
+    verdicts = tuple(_verdict(entry, number, path, kind)
+                     for number, entry in enumerate(entries))
     seen = set()
     for verdict in verdicts:
         if (verdict.quantity, verdict.point) in seen:

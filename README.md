@@ -27,15 +27,18 @@ stages that this release builds.
 | devices | `zevar devices`, `zevar devices-check`, `make devices-check` | build/models/DEVICE.toml, reports/device_fit.md, reports/device_checks.md at the three CI geometries, reports/device_checks_full.md at every held-out geometry with pfet_01v8 |
 | cells | `zevar cells`, `zevar propagate` | build/cells/CORNER/CELL.json and CELL.sigma.json |
 | liberty | `zevar liberty` | build/candidate/CORNER/CELL.lib with every sigma group, build/liberty/CORNER/CELL.lib with the proved ones |
-| proof | `zevar proof`, `zevar proof-compare`, `zevar verdicts-check` | build/liberty/CORNER/CELL.verdicts.json, build/proof/CORNER/CELL.montecarlo.json, reports/proof_CORNER.md |
+| proof | `zevar proof`, `zevar proof-compare`, `zevar verdicts-check` | build/liberty/CORNER/CELL.verdicts.json and CELL.constraint_verdicts.json, build/proof/CORNER/CELL.montecarlo.json and CELL.constraint_montecarlo.json, reports/proof_CORNER.md, reports/proof_setup_hold_CORNER.md |
 | use | `make use` | build/use/CORNER/, the register design mapped by Yosys and timed by OpenSTA |
 
-The proof reads the candidate Liberty and writes a verdicts file beside the
-library proper. A sigma group enters the library proper only where a verdict
-has passed its present values at every point. Each verdict is keyed by a
-digest of its Monte Carlo inputs (netlist, bench, kit files, seeds, point,
-criterion and rule), and `zevar verdicts-check` fails on a committed verdict
-whose key no longer matches the files on disk.
+The proof reads the candidate Liberty and writes two verdicts files beside
+the library proper, one for the clock-to-Q arc and one for setup and hold. A
+sigma group enters the library proper only where a verdict has passed its
+present values at every point. Each verdict is keyed by a digest of its
+Monte Carlo inputs (netlist, bench, kit files, seeds, point, criterion and
+rule), and `zevar verdicts-check` fails on a committed verdict whose key no
+longer matches the files on disk. CI simulates clock-to-Q at point A. Point
+B and both setup and hold points run in `make proof` (about 25 minutes on
+eight cores), and CI keeps their committed verdicts while their keys match.
 
 The code is laid out by stage in the packages zevar.kit, zevar.devices,
 zevar.cells, zevar.liberty, zevar.proof and zevar.use. Each measurement of
@@ -61,7 +64,7 @@ generated and by what.
 This release characterises sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80 (typical
 process, 1.80 V, 25 °C): clock rise to Q rise and fall, with nominal delay and
 transition tables and their sigma proved at two unseen points, D setup and
-hold to CLK rise with their sigma in the candidate Liberty, the CLK minimum
+hold to CLK rise with their sigma proved at two unseen points, the CLK minimum
 pulse width high and low, leakage in each of eight states, the internal
 energy of each pin, and the capacitance of CLK and D. The devices are
 nfet_01v8, pfet_01v8_hvt and special_nfet_01v8 at 25 °C, with pfet_01v8 in
@@ -71,8 +74,7 @@ OpenSTA 3.1 looks up constraint sigma under the misspelled group names
 ocv_sigma_rise_constraiint and ocv_sigma_fall_constraiint, so it reads this
 Liberty's constraint sigma without a warning and does not apply it. The
 Liberty keeps Liberty's own names, ocv_sigma_rise_constraint and
-ocv_sigma_fall_constraint. Until the constraint proof passes them, the
-constraint sigma stands in the candidate Liberty only. Every cell, arc,
+ocv_sigma_fall_constraint. Every cell, arc,
 corner and study of the plan that is not built yet stands in signoff/pending
 with its reason, and `make pending` prints that list.
 
