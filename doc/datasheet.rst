@@ -8,14 +8,15 @@ Zevar datasheet
 This release holds one library, sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80
 (typical process, 1.80 V, 25 °C), at
 liberty/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.lib. It carries the nominal
-clock-to-Q delay and transition tables of CLK rise to Q rise and fall, their
-LVF sigma, the capacitance of CLK and D and the max_capacitance of Q. Every
-figure below comes from ``make run`` followed by ``zevar publish`` at commit
+clock-to-Q delay and transition tables of CLK rise to Q rise and fall and
+the setup and hold tables of D to CLK rise, each with its LVF sigma, the CLK
+minimum pulse width, the leakage of each state, the internal energy of each
+pin, the capacitance of CLK and D and the max_capacitance of Q. Every figure
+below comes from ``make run`` followed by ``zevar publish`` at commit
 682c786, unless its sentence names another run.
 
 The cell is simulated on the C-only extraction of the kit's layout, as
-section 7 of the Zevar method explains. Setup, hold, pulse width, leakage
-and internal power follow in release 3 and stand in signoff/pending.
+section 7 of the Zevar method explains.
 
 2. Device models
 ================
@@ -121,8 +122,8 @@ delay variance at slow clock edges.
 Table 5 gives the constraints, the minimum pulse widths and the leakage at
 the fastest edges, read from the Liberty that ``make run`` and
 ``zevar publish`` wrote at commit 1786147. The setup and hold tables are 3x3
-in clock and data slew (0.01, 0.5 and 1.5 ns). Their sigma stands in the
-candidate Liberty only, because the constraint proof is not built yet.
+in clock and data slew (0.01, 0.5 and 1.5 ns), and their sigma tables 5x5 on
+the midpoints. The sigma is proved at two points in section 4.2.
 
 .. table:: Table 5. Constraints, pulse widths and leakage with 0.01 ns edges
 
@@ -140,6 +141,9 @@ candidate Liberty only, because the constraint proof is not built yet.
 
 4. Proof
 ========
+
+4.1 Clock to Q
+--------------
 
 Table 6 gives the proof at point A, slew 0.035 ns and load 31.61 fF, from
 reports/proof_tt_025C_1v80.md (``make run`` at commit d69a0c7, the first
@@ -161,7 +165,40 @@ interval is its 95 % interval.
 Every sigma_POV lies inside the 95 % interval of its Monte Carlo sigma, with
 ratios of 0.936 to 1.026. Every sigma at point A lies above 5 ps, so the
 1 ps floor of the criterion decides no row there. Point B, in the last
-interval, comes in release 2.
+interval of the table, passes too, and reports/proof_tt_025C_1v80.md gives
+both points with their paired estimates.
+
+4.2 Setup and hold
+------------------
+
+Table 7 gives the proof of setup and hold at constraint point A (CLK slew
+0.35 ns, D slew 0.13 ns) and point B (1.2 ns and 1.35 ns, in the last
+interval of both axes), from reports/proof_setup_hold_tt_025C_1v80.md
+(``zevar proof --full`` at commit 350c178). The verdict uses the paired
+estimate of the same 200-sample Monte Carlo, since rho² lies between 0.996
+and 0.999 on every row.
+
+.. table:: Table 7. Setup and hold proof, sigma in ps
+
+   ==========  =====  =========  ========  =======  ======
+   Quantity    Point  sigma_POV  Paired    Error    Result
+   ==========  =====  =========  ========  =======  ======
+   setup_rise  A      22.445     21.446    +4.7 %   pass
+   setup_fall  A      22.176     21.665    +2.4 %   pass
+   hold_rise   A      20.844     20.616    +1.1 %   pass
+   hold_fall   A      18.659     18.595    +0.3 %   pass
+   setup_rise  B      90.749     94.937    -4.4 %   pass
+   setup_fall  B      65.498     68.620    -4.5 %   pass
+   hold_rise   B      87.032     91.181    -4.5 %   pass
+   hold_fall   B      58.200     59.747    -2.6 %   pass
+   ==========  =====  =========  ========  =======  ======
+
+At point B the raw sample sigma lies 9.0 to 11.5 % above sigma_POV, outside
+its interval, while the paired estimate lies 2.6 to 4.5 % above it. The
+report gives both with the budget of each row. The constraint sigma is
+written as ocv_sigma_rise_constraint and ocv_sigma_fall_constraint, which
+OpenSTA 3.1 reads without applying, because it looks them up under the
+misspelled names ocv_sigma_rise_constraiint and ocv_sigma_fall_constraiint.
 
 5. Agreement with ngspice and the kit
 =====================================

@@ -366,11 +366,32 @@ halved until two successive steps agree within 2 %, or until the change of
 the constraint over the step is below the criterion's noise, and the
 derivative is then scaled to the full sigma. The bound that the accepted
 steps can put on sigma is recorded with each table. One grid point is
-checked against a full search with the step applied. The sigma tables are
-5x5 on the arithmetic midpoints, written as ocv_sigma_rise_constraint and
-ocv_sigma_fall_constraint in the setup_rising and hold_rising groups of
-pin D. The library proper writes them only with a passing proof, and the
-constraint proof is not built yet, so only the candidate holds them.
+checked against a full search with the step applied.
+
+A step that moves the constraint far past the nominal offset spoils the
+capture there, because the push-out criterion of a hold turns into a
+violation within a few picoseconds. The step is then quartered, and a
+derivative from a step of a few hundredths of a sigma settles only within
+the criterion's noise, which at such a step is a large share of the
+derivative. Where a derivative of a term of at least 1 ps settled only
+within that noise at a reduced step, the pair is stepped again from the
+full sigma with the data offset moved by the estimate, so that each end
+keeps its capture. One Newton step on g from the moved offset,
+s = s_moved - g/(∂g/∂s), gives the constraint at each end, and their
+central difference is halved until it settles as before. The result
+replaces the first where its accepted change is the smaller. The pair is
+restored to its nominal value even when a run of this second pass fails.
+In ``zevar cells`` on the sources of commit 350c178 the second pass took the
+constraint sensitivities from 3,648 to 4,194 transients and the bound of the
+accepted steps from 8.5 % to 1.5 % for hold_rise, with 2.3 % for
+setup_rise, 1.5 % for setup_fall and 2.9 % for hold_fall. At CLK 0.5 ns and
+D 1.5 ns it moved the term of X22 Vfb in hold_rise from 86.2 ps, taken at a
+step of 1/512 of a sigma, to 73.0 ps.
+
+The sigma tables are 5x5 on the arithmetic midpoints, written as
+ocv_sigma_rise_constraint and ocv_sigma_fall_constraint in the setup_rising
+and hold_rising groups of pin D. The library proper writes them only with a
+passing proof at both constraint points (section 5.7).
 
 3.4 Pulse width, leakage and internal power
 -------------------------------------------
@@ -409,20 +430,23 @@ table. Each sigma group carries ``sigma_type : early_and_late``.
 
 .. table:: Table 12. Sigma groups
 
-   =================  ===========================
-   Nominal table      Sigma group
-   =================  ===========================
-   cell_rise          ocv_sigma_cell_rise
-   cell_fall          ocv_sigma_cell_fall
-   rise_transition    ocv_sigma_rise_transition
-   fall_transition    ocv_sigma_fall_transition
-   =================  ===========================
+   =================  ===========================  =====================================
+   Nominal table      Sigma group                  Timing groups
+   =================  ===========================  =====================================
+   cell_rise          ocv_sigma_cell_rise          rising_edge of Q from CLK
+   cell_fall          ocv_sigma_cell_fall          rising_edge of Q from CLK
+   rise_transition    ocv_sigma_rise_transition    rising_edge of Q from CLK
+   fall_transition    ocv_sigma_fall_transition    rising_edge of Q from CLK
+   rise_constraint    ocv_sigma_rise_constraint    setup_rising and hold_rising of D
+   fall_constraint    ocv_sigma_fall_constraint    setup_rising and hold_rising of D
+   =================  ===========================  =====================================
 
 OpenSTA 3.1 looks up constraint sigma under the misspelled group names
 ocv_sigma_rise_constraiint and ocv_sigma_fall_constraiint, so it reads a
 correctly named constraint sigma without a warning and does not apply it.
 Zevar keeps Liberty's own names, ocv_sigma_rise_constraint and
-ocv_sigma_fall_constraint, in the candidate Liberty.
+ocv_sigma_fall_constraint. Pin D holds two timing groups from CLK, so the
+project's reader picks a constraint table by its timing_type.
 
 5. Proof
 ========
@@ -630,7 +654,84 @@ the candidate's, byte for byte.
 A miss leaves that quantity's sigma out of the Liberty. ``zevar proof`` and
 ``zevar proof-compare`` fail on a miss unless signoff/pending lists the
 quantity under its key with the error of the verdict used, and a
-device-check miss is held to the same rule by ``zevar devices-check``.
+device-check miss is held to the same rule by ``zevar devices-check``. They
+also fail where a verdict kept from the committed file judged another sigma
+table than the candidate now holds, because that sigma stands unproved, and
+the delay misses are printed before any failure of the constraint proof.
+
+5.7 Setup and hold
+------------------
+
+The constraint proof runs the same 200 samples, 8 decks of 25 copies with
+seeds derived from the cell, the arc D_setup_hold_CLK_rise, the corner, the
+point and the deck. Each copy of a deck has its own data source and the
+copies share the clock, so that one transient tests every copy at its own
+offset. Each copy's constraint is found by the regula falsi of section 3.3
+on the push-out criterion, against that copy's own relaxed delay, and all
+copies narrow in the same transients. A copy's bracket is centred on the
+nominal constraint at the point, which one copy of the nominal section
+finds from the cell stage's brackets, and its half width is 20 ps plus
+40 ps for each nanosecond of the clock's and the data's slew together. A
+bracket is grown by its width where an end lies on the wrong side, at most
+four times, and every bracket closes to 0.05 ps within 30 transients. The
+deck's time grid is the cell stage's, fine around the expected Q edge of
+every copy from that copy's own relaxed run, because at slow clocks the
+copies' edges spread by more than one window. A copy whose edge at its
+constraint falls off its window fails the deck. The kit's draws are read
+back before the first transient and after the last, and the deck fails
+unless they agree.
+
+Table 17 gives the constraint points. Both lie off the 3x3 grid and off the
+5x5 refined grid in both axes by at least a tenth of an interval, and point
+B lies in the last interval of both axes. They run in ``make proof`` only.
+In ``zevar proof --full`` on the sources of commit 350c178 the 16 decks took
+1,371 s on eight workers, with 27 to 35 transients a deck, about 3 hours of
+one core. CI keeps their committed verdicts while
+their keys match, and ``zevar verdicts-check`` fails on a stale one.
+
+.. table:: Table 17. Constraint points
+
+   =====  =============  ===========
+   Point  CLK slew (ns)  D slew (ns)
+   =====  =============  ===========
+   A      0.35           0.13
+   B      1.2            1.35
+   =====  =============  ===========
+
+The sigma is read from the candidate's 5x5 tables, bilinear in the related
+and constrained pin transitions, and judged by the rule of section 5.2 with
+the paired estimate of section 5.3, whose prediction takes the constraint
+sensitivities of the cell record at the point. Table 18 gives the result,
+from reports/proof_setup_hold_tt_025C_1v80.md.
+
+.. table:: Table 18. Setup and hold proof of dfxtp_1 at tt_025C_1v80, sigma in ps
+
+   ==========  =====  =========  ========  =================  =========  =====  ======  ============
+   Quantity    Point  sigma_POV  sigma_MC  Interval           Raw error  rho²   Paired  Paired error
+   ==========  =====  =========  ========  =================  =========  =====  ======  ============
+   setup_rise  A      22.445     21.913    19.955 to 24.300   +2.4 %     0.998  21.446  +4.7 %
+   setup_fall  A      22.176     21.624    19.692 to 23.979   +2.6 %     0.999  21.665  +2.4 %
+   hold_rise   A      20.844     21.247    19.349 to 23.562   -1.9 %     0.998  20.616  +1.1 %
+   hold_fall   A      18.659     19.044    17.342 to 21.118   -2.0 %     0.998  18.595  +0.3 %
+   setup_rise  B      90.749     100.605   91.617 to 111.563  -9.8 %     0.999  94.937  -4.4 %
+   setup_fall  B      65.498     73.997    67.386 to 82.057   -11.5 %    0.998  68.620  -4.5 %
+   hold_rise   B      87.032     96.194    87.600 to 106.672  -9.5 %     0.999  91.181  -4.5 %
+   hold_fall   B      58.200     63.991    58.274 to 70.961   -9.0 %     0.996  59.747  -2.6 %
+   ==========  =====  =========  ========  =================  =========  =====  ======  ============
+
+Every row uses the paired verdict and passes. At point B the raw errors lie
+between -9.0 and -11.5 %, so the raw verdict of setup_fall misses and the
+ratio sigma_POV / sigma_MC of all four rows lies under the interval, each a
+finding of the report. The paired errors there are -2.6 to -4.5 %, and the
+budget of the report puts -3.6 to -4.1 % of them on the device fit, the
+fitted variances against the kit's, as for the delays. The copies' own
+draws give the linear prediction a sigma 6 to 8 % above its sigma under the
+kit's exact variances at point B, a sampling excess that the paired
+estimate takes out. At point A the copies' sigma lies 1.0 to 5.4 % under
+that of their linear prediction (the linearisation factor), the largest
+departure from linearity of any row of the proof. A test sets two copies
+of the nominal section in one deck at the grid point 0.5 ns by 0.5 ns and
+finds each constraint of the cell stage's tables within 0.1 ps.
 
 6. Sign-off and the pending list
 ================================

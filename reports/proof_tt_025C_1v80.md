@@ -21,18 +21,18 @@ Table 1 gives the points. Load indexes count from zero on the cell's simulated g
 
 ## 3. Results
 
-Table 2 gives sigma_POV against the raw and the paired Monte Carlo estimate for sky130_fd_sc_hd__dfxtp_1, made by `zevar proof` at commit 1786147.
+Table 2 gives sigma_POV against the raw and the paired Monte Carlo estimate for sky130_fd_sc_hd__dfxtp_1, made by `zevar proof --full` at commit 350c178.
 
-| Arc        | Quantity        | Point | sigma_POV (ps) | sigma_MC (ps) | Interval (ps)    | Raw error | Raw  | sigma_lin,draws (ps) | sigma_lin,kit (ps) | rho²  | Paired (ps) | Paired error | Paired | Used   | Result                                 |
-| ---------- | --------------- | ----- | -------------- | ------------- | ---------------- | --------- | ---- | -------------------- | ------------------ | ----- | ----------- | ------------ | ------ | ------ | -------------------------------------- |
-| CLK_rise_Q | cell_rise       | A     | 10.451         | 10.799        | 9.834 to 11.975  | -3.2 %    | pass | 10.804               | 10.613             | 0.997 | 10.609      | -1.5 %       | pass   | paired | pass                                   |
-| CLK_rise_Q | cell_fall       | A     | 8.736          | 9.228         | 8.404 to 10.234  | -5.3 %    | pass | 9.178                | 8.943              | 0.996 | 8.992       | -2.9 %       | pass   | paired | pass                                   |
-| CLK_rise_Q | rise_transition | A     | 7.652          | 7.461         | 6.795 to 8.274   | +2.6 %    | pass | 7.499                | 7.712              | 0.999 | 7.674       | -0.3 %       | pass   | paired | pass                                   |
-| CLK_rise_Q | fall_transition | A     | 5.764          | 6.160         | 5.609 to 6.831   | -6.4 %    | pass | 6.112                | 5.932              | 0.996 | 5.978       | -3.6 %       | pass   | paired | pass                                   |
-| CLK_rise_Q | cell_rise       | B     | 66.512         | 67.329        | 61.314 to 74.663 | -1.2 %    | pass | 67.097               | 68.915             | 0.999 | 69.154      | -3.8 %       | pass   | paired | pass, kept from the committed verdicts |
-| CLK_rise_Q | cell_fall       | B     | 64.696         | 68.185        | 62.093 to 75.612 | -5.1 %    | pass | 67.774               | 67.258             | 0.999 | 67.666      | -4.4 %       | pass   | paired | pass, kept from the committed verdicts |
-| CLK_rise_Q | rise_transition | B     | 28.123         | 30.569        | 27.838 to 33.899 | -8.0 %    | pass | 30.701               | 28.343             | 0.998 | 28.221      | -0.3 %       | pass   | paired | pass, kept from the committed verdicts |
-| CLK_rise_Q | fall_transition | B     | 21.697         | 22.124        | 20.147 to 24.534 | -1.9 %    | pass | 21.882               | 22.329             | 0.996 | 22.576      | -3.9 %       | pass   | paired | pass, kept from the committed verdicts |
+| Arc        | Quantity        | Point | sigma_POV (ps) | sigma_MC (ps) | Interval (ps)    | Raw error | Raw  | sigma_lin,draws (ps) | sigma_lin,kit (ps) | rho²  | Paired (ps) | Paired error | Paired | Used   | Result |
+| ---------- | --------------- | ----- | -------------- | ------------- | ---------------- | --------- | ---- | -------------------- | ------------------ | ----- | ----------- | ------------ | ------ | ------ | ------ |
+| CLK_rise_Q | cell_rise       | A     | 10.451         | 10.799        | 9.834 to 11.975  | -3.2 %    | pass | 10.804               | 10.613             | 0.997 | 10.609      | -1.5 %       | pass   | paired | pass   |
+| CLK_rise_Q | cell_fall       | A     | 8.736          | 9.228         | 8.404 to 10.234  | -5.3 %    | pass | 9.178                | 8.943              | 0.996 | 8.992       | -2.9 %       | pass   | paired | pass   |
+| CLK_rise_Q | rise_transition | A     | 7.652          | 7.461         | 6.795 to 8.274   | +2.6 %    | pass | 7.499                | 7.712              | 0.999 | 7.674       | -0.3 %       | pass   | paired | pass   |
+| CLK_rise_Q | fall_transition | A     | 5.764          | 6.160         | 5.609 to 6.831   | -6.4 %    | pass | 6.112                | 5.932              | 0.996 | 5.978       | -3.6 %       | pass   | paired | pass   |
+| CLK_rise_Q | cell_rise       | B     | 66.512         | 67.329        | 61.314 to 74.663 | -1.2 %    | pass | 67.097               | 68.915             | 0.999 | 69.154      | -3.8 %       | pass   | paired | pass   |
+| CLK_rise_Q | cell_fall       | B     | 64.696         | 68.185        | 62.093 to 75.612 | -5.1 %    | pass | 67.774               | 67.258             | 0.999 | 67.666      | -4.4 %       | pass   | paired | pass   |
+| CLK_rise_Q | rise_transition | B     | 28.123         | 30.569        | 27.838 to 33.899 | -8.0 %    | pass | 30.701               | 28.343             | 0.998 | 28.221      | -0.3 %       | pass   | paired | pass   |
+| CLK_rise_Q | fall_transition | B     | 21.697         | 22.124        | 20.147 to 24.534 | -1.9 %    | pass | 21.882               | 22.329             | 0.996 | 22.576      | -3.9 %       | pass   | paired | pass   |
 
 Table 3 gives the place of each point and the moments of the Monte Carlo.
 
