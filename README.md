@@ -156,7 +156,8 @@ with sta/use.tcl. It fails unless every register maps onto a Zevar cell with
 no Yosys warning. It fails too unless the clock-to-Q mean and sigma of the
 flip-flop that drives the output equal Zevar's tables, interpolated by hand
 at the clock slew and load of the path, to the rounding of the printed
-values. CI runs it after sign-off. Zevar's dfxtp_1 has no setup, hold or
-pulse-width groups yet, so OpenSTA takes those from the kit's cell and warns.
-The flow lets that warning pass only while the group stands in
-signoff/pending.
+values. CI runs it after sign-off. Zevar's dfxtp_1 carries its own setup,
+hold and pulse-width groups, so OpenSTA finds every group of the kit's cell
+in it. A warning that a group is missing would pass only while that group
+stands in signoff/pending. OpenSTA does not apply the constraint sigma, for
+the reason given in section 2.
