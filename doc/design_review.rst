@@ -491,10 +491,14 @@ by reading and rerunning release 1's code stand in Table 5.
      - Point B and every constraint proof in CI would take the run to 56 to
        82 minutes on two cores.
      - high
-     - Point B and every constraint point but setup A run in
-       ``make proof`` with committed verdicts, and the setup proof is
-       measured on two cores before it joins CI.
-     - The per-stage times that CI prints, from release 3
+     - Point B and every constraint point run in ``make proof`` with
+       committed verdicts. The setup proof at point A was measured before
+       it could join CI. Its eight decks took 27 to 31 transients each and
+       about 60 minutes of one core in ``zevar proof --full`` on the sources
+       of commit 350c178, about 30 minutes on two cores, which the budget
+       does not hold, so it stays in ``make proof`` as the plan allows.
+     - ``.ci/run`` on a clean clone at commit 7c3a0d7 with
+       ``taskset -c 0,1`` and two workers, 2,592 s
 
 6. Faults in release 1's code
 =============================
@@ -917,7 +921,7 @@ earlier pending row named, which the second pass closed.
      - Only a term of at least follow_ps (1 ps) that settled at a reduced
        step and beyond 2 % is stepped again, which costs 15 % more
        transients (4,194 against 3,648).
-     - ``zevar cells`` at the commit of the proof
+     - ``zevar cells`` on the sources of commit 350c178
    * - RV4-6
      - The verdict key held every setting of the constraint bench, so a
        setting that steers the sensitivities alone voided both constraint
@@ -944,5 +948,5 @@ earlier pending row named, which the second pass closed.
      - The second pass of section 3.3 of the method steps such a term from
        the full sigma with following offsets. The bound is now at most
        2.9 % for every constraint (hold_rise 1.5 %).
-     - ``zevar cells`` at the commit of the proof, and the setup and hold
-       proof at both points
+     - ``zevar cells`` on the sources of commit 350c178, and the setup and
+       hold proof at both points (``zevar proof --full`` at 350c178)

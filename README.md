@@ -37,8 +37,10 @@ present values at every point. Each verdict is keyed by a digest of its
 Monte Carlo inputs (netlist, bench, kit files, seeds, point, criterion and
 rule), and `zevar verdicts-check` fails on a committed verdict whose key no
 longer matches the files on disk. CI simulates clock-to-Q at point A. Point
-B and both setup and hold points run in `make proof` (about 25 minutes on
-eight cores), and CI keeps their committed verdicts while their keys match.
+B and both setup and hold points run in `make proof`, and CI keeps their
+committed verdicts while their keys match. The 16 setup and hold decks took
+1,371 s on eight workers in `zevar proof --full` on the sources of commit
+350c178.
 
 The code is laid out by stage in the packages zevar.kit, zevar.devices,
 zevar.cells, zevar.liberty, zevar.proof and zevar.use. Each measurement of
