@@ -8,17 +8,16 @@ Two errors are counted for each arc class. The sigma error of a proof row is sig
 
 The arc class is read from each row, so that a new kind of arc forms a class of its own. Transition tables form the class transition. Every other table takes the timing type of its arc, which a verdicts file gives as the lower-case words of the arc name (rise in CLK_rise_Q). A type that names only an edge forms clock-to-Q, and recovery and removal form one class. Bins are 2 wide in the unit of the class, and each holds its low edge and not its high edge.
 
-This report and its figures were made by `zevar histograms` at commit 4a54198.
+This report and its figures were made by `zevar histograms` at commit 81f2b65.
 
 ## 2. Inputs
 
 Table 1 lists the files read, with the command that writes each of them.
 
-| File                                                                     | Written by                       | Rows | sha256             |
-| ------------------------------------------------------------------------ | -------------------------------- | ---- | ------------------ |
-| `liberty/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.verdicts.json`            | `zevar proof`                    | 8    | `ff665ed975b2e93f` |
-| `liberty/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.constraint_verdicts.json` | `zevar proof`                    | 8    | `558304b556405d90` |
-| `build/signoff/zevar/models/reference.tt_025C_1v80.csv`                  | `signoff run signoff/zevar.toml` | 238  | `2edcc9760164a40f` |
+| File                                                          | Written by                       | Rows | sha256             |
+| ------------------------------------------------------------- | -------------------------------- | ---- | ------------------ |
+| `liberty/tt_025C_1v80/sky130_fd_sc_hd__dfxtp_1.verdicts.json` | `zevar proof`                    | 8    | `3f64b2443acfde78` |
+| `build/signoff/zevar/models/reference.tt_025C_1v80.csv`       | `signoff run signoff/zevar.toml` | 196  | `2c07729068453a92` |
 
 ## 3. Summary
 
@@ -27,25 +26,20 @@ Table 2 gives the error of sigma_POV against sigma_MC for each arc class.
 | Arc class  | Unit | Rows | Cells | Median | Median absolute | Least | Greatest | Passed |
 | ---------- | ---- | ---- | ----- | ------ | --------------- | ----- | -------- | ------ |
 | clock-to-Q | %    | 4    | 1     | -4.2   | 4.2             | -5.3  | -1.2     | 4      |
-| hold       | %    | 4    | 1     | -5.5   | 5.5             | -9.5  | -1.9     | 4      |
-| setup      | %    | 4    | 1     | -3.7   | 6.2             | -11.5 | +2.6     | 4      |
 | transition | %    | 4    | 1     | -4.2   | 4.5             | -8.0  | +2.6     | 4      |
 
-Over all 16 rows of sigma_POV against sigma_MC, the median absolute error is 4.17 %.
+Over all 8 rows of sigma_POV against sigma_MC, the median absolute error is 4.17 %.
 
-The histograms of sigma_POV against sigma_MC hold 16 rows from sky130_fd_sc_hd__dfxtp_1, and the fullest class holds 4. That is too few rows to show the shape of a distribution, so each bar counts single rows and the figures say where those rows lie, nothing more.
+The histograms of sigma_POV against sigma_MC hold 8 rows from sky130_fd_sc_hd__dfxtp_1, and the fullest class holds 4. That is too few rows to show the shape of a distribution, so each bar counts single rows and the figures say where those rows lie, nothing more.
 
 Table 3 gives the error of nominal against the kit's tables for each arc class.
 
-| Arc class       | Unit | Rows | Cells | Median | Median absolute | Least | Greatest |
-| --------------- | ---- | ---- | ----- | ------ | --------------- | ----- | -------- |
-| clock-to-Q      | %    | 98   | 1     | +3.1   | 3.6             | -5.5  | +11.8    |
-| hold            | ps   | 18   | 1     | -3.6   | 12.3            | -32.9 | +21.3    |
-| min pulse width | %    | 6    | 1     | -50.8  | 50.8            | -81.9 | +13.1    |
-| setup           | ps   | 18   | 1     | +23.6  | 23.6            | +6.2  | +72.1    |
-| transition      | %    | 98   | 1     | +8.4   | 8.4             | -5.4  | +15.5    |
+| Arc class  | Unit | Rows | Cells | Median | Median absolute | Least | Greatest |
+| ---------- | ---- | ---- | ----- | ------ | --------------- | ----- | -------- |
+| clock-to-Q | %    | 98   | 1     | +3.1   | 3.6             | -5.5  | +11.8    |
+| transition | %    | 98   | 1     | +8.4   | 8.4             | -5.4  | +15.5    |
 
-The histograms of nominal against the kit's tables hold 238 rows from sky130_fd_sc_hd__dfxtp_1, and the fullest class holds 98. That is too few rows to show the shape of a distribution, so each bar counts single rows and the figures say where those rows lie, nothing more.
+Over all 196 rows of nominal against the kit's tables, the median absolute error is 5.17 %.
 
 ## 4. Sigma against Monte Carlo
 
@@ -61,40 +55,9 @@ Table 4 counts the rows of clock-to-Q in each bin of sigma_POV against sigma_MC,
 
 ![sigma_POV against sigma_MC, clock-to-Q](histogram_sigma_clock_to_q.png)
 
-### 4.2 hold
+### 4.2 transition
 
-Table 5 counts the rows of hold in each bin of sigma_POV against sigma_MC, and the figure below it draws the same counts.
-
-| Error (%) | Rows |
-| --------- | ---- |
-| -10 to -8 | 2    |
-| -8 to -6  | 0    |
-| -6 to -4  | 0    |
-| -4 to -2  | 1    |
-| -2 to 0   | 1    |
-
-![sigma_POV against sigma_MC, hold](histogram_sigma_hold.png)
-
-### 4.3 setup
-
-Table 6 counts the rows of setup in each bin of sigma_POV against sigma_MC, and the figure below it draws the same counts.
-
-| Error (%)  | Rows |
-| ---------- | ---- |
-| -12 to -10 | 1    |
-| -10 to -8  | 1    |
-| -8 to -6   | 0    |
-| -6 to -4   | 0    |
-| -4 to -2   | 0    |
-| -2 to 0    | 0    |
-| 0 to 2     | 0    |
-| 2 to 4     | 2    |
-
-![sigma_POV against sigma_MC, setup](histogram_sigma_setup.png)
-
-### 4.4 transition
-
-Table 7 counts the rows of transition in each bin of sigma_POV against sigma_MC, and the figure below it draws the same counts.
+Table 5 counts the rows of transition in each bin of sigma_POV against sigma_MC, and the figure below it draws the same counts.
 
 | Error (%) | Rows |
 | --------- | ---- |
@@ -112,7 +75,7 @@ Table 7 counts the rows of transition in each bin of sigma_POV against sigma_MC,
 
 ### 5.1 clock-to-Q
 
-Table 8 counts the rows of clock-to-Q in each bin of nominal against the kit's tables, and the figure below it draws the same counts.
+Table 6 counts the rows of clock-to-Q in each bin of nominal against the kit's tables, and the figure below it draws the same counts.
 
 | Error (%) | Rows |
 | --------- | ---- |
@@ -128,146 +91,9 @@ Table 8 counts the rows of clock-to-Q in each bin of nominal against the kit's t
 
 ![nominal against the kit's tables, clock-to-Q](histogram_nominal_clock_to_q.png)
 
-### 5.2 hold
+### 5.2 transition
 
-Table 9 counts the rows of hold in each bin of nominal against the kit's tables, and the figure below it draws the same counts.
-
-| Error (ps) | Rows |
-| ---------- | ---- |
-| -34 to -32 | 1    |
-| -32 to -30 | 1    |
-| -30 to -28 | 0    |
-| -28 to -26 | 1    |
-| -26 to -24 | 0    |
-| -24 to -22 | 0    |
-| -22 to -20 | 0    |
-| -20 to -18 | 0    |
-| -18 to -16 | 1    |
-| -16 to -14 | 0    |
-| -14 to -12 | 1    |
-| -12 to -10 | 2    |
-| -10 to -8  | 1    |
-| -8 to -6   | 0    |
-| -6 to -4   | 1    |
-| -4 to -2   | 1    |
-| -2 to 0    | 1    |
-| 0 to 2     | 0    |
-| 2 to 4     | 1    |
-| 4 to 6     | 1    |
-| 6 to 8     | 0    |
-| 8 to 10    | 0    |
-| 10 to 12   | 0    |
-| 12 to 14   | 2    |
-| 14 to 16   | 1    |
-| 16 to 18   | 0    |
-| 18 to 20   | 1    |
-| 20 to 22   | 1    |
-
-![nominal against the kit's tables, hold](histogram_nominal_hold.png)
-
-### 5.3 min pulse width
-
-Table 10 counts the rows of min pulse width in each bin of nominal against the kit's tables, and the figure below it draws the same counts.
-
-| Error (%)  | Rows |
-| ---------- | ---- |
-| -82 to -80 | 1    |
-| -80 to -78 | 0    |
-| -78 to -76 | 0    |
-| -76 to -74 | 0    |
-| -74 to -72 | 0    |
-| -72 to -70 | 0    |
-| -70 to -68 | 0    |
-| -68 to -66 | 0    |
-| -66 to -64 | 0    |
-| -64 to -62 | 2    |
-| -62 to -60 | 0    |
-| -60 to -58 | 0    |
-| -58 to -56 | 0    |
-| -56 to -54 | 0    |
-| -54 to -52 | 0    |
-| -52 to -50 | 0    |
-| -50 to -48 | 0    |
-| -48 to -46 | 0    |
-| -46 to -44 | 0    |
-| -44 to -42 | 0    |
-| -42 to -40 | 0    |
-| -40 to -38 | 1    |
-| -38 to -36 | 0    |
-| -36 to -34 | 0    |
-| -34 to -32 | 0    |
-| -32 to -30 | 0    |
-| -30 to -28 | 0    |
-| -28 to -26 | 0    |
-| -26 to -24 | 0    |
-| -24 to -22 | 0    |
-| -22 to -20 | 0    |
-| -20 to -18 | 0    |
-| -18 to -16 | 0    |
-| -16 to -14 | 0    |
-| -14 to -12 | 0    |
-| -12 to -10 | 0    |
-| -10 to -8  | 0    |
-| -8 to -6   | 0    |
-| -6 to -4   | 1    |
-| -4 to -2   | 0    |
-| -2 to 0    | 0    |
-| 0 to 2     | 0    |
-| 2 to 4     | 0    |
-| 4 to 6     | 0    |
-| 6 to 8     | 0    |
-| 8 to 10    | 0    |
-| 10 to 12   | 0    |
-| 12 to 14   | 1    |
-
-![nominal against the kit's tables, min pulse width](histogram_nominal_min_pulse_width.png)
-
-### 5.4 setup
-
-Table 11 counts the rows of setup in each bin of nominal against the kit's tables, and the figure below it draws the same counts.
-
-| Error (ps) | Rows |
-| ---------- | ---- |
-| 6 to 8     | 1    |
-| 8 to 10    | 0    |
-| 10 to 12   | 2    |
-| 12 to 14   | 0    |
-| 14 to 16   | 1    |
-| 16 to 18   | 1    |
-| 18 to 20   | 3    |
-| 20 to 22   | 0    |
-| 22 to 24   | 1    |
-| 24 to 26   | 2    |
-| 26 to 28   | 0    |
-| 28 to 30   | 0    |
-| 30 to 32   | 0    |
-| 32 to 34   | 0    |
-| 34 to 36   | 2    |
-| 36 to 38   | 0    |
-| 38 to 40   | 1    |
-| 40 to 42   | 0    |
-| 42 to 44   | 0    |
-| 44 to 46   | 1    |
-| 46 to 48   | 1    |
-| 48 to 50   | 0    |
-| 50 to 52   | 0    |
-| 52 to 54   | 1    |
-| 54 to 56   | 0    |
-| 56 to 58   | 0    |
-| 58 to 60   | 0    |
-| 60 to 62   | 0    |
-| 62 to 64   | 0    |
-| 64 to 66   | 0    |
-| 66 to 68   | 0    |
-| 68 to 70   | 0    |
-| 70 to 72   | 0    |
-| 72 to 74   | 1    |
-
-![nominal against the kit's tables, setup](histogram_nominal_setup.png)
-
-### 5.5 transition
-
-Table 12 counts the rows of transition in each bin of nominal against the kit's tables, and the figure below it draws the same counts.
+Table 7 counts the rows of transition in each bin of nominal against the kit's tables, and the figure below it draws the same counts.
 
 | Error (%) | Rows |
 | --------- | ---- |
