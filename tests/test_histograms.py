@@ -192,21 +192,6 @@ def test_missing_verdicts_fail(tmp_path):
         histograms.read_verdicts(tmp_path)
 
 
-def test_constraint_verdicts_form_setup_and_hold_classes(tmp_path):
-    # The case file is the constraint verdicts file of the proof of setup and
-    # hold (zevar proof --full on the sources of commit 350c178). Its setup_rise
-    # row at point A has sigma_POV 22.445 ps against sigma_MC 21.913 ps.
-    folder = tmp_path / "liberty"
-    shutil.copytree(VERDICTS, folder)
-    shutil.copytree(CASES / "histogram_constraint", folder, dirs_exist_ok=True)
-    found = histograms.grouped(histograms.sigma_errors(histograms.read_verdicts(folder)))
-    classes = {name: members for (error, name), members in found.items()}
-    assert sorted(classes) == ["clock-to-Q", "hold", "setup", "transition"]
-    assert [len(classes[name]) for name in ("setup", "hold")] == [4, 4]
-    first = classes["setup"][0]
-    assert first.value == pytest.approx(100.0 * (22.445 - 21.913) / 21.913, abs=0.01)
-
-
 def copy_verdicts(tmp_path):
     folder = tmp_path / "liberty"
     shutil.copytree(VERDICTS, folder)

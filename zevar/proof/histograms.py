@@ -146,15 +146,12 @@ def read_reference(path):
 
 
 def read_verdicts(folder):
-    # every committed verdicts file, of delays (folder/CORNER/CELL.verdicts.json)
-    # and of constraints (CELL.constraint_verdicts.json)
-    found = []
-    for suffix in (verdicts.SUFFIX, verdicts.CONSTRAINT_SUFFIX):
-        found += [(path, path.name[:-len(suffix)])
-                  for path in sorted(Path(folder).glob(f"*/*{suffix}"))]
-    if not found:
+    # every committed verdicts file, named folder/CORNER/CELL.verdicts.json
+    paths = sorted(Path(folder).glob(f"*/*{verdicts.SUFFIX}"))
+    if not paths:
         raise ProofError(f"no verdicts file under {folder}")
-    return [verdicts.read(path, cell, path.parent.name) for path, cell in found]
+    return [verdicts.read(path, path.name[:-len(verdicts.SUFFIX)], path.parent.name)
+            for path in paths]
 
 
 # ===========================================================================
@@ -166,10 +163,6 @@ def sigma_errors(files):
     for file in files:
         timing = verdict_timing(file.arc)
         for verdict in file.verdicts:
-            # A setup and hold arc holds both kinds, so each constraint takes
-            # its class from its own quantity (setup_rise, hold_fall).
-            if isinstance(verdict, verdicts.ConstraintVerdict):
-                timing = verdict.quantity
             if not verdict.sigma_mc_ns > 0:
                 raise ProofError(f"{file.path}: {verdict.quantity} at point {verdict.point} "
                                  f"has a Monte Carlo sigma of {verdict.sigma_mc_ns} ns")
