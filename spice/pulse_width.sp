@@ -14,16 +14,12 @@
 vpwr      vpwr   0   {vdd}
 vgnd      vgnd   0   0
 
-* stimulus, one data source and a clock of its own for each copy
+* stimulus, one data source and a clock of its own for each copy, set again
+* before each transient
 vd        d      0   pwl({data_pwl})
 {clocks}
 
 * devices under test
 {instances}
 
-.control
-tran {step_ns}n {stop_ns}n 0 {max_step_ns}n
-{measures}
-quit
-.endc
 .end

@@ -146,6 +146,21 @@ def test_pending_needs_no_kit(tmp_path, capsys):
      r"corner tt_999C_1v80 is built or read but has no \[\[corner\]\] entry"),
     ("l_levels        = [0.15, 0.29, 4.0]\n", "l_levels        = [0.15, 4.0]\n",
      r"l_levels holds 2 levels, not 3"),
+    ("sensitivity_related_ns     = [0.01, 0.12, 1.5]",
+     "sensitivity_related_ns     = [0.01, 0.13, 1.5]",
+     r"sensitivity_related_ns \[0\.01, 0\.13, 1\.5\] must be slews of related"),
+    ("sensitivity_constrained_ns = [0.01, 0.146, 0.5, 1.5]",
+     "sensitivity_constrained_ns = [0.01, 0.146, 0.5]",
+     r"must be slews of constrained_slews_ns with its first and last"),
+    ("slews_ns = [0.01, 0.13, 0.35, 0.65, 1.5]", "slews_ns = [0.01, 0.35, 0.13, 1.5]",
+     r"cells\.pulse_width\.slews_ns must hold two or more slews that rise"),
+    ("predicted_half_width_ps    = 20.0", "predicted_half_width_ps    = 0.0",
+     r"predicted_half_width_ps is 0\.0, it must be above 0"),
+    ("following_half_width_ps    = 5.0", "following_half_width_ps    = -5.0",
+     r"following_half_width_ps is -5\.0, it must be above 0"),
+    ("bound_ps             = 2.0", "bound_ps             = -2.0",
+     r"proof\.between\.bound_ps is -2\.0, it must be above 0"),
+    ("[0.8, 0.05]", "[0.8]", r"constraint_points_ns holds \[0\.8\], not a pair of slews"),
 ])
 def test_a_value_past_its_rule_fails(tmp_path, old, new, message):
     with pytest.raises(config.ConfigError, match=message):

@@ -294,6 +294,131 @@ def test_a_bracket_that_does_not_rise_fails():
 
 
 # ===========================================================================
+#  Searches around a predicted start
+# ===========================================================================
+
+# constraint of each quantity in ns, each with a curve of its own
+TRUTH = {"setup_rise": 0.0466, "setup_fall": 0.0829, "hold_rise": -0.0194,
+         "hold_fall": -0.0091}
+
+
+class CurveRuns:
+    # Stands for Runs: each constraint's outcome follows a push-out curve
+    # that reaches the criterion at its TRUTH, one transient an evaluation.
+    def __init__(self, session, schedule, settings, modes, vdd, step_ns, grid_part=None):
+        self.schedule, self.grid_part = schedule, grid_part
+        self.transients, self.widenings, self.centers = 0, 0, {}
+        self.relaxed_slews = {"rise": 0.05, "fall": 0.04}
+        self.curves = {name: push_out_curve(value - 0.01 / 0.03)[0]
+                       for name, value in TRUTH.items()}
+
+    def relaxed_delays(self):
+        self.transients += 1
+        return {"rise": 0.3, "fall": 0.3}
+
+    def evaluate(self, kind, offsets):
+        self.transients += 1
+        return {name: self.curves[name](offset) for name, offset in offsets.items()}
+
+
+def search_at(monkeypatch, start=None, half_width_ns=None):
+    monkeypatch.setattr(constraint, "Runs", CurveRuns)
+    return constraint.search_point(None, 0.35, 0.13, SETTINGS, MODES, VDD, 0.2,
+                                   {key: CONFIG["cells"][key] for key in GRID_KEYS},
+                                   start, half_width_ns)
+
+
+@pytest.mark.parametrize("moved_ps, expansions", [(12.0, 0), (-12.0, 0), (31.0, 1)])
+def test_a_search_around_a_start_finds_each_constraint(monkeypatch, moved_ps, expansions):
+    start = {name: value + moved_ps * 1e-3 for name, value in TRUTH.items()}
+    found = search_at(monkeypatch, start, 0.02)
+    for name, value in TRUTH.items():
+        # the passing end of a bracket 0.05 ps wide
+        assert value <= found["constraints"][name] <= value + 5e-5
+    assert sum(found["search"][kind]["expansions"] for kind in constraint.KINDS) == \
+        2 * expansions
+
+
+def test_a_start_near_the_constraint_saves_transients(monkeypatch):
+    full = search_at(monkeypatch)
+    near = search_at(monkeypatch, {name: value + 0.004 for name, value in TRUTH.items()}, 0.02)
+    assert near["transients"] < full["transients"]
+    for name, value in TRUTH.items():
+        assert near["constraints"][name] == pytest.approx(full["constraints"][name], abs=5e-5)
+
+
+class OpenSession:
+    def __enter__(self):
+        return None
+
+    def __exit__(self, *exc):
+        return False
+
+
+def row_at(monkeypatch, moved_ps, change_ps=0.0):
+    # two points of one row whose predicted starts differ by change_ps
+    monkeypatch.setattr(constraint, "Runs", CurveRuns)
+    monkeypatch.setattr(constraint, "_open", lambda *args: OpenSession())
+    starts = [{name: value + (moved_ps + step * change_ps) * 1e-3
+               for name, value in TRUTH.items()} for step in (0, 1)]
+    return constraint.row_job(None, "sky130A", "/opt/pdk", None, "", "cell", PINS, 25, VDD,
+                              "tt", CORNER, 0.35, [0.13, 0.2], starts, 0.5,
+                              dict(SETTINGS, predicted_half_width_ps=20.0,
+                                   following_half_width_ps=5.0), MODES, 0.2, 1,
+                              {key: CONFIG["cells"][key] for key in GRID_KEYS})
+
+
+def test_a_later_point_starts_from_the_one_before_moved_by_the_predicted_change(monkeypatch):
+    found = row_at(monkeypatch, 6.0, change_ps=3.0)
+    assert len(found) == 2 and "retried" not in found[0]["search"]
+    assert found[0]["search"]["start"]["hold_fall"] == pytest.approx(TRUTH["hold_fall"] + 0.006)
+    assert found[1]["search"]["start"]["hold_fall"] == \
+        pytest.approx(found[0]["constraints"]["hold_fall"] + 0.003)
+    # 3 ps off within a 5 ps half width, so the narrower bracket holds it
+    assert found[1]["search"]["hold"]["expansions"] == 0
+
+
+def test_a_start_past_every_expansion_is_searched_again_from_the_brackets(monkeypatch):
+    # 200 ps lies five bracket widths of 40 ps away, one past the expansions
+    found = row_at(monkeypatch, 200.0)
+    for name, value in TRUTH.items():
+        assert value <= found[0]["constraints"][name] <= value + 5e-5
+    assert "does not hold the constraint after 4 expansions" in found[0]["search"]["retried"]
+
+
+def test_a_point_that_fails_both_ways_names_its_slews_and_starts(monkeypatch):
+    monkeypatch.setattr(constraint, "search", lambda *args: (_ for _ in ()).throw(
+        ConstraintError("the search of setup_rise did not close within 40 transients")))
+    with pytest.raises(ConstraintError, match=r"CLK 0\.35 ns and D 0\.13 ns: around the "
+                                              r"starts \(setup_rise 46\.60 ps"):
+        row_at(monkeypatch, 0.0)
+
+
+def cubic_in_logs(related, constrained):
+    # a cubic in the logarithm of each slew, with a cross term
+    x, y = np.log(related), np.log(constrained)
+    return 0.05 + 0.01 * x - 0.003 * x ** 2 + 0.0004 * x ** 3 + 0.02 * y + 0.002 * x * y \
+        - 0.0007 * y ** 3
+
+
+def test_the_prediction_follows_a_cubic_in_the_logarithms():
+    related, constrained = [0.01, 0.12, 0.5, 1.5], [0.01, 0.146, 0.5, 1.5]
+    values = [[cubic_in_logs(r, c) for c in constrained] for r in related]
+    table_r, table_c = [0.01, 0.075, 0.29, 1.15, 1.5], [0.065, 0.33, 0.9]
+    found = constraint.predicted_starts(related, constrained, values, table_r, table_c)
+    assert found.shape == (5, 3)
+    for i, r in enumerate(table_r):
+        for j, c in enumerate(table_c):
+            assert found[i, j] == pytest.approx(cubic_in_logs(r, c), abs=1e-12)
+
+
+def test_two_slews_an_axis_predict_linear_in_the_logarithms():
+    found = constraint.predicted_starts([0.01, 1.0], [0.1, 1.0], [[0.0, 1.0], [2.0, 3.0]],
+                                        [0.1], [0.1, 1.0])
+    assert found[0].tolist() == pytest.approx([1.0, 2.0], abs=1e-12)
+
+
+# ===========================================================================
 #  Undecided offsets
 # ===========================================================================
 
@@ -488,6 +613,8 @@ def constraint_fields():
     return {
         "constraint_related_ns":     RELATED,
         "constraint_constrained_ns": CONSTRAINED,
+        "constraint_sensitivity_related_ns":     RELATED,
+        "constraint_sensitivity_constrained_ns": CONSTRAINED,
         "constraint_load_ff":        0.5,
         "constraint_modes":          dict(MODES),
         "constraints":               tables,
@@ -541,7 +668,13 @@ def test_a_record_with_constraints_is_written_again_as_the_same_file(cells):
 
 @pytest.mark.parametrize("change, message", [
     (lambda d: d["constraints"]["hold_rise"].pop(), "constraints hold_rise has shape"),
-    (lambda d: d.pop("constraint_related_ns"), "no grid of constraint_related_ns"),
+    (lambda d: d.pop("constraint_related_ns"),
+     "constraint_sensitivity_related_ns holds slews that constraint_related_ns does not"),
+    (lambda d: d.pop("constraints") and d.pop("constraint_relaxed") and
+     d.pop("constraint_related_ns") and d.pop("constraint_sensitivity_related_ns"),
+     "no grid of constraint_sensitivity_related_ns"),
+    (lambda d: d["constraint_sensitivity_constrained_ns"].__setitem__(1, 0.6),
+     "constraint_sensitivity_constrained_ns holds slews that constraint_constrained_ns"),
     (lambda d: d.pop("constraint_pairs"), "constraint_sensitivities have no constraint_pairs"),
     (lambda d: d["constraint_relaxed"]["rise"][0].__setitem__(0, 0.0),
      "constraint_relaxed rise holds a value that is not positive"),
@@ -800,6 +933,24 @@ def clock_pull_down(kit_arguments):
 @pytest.fixture(scope="module")
 def nominal(kit_arguments, tmp_path_factory):
     return constraint.search_job(tmp_path_factory.mktemp("search"), **kit_arguments)
+
+
+@pytest.mark.ngspice
+def test_a_row_search_around_a_start_repeats_the_full_search(kit_arguments, nominal,
+                                                             tmp_path):
+    # The start lies 7 ps past each constraint, so each bracket is narrow.
+    # Each search sets its schedule by the reach of its brackets, which moved
+    # hold_fall by 0.16 ps here, so the two agree within 0.25 ps, far under
+    # the table's bound and far tighter than a swapped edge or a factor of 2.
+    arguments = {key: value for key, value in kit_arguments.items()
+                 if key not in ("related_ns", "constrained_ns")}
+    start = {name: value + 0.007 for name, value in nominal["constraints"].items()}
+    found = constraint.row_job(tmp_path, **arguments, related_ns=POINT["related_ns"],
+                               constrained_ns=[POINT["constrained_ns"]], starts=[start])
+    assert len(found) == 1
+    for name, value in nominal["constraints"].items():
+        assert found[0]["constraints"][name] == pytest.approx(value, abs=2.5e-4)
+    assert found[0]["transients"] < nominal["transients"]
 
 
 @pytest.fixture(scope="module")

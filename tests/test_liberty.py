@@ -469,7 +469,7 @@ def test_publish_copies_each_liberty_with_its_verdicts(kit, case, monkeypatch, c
                "--models", "built_models"]
     # no verdicts beside the Liberty: nothing is published
     assert cli.main(command) == 1
-    assert "no verdicts file" in capsys.readouterr().out
+    assert "no verdicts or direct runs file" in capsys.readouterr().out
     assert not (folder / "liberty").exists()
     verdicts.write(verdicts.path(folder / "built", CORNER, CELL), CELL, CORNER, "CLK_rise_Q",
                    [FALL_PASSED])

@@ -100,20 +100,42 @@ def test_each_tested_pulse_launches_q_at_a_rising_clock_edge(sense, rest):
 ])
 def test_a_width_outside_the_slot_fails(widths, message):
     with pytest.raises(BenchError, match=message):
-        pulse_width.deck(StubKit(), "stub", PINS, 25, VDD, "tt", CORNER, "high", 0.01,
-                         widths, 0.5)
+        pulse_width.transient_lines(pulse_width.Schedule("high", 0.01, VDD), widths)
+
+
+def test_each_transient_sets_every_clock_and_measures_every_copy():
+    schedule = pulse_width.Schedule("low", 0.5, VDD)
+    lines = pulse_width.transient_lines(schedule, [0.4, 0.6])
+    alters = [line for line in lines if line.startswith("alter")]
+    assert [line.split()[1] for line in alters] == ["@vclk0[pwl]", "@vclk1[pwl]",
+                                                    "@vclk2[pwl]"]
+    # the vector in seconds crosses half swing where the pulse of 0.4 ns does
+    numbers = [float(word) for word in alters[1].split("[ ")[1].rstrip(" ]").split()]
+    expected = [value for point in pwl_points(pulse_width.clock_pwl(schedule, 0.4))
+                for value in point]
+    found = [value * (1e9 if number % 2 == 0 else 1.0) for number, value in enumerate(numbers)]
+    # the deck text holds six figures, the vector nine
+    assert found == pytest.approx(expected, abs=1e-4)
+    assert sum(line.startswith("meas tran up") for line in lines) == 3
+    assert [line for line in lines if line.startswith("tran")] == ["tran 0.002n 28.4333n 0 0.02n"]
+
+
+@pytest.mark.parametrize("slew, step", [(0.01, 0.005), (0.1, 0.016667), (1.5, 0.02)])
+def test_the_time_step_is_a_tenth_of_the_ramp_within_its_limits(slew, step):
+    assert pulse_width.step_ns(pulse_width.Schedule("high", slew, VDD)) == \
+        pytest.approx(step, rel=1e-4)
 
 
 def test_a_pulse_of_no_known_sense_fails():
     with pytest.raises(BenchError, match="no clock pulse is sideways"):
         pulse_width.deck(StubKit(), "stub", PINS, 25, VDD, "tt", CORNER, "sideways", 0.01,
-                         [0.2], 0.5)
+                         3, 0.5)
 
 
 def test_a_port_with_no_connection_fails():
     kit = StubKit(("CLK", "D", "SCE", "VGND", "VNB", "VPB", "VPWR", "Q"))
     with pytest.raises(BenchError, match="port SCE has no connection"):
-        pulse_width.deck(kit, "stub", PINS, 25, VDD, "tt", CORNER, "high", 0.01, [0.2], 0.5)
+        pulse_width.deck(kit, "stub", PINS, 25, VDD, "tt", CORNER, "high", 0.01, 3, 0.5)
 
 
 # ===========================================================================
@@ -248,7 +270,7 @@ def test_a_bracket_whose_verdicts_do_not_fit_fails(passed, message):
 
 
 class FakeStage:
-    part, vdd = {"load_min_ff": 0.5}, VDD
+    part, vdd = {"load_min_ff": 0.5, "pulse_width": {"slews_ns": [0.01, 0.2, 1.5]}}, VDD
 
     def conditions(self):
         return {}
@@ -257,24 +279,48 @@ class FakeStage:
         return type("FakeJob", (), {"name": label, "arguments": arguments})()
 
 
+def threshold_run(least):
+    # rows of a transient whose copies capture from least on
+    def run(widths):
+        return [dict(RELAXED)] + [probe(width_ns=width,
+                                        rise_ns=0.27 + (0.0 if width >= least else 5.0))
+                                  for width in widths]
+    return run
+
+
 def threshold_rows(least):
-    # rows of a deck whose copies capture from least on
+    # each job's search on threshold rows, as pulse_job runs it on ngspice
     def run(jobs, label):
         found = []
         for job in jobs:
-            rows = [dict(RELAXED)]
-            for width in job.arguments["widths_ns"]:
-                late = 0.0 if width >= least[job.arguments["sense"]] else 5.0
-                rows.append(probe(width_ns=width, rise_ns=0.27 + late))
-            found.append(rows)
+            bracket, relaxed = pulse_width.search(
+                threshold_run(least[job.arguments["sense"]]),
+                pulse_width.Bracket(pulse_width.LEAST_NS, 1.5, pulse_width.PROBES,
+                                    pulse_width.TOLERANCE_NS), VDD)
+            found.append({"least_ns": bracket.least(), "bracket_ns": [bracket.low, bracket.high],
+                          "iterations": bracket.iterations, "relaxed_ns": relaxed,
+                          "history": bracket.history})
         return found
     return run
+
+
+def test_a_search_runs_its_transients_until_the_bracket_closes():
+    log = []
+
+    def run(widths):
+        log.append(list(widths))
+        return threshold_run(0.161562)(widths)
+
+    bracket, relaxed = pulse_width.search(run, pulse_width.Bracket(0.01, 1.5, 8, 0.001), VDD)
+    assert 0.161562 <= bracket.least() <= 0.161562 + 0.001
+    assert len(log) == bracket.iterations == 4 and len(log[0]) == 10 and len(log[1]) == 8
+    assert relaxed == {"rise": 0.27, "fall": 0.29}
 
 
 def test_the_bench_writes_each_sense_at_each_slew(monkeypatch):
     monkeypatch.setattr(pulse_width, "run_jobs", threshold_rows({"high": 0.16, "low": 0.24}))
     found = pulse_width.measure_pulse_widths(FakeStage(), None)
-    assert found["pulse_width_slews_ns"] == list(pulse_width.SLEWS_NS)
+    assert found["pulse_width_slews_ns"] == [0.01, 0.2, 1.5]
     for sense, least in (("high", 0.16), ("low", 0.24)):
         assert all(least <= width <= least + 0.001 for width in found["min_pulse_width_ns"][sense])
     search = found["pulse_width_search"]["low"][0]
@@ -707,10 +753,16 @@ def test_pulse_width_against_a_second_simulation(cell_kit, tmp_path, sense):
                       < 0.1 * VDD for copy in copies[1:]])
     short, wide = (all(found[n] for found in works) for n in (0, 1))
     assert (short, wide) == (False, True)
-    # and the bench's own deck classes the two widths alike
-    rows = pulse_width.pulse_job(tmp_path, **job_conditions(cell_kit), sense=sense,
-                                 slew_ns=0.01, widths_ns=tries[1:], load_ff=0.5)
-    assert pulse_width.classify(rows, VDD)[1] == [False, True]
+    # and the bench's own transient classes the two widths alike
+    conditions = {key: value for key, value in job_conditions(cell_kit).items()
+                  if key != "inputs"}
+    decks = pulse_width.Decks(tmp_path, **conditions, sense=sense, slew_ns=0.01, load_ff=0.5,
+                              copies=4)
+    try:
+        rows = decks.run(tries[1:])
+    finally:
+        decks.close()
+    assert len(rows) == 3 and pulse_width.classify(rows, VDD)[1] == [False, True]
 
 
 # Inner nodes of the extracted dfxtp_1, by hand from its netlist. a_27_47 is

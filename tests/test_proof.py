@@ -22,7 +22,7 @@ from zevar.cells import record as cell_record
 from zevar.cells.clock_to_q import QUANTITIES as CELL_QUANTITIES
 from zevar.liberty import writer
 from zevar.kit import cards as kit_cards
-from zevar.proof import (ProofError, compare, deck, montecarlo, paired, points,
+from zevar.proof import (ProofError, between, compare, deck, montecarlo, paired, points,
                          setup_hold_verdicts, verdicts)
 
 from conftest import copy_case_records, restamp_sigma
@@ -889,15 +889,17 @@ def test_a_check_with_nothing_to_check_fails(tmp_path):
 
 def test_the_command_fails_on_a_stale_key(case, monkeypatch, capsys):
     # The case views stand in liberty/ of the scratch folder, built on the
-    # kit's plain netlist.
+    # kit's plain netlist from records that hold the clock arc alone.
     config, candidate, tmp_path = case
     commit_views(config, candidate, tmp_path)
     monkeypatch.chdir(tmp_path)
     changed = tmp_path / "library.toml"
-    changed.write_text(CONFIG.read_text().replace('netlists         = "netlists/{cell}.spice"',
-                                                  ""))
+    text = CONFIG.read_text().replace('netlists         = "netlists/{cell}.spice"', "")
+    changed.write_text(text.replace('arcs  = ["CLK_rise_Q", "D_setup_hold_CLK_rise"]',
+                                    'arcs  = ["CLK_rise_Q"]'))
     assert cli.main(["--config", str(changed), "verdicts-check"]) == 0
-    assert "8 committed verdicts current, 0 failures" in capsys.readouterr().out
+    assert ("8 committed verdicts current, 0 rows between the grid points within their "
+            "bound, 0 failures") in capsys.readouterr().out
     changed.write_text(changed.read_text().replace("bound_ps     = 1.0", "bound_ps     = 1.5"))
     assert cli.main(["--config", str(changed), "verdicts-check"]) == 1
     out = capsys.readouterr().out
@@ -1204,20 +1206,21 @@ def test_a_missing_or_wrong_read_back_fails(change, error, message):
 #  Command
 # ===========================================================================
 
-@pytest.mark.parametrize("extra, names, command, constraints", [
-    ([],         ("A",),      "zevar proof",        False),
-    (["--full"], ("A", "B"),  "zevar proof --full", True),
+@pytest.mark.parametrize("extra, names, command, constraints, direct", [
+    ([],         ("A",),      "zevar proof",        False, []),
+    (["--full"], ("A", "B"),  "zevar proof --full", True,  ["between"]),
 ])
 def test_the_command_simulates_point_a_alone_unless_full(monkeypatch, extra, names, command,
-                                                         constraints):
+                                                         constraints, direct):
     calls = []
     monkeypatch.setattr(montecarlo, "simulate",
                         lambda config, kit, candidate, cell, corner, chosen: calls.append(chosen))
     monkeypatch.setattr(compare, "compare", lambda *args, command: calls.append(command) or [])
     monkeypatch.setattr(setup_hold_verdicts, "prove",
                         lambda *args, simulate_all: calls.append(simulate_all) or [])
+    monkeypatch.setattr(between, "prove", lambda *args: calls.append("between") or [])
     assert cli.main(["proof", *extra]) == 0
-    assert calls == [names, command, constraints]
+    assert calls == [names, command, constraints, *direct]
 
 
 # ===========================================================================

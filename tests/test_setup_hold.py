@@ -19,6 +19,7 @@ from zevar.liberty import reader, writer
 from zevar.liberty.digest import sigma_digest
 from zevar.proof import (ProofError, compare, montecarlo, paired, setup_hold,
                          setup_hold_verdicts, verdicts)
+from zevar.proof.points import off_grid
 
 ROOT      = Path(__file__).resolve().parent.parent
 CASES     = ROOT / "tests" / "cases" / "setup_hold"
@@ -29,7 +30,7 @@ CONFIG    = configuration.load()
 
 GRID      = np.array([0.01, 0.5, 1.5])
 FINE      = interpolate.refine(GRID)              # 0.01, 0.255, 0.5, 1.0, 1.5
-PLACES    = {"A": (0.35, 0.13), "B": (1.2, 1.35)}
+PLACES    = {"A": (0.35, 0.13), "B": (1.2, 1.35), "C": (0.0979, 0.0864)}
 
 
 def by_hand(xs, ys, table, x, y):
@@ -110,10 +111,111 @@ def test_a_lookup_on_the_other_kind_of_table_fails():
 GRIDS = setup_hold.Grids(GRID, GRID, FINE, FINE)
 
 
-@pytest.mark.parametrize("name", ["A", "B"])
+@pytest.mark.parametrize("name", ["A", "B", "C"])
 def test_the_configured_points_lie_off_both_grids(name):
     point = setup_hold.constraint_point(CONFIG, name, GRIDS)
     assert (point.related_ns, point.constrained_ns) == PLACES[name]
+
+
+def configured_grids():
+    part = CONFIG["cells"]["constraint"]
+    return setup_hold.Grids(np.array(part["related_slews_ns"]),
+                            np.array(part["constrained_slews_ns"]),
+                            interpolate.refine(part["sensitivity_related_ns"]),
+                            interpolate.refine(part["sensitivity_constrained_ns"]))
+
+
+@pytest.mark.parametrize("name", setup_hold.POINTS)
+def test_every_configured_point_lies_off_the_configured_grids(name):
+    # off the table's grid and the refined sigma grid by the proof's own
+    # check, and off the sensitivity grid itself
+    part, share = CONFIG["cells"]["constraint"], CONFIG["proof"]["grid_margin"]
+    point = setup_hold.constraint_point(CONFIG, name, configured_grids())
+    for value, axis in ((point.related_ns, part["sensitivity_related_ns"]),
+                        (point.constrained_ns, part["sensitivity_constrained_ns"])):
+        fraction = off_grid(value, axis, "slew", share)
+        assert min(fraction, 1 - fraction) >= share
+    assert (point.related_ns, point.constrained_ns) == PLACES[name]
+
+
+def test_point_c_lies_in_the_first_interval_of_the_sensitivity_grid():
+    part = CONFIG["cells"]["constraint"]
+    related, constrained = PLACES["C"]
+    assert part["sensitivity_related_ns"][0] < related < part["sensitivity_related_ns"][1]
+    assert part["sensitivity_constrained_ns"][0] < constrained < \
+        part["sensitivity_constrained_ns"][1]
+
+
+@pytest.mark.parametrize("point", CONFIG["proof"]["between"]["constraint_points_ns"])
+def test_every_point_between_the_grid_lines_lies_off_the_table_grid(point):
+    part, share = CONFIG["cells"]["constraint"], CONFIG["proof"]["grid_margin"]
+    for value, axis in zip(point, (part["related_slews_ns"], part["constrained_slews_ns"])):
+        fraction = off_grid(value, axis, "slew", share)
+        assert min(fraction, 1 - fraction) >= share
+
+
+@pytest.mark.parametrize("slew", CONFIG["proof"]["between"]["pulse_width_slews_ns"])
+def test_every_pulse_width_slew_between_lies_off_the_pulse_width_grid(slew):
+    share = CONFIG["proof"]["grid_margin"]
+    fraction = off_grid(slew, CONFIG["cells"]["pulse_width"]["slews_ns"], "slew", share)
+    assert min(fraction, 1 - fraction) >= share
+
+
+@pytest.mark.parametrize("kind, index", [("related", 0), ("constrained", 1)])
+def test_every_interval_of_each_table_axis_holds_a_point_between(kind, index):
+    axis = CONFIG["cells"]["constraint"][f"{kind}_slews_ns"]
+    values = [point[index] for point in CONFIG["proof"]["between"]["constraint_points_ns"]]
+    for low, high in zip(axis, axis[1:]):
+        assert any(low < value < high for value in values), (low, high)
+
+
+def test_every_interval_of_the_pulse_width_axis_holds_a_slew_between():
+    axis = CONFIG["cells"]["pulse_width"]["slews_ns"]
+    values = CONFIG["proof"]["between"]["pulse_width_slews_ns"]
+    for low, high in zip(axis, axis[1:]):
+        assert any(low < value < high for value in values), (low, high)
+
+
+SIGMA_GROUP = """        ocv_sigma_rise_constraint ("sigma_5x4") {
+          sigma_type : early_and_late;
+          values ("0.01, 0.02, 0.03, 0.04", "0.02, 0.03, 0.04, 0.05", \\
+                  "0.03, 0.04, 0.05, 0.06", "0.04, 0.05, 0.06, 0.07", \\
+                  "0.05, 0.06, 0.07, 0.08");
+        }
+"""
+SIGMA_TEMPLATE = """  lu_table_template ("sigma_5x4") {
+    variable_1 : related_pin_transition;
+    variable_2 : constrained_pin_transition;
+    index_1 ("0.01, 0.2, 0.5, 1.0, 1.5");
+    index_2 ("0.02, 0.1, 0.3, 1.2");
+  }
+"""
+
+
+def test_the_refined_grid_of_a_liberty_with_sigma_is_its_own(tmp_path):
+    # The sigma table's grid is not the configured sensitivity grid halved,
+    # and the check takes it as it stands.
+    pins = {"clock": "CLK", "data": "D", "output": "Q"}
+    text = SMALL.read_text()
+    text = text.replace('  lu_table_template ("slew_by_load") {',
+                        SIGMA_TEMPLATE + '  lu_table_template ("slew_by_load") {')
+    text = text.replace('"-0.01, 0.07, 0.19");\n        }\n',
+                        '"-0.01, 0.07, 0.19");\n        }\n' + SIGMA_GROUP, 1)
+    path = tmp_path / "sigma.lib"
+    path.write_text(text)
+    grids = setup_hold.nominal_grids(liberty.read(path), "small_flop", pins, CONFIG)
+    assert grids.fine_related_ns.tolist() == [0.01, 0.2, 0.5, 1.0, 1.5]
+    assert grids.fine_constrained_ns.tolist() == [0.02, 0.1, 0.3, 1.2]
+    grids = setup_hold.nominal_grids(liberty.read(SMALL), "small_flop", pins, CONFIG)
+    part = CONFIG["cells"]["constraint"]
+    assert grids.fine_related_ns.tolist() == \
+        interpolate.refine(part["sensitivity_related_ns"]).tolist()
+    assert grids.related_ns.tolist() == RELATED
+
+
+def test_point_a_and_b_are_rows_between_the_grid_lines():
+    rows = [tuple(point) for point in CONFIG["proof"]["between"]["constraint_points_ns"]]
+    assert rows[0] == PLACES["A"] and PLACES["B"] in rows and PLACES["C"] in rows
 
 
 def moved(axis, value):
@@ -150,8 +252,8 @@ def test_a_point_outside_the_grid_fails(axis, value):
 
 
 def test_an_unknown_point_fails():
-    with pytest.raises(ProofError, match="point C is not a constraint point of the proof"):
-        setup_hold.constraint_point(CONFIG, "C", GRIDS)
+    with pytest.raises(ProofError, match="point D is not a constraint point of the proof"):
+        setup_hold.constraint_point(CONFIG, "D", GRIDS)
 
 
 # ===========================================================================

@@ -75,7 +75,9 @@ def proof(args, config, kit):
     # Point A alone, or with --full every point; a point not simulated
     # keeps its committed verdict while its key matches.
     # Setup and hold run with --full alone.
-    from zevar.proof import compare, montecarlo, points, setup_hold_verdicts
+    # With --full the direct runs between the grid points follow, judged
+    # against the candidate's nominal tables.
+    from zevar.proof import between, compare, montecarlo, points, setup_hold_verdicts
     folders = compare.Folders(Path(args.candidate), Path(args.liberty), Path("liberty"),
                               Path(args.reports), Path(args.cells))
     names = tuple(points.POINTS) if args.full else points.QUICK
@@ -85,10 +87,23 @@ def proof(args, config, kit):
         montecarlo.simulate(config, kit, folders.candidate, args.cell, args.corner, names)
         misses = compare.compare(config, kit, folders, args.cell, args.corner, PENDING,
                                  command=command)
-        return misses + _constraints(misses, lambda: setup_hold_verdicts.prove(
+        misses += _constraints(misses, lambda: setup_hold_verdicts.prove(
             config, kit, folders, args.cell, args.corner, PENDING, command,
             simulate_all=args.full))
+        if args.full:
+            misses += between.prove(config, kit, folders, args.cell, args.corner, command,
+                                    compare.commit())
+        return misses
     return _misses(_timed("proof", both))
+
+
+def between(args, config, kit):
+    # the direct runs between the grid points alone, against the candidate
+    from zevar.proof import between as direct, compare
+    folders = compare.Folders(Path(args.candidate), Path(args.liberty), Path("liberty"),
+                              Path(args.reports), Path(args.cells))
+    return _misses(_timed("between", lambda: direct.prove(
+        config, kit, folders, args.cell, args.corner, "zevar between", compare.commit())))
 
 
 def proof_compare(args, config, kit):
@@ -140,14 +155,18 @@ def stale_check(args, config, kit):
 
 
 def verdicts_check(args, config, kit):
-    from zevar.proof import compare, setup_hold_verdicts
+    # The committed direct runs between the grid points are judged here too,
+    # against the committed nominal tables.
+    from zevar.proof import between, compare, setup_hold_verdicts
     failures, current = compare.check_committed(config, kit, Path("liberty"))
     more, more_current = setup_hold_verdicts.check_committed(config, kit, Path("liberty"))
     failures, current = failures + more, current + more_current
-    for failure in failures:
+    missed, passing = between.check_committed(config, kit, Path("liberty"))
+    for failure in failures + missed:
         print(f"verdicts-check: {failure}")
-    print(f"verdicts-check: {current} committed verdicts current, {len(failures)} failures")
-    return 1 if failures else 0
+    print(f"verdicts-check: {current} committed verdicts current, {passing} rows between the "
+          f"grid points within their bound, {len(failures) + len(missed)} failures")
+    return 1 if failures or missed else 0
 
 
 def histograms(args, config, kit):
@@ -232,7 +251,7 @@ def publish(args, config, kit):
     # Copy the views just built over the committed ones, each Liberty with
     # the verdicts file that its sigma groups rest on.
     from zevar import liberty
-    from zevar.proof import setup_hold, verdicts
+    from zevar.proof import between, setup_hold, verdicts
     libraries = sorted(Path(args.liberty).glob("*/*.lib"))
     sets, stale = [], []
     for path in libraries:
@@ -244,13 +263,15 @@ def publish(args, config, kit):
         # a library without constraint tables has no constraint verdicts file
         if setup_hold.has_arc(config, cell) and \
                 setup_hold.holds_constraints(liberty.read(path), cell, pins):
-            files.append(constraint_file)
+            files += [constraint_file, between.path(args.liberty, corner, cell)]
         else:
-            stale.append(Path("liberty") / corner / constraint_file.name)
+            stale += [Path("liberty") / corner / constraint_file.name,
+                      between.path("liberty", corner, cell)]
         sets.append(files)
     lacking = [str(found) for files in sets for found in files[1:] if not found.is_file()]
     if lacking:
-        print(f"publish: no verdicts file {', '.join(lacking)}: run zevar proof")
+        print(f"publish: no verdicts or direct runs file {', '.join(lacking)}: run zevar "
+              f"proof --full")
         return 1
     for source in sorted(Path(args.models).glob("*.toml")):
         jobs.write_atomic(Path("models") / source.name, source.read_text())
@@ -289,6 +310,7 @@ COMMANDS = {
     "liberty":        (liberty,        "write the Liberty of a cell and corner"),
     "proof":          (proof,          "Monte Carlo at the unseen points and comparison"),
     "proof-compare":  (proof_compare,  "comparison alone, from the Monte Carlo in build"),
+    "between":        (between,        "direct runs between the grid points, against the candidate"),
     "verdicts-check": (verdicts_check, "keys of the committed verdicts against their inputs"),
     "stale-check":    (stale_check,    "committed Liberty and models against their inputs"),
     "histograms":     (histograms,     "error histograms by arc class"),

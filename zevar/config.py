@@ -96,8 +96,12 @@ SCHEMA = {
         "capacitance_slew_ns":   NUMBER,
         "capacitance_settle_ns": NUMBER,
         "constraint": {
-            "related_slews_ns":     [NUMBER],
-            "constrained_slews_ns": [NUMBER],
+            "related_slews_ns":           [NUMBER],
+            "constrained_slews_ns":       [NUMBER],
+            "sensitivity_related_ns":     [NUMBER],
+            "sensitivity_constrained_ns": [NUMBER],
+            "predicted_half_width_ps":    NUMBER,
+            "following_half_width_ps":    NUMBER,
             "setup_mode":           TEXT,
             "hold_mode":            TEXT,
             "window_ns":            NUMBER,
@@ -117,6 +121,9 @@ SCHEMA = {
             "pairs_per_job":        INTEGER,
             "push_out":             {"degrade": NUMBER},
             "disturbance":          {"excursion_share": NUMBER},
+        },
+        "pulse_width": {
+            "slews_ns": [NUMBER],
         },
     },
     "cell": [{
@@ -151,6 +158,16 @@ SCHEMA = {
         "constraint_b": {
             "related_ns":     NUMBER,
             "constrained_ns": NUMBER,
+        },
+        "constraint_c": {
+            "related_ns":     NUMBER,
+            "constrained_ns": NUMBER,
+        },
+        "between": {
+            "bound_share":          NUMBER,
+            "bound_ps":             NUMBER,
+            "constraint_points_ns": [PAIR],
+            "pulse_width_slews_ns": [NUMBER],
         },
         "constraint": {
             "bracket_ps":        NUMBER,
@@ -273,6 +290,33 @@ def check_values(data, path):
         for key in ("l_levels", "w_levels"):
             if len(entry[key]) != 3:
                 fail(f"device {entry['name']} {key} holds {len(entry[key])} levels, not 3")
+
+    # constraint and pulse width axes
+    constraint = data["cells"]["constraint"]
+    axes = [(f"cells.constraint.{name}", constraint[name])
+            for name in ("related_slews_ns", "constrained_slews_ns", "sensitivity_related_ns",
+                         "sensitivity_constrained_ns")]
+    axes.append(("cells.pulse_width.slews_ns", data["cells"]["pulse_width"]["slews_ns"]))
+    for name, axis in axes:
+        if len(axis) < 2 or any(not 0 < first < second for first, second in zip(axis, axis[1:])):
+            fail(f"{name} must hold two or more slews that rise from above 0, not {axis}")
+    for kind in ("related", "constrained"):
+        table = constraint[f"{kind}_slews_ns"]
+        simulated = constraint[f"sensitivity_{kind}_ns"]
+        lacking = [value for value in simulated if value not in table]
+        if lacking or simulated[0] != table[0] or simulated[-1] != table[-1]:
+            fail(f"cells.constraint.sensitivity_{kind}_ns {simulated} must be slews of "
+                 f"{kind}_slews_ns with its first and last")
+    for name in ("predicted_half_width_ps", "following_half_width_ps"):
+        if not constraint[name] > 0:
+            fail(f"cells.constraint.{name} is {constraint[name]}, it must be above 0")
+    between = proof["between"]
+    for name in ("bound_share", "bound_ps"):
+        if not between[name] > 0:
+            fail(f"proof.between.{name} is {between[name]}, it must be above 0")
+    for point in between["constraint_points_ns"]:
+        if len(point) != 2:
+            fail(f"proof.between.constraint_points_ns holds {point}, not a pair of slews")
 
 
 # ===========================================================================

@@ -91,6 +91,18 @@ def bilinear(xs, ys, table, x, y, extrapolate=False):
                  + (1 - u) * v * values[i, m] + u * v * values[k, m])
 
 
+def linear(axis, values, x):
+    # A table over one variable, linear in the bracketing interval and in the
+    # first or last interval beyond the axis, as OpenSTA reads it.
+    axis = check_axis(axis, "axis", 1)
+    values = np.asarray(values, dtype=float)
+    if values.shape != axis.shape:
+        raise InterpolationError(f"{values.size} values do not fit an axis of {axis.size}")
+    i, u = _bracket(axis, float(x), "index", True)
+    k = min(i + 1, axis.size - 1)
+    return float((1 - u) * values[i] + u * values[k])
+
+
 def point_in_interval(axis, interval, fraction):
     # A point a given share into an interval of an axis, counted from zero.
     values = check_axis(axis)

@@ -9,6 +9,7 @@ from dataclasses import asdict, dataclass, replace
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import RectBivariateSpline
 
 from zevar import ngspice
 from zevar.cells import bench
@@ -659,52 +660,106 @@ def _open(folder, kit, pdk_root, netlists, cell, pins, temp_c, vdd, section, cor
     return Session(text, folder)
 
 
+def search_point(session, related_ns, constrained_ns, settings, modes, vdd, step_ns, part,
+                 start=None, half_width_ns=None):
+    # Constraints of one point on an open session: one relaxed run that setup
+    # and hold share, then one search a kind. With start, each constraint's
+    # bracket lies half_width_ns either side of its own start; without, the
+    # configured brackets hold for all.
+    result = {"constraints": {}, "delays": {}, "slews": {}, "search": {}}
+    if start is None:
+        reach = [end for kind in KINDS for end in settings[f"{kind}_bracket_ns"]]
+    else:
+        reach = [start[name] + side * half_width_ns for name in QUANTITIES for side in (-1, 1)]
+    schedule = Schedule(related_ns, constrained_ns, settings["window_ns"], reach_for(reach),
+                        settings["relaxed_ns"])
+    runs = Runs(session, schedule, settings, modes, vdd, step_ns)
+    # The search runs on the fixed time grid of the sensitivities, fine
+    # where Q crosses at the constraint, so that g is zero there on their
+    # transients too. Left to its own steps g jumps by about 1 ps on a
+    # steep hold criterion, a 0.07 ps jump of the constraint.
+    coarse = runs.relaxed_delays()
+    runs.grid_part = part
+    runs.centers = centers_of(expected_delays(coarse, runs.relaxed_slews, settings), modes)
+    result["relaxed"] = runs.relaxed_delays()
+    result["relaxed_slews"] = runs.relaxed_slews
+    for kind in KINDS:
+        before = (runs.transients, runs.widenings)
+        names = [constraint.name for constraint in of_kind(kind)]
+        centre = {name: 0.0 if start is None else start[name] for name in names}
+
+        def evaluate(relative, kind=kind, centre=centre):
+            # the schedule follows the bracket as it grows
+            offsets = {name: centre[name] + value for name, value in relative.items()}
+            needed = reach_for(list(offsets.values()))
+            if needed > runs.schedule.reach_ns:
+                runs.schedule = replace(runs.schedule, reach_ns=needed)
+            return runs.evaluate(kind, offsets)
+
+        bracket = settings[f"{kind}_bracket_ns"] if start is None else \
+            (-half_width_ns, half_width_ns)
+        found, history = search(evaluate, names, bracket, settings["tolerance_ps"] * 1e-3,
+                                settings["iterations"], settings["expansions"])
+        for name, (offset, outcome) in found.items():
+            result["constraints"][name] = centre[name] + offset
+            result["delays"][name] = outcome.delay
+            result["slews"][name] = outcome.slew
+        result["search"][kind] = dict(history, widenings=runs.widenings - before[1])
+    result["transients"] = runs.transients
+    result["widenings"] = runs.widenings
+    return result
+
+
 def search_job(folder, kit, pdk_root, netlists, inputs, cell, pins, temp_c, vdd, section,
                corner, related_ns, constrained_ns, load_ff, settings, modes, step_ns, trtol,
                part, lines=()):
-    # Constraints of one point: one relaxed run that setup and hold share,
-    # then one search a kind. lines run before the first transient, such as
-    # the step of a pair.
-    result = {"constraints": {}, "delays": {}, "slews": {}, "search": {}}
-    brackets = [end for kind in KINDS for end in settings[f"{kind}_bracket_ns"]]
-    schedule = Schedule(related_ns, constrained_ns, settings["window_ns"], reach_for(brackets),
-                        settings["relaxed_ns"])
+    # Constraints of one point from the configured brackets. lines run
+    # before the first transient, such as the step of a pair.
     with _open(folder, kit, pdk_root, netlists, cell, pins, temp_c, vdd, section, corner,
                related_ns, constrained_ns, load_ff, settings, trtol) as session:
         if lines:
             session.send(lines)
-        runs = Runs(session, schedule, settings, modes, vdd, step_ns)
-        # The search runs on the fixed time grid of the sensitivities, fine
-        # where Q crosses at the constraint, so that g is zero there on their
-        # transients too. Left to its own steps g jumps by about 1 ps on a
-        # steep hold criterion, a 0.07 ps jump of the constraint.
-        coarse = runs.relaxed_delays()
-        runs.grid_part = part
-        runs.centers = centers_of(expected_delays(coarse, runs.relaxed_slews, settings), modes)
-        result["relaxed"] = runs.relaxed_delays()
-        result["relaxed_slews"] = runs.relaxed_slews
-        for kind in KINDS:
-            before = (runs.transients, runs.widenings)
+        return search_point(session, related_ns, constrained_ns, settings, modes, vdd,
+                            step_ns, part)
 
-            def evaluate(offsets, kind=kind):
-                # the schedule follows the bracket as it grows
-                needed = reach_for(list(offsets.values()))
-                if needed > runs.schedule.reach_ns:
-                    runs.schedule = replace(runs.schedule, reach_ns=needed)
-                return runs.evaluate(kind, offsets)
 
-            found, history = search(evaluate, [constraint.name for constraint in of_kind(kind)],
-                                    settings[f"{kind}_bracket_ns"],
-                                    settings["tolerance_ps"] * 1e-3, settings["iterations"],
-                                    settings["expansions"])
-            for name, (offset, outcome) in found.items():
-                result["constraints"][name] = offset
-                result["delays"][name] = outcome.delay
-                result["slews"][name] = outcome.slew
-            result["search"][kind] = dict(history, widenings=runs.widenings - before[1])
-        result["transients"] = runs.transients
-        result["widenings"] = runs.widenings
-    return result
+def row_job(folder, kit, pdk_root, netlists, inputs, cell, pins, temp_c, vdd, section, corner,
+            related_ns, constrained_ns, starts, load_ff, settings, modes, step_ns, trtol, part):
+    # Constraints at one clock slew and several data slews on one session, so
+    # that the kit loads once a row. The first point is searched around its
+    # predicted start, each later one around the constraint of the point
+    # before it moved by the predicted change, in a narrower bracket.
+    found = []
+    with _open(folder, kit, pdk_root, netlists, cell, pins, temp_c, vdd, section, corner,
+               related_ns, constrained_ns[0], load_ff, settings, trtol) as session:
+        for number, (data_ns, predicted) in enumerate(zip(constrained_ns, starts)):
+            if number == 0:
+                start, half_width = predicted, settings["predicted_half_width_ps"] * 1e-3
+            else:
+                before, last = starts[number - 1], found[-1]["constraints"]
+                start = {name: last[name] + predicted[name] - before[name]
+                         for name in QUANTITIES}
+                half_width = settings["following_half_width_ps"] * 1e-3
+            try:
+                result = search_point(session, related_ns, data_ns, settings, modes, vdd,
+                                      step_ns, part, start, half_width)
+            except ConstraintError as error:
+                # a start far off the constraint runs out of expansions, so the
+                # point is searched again from the configured brackets
+                try:
+                    result = search_point(session, related_ns, data_ns, settings, modes,
+                                          vdd, step_ns, part)
+                except ConstraintError as again:
+                    starts_ps = ", ".join(f"{name} {value * 1e3:.2f} ps"
+                                          for name, value in start.items())
+                    raise ConstraintError(
+                        f"CLK {related_ns:.4g} ns and D {data_ns:.4g} ns: around the "
+                        f"starts ({starts_ps}) {error}; from the configured brackets "
+                        f"{again}") from None
+                result["search"]["retried"] = str(error)
+            result["search"]["start"] = start
+            found.append(result)
+    return found
 
 
 def sensitivity_job(folder, kit, pdk_root, netlists, inputs, cell, pins, temp_c, vdd, section,
@@ -876,6 +931,19 @@ def centers_of(nominal, modes):
 #  Tables and sensitivities of the arc
 # ===========================================================================
 
+def predicted_starts(sensitivity_related, sensitivity_constrained, values, related,
+                     constrained):
+    # Constraints at the table's slews from those at the sensitivity grid, by
+    # a spline of up to third order in the logarithm of both slews. Only the
+    # search's bracket is centred on it, so its error costs transients, not
+    # accuracy.
+    axes = [np.log(sensitivity_related), np.log(sensitivity_constrained)]
+    order = [min(3, len(axis) - 1) for axis in axes]
+    spline = RectBivariateSpline(*axes, np.asarray(values, float), kx=order[0], ky=order[1],
+                                 s=0)
+    return spline(np.log(related), np.log(constrained))
+
+
 def measure_arc(stage, arc):
     part, settings = stage.part, stage.part["constraint"]
     modes = {kind: settings[f"{kind}_mode"] for kind in KINDS}
@@ -884,10 +952,20 @@ def measure_arc(stage, arc):
             raise ConstraintError(f"cells.constraint.{kind}_mode is {mode!r}, not one of "
                                   f"{', '.join(MODES)}")
     related, constrained = settings["related_slews_ns"], settings["constrained_slews_ns"]
+    # The nominal tables take every slew of the two axes, the sensitivities
+    # the slews of the sensitivity grid, which the table grid holds.
+    simulated = []
+    for kind, table_axis in (("related", related), ("constrained", constrained)):
+        axis = settings[f"sensitivity_{kind}_ns"]
+        if any(value not in table_axis for value in axis):
+            raise ConstraintError(f"cells.constraint.sensitivity_{kind}_ns {axis} are not "
+                                  f"slews of {kind}_slews_ns")
+        simulated.append([table_axis.index(value) for value in axis])
     # Q load of the constraint benches: the lightest load of the delay
     # tables, at which signoff simulates setup and hold too.
     load_ff = part["load_min_ff"]
     points = [(r, c) for r in range(len(related)) for c in range(len(constrained))]
+    grid_points = [(r, c) for r in simulated[0] for c in simulated[1]]
     common = dict(stage.conditions(), load_ff=load_ff, settings=settings, modes=modes,
                   step_ns=part["fine_step_ns"], trtol=part["trtol"])
 
@@ -899,15 +977,34 @@ def measure_arc(stage, arc):
 
     grid_part = {key: part[key] for key in GRID_KEYS}
 
-    # nominal constraints, at least two relaxed runs and the bracket ends
+    # nominal constraints of the sensitivity grid from the configured brackets
     searches = run_jobs([stage.job(BENCH, f"constraint/search/{label(point)}", search_job,
                                    dict(common, **where(point), part=grid_part), simulations=6)
-                         for point in points], "cells constraint search")
-    nominal = dict(zip(points, searches))
+                         for point in grid_points], "cells constraint search")
+    nominal = dict(zip(grid_points, searches))
+
+    # the rest of the table a clock slew at a time, around predicted starts
+    predicted = {name: predicted_starts(
+                     [related[r] for r in simulated[0]], [constrained[c] for c in simulated[1]],
+                     [[nominal[(r, c)]["constraints"][name] for c in simulated[1]]
+                      for r in simulated[0]], related, constrained)
+                 for name in QUANTITIES}
+    rows = [(r, [c for c in range(len(constrained)) if (r, c) not in nominal])
+            for r in range(len(related))]
+    rows = [(r, columns) for r, columns in rows if columns]
+    jobs = [stage.job(BENCH, f"constraint/row/{related[r]:.6g}", row_job,
+                      dict(common, related_ns=related[r],
+                           constrained_ns=[constrained[c] for c in columns],
+                           starts=[{name: float(predicted[name][r, c]) for name in QUANTITIES}
+                                   for c in columns], part=grid_part),
+                      simulations=6 * len(columns))
+            for r, columns in rows]
+    for (r, columns), found in zip(rows, run_jobs(jobs, "cells constraint table")):
+        nominal.update({(r, c): result for c, result in zip(columns, found)})
 
     pairs = cell_pairs(stage.kit, stage.cell, stage.models_dir, stage.section)
     at = {point: {"sensitivities": {name: [] for name in QUANTITIES}, "parts": []}
-          for point in points}
+          for point in grid_points}
 
     def sensitivities(chosen_points, chosen_pairs, label_text):
         # At least the nominal and null runs, two steps of the offset and two
@@ -941,16 +1038,17 @@ def measure_arc(stage, arc):
                                              for index in kept_indices]
                                       for name in QUANTITIES}
 
-    # every other point with the kept pairs
-    sensitivities([point for point in points if point not in corners], kept, "sensitivities")
+    # every other point of the sensitivity grid with the kept pairs
+    sensitivities([point for point in grid_points if point not in corners], kept,
+                  "sensitivities")
 
-    shape = (len(related), len(constrained))
+    def table(value, chosen=None):
+        # a table on the whole grid, or on the sensitivity grid
+        rows_of, columns_of = chosen or (range(len(related)), range(len(constrained)))
+        return [[value((r, c)) for c in columns_of] for r in rows_of]
 
-    def table(value):
-        grid = np.zeros(shape)
-        for point in points:
-            grid[point] = value(point)
-        return grid.tolist()
+    def grid_table(value):
+        return table(value, simulated)
 
     def parts(point):
         return [result for result, _ in at[point]["parts"]]
@@ -962,21 +1060,24 @@ def measure_arc(stage, arc):
                              for result, group in at[point]["parts"]
                              for number, pair in enumerate(group)])
 
-    counts = {"search": sum(result["transients"] for result in searches),
-              "sensitivities": sum(result["transients"] for point in points
+    counts = {"search": sum(nominal[point]["transients"] for point in points),
+              "sensitivities": sum(result["transients"] for point in grid_points
                                    for result in parts(point)),
-              "widenings": sum(result["widenings"] for result in searches)
-              + sum(result["widenings"] for point in points for result in parts(point))}
-    bound = {name: max(accepted(point, name) for point in points) for name in QUANTITIES}
+              "widenings": sum(nominal[point]["widenings"] for point in points)
+              + sum(result["widenings"] for point in grid_points for result in parts(point))}
+    bound = {name: max(accepted(point, name) for point in grid_points) for name in QUANTITIES}
     print(f"{stage.name} {arc}: {len(kept)} of {len(pairs)} pairs kept, dropped share "
           + ", ".join(f"{name} {dropped[name]:.3%}" for name in QUANTITIES), flush=True)
-    print(f"{stage.name} {arc}: {counts['search']} search and {counts['sensitivities']} "
-          f"sensitivity transients, {counts['widenings']} widenings; changes accepted at the "
-          f"settled steps, share of sigma at most "
-          + ", ".join(f"{name} {bound[name]:.3%}" for name in QUANTITIES), flush=True)
+    print(f"{stage.name} {arc}: {counts['search']} search transients at {len(points)} points "
+          f"and {counts['sensitivities']} sensitivity transients at {len(grid_points)}, "
+          f"{counts['widenings']} widenings; changes accepted at the settled steps, share of "
+          f"sigma at most " + ", ".join(f"{name} {bound[name]:.3%}" for name in QUANTITIES),
+          flush=True)
     return {
         "constraint_related_ns":     related,
         "constraint_constrained_ns": constrained,
+        "constraint_sensitivity_related_ns":     [related[r] for r in simulated[0]],
+        "constraint_sensitivity_constrained_ns": [constrained[c] for c in simulated[1]],
         "constraint_load_ff":        load_ff,
         "constraint_modes":          modes,
         "constraints":               {name: table(lambda point, name=name:
@@ -989,23 +1090,23 @@ def measure_arc(stage, arc):
                                       "points": {label(point): nominal[point]["search"]
                                                  for point in points}},
         "constraint_pairs":          kept,
-        "constraint_sensitivities":  {name: [table(lambda point, number=number, name=name:
-                                                   at[point]["sensitivities"][name][number])
+        "constraint_sensitivities":  {name: [grid_table(lambda point, number=number, name=name:
+                                                        at[point]["sensitivities"][name][number])
                                              for number in range(len(kept))]
                                       for name in QUANTITIES},
         "constraint_differentiation": {
-            "slopes":       {name: table(lambda point, name=name: float(np.mean(
+            "slopes":       {name: grid_table(lambda point, name=name: float(np.mean(
                                  [result["slopes"][name] for result in parts(point)])))
                              for name in QUANTITIES},
-            "offset_steps": {name: table(lambda point, name=name: min(
+            "offset_steps": {name: grid_table(lambda point, name=name: min(
                                  result["offset_steps"][name] for result in parts(point)))
                              for name in QUANTITIES},
-            "pair_steps":   {name: table(lambda point, name=name: min(
+            "pair_steps":   {name: grid_table(lambda point, name=name: min(
                                  step for result in parts(point)
                                  for step in result["pair_steps"][name]))
                              for name in QUANTITIES},
             "settle_bound": bound,
-            "null_ps":      max(result["null_ps"] for point in points
+            "null_ps":      max(result["null_ps"] for point in grid_points
                                 for result in parts(point)),
         },
         "constraint_screening": {

@@ -7,13 +7,17 @@ from pathlib import Path
 from zevar import ngspice
 from zevar.cells import bench
 from zevar.cells.bench import SLEW_SHARE, BenchError, CellError, pwl
-from zevar.cells.pulse_width import SLEWS_NS, instance_line
+from zevar.cells.pulse_width import instance_line
 from zevar.jobs import run_jobs
 from zevar.kit import Kit
 
 TEMPLATE = bench.SPICE / "internal_power.sp"
 
 SENSES = ("rise", "fall")
+
+# Input slews of the energy tables: the least and greatest table slew and
+# one between.
+SLEWS_NS = (0.01, 0.5, 1.5)
 
 # Loads of the output table, in multiples of the least load of the delay
 # tables.

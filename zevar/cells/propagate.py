@@ -106,14 +106,14 @@ def propagation_inputs(cells_dir, models_dir, cell, corner, pairs):
 
 
 def constraint_fields(cell_record, models_dir, drawn):
-    # Setup and hold sigma on the refined constraint grid, by the same
+    # Setup and hold sigma on the refined sensitivity grid, by the same
     # propagation from ds/dp of the constraint's own kept pairs.
     if cell_record.constraint_sensitivities is None:
         return {}
-    cell_record.require("constraint_related_ns", "constraint_constrained_ns",
-                        "constraint_pairs")
-    related, constrained = (cell_record.constraint_related_ns,
-                            cell_record.constraint_constrained_ns)
+    cell_record.require("constraint_sensitivity_related_ns",
+                        "constraint_sensitivity_constrained_ns", "constraint_pairs")
+    related, constrained = (cell_record.constraint_sensitivity_related_ns,
+                            cell_record.constraint_sensitivity_constrained_ns)
     pairs = cell_record.constraint_pairs
     sigmas = pair_sigmas(pairs, models_dir)
     fine = {quantity: refined_sensitivities(related, constrained, table)

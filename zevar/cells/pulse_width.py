@@ -10,14 +10,11 @@ import numpy as np
 from zevar import ngspice
 from zevar.cells import bench
 from zevar.cells.bench import SLEW_SHARE, SUPPLY_PINS, BenchError, CellError, pwl
+from zevar.cells.constraint import Session
 from zevar.jobs import run_jobs
 from zevar.kit import Kit
 
 TEMPLATE = bench.SPICE / "pulse_width.sp"
-
-# The table's clock slews are the least and greatest table slew and one
-# between, as in the constraint tables.
-SLEWS_NS = (0.01, 0.5, 1.5)
 
 SENSES = ("high", "low")     # clock level of the pulse
 EDGES  = ("rise", "fall")    # Q edges that each pulse width must launch
@@ -39,6 +36,12 @@ LEAST_NS     = 0.01      # low end of the first bracket, must not capture
 PROBES       = 8         # widths simulated between the bracket ends
 ITERATIONS   = 5
 TOLERANCE_NS = 0.001     # bracket width at the end
+
+# The time step is a tenth of the clock ramp and at least 5 ps. At a 0.01 ns
+# slew a tenth of the ramp over the whole transient nearly doubled the run
+# and moved no Q delay by more than 0.2 ps.
+LEAST_STEP_NS = 0.005
+MOST_STEP_NS  = 0.02
 
 
 # ===========================================================================
@@ -100,7 +103,7 @@ def pulse_points(rest, other, middle, width, ramp):
             (middle + width + ramp / 2.0, rest)]
 
 
-def clock_pwl(schedule, width):
+def clock_points(schedule, width):
     rest = schedule.rest
     other = schedule.vdd - rest
     points = [(0.0, rest)]
@@ -108,7 +111,17 @@ def clock_pwl(schedule, width):
         wide = slot in (0, 2, 4)
         points += pulse_points(rest, other, schedule.first_edge(slot),
                                schedule.relaxed if wide else width, schedule.ramp)
-    return pwl(points)
+    return points
+
+
+def clock_pwl(schedule, width):
+    return pwl(clock_points(schedule, width))
+
+
+def clock_vector(schedule, width):
+    # the clock as alter takes it, in seconds
+    return "[ " + " ".join(f"{t:.9g}e-9 {v:.6g}"
+                           for t, v in clock_points(schedule, width)) + " ]"
 
 
 def data_pwl(schedule):
@@ -151,28 +164,42 @@ def measure_lines(schedule, copy):
     ]
 
 
-def deck(kit, cell, pins, temp_c, vdd, section, corner, sense, slew_ns, widths_ns, load_ff):
-    # copy 0 has the relaxed pulse, each further copy one width under test
+def step_ns(schedule):
+    return min(max(schedule.ramp / 10.0, LEAST_STEP_NS), MOST_STEP_NS)
+
+
+def deck(kit, cell, pins, temp_c, vdd, section, corner, sense, slew_ns, copies, load_ff):
+    # copy 0 has the relaxed pulse, each further copy a width set before
+    # each transient
     if sense not in SENSES:
         raise BenchError(f"no clock pulse is {sense}")
     schedule = Schedule(sense, slew_ns, vdd)
-    widths = [schedule.relaxed] + list(widths_ns)
-    if not all(0.0 < width <= schedule.relaxed for width in widths):
-        raise BenchError(f"pulse widths {widths_ns} do not lie in (0, {schedule.relaxed:.4g}] ns")
-    clocks, instances, measures = [], [], []
-    for copy, width in enumerate(widths):
-        clocks.append(f"vclk{copy:<4d} clk{copy}  0   pwl({clock_pwl(schedule, width)})")
+    clocks, instances = [], []
+    for copy in range(copies):
+        clocks.append(f"vclk{copy:<4d} clk{copy}  0   "
+                      f"pwl({clock_pwl(schedule, schedule.relaxed)})")
         instances.append(instance_line(kit, cell, pins, copy, f"clk{copy}", "d", "vpwr"))
         instances.append(f"cload{copy:<3d} q{copy}  0  {load_ff:.6g}f")
-        measures += measure_lines(schedule, copy)
-    step = min(schedule.ramp / 10.0, 0.02)
     return TEMPLATE.read_text().format(
-        sense=sense, cell=cell, corner=corner, slew_ns=f"{slew_ns:.6g}", copies=len(widths),
+        sense=sense, cell=cell, corner=corner, slew_ns=f"{slew_ns:.6g}", copies=copies,
         kit_models=kit.models_lib, section=section, temp_c=temp_c,
         cell_subckt=kit.cell_subckt(cell).strip(), vdd=vdd, data_pwl=data_pwl(schedule),
-        clocks="\n".join(clocks), instances="\n".join(instances),
-        step_ns=f"{step / 10.0:.6g}", stop_ns=f"{schedule.stop:.6g}",
-        max_step_ns=f"{step:.6g}", measures="\n".join(measures))
+        clocks="\n".join(clocks), instances="\n".join(instances))
+
+
+def transient_lines(schedule, widths_ns):
+    # the clock of each copy, then one transient and its measures
+    widths = [schedule.relaxed] + list(widths_ns)
+    if not all(0.0 < width <= schedule.relaxed for width in widths):
+        raise BenchError(f"pulse widths {list(widths_ns)} do not lie in "
+                         f"(0, {schedule.relaxed:.4g}] ns")
+    lines = [f"alter @vclk{copy}[pwl] = {clock_vector(schedule, width)}"
+             for copy, width in enumerate(widths)]
+    step = step_ns(schedule)
+    lines.append(f"tran {step / 10.0:.6g}n {schedule.stop:.6g}n 0 {step:.6g}n")
+    for copy in range(len(widths)):
+        lines += measure_lines(schedule, copy)
+    return lines + ["destroy all"]
 
 
 def read(values, schedule, widths_ns):
@@ -278,47 +305,92 @@ class Bracket:
 #  Job and bench
 # ===========================================================================
 
+class Decks:
+    # One ngspice process in pipe mode for every transient of a search, so
+    # that the kit loads once. Each transient sets the copies' clocks again.
+    def __init__(self, folder, kit, pdk_root, netlists, cell, pins, temp_c, vdd, section,
+                 corner, sense, slew_ns, load_ff, copies):
+        kit = Kit(kit, pdk_root, netlists=netlists)
+        self.schedule = Schedule(sense, slew_ns, vdd)
+        self.copies = copies
+        text = deck(kit, cell, pins, temp_c, vdd, section, corner, sense, slew_ns, copies,
+                    load_ff)
+        self.session = Session(text, folder, "pulse_width")
+
+    def run(self, widths_ns):
+        # rows of the relaxed copy and of each width; copies left over
+        # repeat the relaxed pulse
+        widths = list(widths_ns)
+        if len(widths) >= self.copies:
+            raise BenchError(f"{len(widths)} widths for {self.copies - 1} copies under test")
+        spare = [self.schedule.relaxed] * (self.copies - 1 - len(widths))
+        answer = self.session.send(transient_lines(self.schedule, widths + spare))
+        return read(ngspice.parse_values(answer), self.schedule, widths + spare)[:len(widths) + 1]
+
+    def close(self):
+        self.session.close()
+
+
+def search(run, bracket, vdd):
+    # The bracketed search on run(widths) -> rows. Returns the bracket and
+    # the relaxed delays.
+    relaxed = None
+    for _ in range(ITERATIONS):
+        if bracket.done:
+            break
+        widths = bracket.widths()
+        relaxed, passed = classify(run(widths), vdd)
+        bracket.take(widths, passed)
+    bracket.least()
+    return bracket, relaxed
+
+
 def pulse_job(folder, kit, pdk_root, netlists, inputs, cell, pins, temp_c, vdd, section,
-              corner, sense, slew_ns, widths_ns, load_ff):
-    kit = Kit(kit, pdk_root, netlists=netlists)
-    text = deck(kit, cell, pins, temp_c, vdd, section, corner, sense, slew_ns, widths_ns,
-                load_ff)
-    values = ngspice.run(text, folder, "pulse_width")
-    return read(values, Schedule(sense, slew_ns, vdd), widths_ns)
+              corner, sense, slew_ns, load_ff):
+    # the least width of one sense and clock slew, every iteration on one
+    # ngspice process
+    decks = Decks(folder, kit, pdk_root, netlists, cell, pins, temp_c, vdd, section, corner,
+                  sense, slew_ns, load_ff, PROBES + 3)
+    try:
+        bracket, relaxed = search(decks.run, Bracket(LEAST_NS, decks.schedule.relaxed,
+                                                     PROBES, TOLERANCE_NS), vdd)
+    finally:
+        decks.close()
+    return {"least_ns": bracket.least(), "bracket_ns": [bracket.low, bracket.high],
+            "iterations": bracket.iterations, "relaxed_ns": relaxed,
+            "history": bracket.history}
+
+
+def search_widths(slews_ns, make_job, label):
+    # one job a sense and clock slew; make_job(sense, slew_ns) gives it.
+    # Returns (sense, slew) -> the job's result.
+    keys = [(sense, slew) for sense in SENSES for slew in slews_ns]
+    found = run_jobs([make_job(sense, slew) for sense, slew in keys], label)
+    return dict(zip(keys, found))
 
 
 def measure_pulse_widths(stage, arc):
     # Q at the lightest load of the delay tables
     load = stage.part["load_min_ff"]
-    searches = {(sense, slew): Bracket(LEAST_NS, Schedule(sense, slew, stage.vdd).relaxed,
-                                       PROBES, TOLERANCE_NS)
-                for sense in SENSES for slew in SLEWS_NS}
-    relaxed = {}
-    for iteration in range(1, ITERATIONS + 1):
-        open_searches = [(key, search) for key, search in searches.items() if not search.done]
-        if not open_searches:
-            break
-        jobs = [stage.job(BENCH, f"min_pulse_width/{sense}/{slew:g}/{iteration}", pulse_job,
-                          dict(stage.conditions(), sense=sense, slew_ns=slew,
-                               widths_ns=search.widths(), load_ff=load))
-                for (sense, slew), search in open_searches]
-        found = run_jobs(jobs, "cells min pulse width")
-        for (key, search), job, rows in zip(open_searches, jobs, found):
-            relaxed[key], passed = classify(rows, stage.vdd)
-            search.take(job.arguments["widths_ns"], passed)
-    least = {key: search.least() for key, search in searches.items()}
+    slews = list(stage.part["pulse_width"]["slews_ns"])
+
+    def make_job(sense, slew):
+        return stage.job(BENCH, f"min_pulse_width/{sense}/{slew:g}", pulse_job,
+                         dict(stage.conditions(), sense=sense, slew_ns=slew, load_ff=load),
+                         simulations=ITERATIONS)
+
+    found = search_widths(slews, make_job, "cells min pulse width")
     return {
-        "pulse_width_slews_ns": list(SLEWS_NS),
-        "min_pulse_width_ns":   {sense: [least[(sense, slew)] for slew in SLEWS_NS]
+        "pulse_width_slews_ns": slews,
+        "min_pulse_width_ns":   {sense: [found[(sense, slew)]["least_ns"] for slew in slews]
                                  for sense in SENSES},
         "pulse_width_search":   {sense: [{"slew_ns":    slew,
                                           "load_ff":    load,
-                                          "bracket_ns": [searches[(sense, slew)].low,
-                                                         searches[(sense, slew)].high],
-                                          "iterations": searches[(sense, slew)].iterations,
-                                          "relaxed_ns": relaxed[(sense, slew)],
-                                          "history":    searches[(sense, slew)].history}
-                                         for slew in SLEWS_NS]
+                                          "bracket_ns": found[(sense, slew)]["bracket_ns"],
+                                          "iterations": found[(sense, slew)]["iterations"],
+                                          "relaxed_ns": found[(sense, slew)]["relaxed_ns"],
+                                          "history":    found[(sense, slew)]["history"]}
+                                         for slew in slews]
                                  for sense in SENSES},
     }
 
@@ -329,5 +401,6 @@ BENCH = bench.register(bench.Bench(
     measures=("min_pulse_width_high", "min_pulse_width_low"),
     groups=("min_pulse_width",),
     run=measure_pulse_widths,
-    sources=tuple(Path(__file__).with_name(name) for name in ("bench.py", "pulse_width.py")),
+    sources=tuple(Path(__file__).with_name(name)
+                  for name in ("bench.py", "pulse_width.py", "constraint.py")),
 ))

@@ -204,6 +204,9 @@ class CellRecord(_Record):
     # setup and hold grid: related (CLK) by constrained (D) slews, and Q load
     constraint_related_ns:      np.ndarray = None
     constraint_constrained_ns:  np.ndarray = None
+    # slews of that grid at which the sensitivities are simulated
+    constraint_sensitivity_related_ns:     np.ndarray = None
+    constraint_sensitivity_constrained_ns: np.ndarray = None
     constraint_load_ff:         float = None
     # criterion of each kind, setup and hold
     constraint_modes:           dict = None
@@ -213,7 +216,8 @@ class CellRecord(_Record):
     constraint_relaxed:         dict = None
     # transients of the searches and their brackets
     constraint_search:          dict = None
-    # kept pairs, quantity -> [pair][related][constrained] in ns per unit
+    # kept pairs, quantity -> [pair][related][constrained] in ns per unit on
+    # the sensitivity grid
     constraint_pairs:           list = None
     constraint_sensitivities:   dict = None
     # dg/ds and the settled steps of the implicit differentiation
@@ -296,10 +300,27 @@ class CellRecord(_Record):
                               f"constraint_constrained_ns beside it")
         return self.constraint_related_ns.size, self.constraint_constrained_ns.size
 
+    def _sensitivity_grid(self, name):
+        axes = (self.constraint_sensitivity_related_ns,
+                self.constraint_sensitivity_constrained_ns)
+        if any(axis is None for axis in axes):
+            raise RecordError(f"{name} has no grid of constraint_sensitivity_related_ns and "
+                              f"constraint_sensitivity_constrained_ns beside it")
+        return tuple(axis.size for axis in axes)
+
     def _check_constraints(self):
-        for name in ("constraint_related_ns", "constraint_constrained_ns"):
+        for name in ("constraint_related_ns", "constraint_constrained_ns",
+                     "constraint_sensitivity_related_ns",
+                     "constraint_sensitivity_constrained_ns"):
             if getattr(self, name) is not None:
                 self._set(name, _axis(getattr(self, name), name))
+        # the sensitivity grid is a part of the table's grid
+        for kind in ("related", "constrained"):
+            table = getattr(self, f"constraint_{kind}_ns")
+            chosen = getattr(self, f"constraint_sensitivity_{kind}_ns")
+            if chosen is not None and (table is None or not np.isin(chosen, table).all()):
+                raise RecordError(f"constraint_sensitivity_{kind}_ns holds slews that "
+                                  f"constraint_{kind}_ns does not")
         if self.constraint_load_ff is not None:
             _number(self.constraint_load_ff, "constraint_load_ff", least=0)
         if self.constraint_modes is not None:
@@ -320,7 +341,7 @@ class CellRecord(_Record):
             if self.constraint_pairs is None:
                 raise RecordError("constraint_sensitivities have no constraint_pairs beside them")
             shape = (len(self.constraint_pairs),
-                     *self._constraint_grid("constraint_sensitivities"))
+                     *self._sensitivity_grid("constraint_sensitivities"))
             self._set("constraint_sensitivities",
                       _tables(self.constraint_sensitivities, shape, "constraint_sensitivities",
                               positive=False))
@@ -622,12 +643,15 @@ def _check_refined(record, sigma, source):
         raise RecordError(f"{source}: the cell record and the sigma record do not both hold "
                           f"constraints")
     if record.constraints is not None:
-        for name in ("constraint_related_ns", "constraint_constrained_ns"):
-            fine, coarse = getattr(sigma, name), getattr(record.require(name), name)
+        # the sigma grid refines the sensitivity grid
+        for kind in ("related", "constrained"):
+            name = f"constraint_{kind}_ns"
+            simulated = f"constraint_sensitivity_{kind}_ns"
+            fine, coarse = getattr(sigma, name), getattr(record.require(simulated), simulated)
             if fine.size != 2 * coarse.size - 1 or not np.allclose(fine[::2], coarse,
                                                                       rtol=1e-6, atol=0.0):
-                raise RecordError(f"{source}: the refined {name} do not hold the simulated "
-                                  f"{name} of the cell record")
+                raise RecordError(f"{source}: the refined {name} do not hold the "
+                                  f"{simulated} of the cell record")
         _same_quantities(record.constraints, sigma.constraint_sigma,
                          ("constraints", "constraint_sigma"))
 

@@ -78,7 +78,9 @@ def config_part(config, cell, corner):
         "header_corner":    config["header_corner"],
         "kit":              config["kit"],
         "library":          config["library"],
-        "proof":            config["proof"],
+        # the points of the direct runs change no table
+        "proof":            {key: value for key, value in config["proof"].items()
+                             if key != "between"},
         "section_mismatch": config["section_mismatch"],
         "section_nominal":  config["section_nominal"],
         "vdd":              config["vdd"],

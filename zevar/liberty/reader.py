@@ -279,6 +279,43 @@ class Library:
                                     constrained_ns * self.time_per_ns)
         return value / self.time_per_ns
 
+    def pulse_width_table(self, cell, pin, sense):
+        # The high pulse is the rise_constraint of the min_pulse_width group
+        # and the low pulse its fall_constraint, each over the pin's slew.
+        group = {"high": "rise_constraint", "low": "fall_constraint"}.get(sense)
+        if group is None:
+            raise LibertyError(f"no clock pulse is {sense}")
+        found = self._timing(cell, pin, pin, "min_pulse_width").child(group)
+        where = f"{group} of the min_pulse_width of {cell} {pin}"
+        if len(found.args) != 1:
+            raise LibertyError(f"{where} names no template")
+        templates = self.root.children("lu_table_template", found.args[0])
+        if len(templates) != 1 or \
+                templates[0].attributes.get("variable_1") != RELATED_VARIABLE or \
+                "variable_2" in templates[0].attributes:
+            raise LibertyError(f"{where} uses template {found.args[0]}, which is not one "
+                               f"table over {RELATED_VARIABLE}")
+        entries = found.complex.get("index_1") or templates[0].complex.get("index_1")
+        rows = found.complex.get("values")
+        if not entries or len(entries) != 1 or len(entries[0]) != 1:
+            raise LibertyError(f"{where} has no single index_1")
+        if not rows or len(rows) != 1 or len(rows[0]) != 1:
+            raise LibertyError(f"{where} has no single row of values")
+        index = np.array(_numbers(entries[0][0], f"{where} index_1"))
+        values = np.array(_numbers(rows[0][0], f"{where} values"))
+        if values.size != index.size or np.any(np.diff(index) <= 0):
+            raise LibertyError(f"{where} values do not fit its rising index of {index.size}")
+        return index / self.time_per_ns, values / self.time_per_ns
+
+    def pulse_width_ns(self, cell, pin, sense, slew_ns):
+        # linear between the index values and beyond the ends, as OpenSTA
+        # reads a table over one variable
+        slews, widths = self.pulse_width_table(cell, pin, sense)
+        try:
+            return interpolate.linear(slews, widths, slew_ns)
+        except interpolate.InterpolationError as error:
+            raise LibertyError(f"min_pulse_width of {cell} {pin}: {error}") from error
+
     def _timing(self, cell, pin, related_pin, timing_type=None):
         # One timing group from the related pin, or with a timing_type the
         # one group of that type, so that setup and hold of a pin stay apart.

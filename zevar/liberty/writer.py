@@ -230,7 +230,6 @@ LEAKAGE_UNITS = {"1uW": 1e-3, "100nW": 1e-2, "10nW": 0.1, "1nW": 1.0, "100pW": 1
                  "10pW": 100.0, "1pW": 1000.0}
 VOLTAGE_UNITS = {"1V": 1.0, "1mV": 1000.0}
 
-PULSE_TEMPLATE        = "pulse_3"
 INPUT_POWER_TEMPLATE  = "energy_3"
 OUTPUT_POWER_TEMPLATE = "energy_3x3"
 
@@ -271,9 +270,13 @@ def vector(text, group, template, index_1, values):
     text.close()
 
 
+def pulse_template(tables):
+    return f"pulse_{tables.pulse_width_slews_ns.size}"
+
+
 def power_templates(text, tables, unit):
     if tables.min_pulse_width_ns is not None:
-        text.open(f'lu_table_template ("{PULSE_TEMPLATE}")')
+        text.open(f'lu_table_template ("{pulse_template(tables)}")')
         text.line("variable_1 : related_pin_transition;")
         slews = tables.pulse_width_slews_ns * unit.time
         text.line(f'index_1 ("{", ".join(fixed(v) for v in slews)}");')
@@ -339,7 +342,8 @@ def pulse_width_group(text, tables, pins, unit):
     text.open("timing ()")
     text.attributes([("related_pin", f'"{pins["clock"]}"'), ("timing_type", "min_pulse_width")])
     for group, sense in (("rise_constraint", "high"), ("fall_constraint", "low")):
-        vector(text, group, PULSE_TEMPLATE, slews, tables.min_pulse_width_ns[sense] * unit.time)
+        vector(text, group, pulse_template(tables), slews,
+               tables.min_pulse_width_ns[sense] * unit.time)
     text.close()
 
 

@@ -79,12 +79,14 @@ def delay_model(record):
 def constraint_model(record):
     try:
         record.require("constraint_pairs", "constraint_sensitivities", "constraint_screening",
-                       "constraint_related_ns", "constraint_constrained_ns")
+                       "constraint_sensitivity_related_ns",
+                       "constraint_sensitivity_constrained_ns")
     except cell_record.RecordError as error:
         raise ProofError(f"the paired prediction of a constraint needs more of the cell "
                          f"record: {error}") from error
     return Model(record.cell, record.constraint_pairs, record.constraint_sensitivities,
-                 record.constraint_related_ns, record.constraint_constrained_ns,
+                 record.constraint_sensitivity_related_ns,
+                 record.constraint_sensitivity_constrained_ns,
                  record.constraint_screening)
 
 

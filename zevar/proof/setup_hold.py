@@ -29,7 +29,7 @@ QUANTITIES = constraint.QUANTITIES
 
 # Points of the constraint proof and their part of [proof]. None runs in CI:
 # their committed verdicts stand while their keys match.
-POINTS = {"A": "constraint_a", "B": "constraint_b"}
+POINTS = {"A": "constraint_a", "B": "constraint_b", "C": "constraint_c"}
 
 # Liberty group of each quantity on the data pin: timing_type and the sense
 # of the D edge, whose constraint table and sigma it names.
@@ -130,13 +130,21 @@ def configured_point(config, name):
     return Point(name, float(part["related_ns"]), float(part["constrained_ns"]))
 
 
-def nominal_grids(library, cell, pins):
-    # For a Liberty that may lack its constraint sigma: the refined grid
-    # halves each interval of the simulated one, as the propagation makes it.
-    related, constrained = library.constraint_grid_ns(cell, pins["data"], pins["clock"],
-                                                      "setup_rising", "rise_constraint")
-    return Grids(related, constrained, interpolate.refine(related),
-                 interpolate.refine(constrained))
+def nominal_grids(library, cell, pins, config):
+    # For a Liberty that may lack its constraint sigma: the refined grid of
+    # its sigma tables where it holds one, else the configured sensitivity
+    # grid halved, as the propagation makes it.
+    where = (cell, pins["data"], pins["clock"])
+    related, constrained = library.constraint_grid_ns(*where, "setup_rising",
+                                                      "rise_constraint")
+    for quantity, (timing_type, _) in GROUPS.items():
+        if library.has_table(*where, sigma_name(quantity), timing_type):
+            return Grids(related, constrained,
+                         *library.constraint_grid_ns(*where, timing_type, sigma_name(quantity)))
+    settings = config["cells"]["constraint"]
+    return Grids(related, constrained,
+                 interpolate.refine(settings["sensitivity_related_ns"]),
+                 interpolate.refine(settings["sensitivity_constrained_ns"]))
 
 
 # ===========================================================================

@@ -65,7 +65,7 @@ def write_report(config, folders, cell, corner, every, listed, command):
         "",
         "## 2. Points",
         "",
-        "Table 1 gives the points. Both run in `make proof` only, and CI keeps their "
+        "Table 1 gives the points. Each runs in `make proof` only, and CI keeps their "
         "committed verdicts while the keys of their inputs match.",
         "",
     ]

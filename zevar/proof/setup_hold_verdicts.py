@@ -117,7 +117,7 @@ def check_committed(config, kit, folder):
             if not holds_constraints(library, cell, pins):
                 continue
             found = verdicts.read(verdicts.constraint_path(folder, corner, cell), cell, corner)
-            grids = nominal_grids(library, cell, pins)
+            grids = nominal_grids(library, cell, pins, config)
             files = input_files(config, kit, cell)
         except (RuntimeError, KeyError, ValueError, OSError) as error:
             failures.append(f"{cell} at {corner}: {error}")
