@@ -120,10 +120,14 @@ delay variance at slow clock edges.
 ------------------------------------------------
 
 Table 5 gives the constraints, the minimum pulse widths and the leakage at
-the fastest edges, read from the Liberty that ``make run`` and
-``zevar publish`` wrote at commit 1786147. The setup and hold tables are 3x3
-in clock and data slew (0.01, 0.5 and 1.5 ns), and their sigma tables 5x5 on
-the midpoints. The sigma is proved at two points in section 4.2.
+the fastest edges, read from the Liberty that ``zevar cells``,
+``zevar propagate``, ``zevar liberty``, ``zevar proof --full`` and
+``zevar publish`` wrote from the sources of commit 4bf1dab. The setup and
+hold tables take 11 clock slews by 8 data slews from 0.01 to 1.5 ns, close
+together at fast edges, and their sigma tables 5x7 on the sensitivity grid
+of section 3.3 of the Zevar method and its midpoints. The CLK minimum pulse
+width takes five clock slews, 0.01, 0.13, 0.35, 0.65 and 1.5 ns. The sigma
+is proved at three points in section 4.2.
 
 .. table:: Table 5. Constraints, pulse widths and leakage with 0.01 ns edges
 
@@ -138,6 +142,15 @@ the midpoints. The sigma is proved at two points in section 4.2.
    CLK minimum pulse width, low           235.5 ps
    cell_leakage_power, mean of 8 states   15.27 pW
    =====================================  ============
+
+Between their grid points the setup, hold and pulse-width tables, read as
+OpenSTA reads them, stay within the larger of 5 % and 2 ps of direct runs of
+the same bench at twelve constraint points and seven clock slews, from
+reports/between_sky130_fd_sc_hd__dfxtp_1_tt_025C_1v80.md (``zevar proof
+--full`` at commit 4bf1dab). The largest error against its bound is
+-13.58 ps against 20.25 ps, the high pulse at a clock slew of 1.0 ns, and
+the largest of a constraint is -0.96 ps against 2 ps, hold_fall at 0.04 ns
+of both slews.
 
 4. Proof
 ========
@@ -172,29 +185,34 @@ both points with their paired estimates.
 ------------------
 
 Table 7 gives the proof of setup and hold at constraint point A (CLK slew
-0.35 ns, D slew 0.13 ns) and point B (1.2 ns and 1.35 ns, in the last
-interval of both axes), from reports/proof_setup_hold_tt_025C_1v80.md
-(``zevar proof --full`` at commit 350c178). The verdict uses the paired
-estimate of the same 200-sample Monte Carlo, since rho² lies between 0.996
-and 0.999 on every row.
+0.35 ns, D slew 0.13 ns), point B (1.2 ns and 1.35 ns, in the last interval
+of both axes) and point C (0.0979 ns and 0.0864 ns, in the first interval
+of both axes of the sensitivity grid), from
+reports/proof_setup_hold_tt_025C_1v80.md (``zevar proof --full`` at commit
+4bf1dab). The verdict uses the paired estimate of the same 200-sample Monte
+Carlo, since rho² lies between 0.996 and 0.999 on every row.
 
 .. table:: Table 7. Setup and hold proof, sigma in ps
 
    ==========  =====  =========  ========  =======  ======
    Quantity    Point  sigma_POV  Paired    Error    Result
    ==========  =====  =========  ========  =======  ======
-   setup_rise  A      22.445     21.446    +4.7 %   pass
-   setup_fall  A      22.176     21.665    +2.4 %   pass
-   hold_rise   A      20.844     20.616    +1.1 %   pass
-   hold_fall   A      18.659     18.595    +0.3 %   pass
-   setup_rise  B      90.749     94.937    -4.4 %   pass
-   setup_fall  B      65.498     68.620    -4.5 %   pass
-   hold_rise   B      87.032     91.181    -4.5 %   pass
-   hold_fall   B      58.200     59.747    -2.6 %   pass
+   setup_rise  A      21.227     21.418    -0.9 %   pass
+   setup_fall  A      21.263     21.677    -1.9 %   pass
+   hold_rise   A      19.974     20.606    -3.1 %   pass
+   hold_fall   A      17.829     18.574    -4.0 %   pass
+   setup_rise  B      91.282     94.908    -3.8 %   pass
+   setup_fall  B      65.299     68.595    -4.8 %   pass
+   hold_rise   B      87.331     91.182    -4.2 %   pass
+   hold_fall   B      58.024     59.765    -2.9 %   pass
+   setup_rise  C      9.399      9.287     +1.2 %   pass
+   setup_fall  C      10.374     10.685    -2.9 %   pass
+   hold_rise   C      8.324      8.127     +2.4 %   pass
+   hold_fall   C      7.017      7.027     -0.1 %   pass
    ==========  =====  =========  ========  =======  ======
 
-At point B the raw sample sigma lies 9.0 to 11.5 % above sigma_POV, outside
-its interval, while the paired estimate lies 2.6 to 4.5 % above it. The
+At point B the raw sample sigma lies 10.1 to 13.3 % above sigma_POV, outside
+its interval, while the paired estimate lies 3.0 to 5.0 % above it. The
 report gives both with the budget of each row. The constraint sigma is
 written as ocv_sigma_rise_constraint and ocv_sigma_fall_constraint, which
 OpenSTA 3.1 reads without applying, because it looks them up under the

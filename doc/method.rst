@@ -31,6 +31,7 @@ one cell and corner, and writes the Liberty a second time after the proof.
    propagation       zevar propagate        sigma tables from the sensitivities
    Liberty           zevar liberty          candidate Liberty, then the library after the proof
    proof             zevar proof            Monte Carlo at the unseen point and comparison
+   direct runs       zevar between          nominal tables against direct runs between points
    ================  =====================  ===================================================
 
 1.1 Operating conditions
@@ -295,9 +296,10 @@ apart.
 3.2 Sensitivities and propagation
 ---------------------------------
 
-For every grid point, every transistor i and every parameter k carried by
-the device models, the arc quantity is simulated with the parameter stepped
-by plus and minus sigma_k(W_i, L_i). Vfb is stepped through the instance's
+For every point of the delay grid and of the constraints' sensitivity
+grid, every transistor i and every parameter k carried by the device models,
+the arc quantity is simulated with the parameter stepped by plus and minus
+sigma_k(W_i, L_i). Vfb is stepped through the instance's
 ``delvto`` with ``alter``, and voff through the instance's model copy with
 ``altermod``. All steps of one point run in one ngspice process, and every
 batch ends with a null step after all restores.
@@ -356,12 +358,48 @@ copy.
                  the final value checked
    ============  ===========================================================
 
-The nominal tables are 3x3 in clock slew and data slew (0.01, 0.5 and
-1.5 ns). At each point a bracketed secant search, counted in transients,
-finds the offset where g is zero, with both data edges in one transient and
-setup and hold sharing their relaxed run. The sensitivity of a constraint s
-to a parameter p follows by implicit differentiation,
-∂s/∂p = -(∂g/∂p)/(∂g/∂s), at the nominal constraint. The step of p is
+The constraints bend most at fast edges, so a bilinear reading of a coarse
+table misses them between its points. The nominal tables therefore take 11
+clock slews and 8 data slews, close together where the edges are fast, and
+the sensitivities are simulated on the 3x4 part of that grid that Table 12
+gives. Each second slew of the sensitivity grid lies in the first interval,
+at 0.12 ns of the clock and 0.146 ns of the data, because the sigma changes
+there from a part that does not depend on slew to one that grows with it.
+Both keep every constraint point of the proof a tenth of an interval off the
+sensitivity grid and off its refinement, and the other slews of the table
+keep every point of the direct runs of section 5.8 as far off the table's
+grid.
+
+.. table:: Table 12. Grids of the setup and hold tables
+
+   ==================  ============================================================
+   Grid                Slews (ns)
+   ==================  ============================================================
+   Table, clock        0.01, 0.075, 0.12, 0.19, 0.29, 0.42, 0.6, 0.75, 0.95, 1.15, 1.5
+   Table, data         0.01, 0.065, 0.146, 0.225, 0.33, 0.5, 0.9, 1.5
+   Sensitivity, clock  0.01, 0.12, 1.5
+   Sensitivity, data   0.01, 0.146, 0.5, 1.5
+   ==================  ============================================================
+
+At each point of the sensitivity grid a bracketed secant search, counted in
+transients, finds the offset where g is zero from the configured brackets,
+with both data edges in one transient and setup and hold sharing their
+relaxed run. The other points of the table are searched a clock slew at a
+time on one ngspice process. The first point of a row is searched in a
+bracket 20 ps either side of the constraint that a spline in the logarithm of
+both slews predicts from the sensitivity grid. Each later point is searched
+5 ps either side of the constraint of the point before it, moved by the
+predicted change. A bracket whose end lies on the wrong side grows as in
+the configured search, and a point whose bracket runs out of expansions is
+searched again from the configured brackets. The start places the bracket,
+and the bracket sets how far before the clock each transient's schedule
+begins. A row search at CLK and D slews of 0.01 ns found hold_fall
+0.16 ps from the search with the configured brackets at the same point, in
+tests/test_constraint.py, and the other constraints closer, far under the
+bound of section 5.8.
+
+The sensitivity of a constraint s to a parameter p follows by implicit
+differentiation, ∂s/∂p = -(∂g/∂p)/(∂g/∂s), at the nominal constraint. The step of p is
 halved until two successive steps agree within 2 %, or until the change of
 the constraint over the step is below the criterion's noise, and the
 derivative is then scaled to the full sigma. The bound that the accepted
@@ -388,10 +426,11 @@ setup_rise, 1.5 % for setup_fall and 2.9 % for hold_fall. At CLK 0.5 ns and
 D 1.5 ns it moved the term of X22 Vfb in hold_rise from 86.2 ps, taken at a
 step of 1/512 of a sigma, to 73.0 ps.
 
-The sigma tables are 5x5 on the arithmetic midpoints, written as
-ocv_sigma_rise_constraint and ocv_sigma_fall_constraint in the setup_rising
-and hold_rising groups of pin D. The library proper writes them only with a
-passing proof at both constraint points (section 5.7).
+The sigma tables are 5x7 on the sensitivity grid and its arithmetic
+midpoints, written as ocv_sigma_rise_constraint and
+ocv_sigma_fall_constraint in the setup_rising and hold_rising groups of pin
+D. The library proper writes them only with a passing proof at the three
+constraint points (section 5.7).
 
 3.4 Pulse width, leakage and internal power
 -------------------------------------------
@@ -401,8 +440,10 @@ the 50 % crossings of its two ramps at which the flop still captures: Q,
 launched by the rising clock, reaches 50 % within 1.10 times its delay under
 a relaxed pulse and ends within 10 % of VDD of its new rail, for both a
 rising and a falling Q. A bracketed search with eight probes an iteration,
-five iterations at most, stops at a bracket of 1 ps. The widths are written
-as a min_pulse_width timing group of pin CLK.
+five iterations at most, stops at a bracket of 1 ps. The width hardly moves
+up to a clock slew of 0.05 ns and then grows with the slew, so it is
+searched at five clock slews, 0.01, 0.13, 0.35, 0.65 and 1.5 ns. The widths
+are written as a min_pulse_width timing group of pin CLK.
 
 The leakage of a state is the power drawn from VPWR at the DC operating
 point of each of the eight CLK, D and Q states, with the internal nodes set
@@ -425,10 +466,10 @@ Each cell and corner is one whole library at liberty/CORNER/CELL.lib. Its
 first lines say that it is generated and by what, and record the digest of
 its data inputs (the device models, the cell's part of the configuration,
 the extracted netlist and the kit files read) and of the source tree it was
-built from. Table 12 gives the sigma group written beside each nominal
+built from. Table 13 gives the sigma group written beside each nominal
 table. Each sigma group carries ``sigma_type : early_and_late``.
 
-.. table:: Table 12. Sigma groups
+.. table:: Table 13. Sigma groups
 
    =================  ===========================  =====================================
    Nominal table      Sigma group                  Timing groups
@@ -456,10 +497,10 @@ project's reader picks a constraint table by its timing_type.
 
 The reference for every sigma is a Monte Carlo of the kit's mismatch on the
 netlist that the cell stage simulates. Each copy is measured with the bench
-and time grid of the nominal tables. Table 13 gives the settings and the
+and time grid of the nominal tables. Table 14 gives the settings and the
 bound of the proof.
 
-.. table:: Table 13. Settings and bound of the proof
+.. table:: Table 14. Settings and bound of the proof
 
    ==================================  =========================================================
    Setting                             Value
@@ -554,11 +595,11 @@ calculation from its read-back draws, and another sets one deck's read-back
 draws by ``alter`` and ``altermod`` in the nominal section and measures the
 same delays and transitions as the Monte Carlo deck within 1 fs.
 
-Table 14 gives the proof of dfxtp_1 at tt_025C_1v80, made by ``make proof``
+Table 15 gives the proof of dfxtp_1 at tt_025C_1v80, made by ``make proof``
 at commit 81f2b65. Every row uses the paired verdict, and
 the two verdicts agree on every row.
 
-.. table:: Table 14. Proof of dfxtp_1 at tt_025C_1v80, sigma in ps
+.. table:: Table 15. Proof of dfxtp_1 at tt_025C_1v80, sigma in ps
 
    ===============  =====  =========  ========  ================  =========  ===============  =============  =====  ======  ============
    Quantity         Point  sigma_POV  sigma_MC  Interval          Raw error  sigma_lin,draws  sigma_lin,kit  rho²   Paired  Paired error
@@ -587,10 +628,10 @@ same draws, and it also holds the variance of the pairs that the screening
 dropped. sigma_POV over sigma_paired is the product of the first two
 divided by the third. Sampling is the standard error of the paired estimate,
 and screening the greatest share of variance that the screening dropped at
-a grid corner. Table 15 gives the budget of each row, from the same run as
-Table 14.
+a grid corner. Table 16 gives the budget of each row, from the same run as
+Table 15.
 
-.. table:: Table 15. Error budget of dfxtp_1 at tt_025C_1v80
+.. table:: Table 16. Error budget of dfxtp_1 at tt_025C_1v80
 
    ===============  =====  ===========  ==========  =============  ================  ==============
    Quantity         Point  Propagation  Device fit  Linearisation  Sampling, paired  Screened share
@@ -616,13 +657,13 @@ between 0.996 and 0.999.
 5.5 The sum-of-sigmas fault
 ---------------------------
 
-The planted fault sums standard deviations in the propagation. Table 16
+The planted fault sums standard deviations in the propagation. Table 17
 gives the proof with it, made by ``make propagate liberty`` and
 ``make proof-compare`` on a copy of the same working tree with
 tests/faults/sum_of_sigmas.patch applied and the Monte Carlo of both points
-in its build folder. sigma_MC and every paired figure are those of Table 14.
+in its build folder. sigma_MC and every paired figure are those of Table 15.
 
-.. table:: Table 16. Proof of dfxtp_1 with the sum-of-sigmas fault
+.. table:: Table 17. Proof of dfxtp_1 with the sum-of-sigmas fault
 
    ===============  =====  ==============  =========  ============  =======
    Quantity         Point  sigma_POV (ps)  Raw error  Paired error  Verdict
@@ -681,57 +722,105 @@ constraint falls off its window fails the deck. The kit's draws are read
 back before the first transient and after the last, and the deck fails
 unless they agree.
 
-Table 17 gives the constraint points. Both lie off the 3x3 grid and off the
-5x5 refined grid in both axes by at least a tenth of an interval, and point
-B lies in the last interval of both axes. They run in ``make proof`` only.
-In ``zevar proof --full`` on the sources of commit 350c178 the 16 decks took
-1,371 s on eight workers, with 27 to 35 transients a deck, about 3 hours of
-one core. CI keeps their committed verdicts while
-their keys match, and ``zevar verdicts-check`` fails on a stale one.
+Table 18 gives the constraint points. Each lies off the table's grid, the
+sensitivity grid and its refinement in both axes by at least a tenth of an
+interval. Point B lies in the last interval of both axes and point C in the
+first interval of both axes of the sensitivity grid. They run in
+``make proof`` only. In ``zevar proof --full`` on the working tree that
+became commit 4bf1dab the 24 decks took 5,138 s on six workers while two
+other cores ran the cell stage, with 27 to 31 transients a deck at A, 32 to
+35 at B and 25 to 27 at C. CI keeps their committed verdicts while their
+keys match, and ``zevar verdicts-check`` fails on a stale one.
 
-.. table:: Table 17. Constraint points
+.. table:: Table 18. Constraint points
 
    =====  =============  ===========
    Point  CLK slew (ns)  D slew (ns)
    =====  =============  ===========
    A      0.35           0.13
    B      1.2            1.35
+   C      0.0979         0.0864
    =====  =============  ===========
 
-The sigma is read from the candidate's 5x5 tables, bilinear in the related
+The sigma is read from the candidate's 5x7 tables, bilinear in the related
 and constrained pin transitions, and judged by the rule of section 5.2 with
 the paired estimate of section 5.3, whose prediction takes the constraint
-sensitivities of the cell record at the point. Table 18 gives the result,
-from reports/proof_setup_hold_tt_025C_1v80.md.
+sensitivities of the cell record, bilinear on the sensitivity grid at the
+point. Table 19 gives the result, from reports/proof_setup_hold_tt_025C_1v80.md
+(``zevar proof --full`` at commit 4bf1dab).
 
-.. table:: Table 18. Setup and hold proof of dfxtp_1 at tt_025C_1v80, sigma in ps
+.. table:: Table 19. Setup and hold proof of dfxtp_1 at tt_025C_1v80, sigma in ps
 
    ==========  =====  =========  ========  =================  =========  =====  ======  ============
    Quantity    Point  sigma_POV  sigma_MC  Interval           Raw error  rho²   Paired  Paired error
    ==========  =====  =========  ========  =================  =========  =====  ======  ============
-   setup_rise  A      22.445     21.913    19.955 to 24.300   +2.4 %     0.998  21.446  +4.7 %
-   setup_fall  A      22.176     21.624    19.692 to 23.979   +2.6 %     0.999  21.665  +2.4 %
-   hold_rise   A      20.844     21.247    19.349 to 23.562   -1.9 %     0.998  20.616  +1.1 %
-   hold_fall   A      18.659     19.044    17.342 to 21.118   -2.0 %     0.998  18.595  +0.3 %
-   setup_rise  B      90.749     100.605   91.617 to 111.563  -9.8 %     0.999  94.937  -4.4 %
-   setup_fall  B      65.498     73.997    67.386 to 82.057   -11.5 %    0.998  68.620  -4.5 %
-   hold_rise   B      87.032     96.194    87.600 to 106.672  -9.5 %     0.999  91.181  -4.5 %
-   hold_fall   B      58.200     63.991    58.274 to 70.961   -9.0 %     0.996  59.747  -2.6 %
+   setup_rise  A      21.227     21.913    19.955 to 24.300   -3.1 %     0.998  21.418  -0.9 %
+   setup_fall  A      21.263     21.624    19.692 to 23.979   -1.7 %     0.999  21.677  -1.9 %
+   hold_rise   A      19.974     21.247    19.349 to 23.562   -6.0 %     0.999  20.606  -3.1 %
+   hold_fall   A      17.829     19.044    17.342 to 21.118   -6.4 %     0.999  18.574  -4.0 %
+   setup_rise  B      91.282     100.605   91.617 to 111.563  -9.3 %     0.999  94.908  -3.8 %
+   setup_fall  B      65.299     73.997    67.386 to 82.057   -11.8 %    0.998  68.595  -4.8 %
+   hold_rise   B      87.331     96.194    87.600 to 106.672  -9.2 %     0.999  91.182  -4.2 %
+   hold_fall   B      58.024     63.991    58.274 to 70.961   -9.3 %     0.996  59.765  -2.9 %
+   setup_rise  C      9.399      9.654     8.791 to 10.705    -2.6 %     0.998  9.287   +1.2 %
+   setup_fall  C      10.374     11.086    10.096 to 12.294   -6.4 %     0.996  10.685  -2.9 %
+   hold_rise   C      8.324      8.578     7.812 to 9.512     -3.0 %     0.999  8.127   +2.4 %
+   hold_fall   C      7.017      7.500     6.830 to 8.317     -6.4 %     0.996  7.027   -0.1 %
    ==========  =====  =========  ========  =================  =========  =====  ======  ============
 
 Every row uses the paired verdict and passes. At point B the raw errors lie
-between -9.0 and -11.5 %, so the raw verdict of setup_fall misses and the
+between -9.2 and -11.8 %, so the raw verdict of setup_fall misses and the
 ratio sigma_POV / sigma_MC of all four rows lies under the interval, each a
-finding of the report. The paired errors there are -2.6 to -4.5 %, and the
+finding of the report. The paired errors there are -2.9 to -4.8 %, and the
 budget of the report puts -3.6 to -4.1 % of them on the device fit, the
-fitted variances against the kit's, as for the delays. The copies' own
-draws give the linear prediction a sigma 6 to 8 % above its sigma under the
-kit's exact variances at point B, a sampling excess that the paired
-estimate takes out. At point A the copies' sigma lies 1.0 to 5.4 % under
-that of their linear prediction (the linearisation factor), the largest
-departure from linearity of any row of the proof. A test sets two copies
-of the nominal section in one deck at the grid point 0.5 ns by 0.5 ns and
-finds each constraint of the cell stage's tables within 0.1 ps.
+fitted variances against the kit's, as for the delays. Reading the refined
+table adds +2.2 to +5.3 % at point A, which lies in a wide interval of the
+sensitivity grid, and +0.2 to +0.9 % at point C. At point C the copies'
+sigma lies 2.7 to 5.4 % under that of their linear prediction (the
+linearisation factor) for three of the four quantities. A test sets two
+copies of the nominal section in one deck at the point of the sensitivity
+grid at CLK 0.12 ns and D 0.5 ns and finds each constraint of the cell
+stage's tables within 0.1 ps.
+
+5.8 Nominal tables between grid points
+--------------------------------------
+
+``zevar proof --full`` also runs the cell stage's own searches, with the
+configured brackets, at points between the grid points of the setup, hold
+and pulse-width tables, and writes them beside the library proper in
+CELL.between.json under a digest of their inputs: the netlist, the kit's
+section, both benches, the runner and the kit reader, the search settings
+and the points. ``zevar between`` runs them alone. ``zevar verdicts-check``
+reads each committed nominal table at those points as OpenSTA reads it,
+bilinear for a constraint and linear in the clock slew for a pulse width,
+and fails when the table less the direct run exceeds the larger of 5 % of
+the direct run and 2 ps, when a point lies within a tenth of an interval of
+a grid line, and when the file is missing, garbled or keyed to other inputs.
+The constraint points are A, B and C, the four points where the 3x3 tables
+missed, and five points chosen after the grid was fixed so that every
+interval of each axis holds one. The pulse-width slews are the three where
+the table of three slews missed, two chosen with them, and two chosen after
+the grid was fixed so that every interval holds one.
+
+Table 20 gives the largest error against its bound of each table, from
+reports/between_sky130_fd_sc_hd__dfxtp_1_tt_025C_1v80.md (``zevar proof --full`` at commit 4bf1dab).
+
+.. table:: Table 20. Largest error of each table between its grid points
+
+   ====================  ============  =========  ==========  =========  ========  =====
+   Table                 Point (ns)    Liberty    Direct run  Error      Bound     Share
+   ====================  ============  =========  ==========  =========  ========  =====
+   setup_rise            0.55 by 0.6   104.31 ps  105.72 ps   -1.41 ps   5.29 ps   0.27
+   setup_fall            0.8 by 0.05   -4.93 ps   -5.58 ps    +0.66 ps   2.00 ps   0.33
+   hold_rise             0.55 by 0.6   -69.08 ps  -70.47 ps   +1.40 ps   3.52 ps   0.40
+   hold_fall             0.04 by 0.04  -36.88 ps  -35.93 ps   -0.96 ps   2.00 ps   0.48
+   min pulse width high  1.0           391.43 ps  405.00 ps   -13.58 ps  20.25 ps  0.67
+   min pulse width low   0.1           262.05 ps  256.44 ps   +5.61 ps   12.82 ps  0.44
+   ====================  ============  =========  ==========  =========  ========  =====
+
+Every one of the 62 rows passes, and the largest error takes two thirds of
+its bound. A constraint point is given as clock slew by data slew, and the
+share is the error over the bound.
 
 6. Sign-off and the pending list
 ================================
@@ -760,10 +849,10 @@ the kit's own tables. No run is recorded beside these per-table figures.
 
 The reference check of ``signoff run`` takes the median error of a cell's
 delay and transition tables against the kit's own, and allows 25 % for a
-plain netlist and 10 % for an extracted one. Table 17 gives the figure of
+plain netlist and 10 % for an extracted one. Table 21 gives the figure of
 dfxtp_1 on each netlist and the run that made it.
 
-.. list-table:: Table 17. Median error against the kit's tables
+.. list-table:: Table 21. Median error against the kit's tables
    :header-rows: 1
    :widths: 14 12 10 64
 

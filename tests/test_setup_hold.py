@@ -627,8 +627,10 @@ def test_a_copy_is_predicted_by_the_sensitivities_at_the_point(point):
 @pytest.mark.ngspice
 def test_two_nominal_copies_give_the_cell_stage_constraints(tmp_path):
     # The deck of many copies, each on its own data source, against the
-    # constraint tables of the cell stage's one-copy bench at the grid point
-    # 0.5 ns by 0.5 ns. Both searches close to 0.05 ps.
+    # constraint tables of the cell stage's one-copy bench at the point of
+    # its sensitivity grid at CLK 0.12 ns and D 0.5 ns, which it searched
+    # from the configured brackets as the deck does. Both searches close to
+    # 0.05 ps.
     from zevar.kit import Kit
     cells = CONFIG["cells"]
     settings = cells["constraint"]
@@ -637,7 +639,7 @@ def test_two_nominal_copies_give_the_cell_stage_constraints(tmp_path):
         tmp_path, kit=kit.name, pdk_root=str(kit.root.parent), netlists=kit.netlists,
         cell=CELL, corner=CORNER, pins={"clock": "CLK", "data": "D", "output": "Q"},
         temp_c=25, vdd=CONFIG["vdd"], section=CONFIG["section_nominal"],
-        draws_section=CONFIG["section_mismatch"], related_ns=0.5, constrained_ns=0.5,
+        draws_section=CONFIG["section_mismatch"], related_ns=0.12, constrained_ns=0.5,
         load_ff=cells["load_min_ff"], settings=settings,
         modes={kind: settings[f"{kind}_mode"] for kind in constraint.KINDS},
         search=CONFIG["proof"]["constraint"], measure=setup_hold.measure_settings(CONFIG),
@@ -645,7 +647,11 @@ def test_two_nominal_copies_give_the_cell_stage_constraints(tmp_path):
     library = liberty.read(COMMITTED)
     for quantity, (timing_type, sense) in setup_hold.GROUPS.items():
         table = library.table(CELL, "D", "CLK", f"{sense}_constraint", timing_type)
-        expected = table.values[1][1] / library.time_per_ns
+        related, constrained = table.axes(reader.RELATED_VARIABLE,
+                                          reader.CONSTRAINED_VARIABLE)
+        row = int(np.flatnonzero(np.isclose(related / library.time_per_ns, 0.12))[0])
+        column = int(np.flatnonzero(np.isclose(constrained / library.time_per_ns, 0.5))[0])
+        expected = table.values[row][column] / library.time_per_ns
         first, second = found["values"][quantity]
         assert first == pytest.approx(second, abs=0.1e-3)
         assert first == pytest.approx(expected, abs=0.1e-3)

@@ -27,7 +27,7 @@ stages that this release builds.
 | devices | `zevar devices`, `zevar devices-check`, `make devices-check` | build/models/DEVICE.toml, reports/device_fit.md, reports/device_checks.md at the three CI geometries, reports/device_checks_full.md at every held-out geometry with pfet_01v8 |
 | cells | `zevar cells`, `zevar propagate` | build/cells/CORNER/CELL.json and CELL.sigma.json |
 | liberty | `zevar liberty` | build/candidate/CORNER/CELL.lib with every sigma group, build/liberty/CORNER/CELL.lib with the proved ones |
-| proof | `zevar proof`, `zevar proof-compare`, `zevar verdicts-check` | build/liberty/CORNER/CELL.verdicts.json and CELL.constraint_verdicts.json, build/proof/CORNER/CELL.montecarlo.json and CELL.constraint_montecarlo.json, reports/proof_CORNER.md, reports/proof_setup_hold_CORNER.md |
+| proof | `zevar proof`, `zevar proof-compare`, `zevar between`, `zevar verdicts-check` | build/liberty/CORNER/CELL.verdicts.json, CELL.constraint_verdicts.json and CELL.between.json, build/proof/CORNER/CELL.montecarlo.json and CELL.constraint_montecarlo.json, reports/proof_CORNER.md, reports/proof_setup_hold_CORNER.md, reports/between_CELL_CORNER.md |
 | use | `make use` | build/use/CORNER/, the register design mapped by Yosys and timed by OpenSTA |
 
 The proof reads the candidate Liberty and writes two verdicts files beside
@@ -37,10 +37,18 @@ present values at every point. Each verdict is keyed by a digest of its
 Monte Carlo inputs (netlist, bench, kit files, seeds, point, criterion and
 rule), and `zevar verdicts-check` fails on a committed verdict whose key no
 longer matches the files on disk. CI simulates clock-to-Q at point A. Point
-B and both setup and hold points run in `make proof`, and CI keeps their
-committed verdicts while their keys match. The 16 setup and hold decks took
-1,371 s on eight workers in `zevar proof --full` on the sources of commit
-350c178.
+B and the three setup and hold points run in `make proof`, and CI keeps
+their committed verdicts while their keys match. The 24 setup and hold decks
+took 5,138 s on six workers in `zevar proof --full` on the working tree that
+became commit 4bf1dab, while two other cores ran the cell stage.
+
+`zevar proof --full` also runs the cell stage's own searches at points
+between the grid points of the setup, hold and pulse-width tables and
+writes them beside the library proper as CELL.between.json, keyed by a
+digest of their inputs. `zevar between` runs them alone. `zevar
+verdicts-check` holds every committed nominal setup, hold and pulse-width
+table to those direct runs, read as OpenSTA reads it, within the larger of
+5 % and 2 ps, and fails on a miss, a stale key or a missing point.
 
 The code is laid out by stage in the packages zevar.kit, zevar.devices,
 zevar.cells, zevar.liberty, zevar.proof and zevar.use. Each measurement of
@@ -66,8 +74,8 @@ generated and by what.
 This release characterises sky130_fd_sc_hd__dfxtp_1 at tt_025C_1v80 (typical
 process, 1.80 V, 25 °C): clock rise to Q rise and fall, with nominal delay and
 transition tables and their sigma proved at two unseen points, D setup and
-hold to CLK rise with their sigma proved at two unseen points, the CLK minimum
-pulse width high and low, leakage in each of eight states, the internal
+hold to CLK rise with their sigma proved at three unseen points, the CLK
+minimum pulse width high and low, leakage in each of eight states, the internal
 energy of each pin, and the capacitance of CLK and D. The devices are
 nfet_01v8, pfet_01v8_hvt and special_nfet_01v8 at 25 °C, with pfet_01v8 in
 the full build.

@@ -21,7 +21,7 @@ Table 1 gives the points. Load indexes count from zero on the cell's simulated g
 
 ## 3. Results
 
-Table 2 gives sigma_POV against the raw and the paired Monte Carlo estimate for sky130_fd_sc_hd__dfxtp_1, made by `zevar proof --full` at commit 350c178.
+Table 2 gives sigma_POV against the raw and the paired Monte Carlo estimate for sky130_fd_sc_hd__dfxtp_1, made by `zevar proof --full` at commit 4bf1dab.
 
 | Arc        | Quantity        | Point | sigma_POV (ps) | sigma_MC (ps) | Interval (ps)    | Raw error | Raw  | sigma_lin,draws (ps) | sigma_lin,kit (ps) | rho²  | Paired (ps) | Paired error | Paired | Used   | Result |
 | ---------- | --------------- | ----- | -------------- | ------------- | ---------------- | --------- | ---- | -------------------- | ------------------ | ----- | ----------- | ------------ | ------ | ------ | ------ |
