@@ -950,3 +950,375 @@ earlier pending row named, which the second pass closed.
        2.9 % for every constraint (hold_rise 1.5 %).
      - ``zevar cells`` on the sources of commit 350c178, and the setup and
        hold proof at both points (``zevar proof --full`` at 350c178)
+
+10. Findings of the plan's review after release 3
+=================================================
+
+The plan changed after release 3 in its rule of freshness and its verdict
+keys, in a constraint search centred on each copy's own prediction, in its
+budgets and the route beyond one machine, and in its layout and release order
+(the Zevar architecture, §6.1, §7.1, §7.2, §10, §11 and §12). One fresh
+review of those changes and of the requirements, by reading and one import
+check, gave the five findings of the design review of the Zevar
+architecture, §5, each fixed in the plan. Each row below says how much of the
+plan's fix the code holds now. That was found by reading the modules and
+tests that the row names and by importing modules in a fresh interpreter,
+with no simulation. A part not built names the repair or release that
+Table 15 of the Zevar architecture gives it, and stands in signoff/pending
+under the key that the row names.
+
+Table 9 gives the findings with the state of each fix.
+
+.. list-table:: Table 9. Findings of the plan's review after release 3
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covering test or run
+   * - DR-20
+     - With verdicts keyed by the import closure of the proof's code, the
+       closure is far too wide. Importing any module of zevar.cells runs
+       the package's ``__init__.py``, which imports all six benches so that
+       they register, and the module that judges the proof imports the
+       report and the pending list. A fix to leakage.py would then void
+       every delay and constraint verdict, about 1,440 core-minutes of
+       ``make proof`` at release 6.
+     - high
+     - Not built, open for repair 5. The plan has
+       ``zevar/cells/__init__.py`` import nothing, keeps the bench registry
+       in a module that only the stage imports, puts the constraint
+       criterion and search in a module that imports no bench, keeps report
+       modules out of every measuring module, and finds each closure by
+       importing the entry module in a fresh interpreter. The package file
+       still imports capacitance, clock_to_q, constraint, leakage, power
+       and pulse_width. Each bench adds itself to REGISTRY in
+       zevar/cells/bench.py, which zevar/liberty/header.py imports as well.
+       The functions judge, push_out and disturbance and the class Bracket
+       with its search sit in the constraint bench itself,
+       zevar/cells/constraint.py, and zevar/proof/compare.py imports
+       zevar.proof.report and zevar.pending. Importing zevar.cells.grid in a
+       fresh interpreter loads all six benches. The verdict keys of today
+       hash hand lists without leakage.py, so the failing case comes with
+       the closure rule of DR-21, and the two fixes land together.
+     - A test that lists the closure of each registered bench and proof job
+       in a subprocess and fails on another bench, a report module, the
+       histograms or the pending list, and ``zevar verdicts-check`` passing
+       on a copy with leakage.py patched. Neither exists yet. The fix stands
+       in signoff/pending as plan:review:dr20_narrow_closures.
+   * - DR-21
+     - Cached job keys hash the job's own file, the ngspice runner, the job
+       runner and the kit reader with hand lists beside them, while views
+       would hash the import closure. After a fix to a new search module
+       that no list names, ``make library`` on a warm build/ would reuse
+       every kept result, write the records again with the new closure's
+       digest and call them current. The cells of the disturbance mode
+       would then ship the old search's numbers with no stale row.
+     - high
+     - Not built, open for repair 5. The plan keys jobs, records, views and
+       verdicts by one rule, the import closure inside zevar/ of the entry
+       module (the Zevar architecture, §6.1), and drops the hand lists. The
+       function code_digest in zevar/jobs.py still hashes the job's file,
+       ngspice.py, jobs.py and the files of zevar/kit/. Stage.inputs in
+       zevar/cells/stage.py adds the bench's template, its sources tuple and
+       stage.py. The verdict keys take the hand lists bench_files and
+       judging_files of zevar/proof/deck.py and bench_files of
+       zevar/proof/setup_hold.py, and the Liberty records a digest of the
+       whole source tree. The modules zevar/interpolate.py,
+       zevar/devices/models.py and zevar/cells/record.py lie in the import
+       closure of the clock-to-Q bench and outside the keys of its jobs.
+     - A test that compares the code set of each job key with its module's
+       closure, and a test that edits the search module in a copy and
+       requires the cell stage to run more than zero jobs. Neither exists
+       yet, and test_key_changes_with_the_code_of_the_job in
+       tests/test_jobs.py holds only the hand list. The fix stands in
+       signoff/pending as plan:review:dr21_one_key_rule.
+   * - DR-22
+     - Digests are computed on the client, so a cluster worker with another
+       kit build or another ngspice at the same path would file its results
+       under the client's key. The ngspice version, on which the kit's draws
+       depend, was missing from the plan's data inputs. Run folders named by
+       process id collide across hosts, and the constraint session reads a
+       waveform file back from its folder at every transient.
+     - high
+     - Partly built. The ngspice version enters every delay and constraint
+       verdict key through input_files in zevar/proof/deck.py. It is not
+       yet a data input of the cached jobs, of the cell record
+       (Stage.record_inputs) or of the Liberty (data_inputs in
+       zevar/liberty/digest.py), which is open for repair 5 with the rule of
+       freshness. The plan also has each worker check the kit and netlist
+       digests and the ngspice version once a process and fail naming its
+       host, and gives each job its own folder from tempfile.mkdtemp under
+       build/run, named with the host. Neither is built, and _worker_folder
+       in zevar/jobs.py still gives build/run/worker-PID. Table 15 of the
+       Zevar architecture puts these two parts with the Dask route of
+       release 5.
+     - test_the_key_follows_the_judging_code_and_the_ngspice_version in
+       tests/test_proof.py for the verdict key. The tests with a kit copy
+       holding one changed value, with another ngspice version string and
+       with two jobs given the same process id do not exist yet. The open
+       parts stand in signoff/pending as
+       plan:review:dr22_ngspice_data_input and
+       plan:review:dr22_worker_checks.
+   * - DR-23
+     - The job runner reads every kept result before it submits, so a cell
+       stage built through a LocalCluster into a filled build/ submits
+       nothing, and the cluster test passes with no job run on the cluster.
+       A fresh full build costs 20 to 26 minutes on 2 workers, past the CI
+       limit.
+     - medium
+     - Not built, open for release 5, which carries the Dask route. The
+       plan builds a reduced configuration of one clock-to-Q grid point and
+       two pairs into two fresh folders, once through the process pool and
+       once through a LocalCluster of 2 worker processes. Each result names
+       its worker, the cluster must have run every job, and the two folders
+       must match byte for byte. The function run_jobs in zevar/jobs.py has
+       only the process pool, the command has no ``--scheduler`` option, no
+       result names its worker, and requirements.lock holds no distributed
+       package.
+     - That test, with its time among CI's per-stage times. No test uses a
+       LocalCluster yet, and the part stands in signoff/pending as
+       plan:review:dr23_cluster_test.
+   * - DR-24
+     - The plan's Table 13 still held release 1's figures, 1 minute of unit
+       tests and 10 of sensitivities with no pulse width or power, against
+       the 6.3, 21.8 and 4.7 minutes that release 3 measured. The setup
+       proof at point A, at its own estimate, would take CI from 43.2 to 50
+       to 55 minutes. At release 3's rate of one transient per halving, the
+       centred brackets of about 5 ps at A and 11 to 14 ps at B need about
+       20 and 23 transients a deck, so the constraint proof costs about 126
+       core-minutes, not 45. Each corner also has 8 delay and 8 constraint
+       arcs with sigma, not 6 and 6.
+     - high
+     - Partly built. The plan's Table 13 now holds release 3's figures, its
+       Table 13a counts the arcs of each cell at 150 to 190 core-minutes a
+       cell and corner, and the setup proof joins CI only when its measured
+       time fits the measured remainder of 6.8 minutes. The code keeps that
+       rule, because ``zevar proof`` runs setup and hold only with --full
+       and CI runs ``make ci-build``. The setup and hold proof report gives
+       the transients of every deck, 27 to 31 at A and 32 to 35 at B at
+       commit 350c178. The search centred on each copy's own linear
+       prediction is not built and stays open for repair 5. The function
+       simulate in zevar/proof/setup_hold.py centres every copy on the
+       constraint of the point's nominal deck, with a half width of 20 ps
+       plus 40 ps per ns of the two slews, so the transients per deck of the
+       centred search are not measured.
+     - The transients per deck in the setup and hold proof report, and
+       ``.ci/run`` on a clean clone under ``taskset -c 0,1`` at repair 5 and
+       at release 6. The run of release 3 is the one of DR-19 in Table 4.
+       The centred search, its transients per deck and the run at repair 5
+       stand in signoff/pending as plan:review:dr24_centred_search.
+
+The review also corrected two smaller points of the plan's text. The search
+returns the passing end of its last bracket, so its centre moves a result
+only within the width at which it ends (0.1 ps in the plan and 0.05 ps in
+config/library.toml), and section 5.7 of the method gives that width but does
+not yet say that the result is the passing end or that the centre moves it
+no further. The 1 % or 0.5 ps of the rebuilt check of ``signoff`` applies to
+nominal figures only, because any change to a sigma table drops its group
+until ``make proof`` runs again, and the method states that rule of the
+writer in section 5.6 but does not yet say that the bound of the rebuilt
+check covers nominal figures alone.
+
+11. Findings of the plan's review of the constraint grid
+=========================================================
+
+A hidden 200-sample Monte Carlo found dfxtp_1's setup and hold sigma 18 to
+24 % high at CLK 0.0979 ns and D 0.0864 ns, in the first interval of the
+refined sigma grid, and the plan changed in its grids and its proof points
+(the Zevar architecture, §5.2 and §7.1). One fresh review of that change, by
+reading and by reconstructing the committed tables, gave the five findings
+of the design review of the Zevar architecture, §6. Table 10 gives each with
+what the code holds now. The code took another grid than the plan's 4x4, and
+section 12 gives the review of that.
+
+.. list-table:: Table 10. Findings of the plan's review of the constraint grid
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covering test or run
+   * - DR-25
+     - The check of the refined table compared it with the same
+       interpolated sensitivities it was built from, so at point C it saw
+       5.5 to 14.4 % where the Monte Carlo found 18 to 24 %.
+     - high
+     - Partly built. The sensitivity grid takes a slew in the first
+       interval of each axis, 0.12 ns of the clock and 0.146 ns of the
+       data, and the setup and hold proof runs at point C. The held-out
+       sensitivity point at the centre of the widest first-interval cell
+       and the convexity check of the refined table are not built and
+       stay open for repair 6.
+     - The proof at point C in reports/proof_setup_hold_tt_025C_1v80.md
+       (``zevar proof --full``). The held-out point and the convexity
+       check stand in signoff/pending as
+       plan:review:dr25_held_out_sensitivity_point.
+   * - DR-26
+     - Refining the failing first cell of each table at its midpoint put a
+       line 0.0025 ns from point A's data slew and gave the four tables
+       four grids.
+     - high
+     - Partly built. No line is added: the sigma grid halves every interval
+       of the sensitivity grid, one grid for all four tables. verdicts-check
+       reads the refined grid from the Liberty's sigma tables and falls back
+       to the configured grid halved only where a Liberty holds none.
+     - tests/test_setup_hold.py
+       (test_every_configured_point_lies_off_the_configured_grids,
+       test_the_refined_grid_of_a_liberty_with_sigma_is_its_own). Adding
+       lines stands in signoff/pending as
+       plan:review:dr26_refinement_on_the_union.
+   * - DR-27
+     - A simulated slew near 0.1 ns put point C's clock slew and point A's
+       data slew within a tenth of an interval of a grid line.
+     - high
+     - Fixed. The sensitivity grid's new slews, 0.12 ns of the clock and
+       0.146 ns of the data, lie in the ranges that keep A, B and C legal
+       on the simulated and refined grids, and every slew of the nominal
+       table keeps every point of the direct runs legal too.
+     - tests/test_setup_hold.py
+       (test_every_configured_point_lies_off_the_configured_grids,
+       test_every_point_between_the_grid_lines_lies_off_the_table_grid,
+       test_every_pulse_width_slew_between_lies_off_the_pulse_width_grid)
+   * - DR-28
+     - A 5x5 simulated constraint grid did not fit the CI budget.
+     - medium
+     - Changed. The sensitivities take a 3x4 grid, not the plan's 4x4,
+       which section 12 reviews. On two cores CI ended in 41.1 minutes,
+       of which the unit tests took 7.0 and the sample build 33.3.
+     - The per-stage times that ``.ci/run`` prints, on a clean clone of
+       commit 483ad0b under ``taskset -c 0,1``.
+   * - DR-29
+     - The 3x3 nominal tables missed the proof's own direct run at point A
+       by +11.09 ps (setup_fall) and nothing held them between their
+       points.
+     - high
+     - Fixed. zevar/proof/between.py runs the cell stage's own searches at
+       twelve constraint points, A, B and C among them, and seven pulse
+       width slews, and ``zevar verdicts-check`` fails CI when a committed
+       nominal table misses them by more than the larger of 5 % and 2 ps.
+     - tests/test_between.py (rows just past each bound in both senses,
+       stale, garbled and missing records), and the report
+       reports/between_sky130_fd_sc_hd__dfxtp_1_tt_025C_1v80.md
+
+12. Review of the table and sensitivity grids
+=============================================
+
+The fix of issue 24 took the nominal setup and hold tables to 11 clock by 8
+data slews with the sensitivities on a part of that grid, the CLK minimum
+pulse width to five slews, a third constraint point and direct runs between
+the grid points. One fresh review of the change, by reading the code and the
+plan and by reading one hand-made Liberty of the new shape into OpenSTA and
+Yosys, gave the ten findings of Table 11 before the change landed. It ran no
+pipeline. The row IS-24 gives the failure that started the change.
+
+.. list-table:: Table 11. Findings of the review of the table and sensitivity grids
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covering test or run
+   * - IS-24
+     - dfxtp_1's 3x3 setup, hold and pulse-width tables missed direct runs
+       between grid points by up to 14 ps, and constraint sigma read 18 to
+       24 % high at point C.
+     - high
+     - Denser table slews, a first-interval sensitivity slew, point C.
+     - reports/between_sky130_fd_sc_hd__dfxtp_1_tt_025C_1v80.md
+   * - RV5-1
+     - The estimate put CI at 56 to 64 minutes on two cores, past the
+       plan's 50 and near the specification's 60.
+     - high
+     - The sensitivity grid went from the planned 4x4 to 3x4, whose sigma
+       stayed within 7.7 % of the root sum of squares of directly simulated
+       sensitivities at fifteen points where the 4x4 stayed within 7.2 %.
+       A row of the table is searched on one ngspice process around
+       predicted starts, a pulse width search runs on one process, and the
+       kept pairs of a point share one run. On two cores CI ended in 41.1
+       minutes, within the plan's 50.
+     - ``.ci/run`` on a clean clone of commit 483ad0b under
+       ``taskset -c 0,1``
+   * - RV5-2
+     - Seven between points fell in 7 of 77 cells of the table, none in the
+       first clock interval, and all were known when the grid was chosen.
+     - high
+     - Five constraint points and one pulse width slew were chosen after
+       the grid, so that every interval of each axis holds a point between.
+       The exploration behind the grid is not committed, so no document
+       cites its figures.
+     - tests/test_setup_hold.py
+       (test_every_interval_of_each_table_axis_holds_a_point_between,
+       test_every_interval_of_the_pulse_width_axis_holds_a_slew_between)
+   * - RV5-3
+     - The plan holds a 4x4 grid with sensitivities at every point, and
+       verdicts-check took its refined grid from the configuration.
+     - medium
+     - The method, section 3.3, gives the grids as built. verdicts-check
+       reads the Liberty's own sigma grid where it holds one. The plan
+       lies outside the project's tree and is not changed here.
+     - tests/test_setup_hold.py
+       (test_the_refined_grid_of_a_liberty_with_sigma_is_its_own)
+   * - RV5-4
+     - The sigma margin at point C was thin by the review's arithmetic.
+     - medium
+     - The proof ran at C before landing. All four quantities pass there
+       under the paired verdict, with paired errors of -2.9 to +2.4 %.
+     - reports/proof_setup_hold_tt_025C_1v80.md (``zevar proof --full``)
+   * - RV5-5
+     - A point that failed in a row lost the row, the message named no
+       slew, and the start of each point went unrecorded.
+     - medium
+     - A point whose bracket runs out of expansions is searched again from
+       the configured brackets, the message names both slews, the starts
+       and both failures, and each point records its start. A failed row
+       still runs again whole on resume, which costs about a minute.
+     - tests/test_constraint.py
+       (test_a_start_past_every_expansion_is_searched_again_from_the_brackets,
+       test_a_point_that_fails_both_ways_names_its_slews_and_starts)
+   * - RV5-6
+     - The direct runs' key held their own report code and lacked the
+       runner and the kit reader, and the Liberty's digest held
+       [proof.between].
+     - medium
+     - The key holds both benches, the runner, jobs.py and the kit reader
+       and leaves between.py out. The Liberty's configuration digest
+       leaves [proof.between] out, and ``zevar between`` runs the direct
+       runs alone.
+     - tests/test_between.py
+       (test_the_key_holds_the_simulation_code_and_not_the_report)
+   * - RV5-7
+     - The method, the README and the datasheet still said 3x3 tables and
+       two constraint points.
+     - medium
+     - All three give the grids, the three points and the direct runs as
+       built, with the runs that made their figures.
+     - Reading doc/method.rst, doc/datasheet.rst and README.md
+   * - RV5-8
+     - The report of the direct runs in the tree was judged against the
+       3x3 tables, and its name held no cell.
+     - low
+     - The report is written again by the run that made the committed
+       file, and its name holds the cell.
+     - reports/between_sky130_fd_sc_hd__dfxtp_1_tt_025C_1v80.md
+   * - RV5-9
+     - A cell whose Liberty lacked its setup tables would pass the direct
+       runs' check with nothing judged.
+     - low
+     - A cell that the configuration gives a flop setup and hold arc fails
+       the check when its Liberty lacks the tables. The latch and
+       recovery constraints of release 4 bring their own groups.
+     - tests/test_between.py (test_a_configured_arc_without_its_tables_fails)
+   * - RV5-10
+     - signoff's constraint check reads a seeded grid point, which on the
+       new grid may be a point of the row searches.
+     - low
+     - No change. The rows search with the same bench and end at the same
+       0.05 ps.
+     - ``signoff run signoff/zevar.toml`` in CI

@@ -442,8 +442,11 @@ a relaxed pulse and ends within 10 % of VDD of its new rail, for both a
 rising and a falling Q. A bracketed search with eight probes an iteration,
 five iterations at most, stops at a bracket of 1 ps. The width hardly moves
 up to a clock slew of 0.05 ns and then grows with the slew, so it is
-searched at five clock slews, 0.01, 0.13, 0.35, 0.65 and 1.5 ns. The widths
-are written as a min_pulse_width timing group of pin CLK.
+searched at five clock slews, 0.01, 0.13, 0.35, 0.65 and 1.5 ns. Every
+transient of a search runs on one ngspice process, which sets the copies'
+clocks again before each, with a time step of a tenth of the clock ramp
+held between 5 and 20 ps. The widths are written as a min_pulse_width
+timing group of pin CLK.
 
 The leakage of a state is the power drawn from VPWR at the DC operating
 point of each of the eight CLK, D and Q states, with the internal nodes set
@@ -689,8 +692,8 @@ deviations hardly differs from the root sum of squares.
 The proof reads the candidate Liberty, which the writer makes with every
 sigma group. The library proper is written from the same records, and a
 sigma group enters it only where the verdicts hold a passing row for its
-present values at both points, a miss being tested first. Its groups are
-the candidate's, byte for byte.
+present values at every point of its proof, a miss being tested first. Its
+groups are the candidate's, byte for byte.
 
 A miss leaves that quantity's sigma out of the Liberty. ``zevar proof`` and
 ``zevar proof-compare`` fail on a miss unless signoff/pending lists the
