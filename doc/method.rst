@@ -358,6 +358,9 @@ copy.
                  the final value checked
    ============  ===========================================================
 
+Q carries the lightest load of the delay tables (0.5 fF) while setup, hold
+and the minimum pulse width are found.
+
 The constraints bend most at fast edges, so a bilinear reading of a coarse
 table misses them between its points. The nominal tables therefore take 11
 clock slews and 8 data slews, close together where the edges are fast, and
@@ -448,15 +451,17 @@ clocks again before each, with a time step of a tenth of the clock ramp
 held between 5 and 20 ps. The widths are written as a min_pulse_width
 timing group of pin CLK.
 
-The leakage of a state is the power drawn from VPWR at the DC operating
-point of each of the eight CLK, D and Q states, with the internal nodes set
-from a transient that stores the state. The operating point runs at a gmin
-of 1e-15 S, because the default of 1e-12 S adds about three times the
-leakage itself. cell_leakage_power is the mean of the eight states.
+The leakage of a state is the power drawn from VPWR and VPB together, which
+the bench ties to one supply, at the DC operating point of each of the
+eight CLK, D and Q states, with the internal nodes set from a transient
+that stores the state. The operating point runs at a gmin of 1e-15 S,
+because the default of 1e-12 S adds about three times the leakage itself.
+cell_leakage_power is the mean of the eight states.
 
-The internal energy of an event is the energy drawn from VPWR over its own
-window, less the standing power at the end of the window times the window,
-and less the load's C·V² on a rising Q, where the supply charges the load.
+The internal energy of an event is the energy drawn from VPWR and VPB
+together, which the bench ties to one supply, over its own window, less the
+standing power at the end of the window times the window, and less the
+load's C·V² on a rising Q, where the supply charges the load.
 CLK rise and fall are the mean of the two held states, D rise and fall are
 taken with CLK low and with CLK high, and Q's energy is the energy of the
 clock rise that switches Q less the held clock rise, so that a tool adding
