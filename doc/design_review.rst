@@ -1226,19 +1226,25 @@ pipeline. The row IS-24 gives the failure that started the change.
      - Fix or reason
      - Covering test or run
    * - IS-24
-     - dfxtp_1's 3x3 setup, hold and pulse-width tables missed direct runs
-       between grid points by up to 14 ps, and constraint sigma read 18 to
-       24 % high at point C.
+     - The direct runs of zevar/proof/between.py at commit 4bf1dab, judged
+       against the 3x3 tables of commit 6afafc1, missed 24 of 38 rows, by
+       up to +11.24 ps in hold_rise and +28.51 ps in the low pulse width.
+       The setup and hold proof at point C missed all four quantities, with
+       paired errors of +16.7 to +28.9 %. The message of commit 4bf1dab
+       gives these figures.
      - high
      - Denser table slews, a first-interval sensitivity slew, point C.
-     - reports/between_sky130_fd_sc_hd__dfxtp_1_tt_025C_1v80.md
+     - reports/between_sky130_fd_sc_hd__dfxtp_1_tt_025C_1v80.md and
+       reports/proof_setup_hold_tt_025C_1v80.md, both from runs at commit
+       4bf1dab
    * - RV5-1
      - The estimate put CI at 56 to 64 minutes on two cores, past the
        plan's 50 and near the specification's 60.
      - high
-     - The sensitivity grid went from the planned 4x4 to 3x4, whose sigma
-       stayed within 7.7 % of the root sum of squares of directly simulated
-       sensitivities at fifteen points where the 4x4 stayed within 7.2 %.
+     - The sensitivity grid went from the planned 4x4 to 3x4 after a study
+       that compared the sigma of both grids with directly simulated
+       sensitivities. The study is not committed, so its figures are not
+       given here, and the proof at A, B and C is what holds the 3x4 grid.
        A row of the table is searched on one ngspice process around
        predicted starts, a pulse width search runs on one process, and the
        kept pairs of a point share one run. On two cores CI ended in 41.1
@@ -1270,7 +1276,8 @@ pipeline. The row IS-24 gives the failure that started the change.
      - medium
      - The proof ran at C before landing. All four quantities pass there
        under the paired verdict, with paired errors of -2.9 to +2.4 %.
-     - reports/proof_setup_hold_tt_025C_1v80.md (``zevar proof --full``)
+     - reports/proof_setup_hold_tt_025C_1v80.md (``zevar proof --full`` at
+       commit 4bf1dab)
    * - RV5-5
      - A point that failed in a row lost the row, the message named no
        slew, and the start of each point went unrecorded.
